@@ -1,0 +1,97 @@
+* ymargin: negative-conductance start-up margin, small-signal AC
+* ---------------------------------------------------------------------------
+* Three halves, each with its own instances, driven at the pair's collector
+* plane with a 1 V differential port at vdd:
+*   core      pair and tail, at ap/an of xcc (its tp/tn held at vdd)
+*   tank      coil, routes, bank and varactor of xct (its ap/an held at vdd)
+*   follower  follower routes, followers and the mixer load
+* 4 bands x 2 tuning ends, one raw file a case, scikit-rf in the post script.
+* ---------------------------------------------------------------------------
+
+.include ../ip/junex_core.sp
+.include ../ip/junex_coil.sp
+.include ../ip/wires_core.sp
+.include ../ip/wires_route.sp
+
+.param bit0=0 bit1=0 vtn=0 mc=0 mt=0 mf=0
+
+* supplies and static pins
+vdd   vdd   0  {vdd}
+vddd  vddd  0  {vddd}
+ven   en    0  {vddd}
+vb0   b0    0  {bit0*vddd}
+vb1   b1    0  {bit1*vddd}
+vtune vtune 0  {vtn}
+iref1 0     ir1  100u
+iref2 0     ir2  100u
+
+* core half
+vcp   pc    0  dc {vdd} ac {mc}
+vcn   nc    0  dc {vdd} ac {mc} 180
+xcc   pc nc vdd vdd vtune b0 b1 en ir1 vbn1 vdd vddd 0 junex_core
+
+* tank half
+vtp   pt    0  dc {vdd} ac {mt}
+vtn   nt    0  dc {vdd} ac {mt} 180
+xct   vdd vdd tp tn vtune b0 b1 en ir2 vbn2 vdd vddd 0 junex_core
+xwt   tp tn cp cn 0 wire_tank
+xwa   pt nt cp cn 0 wire_active
+xcoil cp cn vdd junex_coil
+
+* follower half, mixer load 40 fF a side across 500 ohm
+vfp   pf    0  dc {vdd} ac {mf}
+vfn   nf    0  dc {vdd} ac {mf} 180
+xwb   pf nf bp bn 0 wire_buf
+xbuf  bp bn outp outn vbn1 vdd 0 junex_buf
+cmp   outp  0  40f
+cmn   outn  0  40f
+rm    outp  outn 500
+
+.control
+set num_threads=1
+foreach band 0 1 2 3
+  foreach end 0 1.2
+    alterparam bit0 = 0
+    alterparam bit1 = 0
+    if $band = 1
+      alterparam bit0 = 1
+    end
+    if $band = 2
+      alterparam bit1 = 1
+    end
+    if $band = 3
+      alterparam bit0 = 1
+      alterparam bit1 = 1
+    end
+    alterparam vtn = $end
+
+    * core half
+    alterparam mc = 0.5
+    alterparam mt = 0
+    alterparam mf = 0
+    reset
+    ac lin 601 40g 70g
+    let ycore = (i(vcn) - i(vcp))/2
+    set pcore = $curplot
+
+    * tank half
+    alterparam mc = 0
+    alterparam mt = 0.5
+    reset
+    ac lin 601 40g 70g
+    let ytank = (i(vtn) - i(vtp))/2
+    set ptank = $curplot
+
+    * follower half
+    alterparam mt = 0
+    alterparam mf = 0.5
+    reset
+    ac lin 601 40g 70g
+    let yfollower = (i(vfn) - i(vfp))/2
+    let ycore = {$pcore}.ycore
+    let ytank = {$ptank}.ytank
+    write ymargin_b{$band}_v{$end}.raw ycore ytank yfollower
+  end
+end
+.endc
+.end

@@ -1,0 +1,61 @@
+# ---------------------------------------------------------------------------
+# bench/ymargin_post.py  negative-conductance ratio, worst band and end
+# ---------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from junex.errors import MeasureError
+from junex.netlist import reached
+from junex.raw import read_raw, select
+from junex.report import emit, fail
+from junex.ymargin import disjoint_halves, margin, worst
+
+BANDS = (0, 1, 2, 3)
+ENDS = ("0", "1.2")
+PORTS = {"core": ("pc", "nc"), "tank": ("pt", "nt"), "follower": ("pf", "nf")}
+QUIET = ("0", "vdd", "vddd", "en", "b0", "b1", "vtune", "ir1", "ir2",
+         "vbn1", "vbn2")
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    try:
+
+        # halves share no instance
+        deck = (run / "run.sp").read_text()
+        halves = {name: reached(deck, ports, QUIET)
+                  for name, ports in PORTS.items()}
+        disjoint_halves(halves["core"], halves["tank"])
+        disjoint_halves(halves["core"], halves["follower"])
+        disjoint_halves(halves["tank"], halves["follower"])
+
+        # margin in every band and at both ends
+        results = {}
+        for band in BANDS:
+            for end in ENDS:
+                plot = select(read_raw(run / f"ymargin_b{band}_v{end}.raw"), "ac")
+                results[(band, float(end))] = margin(
+                    plot["frequency"], plot["ycore"], plot["ytank"],
+                    plot["yfollower"])
+        (band, end), least = worst(results)
+        if not all(result.starts for result in results.values()):
+            raise MeasureError("Re(Ycore + Ytank) is not negative at f0 "
+                               "in every case")
+
+        emit("gneg_ratio_min", least.ratio)
+        emit("gneg_ratio_min_band", band)
+        emit("gneg_ratio_min_vtune", end)
+        emit("gneg_f0_ghz", least.f0 / 1e9)
+        emit("gcore_ms", -least.g_core * 1e3)
+        emit("gloss_ms", least.loss * 1e3)
+        for (band, end), result in sorted(results.items()):
+            emit(f"gneg_ratio_b{band}_{'lo' if end == 0 else 'hi'}", result.ratio)
+    except (MeasureError, OSError) as error:
+        fail(f"ymargin: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,22 @@
+* ---------------------------------------------------------------------------
+* junex_pair.sp  capacitively cross-coupled npn13G2 pair
+* ---------------------------------------------------------------------------
+* Each base is driven from the opposite collector through cc, so the pair
+* gives -Re(Y) = k Re(y21)/2 differential, k = cc/(cc + C at the base).
+* Bases are biased from vbb through rb; vbb sits just below vdd.
+
+.subckt junex_pair ap an tail vbb vss
+
+* devices
+xq1  ap  b1  tail  vss  npn13G2  Nx=3    $ most -Re(Y) per fF at 2.4 mA; ikf 6.75 mA clears the whole tail
+xq2  an  b2  tail  vss  npn13G2  Nx=3    $ mirror of xq1 about the tank axis
+
+* cross coupling
+xcc1 an  b1  cap_cmim  w=8.1u  l=8.1u    $ 100 fF against 30 fF at the base: k about 0.75
+xcc2 ap  b2  cap_cmim  w=8.1u  l=8.1u    $ same as xcc1
+
+* base bias
+xrb1 vbb b1  vss  rppd  w=0.5u  l=7.7u   $ 4 k: loss k^2/(2 rb) under 0.1 mS, 20 mV drop at 5 uA base current
+xrb2 vbb b2  vss  rppd  w=0.5u  l=7.7u     $ same as xrb1
+
+.ends junex_pair

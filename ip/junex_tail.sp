@@ -1,0 +1,37 @@
+* ---------------------------------------------------------------------------
+* junex_tail.sp  tail mirror, vbb and vbn bias, enable
+* ---------------------------------------------------------------------------
+* iref enters a degenerated npn diode. In power-down iref is dumped through an
+* nmos diode, which holds the mirror node near its threshold: the tail and the sink
+* bias are off, iref keeps flowing, and vbb rises to vdd through rvbb, which
+* keeps the pair's bases up. Enable then charges only the last 0.4 V.
+
+.subckt junex_tail iref en tail vbb vbn vdd vddd vss
+
+* reference and tail
+xqr  iref iref er   vss  npn13G2  Nx=1   $ iref 100 uA, density close to the tail's
+xrr  er   vss  vss  rppd  w=0.5u  l=3.1u $ 1.7 k: 160 mV, sets the ratio with xrt
+xqt  tail iref et   vss  npn13G2  Nx=6   $ 4.4 mA tail; ikf 13.5 mA, and little cje to charge at enable
+xrt  et   vss  vss  rppd  w=16u   l=0.9u $ 19 ohm: 90 mV of degeneration, 50:1 with xrr
+
+* vbb: vdd less is rvbb, held at vdd in power-down
+xqs  vbb  iref es   vss  npn13G2  Nx=1   $ copy of iref, 100 uA
+xrs  es   vss  vss  rppd  w=0.5u  l=3.1u $ same as xrr
+xrvb vdd  vbb  vss  rppd  w=2u    l=6u   $ 800 ohm: vbb 80 mV under vdd
+xcvb vbb  vss  cap_cmim  w=18u  l=18u    $ 490 fF: holds vbb at the second harmonic
+
+* vbn for the follower sinks
+xrn  vdd  vbn  vss  rppd  w=0.5u  l=16u  $ 8.5 k: about 110 uA into the replica
+xmn  vbn  vbn  vss  vss  sg13_lv_nmos  w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one finger of the sink
+xmnd vbn  enb  vss  vss  sg13_lv_nmos  w=2u   l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ sinks off in power-down
+
+* enable
+xre1 en   eni  vss  rppd  w=0.5u  l=10u  $ 5 k over 47 k: 0.9 en, so no gate sees the full vddd
+xre2 eni  vss  vss  rppd  w=0.5u  l=90u
+xmi  enb  eni  vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter pull-down
+xru  vddd enb  vss  rppd  w=0.5u  l=38u  $ 20 k pull-up; with xrd the high level is 0.86 vddd
+xrd  enb  vss  vss  rppd  w=0.5u  l=230u
+xmdd iref iref dmp  vss  sg13_lv_nmos  w=4u   l=0.13u ng=3 as=0.96p ad=0.96p ps=6.77u pd=6.77u $ clamp diode: holds the mirror node near Vth, under the npn turn-on
+xmd  dmp  enb  vss  vss  sg13_lv_nmos  w=2u   l=0.13u ng=3 as=0.48p ad=0.48p ps=4.11u pd=4.11u $ dumps iref in power-down
+
+.ends junex_tail

@@ -1,0 +1,25 @@
+* ---------------------------------------------------------------------------
+* junex_var.sp  sg13_lv_nmos inversion varactors for fine tuning
+* ---------------------------------------------------------------------------
+* Gate at 0.4 vdd through rg, channel at vtune: frequency rises with vtune.
+* The low gate bias leaves room for the gate swing under the oxide limit.
+
+.subckt junex_var tp tn vtune vdd vss
+
+* gate bias, vdd/2
+xrv1 vdd  vg   vss  rppd  w=0.5u  l=60u  $ 0.4 vdd
+xrv2 vg   vss  vss  rppd  w=0.5u  l=40u
+xcvg vg   vss  cap_cmim  w=6u  l=6u
+
+* coupling and varactors
+xcp  tp   gp   cap_cmim  w=8.2u  l=8.2u  $ 100 fF: keeps 26 fF of the 13 to 60 fF varactor
+xcn  tn   gn   cap_cmim  w=8.2u  l=8.2u
+xmp  vtune gp vtune vss sg13_lv_nmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 60 fF inverted, 13 fF depleted
+xmn  vtune gn vtune vss sg13_lv_nmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xrgp vg   gp   vss  rppd  w=0.5u  l=40u  $ 20 k
+xrgn vg   gn   vss  rppd  w=0.5u  l=40u
+
+* vtune decoupling
+xcvt vtune vss cap_cmim  w=10u  l=10u
+
+.ends junex_var
