@@ -15,34 +15,45 @@ from junex.stress import peak_vce, peak_vox
 
 NPN = "npn13g2"
 NMOS = "sg13_lv_nmos"
+CASES = [f"b{band}_v{end}" for band in (0, 1, 2, 3) for end in ("0", "1.2")] \
+    + ["change"]
 
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     try:
         text = (run / "run.sp").read_text() + (run / "cells.spice").read_text()
-        plot = select(read_raw(run / "stress.raw"), "tran")
-        t = plot["time"]
+        npn_nets = devices(text, "xdut", [NPN])
+        mos_nets = devices(text, "xdut", [NMOS])
 
-        def volts(net):
-            return t * 0 if net == "0" else plot[net]
+        peaks = {"vce": [], "vox": [], "iref": []}
+        for case in CASES:
+            plot = select(read_raw(run / f"stress_{case}.raw"), "tran")
+            t = plot["time"]
 
-        npn = {path: (volts(nets[0]), volts(nets[2]))
-               for path, _, nets in devices(text, "xdut", [NPN])}
-        mos = {path: tuple(volts(net) for net in (nets[1], nets[0], nets[2], nets[3]))
-               for path, _, nets in devices(text, "xdut", [NMOS])}
-        vce, vce_device, vce_time = peak_vce(t, npn)
-        vox, vox_device, vox_time = peak_vox(t, mos)
+            def volts(net):
+                return t * 0 if net == "0" else plot[f"v({net})"]
 
+            npn = {path: (volts(nets[0]), volts(nets[2]))
+                   for path, _, nets in npn_nets}
+            mos = {path: tuple(volts(net) for net in
+                               (nets[1], nets[0], nets[2], nets[3]))
+                   for path, _, nets in mos_nets}
+            peaks["vce"].append(peak_vce(t, npn) + (case,))
+            peaks["vox"].append(peak_vox(t, mos) + (case,))
+            peaks["iref"].append(plot["v(iref)"].max())
+
+        vce, vce_device, vce_time, vce_case = max(peaks["vce"])
+        vox, vox_device, vox_time, vox_case = max(peaks["vox"])
         emit("vce_peak_v", vce)
         emit("vce_peak_ns", vce_time * 1e9)
         emit("vox_peak_v", vox)
         emit("vox_peak_ns", vox_time * 1e9)
-        emit("iref_pin_max_v", plot["iref"].max())
-        print(f"vce_peak_device: {vce_device}", file=sys.stderr)
-        print(f"vox_peak_device: {vox_device}", file=sys.stderr)
-        print(f"npn devices: {len(npn)}, sg13_lv devices: {len(mos)}",
-              file=sys.stderr)
+        emit("iref_pin_max_v", max(peaks["iref"]))
+        print(f"vce peak: {vce_device} in run {vce_case}", file=sys.stderr)
+        print(f"vox peak: {vox_device} in run {vox_case}", file=sys.stderr)
+        print(f"{len(npn_nets)} npn13G2, {len(mos_nets)} sg13_lv_nmos, "
+              f"{len(CASES)} runs", file=sys.stderr)
     except (MeasureError, OSError) as error:
         fail(f"stress: {error}")
 

@@ -6,21 +6,7 @@
 
 .include junex_tb.sp
 
-.param tkick=0.9n bit0=0 bit1=0 vtn=0
-
-* pins, 100 ohm sources, 30 ps edges
-ven   en_s  0  pwl(0 0 0.3n 0 0.33n {vddd})
-ren   en_s  en 100
-vb0   b0_s  0  {bit0*vddd}
-rb0   b0_s  b0 100
-vb1   b1_s  0  {bit1*vddd}
-rb1   b1_s  b1 100
-vvt   vt_s  0  {vtn}
-rvt   vt_s  vtune 100
-
-* kick: 6 uA for 7 ps, about 0.6 mV differential
-ikick xdut.cp kick pulse(0 6u {tkick} 2p 2p 5p 1)
-vkick kick  xdut.cn 0
+.include pins.sp
 
 .control
 set num_threads=1

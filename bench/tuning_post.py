@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from junex.coverage import coverage
 from junex.errors import MeasureError
 from junex.oscillation import analyse
 from junex.raw import read_raw, select
@@ -29,13 +30,13 @@ def main():
                     raise MeasureError(f"band {band}, vtune {end} V: {error}")
 
         # band k+1 must reach above band k's bottom
-        low = {band: runs[band, ENDS[0]].f_ghz for band in BANDS}
-        high = {band: runs[band, ENDS[1]].f_ghz for band in BANDS}
-        overlaps = [high[band + 1] - low[band] for band in BANDS[:-1]]
+        cover = coverage({(band, "low" if end == ENDS[0] else "high"):
+                          result.f_ghz for (band, end), result in runs.items()})
 
-        emit("f_low_ghz", min(r.f_ghz for r in runs.values()))
-        emit("f_high_ghz", max(r.f_ghz for r in runs.values()))
-        emit("overlap_min_mhz", min(overlaps) * 1e3)
+        emit("f_low_ghz", cover.f_low)
+        emit("f_high_ghz", cover.f_high)
+        emit("overlap_min_mhz", cover.overlap_min * 1e3)
+        emit("overlap_min_band", cover.worst_pair[0])
         emit("startup_ns_max", max(r.startup_ns for r in runs.values()))
         emit("swing_mvpp_min", min(r.swing_mvpp for r in runs.values()))
         emit("tail90_ns_max", max(r.tail90_ns for r in runs.values()))

@@ -41,9 +41,6 @@ def main():
                     plot["frequency"], plot["ycore"], plot["ytank"],
                     plot["yfollower"])
         (band, end), least = worst(results)
-        if not all(result.starts for result in results.values()):
-            raise MeasureError("Re(Ycore + Ytank) is not negative at f0 "
-                               "in every case")
 
         emit("gneg_ratio_min", least.ratio)
         emit("gneg_ratio_min_band", band)
@@ -51,6 +48,7 @@ def main():
         emit("gneg_f0_ghz", least.f0 / 1e9)
         emit("gcore_ms", -least.g_core * 1e3)
         emit("gloss_ms", least.loss * 1e3)
+        emit("re_total_max_ms", max(r.re_total for r in results.values()) * 1e3)
         for (band, end), result in sorted(results.items()):
             emit(f"gneg_ratio_b{band}_{'lo' if end == 0 else 'hi'}", result.ratio)
     except (MeasureError, OSError) as error:

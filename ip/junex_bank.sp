@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
 * junex_bank.sp  2-bit switched cap_cmim coarse bank
 * ---------------------------------------------------------------------------
-* Three equal units, one on b0 and two on b1. An on switch has its drain and
+* Three units, one on b0 and two on b1; the b0 unit is larger, so that band 1
+* sits low enough for mid tuning to land inside the band at typical. An on switch has its drain and
 * source near vss and its gate at 0.9 of the bit; an off switch has them at
 * about 0.5 V and its gate at vss, so neither sees 1.32 V across the oxide.
 
@@ -22,16 +23,16 @@ xu1  vddd s1   vss  rppd  w=0.5u  l=67u
 xd1  s1   vss  vss  rppd  w=0.5u  l=48u
 
 * units
-xua  tp tn g0 s0 vddd vss junex_bank_unit
-xub  tp tn g1 s1 vddd vss junex_bank_unit
-xuc  tp tn g1 s1 vddd vss junex_bank_unit
+xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.3u   $ 43 fF a side: 4.5 % step
+xub  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u   $ 36 fF a side: 4 % step
+xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u
 
 .ends junex_bank
 
 * one unit: cu, switch, cu
-.subckt junex_bank_unit tp tn g s vddd vss
-xcp  tp   d    cap_cmim  w=4.9u  l=4.9u  $ 36 fF a side: 4.3 % step with the switch's off capacitance
-xcn  tn   e    cap_cmim  w=4.9u  l=4.9u
+.subckt junex_bank_unit tp tn g s vddd vss cu=4.9u
+xcp  tp   d    cap_cmim  w={cu}  l={cu}
+xcn  tn   e    cap_cmim  w={cu}  l={cu}
 xm   d    gg   e    vss  sg13_lv_nmos  w=88u l=0.13u ng=45 as=17.0p ad=17.0p ps=107u pd=107u $ Ron 12 ohm at 0.97 V, ss -20 C: Q 15 at 50 GHz; odd ng keeps d and s alike
 xrg  g    gg   vss  rppd  w=0.5u  l=40u  $ 20 k: gate floats at RF
 xrd  s    d    vss  rppd  w=0.5u  l=40u  $ 20 k: channel bias, under 0.1 mS of loss a side

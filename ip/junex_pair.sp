@@ -8,15 +8,15 @@
 .subckt junex_pair ap an tail vbb vss
 
 * devices
-xq1  ap  b1  tail  vss  npn13G2  Nx=3    $ most -Re(Y) per fF at 2.4 mA; ikf 6.75 mA clears the whole tail
-xq2  an  b2  tail  vss  npn13G2  Nx=3    $ mirror of xq1 about the tank axis
+xq1  ap  b1  tail  vss  npn13G2  Nx=4    $ 1.7 mA: ratio 2.2 at slow_hot, Vce under 1.4 V at fast_cold; ikf 9 mA
+xq2  an  b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * cross coupling
-xcc1 an  b1  cap_cmim  w=8.1u  l=8.1u    $ 100 fF against 30 fF at the base: k about 0.75
-xcc2 ap  b2  cap_cmim  w=8.1u  l=8.1u    $ same as xcc1
+xcc1 an  b1  cap_cmim  w=10u  l=10u      $ 150 fF against 30 fF at the base: k about 0.8
+xcc2 ap  b2  cap_cmim  w=10u  l=10u      $ same as xcc1
 
 * base bias
 xrb1 vbb b1  vss  rppd  w=0.5u  l=7.7u   $ 4 k: loss k^2/(2 rb) under 0.1 mS, 20 mV drop at 5 uA base current
-xrb2 vbb b2  vss  rppd  w=0.5u  l=7.7u     $ same as xrb1
+xrb2 vbb b2  vss  rppd  w=0.5u  l=7.7u   $ same as xrb1
 
 .ends junex_pair

@@ -3,21 +3,20 @@
 * ---------------------------------------------------------------------------
 * iref enters a degenerated npn diode. In power-down iref is dumped through an
 * nmos diode, which holds the mirror node near its threshold: the tail and the sink
-* bias are off, iref keeps flowing, and vbb rises to vdd through rvbb, which
-* keeps the pair's bases up. Enable then charges only the last 0.4 V.
+* bias are off and iref keeps flowing. Enable then charges only the last 0.4 V.
 
 .subckt junex_tail iref en tail vbb vbn vdd vddd vss
 
 * reference and tail
 xqr  iref iref er   vss  npn13G2  Nx=1   $ iref 100 uA, density close to the tail's
 xrr  er   vss  vss  rppd  w=0.5u  l=3.1u $ 1.7 k: 160 mV, sets the ratio with xrt
-xqt  tail iref et   vss  npn13G2  Nx=6   $ 4.4 mA tail; ikf 13.5 mA, and little cje to charge at enable
-xrt  et   vss  vss  rppd  w=16u   l=0.9u $ 19 ohm: 90 mV of degeneration, 50:1 with xrr
+xqt  tail iref et   vss  npn13G2  Nx=6   $ 3.3 mA tail; ikf 13.5 mA, and little cje to charge at enable
+xrt  et   vss  vss  rppd  w=16u   l=1.6u $ 30 ohm: 100 mV of degeneration, 35:1 with xrr
 
-* vbb: vdd less is rvbb, held at vdd in power-down
-xqs  vbb  iref es   vss  npn13G2  Nx=1   $ copy of iref, 100 uA
-xrs  es   vss  vss  rppd  w=0.5u  l=3.1u $ same as xrr
-xrvb vdd  vbb  vss  rppd  w=2u    l=6u   $ 800 ohm: vbb 80 mV under vdd
+* vbb: a fixed share of vdd, in power-down too, so no npn is left with its
+* collector at vdd and its emitter at vss
+xrv1 vdd  vbb  vss  rppd  w=1u    l=3.6u $ 1 k over 19 k: vbb 0.95 vdd, 75 uA
+xrv2 vbb  vss  vss  rppd  w=1u    l=73u
 xcvb vbb  vss  cap_cmim  w=18u  l=18u    $ 490 fF: holds vbb at the second harmonic
 
 * vbn for the follower sinks

@@ -8,15 +8,16 @@ terminal nets (xdut.xcore.xpair.b1), as ngspice names them in a raw file.
 """
 
 from junex.errors import MeasureError
-from junex.netlist import _logical_lines
+from junex.netlist import _netlist_lines
 
 GLOBAL = {"0", "gnd"}
+DEPTH = 20
 
 
 def subcircuits(text):
     """{name: (ports, body lines)} of every .subckt in text."""
     found, current = {}, None
-    for line in _logical_lines(text):
+    for line in _netlist_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -60,6 +61,9 @@ def _expand(line, prefix, mapping, table, kinds, found):
         return
     if model not in table:
         return
+    if path.count(".") > DEPTH:
+        raise MeasureError(f"{path}: hierarchy deeper than {DEPTH}, "
+                           f"or a subcircuit that holds itself")
     ports, body = table[model]
     if len(ports) != len(nets):
         raise MeasureError(f"{path}: {len(nets)} nets for {model}'s "
@@ -79,13 +83,11 @@ def _net(word, prefix, mapping):
 
 def _top_lines(text):
     depth = 0
-    for line in _logical_lines(text):
+    for line in _netlist_lines(text):
         head = line.split()[0].lower()
         if head == ".subckt":
             depth += 1
         elif head == ".ends":
             depth -= 1
-        elif head == ".control":
-            return
         elif not depth:
             yield line

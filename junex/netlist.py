@@ -18,7 +18,7 @@ def elements(deck_text):
     """Top-level elements as {name: [nodes]}, subcircuit bodies skipped."""
     found = {}
     depth = 0
-    for line in _logical_lines(deck_text):
+    for line in _netlist_lines(deck_text):
         word = line.split()[0].lower()
         if word == ".subckt":
             depth += 1
@@ -26,8 +26,6 @@ def elements(deck_text):
         if word == ".ends":
             depth -= 1
             continue
-        if word == ".control":
-            break
         if depth or word[0] not in ELEMENTS:
             continue
         found[word] = _nodes(line)
@@ -67,6 +65,19 @@ def _nodes(line):
     if name[0] in "qd":
         return [w.lower() for w in words[:-1]]
     return [w.lower() for w in words[:4]]
+
+
+def _netlist_lines(text):
+    """Logical lines with every .control ... .endc block left out."""
+    control = False
+    for line in _logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif not control:
+            yield line
 
 
 def _logical_lines(text):

@@ -20,7 +20,7 @@ from junex.wave import (crossing_time, frequency, settled_amplitude,
 WINDOW = 1e-9
 KICK_SPAN = 10e-12
 SMOOTH = 40e-12
-QUIET_MV = 0.5
+QUIET_MV = 0.05
 
 
 @dataclass
@@ -36,7 +36,12 @@ class Oscillation:
     sink_vds_min_mv: float
 
 
+VECTORS = ("time", "vout", "vtank", "tail", "kick", "v(en)", "v(outp)",
+           "v(outn)", "power")
+
+
 def analyse(plot, window=WINDOW):
+    _check(plot)
     t = plot["time"]
     vout = plot["vout"]
 
@@ -82,6 +87,17 @@ def analyse(plot, window=WINDOW):
     )
 
 
+def _check(plot):
+    size = None
+    for name in VECTORS:
+        vector = np.asarray(plot[name], float)
+        if vector.ndim != 1 or (size is not None and vector.size != size):
+            raise MeasureError(f"vector {name} is not as long as time")
+        if not np.all(np.isfinite(vector)):
+            raise MeasureError(f"NaN or inf in {name}")
+        size = vector.size
+
+
 def _last(t, v, window):
     return v[t >= t[-1] - window]
 
@@ -90,9 +106,10 @@ def _smoothed(t, v, span):
     """Boxcar mean over span: the tail carries ripple at twice f."""
     step = span / 200
     grid = np.arange(t[0], t[-1], step)
-    kernel = np.ones(200) / 200
-    mean = np.convolve(np.interp(grid, t, v), kernel, mode="same")
-    return np.interp(t, grid, mean)
+    kernel = np.ones(200)
+    total = np.convolve(np.interp(grid, t, v), kernel, mode="same")
+    count = np.convolve(np.ones(grid.size), kernel, mode="same")
+    return np.interp(t, grid, total / count)
 
 
 def _before(t, vtank, t_kick):

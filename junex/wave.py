@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 """Measures on a differential oscillator waveform v(t), volts and seconds.
 
-The envelope is one point per half cycle: the peak of |v| between two
-zero crossings, placed at the time of that peak. A DC offset c on an
-amplitude a shows as an envelope ripple of 2c/a, so it counts against
-the flatness limit.
+The envelope is one point per half cycle: the peak of |v - m| between two
+crossings of m, placed at the time of that peak, where m is the mean of v
+over the last cycle around it. Mismatch leaves a few millivolts of
+differential offset on the outputs; taken about zero, a 10 mV offset on
+0.3 V would read as a 7 % ripple and fail the flatness limit.
 """
 
 import numpy as np
@@ -36,7 +37,7 @@ def settled_amplitude(t, v, window=1e-9, flatness=0.02, minimum=0.2):
         if abs(drift) > flatness / 2:
             trend = "decaying" if drift < 0 else "growing"
         else:
-            trend = "uneven (offset or modulation)"
+            trend = "uneven (modulation)"
         raise MeasureError(f"{trend}: envelope varies {spread:.2%} over the "
                            f"window, more than {flatness:.2%}")
     if mean < minimum:
@@ -117,17 +118,35 @@ def crossing_time(t, v, level, rising=True):
 
 
 def envelope(t, v):
-    """Half-cycle peaks of |v|: (times, peaks), whole half cycles only."""
+    """Half-cycle peaks of |v - m|: (times, peaks), whole half cycles only."""
     t, v = _checked(t, v)
-    sign = np.signbit(v)
+    centred = v - _local_mean(t, v)
+    sign = np.signbit(centred)
     edges = np.flatnonzero(sign[1:] != sign[:-1]) + 1
     times = np.empty(max(edges.size - 1, 0))
     peaks = np.empty_like(times)
-    magnitude = np.abs(v)
+    magnitude = np.abs(centred)
     for k, (first, last) in enumerate(zip(edges[:-1], edges[1:])):
         i = first + np.argmax(magnitude[first:last])
         times[k], peaks[k] = _vertex(t, magnitude, i, first, last)
     return times, peaks
+
+
+def _local_mean(t, v, points=50):
+    """Mean of v over one period around each sample (the offset)."""
+    rising = _rising_zero_crossings(t, v - v.mean())
+    if rising.size < 3:
+        return np.full_like(v, v.mean())
+    period = np.median(np.diff(rising))
+    grid = np.arange(t[0], t[-1], period / points)
+    if grid.size <= points:
+        return np.full_like(v, v.mean())
+
+    # whole periods only; the ends hold the nearest whole-period mean
+    mean = np.convolve(np.interp(grid, t, v), np.ones(points) / points,
+                       mode="valid")
+    centres = grid[:mean.size] + (points - 1) / 2 * (grid[1] - grid[0])
+    return np.interp(t, centres, mean)
 
 
 def _vertex(t, magnitude, i, first, last):

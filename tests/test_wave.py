@@ -135,7 +135,13 @@ def test_crossing_never_reached_fails():
         crossing_time(t, t / 1e-9, 0.5, rising=False)
 
 
-def test_large_offset_is_uneven_not_decaying():
+def test_mismatch_offset_is_not_a_ripple():
     t, v = sine(offset=0.01)
+    assert settled_amplitude(t, v) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_modulation_is_uneven_not_decaying():
+    t, v = sine()
+    v = v * (1 + 0.03 * np.sin(2 * np.pi * 10e9 * t))
     with pytest.raises(MeasureError, match="uneven"):
         settled_amplitude(t, v)

@@ -1,0 +1,27 @@
+* halfstep: osc at the 0.2 ps step and at half of it
+* ---------------------------------------------------------------------------
+* Trapezoidal-type integration reads frequency low by about (w h)^2/12; this
+* run shows what the 0.2 ps step of the frequency-bearing decks costs.
+* ---------------------------------------------------------------------------
+
+.include junex_tb.sp
+.include pins.sp
+
+.param bit0=1 bit1=0 vtn=0.6
+
+.control
+set num_threads=1
+foreach step 0.2p 0.1p
+  reset
+  save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xcore.xtail.et) v(en) v(vdd) v(vddd) v(en_s) v(b0_s) v(b1_s) v(vt_s) i(vdd) i(vddd) i(ven) i(vb0) i(vb1) i(vvt) i(vkick)
+  tran $step 3.5n 0 $step
+  let vout = v(outp) - v(outn)
+  let vtank = v(xdut.cp) - v(xdut.cn)
+  let tail = 1*v(xdut.xcore.xtail.et)
+  let kick = 1*i(vkick)
+  let power = -(v(vdd)*i(vdd) + v(vddd)*i(vddd) + v(en_s)*i(ven) + v(b0_s)*i(vb0) + v(b1_s)*i(vb1) + v(vt_s)*i(vvt))
+  write halfstep_{$step}.raw vout vtank tail kick v(en) v(outp) v(outn) power
+  destroy all
+end
+.endc
+.end
