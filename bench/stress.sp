@@ -1,7 +1,8 @@
 * stress: peak npn Vce and sg13_lv oxide voltage through every mode
 * ---------------------------------------------------------------------------
 * Nine transients, each from a converged operating point in power-down:
-* every band at both tuning ends (enable at 0.3 ns, 2.5 ns long), then one
+* every band at both tuning ends (enable at 0.3 ns, 4.5 ns long: the peaks
+* settle with the bias nodes, about 0.65 ns), then one
 * run in band 0 at vtune 0.6 V that changes to band 1 at 2.0 ns, powers down
 * at 3.0 ns and enables again at 3.8 ns. A kick follows each enable. vtune
 * is static in every run, as a tuning loop moves it far slower than these
@@ -44,7 +45,7 @@ foreach band 0 1 2 3
     end
     alterparam vtn = $end
     reset
-    tran 0.4p 2.5n 0 0.4p
+    tran 0.4p 4.5n 0 0.4p
     write stress_b{$band}_v{$end}.raw all
     destroy all
   end
