@@ -1,7 +1,7 @@
-* halfstep: osc at the 0.2 ps step and at half of it
+* halfstep: osc at the 0.1 ps step and at half of it
 * ---------------------------------------------------------------------------
-* Trapezoidal-type integration reads frequency low by about (w h)^2/12; this
-* run shows what the 0.2 ps step of the frequency-bearing decks costs.
+* Integration reads the frequency low by a bias that falls with the step;
+* this run shows what the 0.1 ps step of the frequency-bearing decks costs.
 * ---------------------------------------------------------------------------
 
 .include junex_tb.sp
@@ -11,7 +11,7 @@
 
 .control
 set num_threads=1
-foreach step 0.2p 0.1p
+foreach step 0.1p 0.05p
   reset
   save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xcore.xtail.et) v(en) v(vdd) v(vddd) v(en_s) v(b0_s) v(b1_s) v(vt_s) i(vdd) i(vddd) i(ven) i(vb0) i(vb1) i(vvt) i(vkick)
   tran $step 3.5n 0 $step

@@ -16,8 +16,8 @@ from junex.report import emit, fail
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     try:
-        full = analyse(select(read_raw(run / "halfstep_0.2p.raw"), "tran"))
-        half = analyse(select(read_raw(run / "halfstep_0.1p.raw"), "tran"))
+        full = analyse(select(read_raw(run / "halfstep_0.1p.raw"), "tran"))
+        half = analyse(select(read_raw(run / "halfstep_0.05p.raw"), "tran"))
         emit("f_step_ghz", full.f_ghz)
         emit("f_half_step_ghz", half.f_ghz)
         emit("f_shift_pct", (full.f_ghz / half.f_ghz - 1) * 100)

@@ -9,7 +9,7 @@
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xcore.xtail.et) v(en) v(vdd) v(vddd) v(en_s) v(b0_s) v(b1_s) v(vt_s) i(vdd) i(vddd) i(ven) i(vb0) i(vb1) i(vvt) i(vkick)
-tran 0.2p 3.5n 0 0.2p
+tran 0.1p 3.5n 0 0.1p
 let vout = v(outp) - v(outn)
 let vtank = v(xdut.cp) - v(xdut.cn)
 let tail = 1*v(xdut.xcore.xtail.et)

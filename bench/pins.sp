@@ -3,7 +3,8 @@
 * en rises 0.3 ns after a converged operating point, through 100 ohm with a
 * 30 ps edge. The kick is a bench charge into the coil nodes that stands for
 * the tank's noise: 3 uA for 7 ps, about 0.25 mV differential, at 0.9 ns, after
-* the tail current has reached 90 % at slow_cold (0.39 ns after en).
+* the tail current has reached 90 % at every corner (0.36 ns after en at
+* slow_hot, the latest).
 * ---------------------------------------------------------------------------
 
 .param bit0=0 bit1=0 vtn=0 tkick=0.9n

@@ -6,6 +6,9 @@
 *   tank      coil, routes, bank and varactor of xct (its ap/an held at vdd)
 *   follower  follower routes, followers and the mixer load
 * 4 bands x 2 tuning ends, one raw file a case, scikit-rf in the post script.
+* The sweep runs from 30 to 90 GHz, wider than the LO band, so that a
+* resonance that strays out of band is still found and judged; exactly one
+* rising crossing of Im(Ytotal) is required in it.
 * ---------------------------------------------------------------------------
 
 .include ../ip/junex_core.sp
@@ -70,7 +73,7 @@ foreach band 0 1 2 3
     alterparam mt = 0
     alterparam mf = 0
     reset
-    ac lin 601 40g 70g
+    ac lin 601 30g 90g
     let ycore = (i(vcn) - i(vcp))/2
     set pcore = $curplot
 
@@ -78,7 +81,7 @@ foreach band 0 1 2 3
     alterparam mc = 0
     alterparam mt = 0.5
     reset
-    ac lin 601 40g 70g
+    ac lin 601 30g 90g
     let ytank = (i(vtn) - i(vtp))/2
     set ptank = $curplot
 
@@ -86,7 +89,7 @@ foreach band 0 1 2 3
     alterparam mt = 0
     alterparam mf = 0.5
     reset
-    ac lin 601 40g 70g
+    ac lin 601 30g 90g
     let yfollower = (i(vfn) - i(vfp))/2
     let ycore = {$pcore}.ycore
     let ytank = {$ptank}.ytank

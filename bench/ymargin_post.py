@@ -16,6 +16,7 @@ from junex.ymargin import disjoint_halves, margin, worst
 BANDS = (0, 1, 2, 3)
 ENDS = ("0", "1.2")
 PORTS = {"core": ("pc", "nc"), "tank": ("pt", "nt"), "follower": ("pf", "nf")}
+SWEEP = (30e9, 90e9)
 QUIET = ("0", "vdd", "vddd", "en", "b0", "b1", "vtune", "ir1", "ir2",
          "vbn1", "vbn2")
 
@@ -39,7 +40,7 @@ def main():
                 plot = select(read_raw(run / f"ymargin_b{band}_v{end}.raw"), "ac")
                 results[(band, float(end))] = margin(
                     plot["frequency"], plot["ycore"], plot["ytank"],
-                    plot["yfollower"])
+                    plot["yfollower"], band=SWEEP)
         (band, end), least = worst(results)
 
         emit("gneg_ratio_min", least.ratio)
@@ -49,6 +50,8 @@ def main():
         emit("gcore_ms", -least.g_core * 1e3)
         emit("gloss_ms", least.loss * 1e3)
         emit("re_total_max_ms", max(r.re_total for r in results.values()) * 1e3)
+        emit("f0_min_ghz", min(r.f0 for r in results.values()) / 1e9)
+        emit("f0_max_ghz", max(r.f0 for r in results.values()) / 1e9)
         for (band, end), result in sorted(results.items()):
             emit(f"gneg_ratio_b{band}_{'lo' if end == 0 else 'hi'}", result.ratio)
     except (MeasureError, OSError) as error:

@@ -1,0 +1,131 @@
+Junex design review
+===================
+
+1. Result
+---------
+
+The plan was reviewed before design by reading it against the specification,
+the locked limits and the kit's model cards; no simulation was run for the
+review. A second reading of the plan later found two more cases (R13 and
+R14), which were each checked here with the shortest simulation that shows
+them. The table below gives, for each finding, its failing case, its severity,
+the fix, and the test or run that now covers it. Runs are on the schematic
+with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - gm budgeted from Ic/VT. At Nx = 1 and 1 mA at slow_hot, the knee, RE
+       and rb Cpi leave Re(y21) near 13 mS, a ratio of 1.5 to 1.9.
+     - serious
+     - Re(y21) at 54 GHz from the VBIC card: pair Nx = 4 at 1.7 mA a side,
+       k about 0.8, tail 3.3 mA.
+     - ymargin gneg_ratio at every corner (worst 2.13, slow_hot, band 3,
+       vtune 0); gneg_ratio_mc at tt.
+   * - R2
+     - Ycore and Ytank overlapped, so bank and varactor loss was counted on
+       the core side or twice; the followers were in neither.
+     - serious
+     - The core brings out ap/an and tp/tn, joined only at the coil. Each
+       half of ymargin has its own instances.
+     - ymargin: the post script walks the deck from each port and fails if
+       an instance is in two halves; one positive-slope crossing in 40 to
+       70 GHz or the run fails; tests/test_netlist.py, tests/test_ymargin.py.
+   * - R3
+     - Coverage did not absorb the corner shift of the tank.
+     - serious
+     - Ls, bank units and varactor set from transient frequencies at every
+       corner; measured shift in the capacitance table.
+     - tuning at all four corners (cover_low, cover_high, band_overlap);
+       the capacitance table.
+   * - R4
+     - A bank Q of 30 at slow_cold does not fit the capacitance budget.
+     - serious
+     - Bank Q about 10 to 12 at slow_cold, accepted in the tank loss.
+     - switch bench at slow_cold (Ron, Cpar, tau); ymargin at slow_cold.
+   * - R5
+     - Power-down collapsed vbb: collectors at vdd over emitters at 0 V.
+     - serious
+     - vbb is a 0.95 vdd divider in both modes; no npn sits with its
+       collector at vdd and its emitter at vss.
+     - stress: power-down before each enable and an enable toggle at
+       fast_cold.
+   * - R6
+     - The kick came before the pair had gain.
+     - serious
+     - The kick is a bench charge at the coil nodes, about 0.25 mV, 0.59 ns
+       after en, after the tail is at 90 % (0.36 ns at slow_hot, the latest).
+     - osc and tuning print tail90_ns and kick_ns and fail a kick before the
+       tail; stress kicks again after its second enable.
+   * - R7
+     - Measures passed a dead or decaying oscillator.
+     - serious
+     - The last 1 ns of the envelope must be flat within 2 % and at least
+       200 mV peak; start-up is the last upward 90 % crossing; frequency
+       from settled cycles; one raw file a run, no .meas carried over.
+     - tests/test_wave.py, tests/test_oscillation.py, tests/test_raw.py.
+   * - R8
+     - With en low, iref had nowhere to go.
+     - moderate
+     - iref flows through an nmos clamp diode and the dump switch in
+       power-down.
+     - stress prints iref_pin_max_v and judges the dump devices' oxide.
+   * - R9
+     - An npn sink under a follower saturates at the slow_cold trough.
+     - moderate
+     - nmos sinks, 3.2 mA a side.
+     - osc prints sink_vds_min_mv (480 mV at slow_cold).
+   * - R10
+     - A 0.5 ps step reads frequency low by about 0.26 %.
+     - moderate
+     - Frequency-bearing runs use a 0.2 ps step.
+     - halfstep bench at tt, recorded in the run records.
+   * - R11
+     - Route loads would leave the netlist with the core's wire loads.
+     - moderate
+     - wires_route.sp is kept in every run; only wires_core.sp goes when the
+       core is drawn.
+     - every transient and ymargin includes wires_route.sp.
+   * - R12
+     - The model's small-signal varactor C misses the transient.
+     - moderate
+     - The model is to fit the large-signal effective C.
+     - model_agreement (pending: the model is not built yet).
+   * - R13
+     - Tank routes had no series R or L, so the ratio and the top band
+       were optimistic.
+     - moderate
+     - Each route carries R and L estimated from its length and via stack
+       (0.25 to 0.5 ohm, 3.2 to 6 pH a side), in every run.
+     - ymargin and tuning; the run in section 2.
+   * - R14
+     - Ycore counted the followers' negative conductance.
+     - moderate
+     - The followers are a half of their own: their susceptance stays in
+       the resonance, their conductance is loss where positive and zero
+       where negative.
+     - ymargin; tests/test_ymargin.py; the run in section 2.
+
+2. Checks of the second reading
+-------------------------------
+
+Both cases held for the plan as it stood.
+
+R13, series R and L of the routes. ymargin was run with the routes' R and L
+set to nearly zero (capacitors kept) and compared with the routes as drawn
+in wires_route.sp. The R and L lower the worst ratio from 2.27 to 2.13 at
+slow_hot (band 3, vtune 0) and from 3.76 to 3.49 at tt, and move the top
+band's small-signal resonance down by 1.7 % at tt (56.54 to 55.57 GHz).
+Every run now carries them.
+
+R14, the followers' conductance. From the same ymargin run at slow_hot, the
+followers show -0.86 to -1.08 mS differential. Credited to the core, as the
+plan had it, the worst ratio would read 2.30; with their negative
+conductance counted as zero it is 2.13, in band 3 at vtune 0.
