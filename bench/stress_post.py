@@ -15,6 +15,7 @@ from junex.stress import peak_vce, peak_vox
 
 NPN = "npn13g2"
 NMOS = "sg13_lv_nmos"
+DUMP = "xdut.xcore.xtail.xmd"
 CASES = [f"b{band}_v{end}" for band in (0, 1, 2, 3) for end in ("0", "1.2")] \
     + ["change"]
 
@@ -26,7 +27,7 @@ def main():
         npn_nets = devices(text, "xdut", [NPN])
         mos_nets = devices(text, "xdut", [NMOS])
 
-        peaks = {"vce": [], "vox": [], "iref": []}
+        peaks = {"vce": [], "vox": [], "iref": [], "dump": []}
         for case in CASES:
             plot = select(read_raw(run / f"stress_{case}.raw"), "tran")
             t = plot["time"]
@@ -42,6 +43,8 @@ def main():
             peaks["vce"].append(peak_vce(t, npn) + (case,))
             peaks["vox"].append(peak_vox(t, mos) + (case,))
             peaks["iref"].append(plot["v(iref)"].max())
+            gate, _, source, _ = mos[DUMP]
+            peaks["dump"].append((gate - source).max())
 
         vce, vce_device, vce_time, vce_case = max(peaks["vce"])
         vox, vox_device, vox_time, vox_case = max(peaks["vox"])
@@ -50,6 +53,7 @@ def main():
         emit("vox_peak_v", vox)
         emit("vox_peak_ns", vox_time * 1e9)
         emit("iref_pin_max_v", max(peaks["iref"]))
+        emit("dump_vgs_max_v", max(peaks["dump"]))
         print(f"vce peak: {vce_device} in run {vce_case}", file=sys.stderr)
         print(f"vox peak: {vox_device} in run {vox_case}", file=sys.stderr)
         print(f"{len(npn_nets)} npn13G2, {len(mos_nets)} sg13_lv_nmos, "

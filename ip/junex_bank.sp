@@ -23,7 +23,7 @@ xu1  vddd s1   vss  rppd  w=0.5u  l=67u
 xd1  s1   vss  vss  rppd  w=0.5u  l=48u
 
 * units
-xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.6u   $ 48 fF a side: 5 % step
+xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.45u  $ 45 fF a side: 4.6 % step
 xub  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u   $ 36 fF a side: 4 % step
 xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u
 
