@@ -27,8 +27,8 @@ with estimated wire loads.
      - serious
      - Re(y21) at 54 GHz from the VBIC card: pair Nx = 4 at 1.7 mA a side,
        k about 0.8, tail 3.3 mA.
-     - ymargin gneg_ratio at every corner (worst 2.13, slow_hot, band 3,
-       vtune 0); gneg_ratio_mc at tt.
+     - ymargin gneg_ratio at every corner (worst 2.09, slow_hot, band 3,
+       vtune 0); gneg_ratio_mc at tt (least 3.30).
    * - R2
      - Ycore and Ytank overlapped, so bank and varactor loss was counted on
        the core side or twice; the followers were in neither.
@@ -36,8 +36,9 @@ with estimated wire loads.
      - The core brings out ap/an and tp/tn, joined only at the coil. Each
        half of ymargin has its own instances.
      - ymargin: the post script walks the deck from each port and fails if
-       an instance is in two halves; one positive-slope crossing in 40 to
-       70 GHz or the run fails; tests/test_netlist.py, tests/test_ymargin.py.
+       an instance is in two halves; exactly one rising crossing in its
+       30 to 90 GHz sweep or the run fails (every case lies in 44 to 58 GHz);
+       tests/test_netlist.py, tests/test_ymargin.py.
    * - R3
      - Coverage did not absorb the corner shift of the tank.
      - serious
@@ -61,7 +62,8 @@ with estimated wire loads.
      - The kick came before the pair had gain.
      - serious
      - The kick is a bench charge at the coil nodes, about 0.25 mV, 0.59 ns
-       after en, after the tail is at 90 % (0.36 ns at slow_hot, the latest).
+       after en, after the tail is at 90 % (0.36 ns after en at slow_hot, the
+       latest corner).
      - osc and tuning print tail90_ns and kick_ns and fail a kick before the
        tail; stress kicks again after its second enable.
    * - R7
@@ -81,12 +83,14 @@ with estimated wire loads.
      - An npn sink under a follower saturates at the slow_cold trough.
      - moderate
      - nmos sinks, 3.2 mA a side.
-     - osc prints sink_vds_min_mv (480 mV at slow_cold).
+     - osc prints sink_vds_min_mv (471 mV at slow_cold).
    * - R10
      - A 0.5 ps step reads frequency low by about 0.26 %.
      - moderate
-     - Frequency-bearing runs use a 0.2 ps step.
-     - halfstep bench at tt, recorded in the run records.
+     - Frequency-bearing runs use a 0.1 ps step: with the kit's devices the
+       bias is larger than (w h)^2/12 (section 2).
+     - halfstep bench at tt, recorded in the run records; the residual bias
+       is on the pending list.
    * - R11
      - Route loads would leave the netlist with the core's wire loads.
      - moderate
@@ -120,12 +124,20 @@ Both cases held for the plan as it stood.
 
 R13, series R and L of the routes. ymargin was run with the routes' R and L
 set to nearly zero (capacitors kept) and compared with the routes as drawn
-in wires_route.sp. The R and L lower the worst ratio from 2.27 to 2.13 at
-slow_hot (band 3, vtune 0) and from 3.76 to 3.49 at tt, and move the top
-band's small-signal resonance down by 1.7 % at tt (56.54 to 55.57 GHz).
+in wires_route.sp. The R and L lower the worst ratio from 2.23 to 2.09 at
+slow_hot (band 3, vtune 0) and from 3.71 to 3.43 at tt, and move the top
+band's small-signal resonance down by 1.7 % at tt (56.42 to 55.45 GHz).
 Every run now carries them.
 
-R14, the followers' conductance. From the same ymargin run at slow_hot, the
-followers show -0.86 to -1.08 mS differential. Credited to the core, as the
-plan had it, the worst ratio would read 2.30; with their negative
-conductance counted as zero it is 2.13, in band 3 at vtune 0.
+R14, the followers' conductance. From the sign-off run's ymargin at
+slow_hot, the followers show -0.85 to -1.08 mS differential. Credited to the
+core, as the plan had it, the worst ratio would read 2.26; with their
+negative conductance counted as zero it is 2.09, in band 3 at vtune 0.
+
+R10, the step. The halfstep bench runs osc at tt at 0.1 ps and at 0.05 ps.
+On an ideal LC tank with a tanh conductance the gear method's bias falls
+with the square of the step (0.18 %, 0.055 % and 0.023 % at 0.2, 0.1 and
+0.05 ps), but the oscillator's frequency moves by about 0.13 % for each
+halving with either gear or trapezoidal integration. The frequency-bearing
+decks were moved from 0.2 ps to 0.1 ps; the cause of the remaining bias is
+not found yet, and it is on the pending list.

@@ -60,7 +60,29 @@ schematic (kit devices with junction areas, estimated wire loads in
 ip/wires_core.sp and ip/wires_route.sp); none is from a drawn layout or from
 the model. The corner is where the figure is worst.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench | Corner | Status |
+|---|---|---|---|---|---|
+| Negative conductance, -Re Ycore over tank loss, worst band and end | at least 2 | 2.09 | ymargin | slow_hot (band 3, vtune 0) | met |
+| Negative conductance under mismatch, 8 samples | at least 2 | 3.30 | ymargin | tt, sample 6 | met |
+| Start-up, 90 % of final amplitude after enable | at most 2 ns | 1.22 ns | tuning | slow_cold | met |
+| Coverage, lowest frequency | at most 52 GHz | 51.06 GHz | tuning | fast_cold | met |
+| Coverage, highest frequency | at least 56 GHz | 56.76 GHz | tuning | slow_hot | met |
+| Adjacent bands overlap, worst pair | at least 1 MHz | 116 MHz | tuning | slow_hot (bands 2 and 3) | met |
+| Swing into the mixer load | at least 400 mVpp | 622 mVpp | tuning | slow_hot | met |
+| Peak npn13G2 Vce | at most 1.5 V | 1.36 V | stress | fast_cold | met |
+| Peak sg13_lv oxide voltage | at most 1.32 V | 1.26 V | stress | fast_cold | met |
+| Power, oscillating | at most 40 mW | 15.5 mW | osc | tt | met |
+| Band 1 at vtune 0.6 V | 52 to 56 GHz | 55.40 GHz | osc | tt | met |
+| Settled swing, band 1 at vtune 0.6 V | at least 400 mVpp | 717 mVpp | osc | slow_hot | met |
+| Start-up under mismatch, 8 samples | at most 2 ns | 1.08 ns | osc | tt, sample 2 | met |
+| Phase noise at 1 MHz, model estimate | at most -86 dBc/Hz | not built | pn | tt | open |
+| Model against transient frequency | at most 1 % | not built | model | all | open |
+| Coverage stretch, 50 to 58 GHz | 50 and 58 GHz | 51.06 and 56.76 GHz | tuning | fast_cold, slow_hot | missed (stretch) |
+| Phase noise stretch | at most -92 dBc/Hz | not built | pn | tt | open (stretch) |
+
+The run that made this table was `signoff run signoff/junex.toml`, verdict
+SIGNOFF OPEN: every failed row is on the pending list. It took 6 min 49 s on
+8 cores (30 CPU minutes); doc/records.rst gives each bench's time.
 
 The bench decks are in bench/, with their post scripts; the measurement code
 is the Python package junex/. The start-up of the osc bench at typical is
