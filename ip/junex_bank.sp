@@ -33,7 +33,7 @@ xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u
 .subckt junex_bank_unit tp tn g s vddd vss cu=4.9u
 xcp  tp   d    cap_cmim  w={cu}  l={cu}
 xcn  tn   e    cap_cmim  w={cu}  l={cu}
-xm   d    gg   e    vss  sg13_lv_nmos  w=88u l=0.13u ng=45 as=17.0p ad=17.0p ps=107u pd=107u $ Ron 12 ohm at 0.97 V, ss -20 C: Q 15 at 50 GHz; odd ng keeps d and s alike
+xm   d    gg   e    vss  sg13_lv_nmos  w=88u l=0.13u ng=45 as=17.0p ad=17.0p ps=107u pd=107u $ Ron 14 ohm at 0.97 V gate, ss -20 C: tau 0.67 ps; odd ng keeps d and s alike
 xrg  g    gg   vss  rppd  w=0.5u  l=40u  $ 20 k: gate floats at RF
 xrd  s    d    vss  rppd  w=0.5u  l=40u  $ 20 k: channel bias, under 0.1 mS of loss a side
 xre  s    e    vss  rppd  w=0.5u  l=40u

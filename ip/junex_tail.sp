@@ -8,10 +8,10 @@
 .subckt junex_tail iref en tail vbb vbn vdd vddd vss
 
 * reference and tail
-xqr  iref iref er   vss  npn13G2  Nx=1   $ iref 100 uA, density close to the tail's
+xqr  iref iref er   vss  npn13G2  Nx=1   $ iref 100 uA
 xrr  er   vss  vss  rppd  w=0.5u  l=3.1u $ 1.7 k: 160 mV, sets the ratio with xrt
 xqt  tail iref et   vss  npn13G2  Nx=6   $ 3.3 mA tail; ikf 13.5 mA, and little cje to charge at enable
-xrt  et   vss  vss  rppd  w=16u   l=1.6u $ 30 ohm: 100 mV of degeneration, 35:1 with xrr
+xrt  et   vss  vss  rppd  w=16u   l=1.6u $ 30 ohm: 100 mV of degeneration, 33:1 with xrr
 
 * vbb: a fixed share of vdd, in power-down too, so no npn is left with its
 * collector at vdd and its emitter at vss
@@ -20,7 +20,7 @@ xrv2 vbb  vss  vss  rppd  w=1u    l=73u
 xcvb vbb  vss  cap_cmim  w=18u  l=18u    $ 490 fF: holds vbb at the second harmonic
 
 * vbn for the follower sinks
-xrn  vdd  vbn  vss  rppd  w=0.5u  l=16u  $ 8.5 k: about 110 uA into the replica
+xrn  vdd  vbn  vss  rppd  w=0.5u  l=16u  $ 8.5 k: about 95 uA into the replica at tt
 xmn  vbn  vbn  vss  vss  sg13_lv_nmos  w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one finger of the sink
 xmnd vbn  enb  vss  vss  sg13_lv_nmos  w=2u   l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ sinks off in power-down
 

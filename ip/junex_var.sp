@@ -6,7 +6,7 @@
 
 .subckt junex_var tp tn vtune vdd vss
 
-* gate bias, vdd/2
+* gate bias
 xrv1 vdd  vg   vss  rppd  w=0.5u  l=55u  $ 0.45 vdd
 xrv2 vg   vss  vss  rppd  w=0.5u  l=45u
 xcvg vg   vss  cap_cmim  w=6u  l=6u
