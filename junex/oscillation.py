@@ -21,6 +21,7 @@ WINDOW = 1e-9
 KICK_SPAN = 10e-12
 SMOOTH = 40e-12
 QUIET_MV = 0.05
+BIASED = 0.3
 
 
 @dataclass
@@ -44,6 +45,12 @@ def analyse(plot, window=WINDOW):
     _check(plot)
     t = plot["time"]
     vout = plot["vout"]
+
+    # a failed operating point starts the transient from zero volts
+    start = min(plot["v(outp)"][0], plot["v(outn)"][0])
+    if start < BIASED:
+        raise MeasureError(f"outputs start at {start:.3g} V, not at their "
+                           f"bias: the operating point did not converge")
 
     # enable, tail and kick timing
     en = plot["v(en)"]

@@ -219,3 +219,13 @@ def test_short_vector_fails(name):
     record[name] = record[name][:-1]
     with pytest.raises(MeasureError):
         analyse(plot(record))
+
+
+def test_run_from_unconverged_operating_point_fails():
+    record = vectors()
+    for name in ("v(outp)", "v(outn)"):
+        record[name] = record[name].copy()
+        record[name][:100] = np.linspace(0, COMMON, 100)
+    with pytest.raises(MeasureError, match="operating point"):
+        analyse(plot(record))
+
