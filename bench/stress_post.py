@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from junex.errors import MeasureError
 from junex.flatten import devices
+from junex.oscillation import BIASED
 from junex.raw import read_raw, select
 from junex.report import emit, fail
 from junex.stress import peak_vce, peak_vox
@@ -31,6 +32,11 @@ def main():
         for case in CASES:
             plot = select(read_raw(run / f"stress_{case}.raw"), "tran")
             t = plot["time"]
+            start = min(plot["v(outp)"][0], plot["v(outn)"][0])
+            if start < BIASED:
+                raise MeasureError(f"run {case}: outputs start at {start:.3g} V, "
+                                   f"not at their bias: the operating point "
+                                   f"did not converge")
 
             def volts(net):
                 return t * 0 if net == "0" else plot[f"v({net})"]

@@ -137,7 +137,7 @@ negative conductance counted as zero it is 2.09, in band 3 at vtune 0.
 R10, the step. The halfstep bench runs osc at tt at 0.1 ps and at 0.05 ps.
 On an ideal LC tank with a tanh conductance the gear method's bias falls
 with the square of the step (0.18 %, 0.055 % and 0.023 % at 0.2, 0.1 and
-0.05 ps), but the oscillator's frequency moves by about 0.13 % for each
-halving with either gear or trapezoidal integration. The frequency-bearing
+0.05 ps), but the oscillator's frequency moves by 0.11 to 0.19 % for each
+halving from 0.2 ps down, with gear or trapezoidal integration. The frequency-bearing
 decks were moved from 0.2 ps to 0.1 ps; the cause of the remaining bias is
 not found yet, and it is on the pending list.

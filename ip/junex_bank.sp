@@ -2,9 +2,10 @@
 * junex_bank.sp  2-bit switched cap_cmim coarse bank
 * ---------------------------------------------------------------------------
 * Three units, one on b0 and two on b1; the b0 unit is larger, so that band 1
-* sits low enough for mid tuning to land inside the band at typical. An on switch has its drain and
-* source near vss and its gate at 0.9 of the bit; an off switch has them at
-* about 0.5 V and its gate at vss, so neither sees 1.32 V across the oxide.
+* sits low enough for mid tuning to land inside the band at typical. An on
+* switch has its drain and source near vss and its gate at 0.9 of the bit; an
+* off switch has them at about 0.5 V and its gate at vss, so neither sees
+* 1.32 V across the oxide.
 
 .subckt junex_bank tp tn b0 b1 vddd vss
 
@@ -15,7 +16,7 @@ xr1a b1   g1   vss  rppd  w=0.5u  l=10u
 xr1b g1   vss  vss  rppd  w=0.5u  l=90u
 
 * channel bias, inverted bit
-xi0  s0   g0   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi0  s0   g0   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the channel bias to about 30 mV against 35 k
 xu0  vddd s0   vss  rppd  w=0.5u  l=67u  $ 35 k over 25 k: 0.42 vddd when off
 xd0  s0   vss  vss  rppd  w=0.5u  l=48u
 xi1  s1   g1   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -23,8 +24,8 @@ xu1  vddd s1   vss  rppd  w=0.5u  l=67u
 xd1  s1   vss  vss  rppd  w=0.5u  l=48u
 
 * units
-xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.45u  $ 45 fF a side: 4.6 % step
-xub  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u   $ 36 fF a side: 4 % step
+xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.45u  $ 45 fF a side: band 0 to 1 is 4.8 % at tt
+xub  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u   $ 36 fF a side; b1 switches two
 xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u
 
 .ends junex_bank

@@ -9,17 +9,17 @@
 * gate bias
 xrv1 vdd  vg   vss  rppd  w=0.5u  l=55u  $ 0.45 vdd
 xrv2 vg   vss  vss  rppd  w=0.5u  l=45u
-xcvg vg   vss  cap_cmim  w=6u  l=6u
+xcvg vg   vss  cap_cmim  w=6u  l=6u      $ 55 fF: holds vg at the second harmonic
 
 * coupling and varactors
 xcp  tp   gp   cap_cmim  w=8.2u  l=8.2u  $ 100 fF: keeps 26 fF of the 13 to 60 fF varactor
 xcn  tn   gn   cap_cmim  w=8.2u  l=8.2u
 xmp  vtune gp vtune vss sg13_lv_nmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 60 fF inverted, 13 fF depleted
 xmn  vtune gn vtune vss sg13_lv_nmos w=10u l=0.5u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
-xrgp vg   gp   vss  rppd  w=0.5u  l=40u  $ 20 k
+xrgp vg   gp   vss  rppd  w=0.5u  l=40u  $ 20 k: about 0.03 mS of loss a side through xcp
 xrgn vg   gn   vss  rppd  w=0.5u  l=40u
 
 * vtune decoupling
-xcvt vtune vss cap_cmim  w=10u  l=10u
+xcvt vtune vss cap_cmim  w=10u  l=10u   $ 150 fF: vtune quiet at the second harmonic
 
 .ends junex_var

@@ -9,6 +9,6 @@ even at tt.
 1.5 mS to the coil's 2.6 mS, and Re(y21) falls by a quarter from tt to
 slow_hot.
 
-**Fix.** More current at a lower density and a stronger coupling: Nx = 4 at
-1.7 mA a side with k about 0.8 (150 fF). The worst ratio is now 2.2 at
-slow_hot, band 3, vtune 0.
+**Fix.** A stronger coupling and more current: Nx = 4 at 1.65 mA a side with
+k about 0.8 (150 fF). The worst ratio is now 2.09 at slow_hot, band 3,
+vtune 0 (ymargin, sign-off run).

@@ -9,6 +9,6 @@ off for part of each cycle, so its large-signal capacitance is well under its
 small-signal one; the varactor's effective capacitance also moves with the
 swing.
 
-**Fix.** Ls is set from the tuning transients (47 pH). The small-signal
+**Fix.** Ls is set from the tuning transients (46.3 pH). The small-signal
 resonance is kept for the negative-conductance ratio only, where the
 specification places it.

@@ -14,4 +14,5 @@ and the tail's collector node drags it through the tail's Miller capacitance.
 **Fix.** The clamp is a diode-connected nmos from the mirror node to the dump
 switch, which keeps its full gate drive: the node sits near the nmos
 threshold in power-down, the tail is off, and only 0.4 V is left to charge.
-The tail reaches 90 % 0.39 ns after en at slow_cold (osc).
+The tail reaches 90 % 0.35 ns after en at slow_cold and 0.36 ns at
+slow_hot (osc, sign-off run).

@@ -9,5 +9,5 @@ source areas differed and the enable step itself had a differential part.
 
 **Fix.** Odd finger counts (45) make the switch symmetric. Numerical noise
 still seeds the top band at high gain now and then; the kick's own step is
-then judged only when the tank is quiet (under 0.5 mV) before it, and the
+then judged only when the tank is quiet (under 0.05 mV) before it, and the
 tank voltage before the kick is printed with it.
