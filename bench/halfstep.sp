@@ -1,7 +1,8 @@
-* halfstep: osc at the 0.1 ps step and at half of it
+* halfstep: osc at falling steps, under gear and trapezoidal integration
 * ---------------------------------------------------------------------------
 * Integration reads the frequency low by a bias that falls with the step;
-* this run shows what the 0.1 ps step of the frequency-bearing decks costs.
+* these runs show what the 0.1 ps step of the frequency-bearing decks costs,
+* and which method converges first.
 * ---------------------------------------------------------------------------
 
 .include junex_tb.sp
@@ -11,7 +12,29 @@
 
 .control
 set num_threads=1
-foreach step 0.1p 0.05p
+foreach case 1 2 3 4 5
+  if $case < 4
+    option method=gear
+    set method = gear
+  else
+    option method=trap
+    set method = trap
+  end
+  if $case = 1
+    set step = 0.1p
+  end
+  if $case = 2
+    set step = 0.05p
+  end
+  if $case = 3
+    set step = 0.025p
+  end
+  if $case = 4
+    set step = 0.1p
+  end
+  if $case = 5
+    set step = 0.05p
+  end
   reset
   save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xcore.xtail.et) v(en) v(vdd) v(vddd) v(en_s) v(b0_s) v(b1_s) v(vt_s) i(vdd) i(vddd) i(ven) i(vb0) i(vb1) i(vvt) i(vkick)
   tran $step 3.5n 0 $step
@@ -20,7 +43,7 @@ foreach step 0.1p 0.05p
   let tail = 1*v(xdut.xcore.xtail.et)
   let kick = 1*i(vkick)
   let power = -(v(vdd)*i(vdd) + v(vddd)*i(vddd) + v(en_s)*i(ven) + v(b0_s)*i(vb0) + v(b1_s)*i(vb1) + v(vt_s)*i(vvt))
-  write halfstep_{$step}.raw vout vtank tail kick v(en) v(outp) v(outn) power
+  write halfstep_{$method}_{$step}.raw vout vtank tail kick v(en) v(outp) v(outn) power
   destroy all
 end
 .endc

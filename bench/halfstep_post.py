@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# bench/halfstep_post.py  frequency at the step and at half the step
+# bench/halfstep_post.py  frequency and swing at each method and step
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -12,16 +12,25 @@ from junex.oscillation import analyse
 from junex.raw import read_raw, select
 from junex.report import emit, fail
 
+RUNS = [("gear", "0.1p"), ("gear", "0.05p"), ("gear", "0.025p"),
+        ("trap", "0.1p"), ("trap", "0.05p")]
+FINEST = ("gear", "0.025p")
+
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     try:
-        full = analyse(select(read_raw(run / "halfstep_0.1p.raw"), "tran"))
-        half = analyse(select(read_raw(run / "halfstep_0.05p.raw"), "tran"))
-        emit("f_step_ghz", full.f_ghz)
-        emit("f_half_step_ghz", half.f_ghz)
-        emit("f_shift_pct", (full.f_ghz / half.f_ghz - 1) * 100)
-        emit("swing_shift_pct", (full.swing_mvpp / half.swing_mvpp - 1) * 100)
+        results = {}
+        for method, step in RUNS:
+            path = run / f"halfstep_{method}_{step}.raw"
+            results[method, step] = analyse(select(read_raw(path), "tran"))
+        finest = results[FINEST]
+        for (method, step), result in results.items():
+            tag = f"{method}_{step[:-1].replace('.', 'p')}ps"
+            emit(f"f_{tag}_ghz", result.f_ghz)
+            emit(f"f_{tag}_shift_pct", (result.f_ghz / finest.f_ghz - 1) * 100)
+            emit(f"swing_{tag}_shift_pct",
+                 (result.swing_mvpp / finest.swing_mvpp - 1) * 100)
     except (MeasureError, OSError) as error:
         fail(f"halfstep: {error}")
 

@@ -10,6 +10,7 @@
 .include ../ip/junex_coil.sp
 .include ../ip/wires_core.sp
 .include ../ip/wires_route.sp
+.include ../ip/wires_drawn.sp
 
 * supplies
 vdd   vdd   0  {vdd}

@@ -1,12 +1,12 @@
-* stress: peak npn Vce and sg13_lv oxide voltage through every mode
+* stress: the oscillator, its pins and the kicks of the stress runs
 * ---------------------------------------------------------------------------
-* Nine transients, each from a converged operating point in power-down:
-* every band at both tuning ends (enable at 0.3 ns, 4.5 ns long: the peaks
-* settle with the bias nodes, about 0.65 ns), then one
-* run in band 0 at vtune 0.6 V that changes to band 1 at 2.0 ns, powers down
-* at 3.0 ns and enables again at 3.8 ns. A kick follows each enable. vtune
-* is static in every run, as a tuning loop moves it far slower than these
-* runs.
+* Each run starts from a converged operating point in power-down: every band
+* at both tuning ends (enable at 0.3 ns, 4.5 ns long: the peaks settle with
+* the bias nodes, about 0.65 ns), and one run in band 0 at vtune 0.6 V that
+* changes to band 1 at 2.0 ns, powers down at 3.0 ns and enables again at
+* 3.8 ns. A kick follows each enable by 0.7 ns. vtune is static in every run, as a
+* tuning loop moves it far slower than these runs. bench/stress.py writes
+* the control blocks and runs the decks, one band a deck.
 * ---------------------------------------------------------------------------
 
 .include junex_tb.sp
@@ -24,40 +24,5 @@ vvt   vt_s  0  {vtn}
 rvt   vt_s  vtune 100
 
 * kick after each enable
-ikick xdut.cp kick pwl(0 0 0.9n 0 0.902n 3u 0.907n 3u 0.909n 0 4.4n 0 4.402n {change*3u} 4.407n {change*3u} 4.409n 0)
+ikick xdut.cp kick pwl(0 0 1.0n 0 1.002n 3u 1.007n 3u 1.009n 0 4.5n 0 4.502n {change*3u} 4.507n {change*3u} 4.509n 0)
 vkick kick  xdut.cn 0
-
-.control
-set num_threads=1
-foreach band 0 1 2 3
-  foreach end 0 1.2
-    alterparam bit0 = 0
-    alterparam bit1 = 0
-    if $band = 1
-      alterparam bit0 = 1
-    end
-    if $band = 2
-      alterparam bit1 = 1
-    end
-    if $band = 3
-      alterparam bit0 = 1
-      alterparam bit1 = 1
-    end
-    alterparam vtn = $end
-    reset
-    tran 0.4p 4.5n 0 0.4p
-    write stress_b{$band}_v{$end}.raw all
-    destroy all
-  end
-end
-
-* band change and enable toggle
-alterparam bit0 = 0
-alterparam bit1 = 0
-alterparam vtn = 0.6
-alterparam change = 1
-reset
-tran 0.4p 5.5n 0 0.4p
-write stress_change.raw all
-.endc
-.end

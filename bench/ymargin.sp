@@ -15,6 +15,7 @@
 .include ../ip/junex_coil.sp
 .include ../ip/wires_core.sp
 .include ../ip/wires_route.sp
+.include ../ip/wires_drawn.sp
 
 .param bit0=0 bit1=0 vtn=0 mc=0 mt=0 mf=0
 
@@ -31,12 +32,14 @@ iref2 0     ir2  100u
 * core half
 vcp   pc    0  dc {vdd} ac {mc}
 vcn   nc    0  dc {vdd} ac {mc} 180
-xcc   pc nc vdd vdd vtune b0 b1 en ir1 vbn1 vdd vddd 0 junex_core
+xcc   pcc ncc vdd vdd vtune b0 b1 en ir1 vbn1 vdd vddd 0 junex_core
+xdac  pcc ncc pc nc drawn_active
 
 * tank half
 vtp   pt    0  dc {vdd} ac {mt}
 vtn   nt    0  dc {vdd} ac {mt} 180
-xct   vdd vdd tp tn vtune b0 b1 en ir2 vbn2 vdd vddd 0 junex_core
+xct   vdd vdd tpc tnc vtune b0 b1 en ir2 vbn2 vdd vddd 0 junex_core
+xdat  tpc tnc tp tn drawn_tank
 xwt   tp tn cp cn 0 wire_tank
 xwa   pt nt cp cn 0 wire_active
 xcoil cp cn vdd junex_coil

@@ -13,6 +13,8 @@ from junex.raw import read_raw, select
 from junex.report import emit, fail
 from junex.ymargin import disjoint_halves, margin, worst
 
+import numpy as np
+
 BANDS = (0, 1, 2, 3)
 ENDS = ("0", "1.2")
 PORTS = {"core": ("pc", "nc"), "tank": ("pt", "nt"), "follower": ("pf", "nf")}
@@ -22,25 +24,32 @@ QUIET = ("0", "vdd", "vddd", "en", "b0", "b1", "vtune", "ir1", "ir2",
 
 
 def main():
+    """ymargin, or with 'core' the core bench, which has no follower half."""
+    bench = sys.argv[1] if len(sys.argv) > 1 else "ymargin"
+    ports = {name: pins for name, pins in PORTS.items()
+             if bench == "ymargin" or name != "follower"}
     run = Path(os.environ["SIGNOFF_DIR"])
     try:
 
         # halves share no instance
         deck = (run / "run.sp").read_text()
-        halves = {name: reached(deck, ports, QUIET)
-                  for name, ports in PORTS.items()}
-        disjoint_halves(halves["core"], halves["tank"])
-        disjoint_halves(halves["core"], halves["follower"])
-        disjoint_halves(halves["tank"], halves["follower"])
+        halves = {name: reached(deck, pins, QUIET)
+                  for name, pins in ports.items()}
+        names = sorted(halves)
+        for i, first in enumerate(names):
+            for second in names[i + 1:]:
+                disjoint_halves(halves[first], halves[second])
 
         # margin in every band and at both ends
         results = {}
         for band in BANDS:
             for end in ENDS:
-                plot = select(read_raw(run / f"ymargin_b{band}_v{end}.raw"), "ac")
+                plot = select(read_raw(run / f"{bench}_b{band}_v{end}.raw"), "ac")
+                follower = (plot["yfollower"] if "follower" in ports
+                            else np.zeros_like(plot["ycore"]))
                 results[(band, float(end))] = margin(
                     plot["frequency"], plot["ycore"], plot["ytank"],
-                    plot["yfollower"], band=SWEEP)
+                    follower, band=SWEEP)
         (band, end), least = worst(results)
 
         emit("gneg_ratio_min", least.ratio)
@@ -55,7 +64,7 @@ def main():
         for (band, end), result in sorted(results.items()):
             emit(f"gneg_ratio_b{band}_{'lo' if end == 0 else 'hi'}", result.ratio)
     except (MeasureError, OSError) as error:
-        fail(f"ymargin: {error}")
+        fail(f"{bench}: {error}")
 
 
 if __name__ == "__main__":

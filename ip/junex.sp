@@ -3,7 +3,9 @@
 * ---------------------------------------------------------------------------
 
 .subckt junex outp outn vtune b0 b1 en iref vdd vddd vss
-xcore ap an tp tn vtune b0 b1 en iref vbn vdd vddd vss junex_core
+xcore ac anc tc tnc vtune b0 b1 en iref vbn vdd vddd vss junex_core
+xda   ac anc ap an drawn_active
+xdt   tc tnc tp tn drawn_tank
 xcoil cp cn vdd junex_coil
 xbuf  bp bn outp outn vbn vdd vss junex_buf
 xwa   ap an cp cn vss wire_active

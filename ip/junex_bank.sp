@@ -24,9 +24,9 @@ xu1  vddd s1   vss  rppd  w=0.5u  l=67u
 xd1  s1   vss  vss  rppd  w=0.5u  l=48u
 
 * units
-xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.45u  $ 45 fF a side: band 0 to 1 is 4.8 % at tt
-xub  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u   $ 36 fF a side; b1 switches two
-xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u
+xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.1u   $ 39 fF a side: a little over b1, so band 1 at mid tuning sits under 56 GHz at tt
+xub  tp tn g1 s1 vddd vss junex_bank_unit cu=5.0u   $ 37.5 fF a side; b1 switches two: even steps and overlaps
+xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=5.0u
 
 .ends junex_bank
 
@@ -34,7 +34,7 @@ xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=4.9u
 .subckt junex_bank_unit tp tn g s vddd vss cu=4.9u
 xcp  tp   d    cap_cmim  w={cu}  l={cu}
 xcn  tn   e    cap_cmim  w={cu}  l={cu}
-xm   d    gg   e    vss  sg13_lv_nmos  w=88u l=0.13u ng=45 as=17.0p ad=17.0p ps=107u pd=107u $ Ron 14 ohm at 0.97 V gate, ss -20 C: tau 0.67 ps; odd ng keeps d and s alike
+xm   d    gg   e    vss  sg13_lv_nmos  w=88.2u l=0.13u ng=45 as=17.0p ad=17.0p ps=107u pd=107u $ Ron 14 ohm at 0.97 V gate, ss -20 C: tau 0.67 ps; odd ng keeps d and s alike
 xrg  g    gg   vss  rppd  w=0.5u  l=40u  $ 20 k: gate floats at RF
 xrd  s    d    vss  rppd  w=0.5u  l=40u  $ 20 k: channel bias, under 0.1 mS of loss a side
 xre  s    e    vss  rppd  w=0.5u  l=40u

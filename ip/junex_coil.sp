@@ -5,7 +5,7 @@
 * Q 13.9 at 50 GHz and 16.1 at 58 GHz.
 
 .subckt junex_coil cp cn ct
-.param ls=46.3p
+.param ls=42.5p
 l1   cp   m1   {ls}                      $ 46.3 pH a side: sets the band centre, see the capacitance budget
 r1   m1   ct   {6.2831853*54e9*ls/15}
 l2   cn   m2   {ls}

@@ -12,8 +12,8 @@ xq1  ap  b1  tail  vss  npn13G2  Nx=4    $ 1.65 mA: ratio 2.1 at slow_hot, Vce u
 xq2  an  b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * cross coupling
-xcc1 an  b1  cap_cmim  w=10u  l=10u      $ 150 fF against 30 fF at the base: k about 0.8
-xcc2 ap  b2  cap_cmim  w=10u  l=10u      $ same as xcc1
+xcc1 an  b1  cap_cmim  w=12u  l=12u      $ 215 fF against 30 fF at the base: k about 0.88
+xcc2 ap  b2  cap_cmim  w=12u  l=12u      $ same as xcc1
 
 * base bias
 xrb1 vbb b1  vss  rppd  w=0.5u  l=7.7u   $ 4 k: loss k^2/(2 rb) under 0.1 mS, 20 mV drop at 5 uA base current

@@ -9,9 +9,15 @@
 
 * reference and tail
 xqr  iref iref er   vss  npn13G2  Nx=1   $ iref 100 uA
-xrr  er   vss  vss  rppd  w=0.5u  l=3.1u $ 1.7 k: 160 mV, sets the ratio with xrt
-xqt  tail iref et   vss  npn13G2  Nx=6   $ 3.3 mA tail; ikf 13.5 mA, and little cje to charge at enable
-xrt  et   vss  vss  rppd  w=16u   l=1.6u $ 30 ohm: 100 mV of degeneration, 33:1 with xrr
+xrr  er   vss  vss  rppd  w=0.5u  l=3.4u $ 1.9 k: sets the ratio with xrt
+xqt  tail iref et   vss  npn13G2  Nx=8   $ 3.8 mA tail at tt; ikf 18 mA
+xrt  et   vss  vss  rppd  w=32u   l=1.6u $ 15 ohm: 60 mV of degeneration
+
+* corner steal: takes more of iref where the nmos is fast, vdd high or the
+* die cold, so the tail rises toward slow_hot and falls toward fast_cold
+xrs1 vdd  gs   vss  rppd  w=0.5u  l=30u  $ 0.7 vdd: above the nmos zero-TC point
+xrs2 gs   vss  vss  rppd  w=0.5u  l=70u
+xms  iref gs   vss  vss  sg13_lv_nmos  w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 40 uA of iref at tt
 
 * vbb: a fixed share of vdd, in power-down too, so no npn is left with its
 * collector at vdd and its emitter at vss

@@ -1,14 +1,14 @@
 * ---------------------------------------------------------------------------
 * junex_var.sp  sg13_lv_nmos inversion varactors for fine tuning
 * ---------------------------------------------------------------------------
-* Gate at 0.45 vdd through rg, channel at vtune: frequency rises with vtune.
+* Gate at 0.4 vdd through rg, channel at vtune: frequency rises with vtune.
 * The low gate bias leaves room for the gate swing under the oxide limit.
 
 .subckt junex_var tp tn vtune vdd vss
 
 * gate bias
-xrv1 vdd  vg   vss  rppd  w=0.5u  l=55u  $ 0.45 vdd
-xrv2 vg   vss  vss  rppd  w=0.5u  l=45u
+xrv1 vdd  vg   vss  rppd  w=0.5u  l=60u  $ 0.4 vdd: gate peak against the substrate under 1.32 V at fast_cold
+xrv2 vg   vss  vss  rppd  w=0.5u  l=40u
 xcvg vg   vss  cap_cmim  w=6u  l=6u      $ 55 fF: holds vg at the second harmonic
 
 * coupling and varactors

@@ -21,6 +21,7 @@ WINDOW = 1e-9
 KICK_SPAN = 10e-12
 SMOOTH = 40e-12
 QUIET_MV = 0.05
+RISE = 1e-3
 BIASED = 0.3
 
 
@@ -67,8 +68,9 @@ def analyse(plot, window=WINDOW):
     if t_kick < t_tail:
         raise MeasureError(f"kick at {t_kick * 1e9:.3f} ns comes before the "
                            f"tail reaches 90 % at {t_tail * 1e9:.3f} ns")
-    prekick_mv = _before(t, plot["vtank"], t_kick) * 1e3
-    kick_mv = _kick_step(t, plot["vtank"], t_kick) * 1e3
+    t_rise = _first_rise(t, kick)
+    prekick_mv = _before(t, plot["vtank"], t_rise) * 1e3
+    kick_mv = _kick_step(t, plot["vtank"], t_rise) * 1e3
     if prekick_mv < QUIET_MV and kick_mv > 1.0:
         raise MeasureError(f"kick leaves {kick_mv:.3g} mV, over 1 mV")
 
@@ -119,10 +121,19 @@ def _smoothed(t, v, span):
     return np.interp(t, grid, total / count)
 
 
-def _before(t, vtank, t_kick):
-    """Tank amplitude just before the kick: above QUIET_MV the enable itself
-    has seeded the oscillation and the kick's own step cannot be told apart."""
-    span = (t >= t_kick - KICK_SPAN) & (t < t_kick)
+def _first_rise(t, kick):
+    """Time of the last sample at rest before the kick current rises."""
+    moving = np.flatnonzero(kick > RISE * kick.max())
+    if moving[0] == 0:
+        raise MeasureError("kick current flows from the first sample")
+    return t[moving[0] - 1]
+
+
+def _before(t, vtank, t_rise):
+    """Tank amplitude up to the kick's first rise: above QUIET_MV the enable
+    itself has seeded the oscillation and the kick's own step cannot be told
+    apart."""
+    span = (t >= t_rise - KICK_SPAN) & (t <= t_rise)
     if not np.any(span):
         raise MeasureError("no samples before the kick")
     return np.abs(vtank[span]).max()

@@ -43,7 +43,8 @@ def ninety(final=AMPLITUDE, first=FIRST):
     return np.log(k / (1 / 0.81 - 1)) / (2 * SIGMA)
 
 
-def vectors(enable=ENABLE, kick=KICK, step=0.4e-3, seed=0.0, tail=TAIL):
+def vectors(enable=ENABLE, kick=KICK, step=0.4e-3, seed=0.0, tail=TAIL,
+            rise=0.0):
     """One record: tail follows en, the kick steps the tank, vout grows."""
     half = enable + RAMP / 2
     en = 1.2 * np.clip((T - enable) / RAMP, 0, 1)
@@ -53,7 +54,8 @@ def vectors(enable=ENABLE, kick=KICK, step=0.4e-3, seed=0.0, tail=TAIL):
     ripple = 1 + 0.1 * np.sin(2 * np.pi * 2 * F * T)
 
     # kick and its tank step
-    pulse = np.where((T >= kick) & (T < kick + KICK_WIDTH), 6e-6, 0.0)
+    front = np.clip((T - kick) / rise, 0, 1) if rise else (T >= kick)
+    pulse = np.where(T < kick + KICK_WIDTH, 6e-6 * front, 0.0)
     charge = step * np.clip((T - kick) / KICK_WIDTH, 0, 1)
 
     # tank and output
@@ -146,6 +148,20 @@ def test_seeded_tank_reports_prekick_not_kick():
     result = analyse(plot(vectors(step=3e-3, seed=2e-3)))
     assert result.prekick_mv == pytest.approx(2.0, rel=1e-2)
     assert result.kick_mv > 1.0
+
+
+def test_prekick_window_ends_at_the_kicks_first_rise():
+    # the tank charges from the kick's first rise, 1 ps before its 50 % point
+    result = analyse(plot(vectors(rise=2e-12)))
+    assert result.prekick_mv == 0.0
+    assert result.kick_mv == pytest.approx(0.4, rel=0.01)
+
+
+def test_kick_flowing_from_the_start_fails():
+    record = vectors()
+    record["kick"][0] = 6e-6
+    with pytest.raises(MeasureError, match="first sample"):
+        analyse(plot(record))
 
 
 def test_tank_below_quiet_level_still_checks_kick():
