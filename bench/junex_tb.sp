@@ -8,7 +8,6 @@
 .include ../ip/junex.sp
 .include ../ip/junex_core.sp
 .include ../ip/junex_coil.sp
-.include ../ip/wires_core.sp
 .include ../ip/wires_route.sp
 .include ../ip/wires_drawn.sp
 

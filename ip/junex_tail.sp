@@ -5,7 +5,7 @@
 * nmos diode, which holds the mirror node near its threshold: the tail and the sink
 * bias are off and iref keeps flowing. Enable then charges only the last 0.4 V.
 
-.subckt junex_tail iref en tail vbb vbn vdd vddd vss
+.subckt junex_tail iref en tail vbb vbn vdd vddd vss et
 
 * reference and tail
 xqr  iref iref er   vss  npn13G2  Nx=1   $ iref 100 uA
@@ -36,7 +36,8 @@ xre2 eni  vss  vss  rppd  w=0.5u  l=90u
 xmi  enb  eni  vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter pull-down
 xru  vddd enb  vss  rppd  w=0.5u  l=38u  $ 20 k pull-up; with xrd the high level is 0.86 vddd
 xrd  enb  vss  vss  rppd  w=0.5u  l=230u
-xmdd iref iref dmp  vss  sg13_lv_nmos  w=4u   l=0.13u ng=3 as=0.96p ad=0.96p ps=6.77u pd=6.77u $ clamp diode: holds the mirror node near Vth, under the npn turn-on
-xmd  dmp  enb  vss  vss  sg13_lv_nmos  w=2u   l=0.13u ng=3 as=0.48p ad=0.48p ps=4.11u pd=4.11u $ dumps iref in power-down
+xmdd iref iref dmp  vss  sg13_lv_nmos  w=3.99u l=0.13u ng=3 as=0.958p ad=0.958p ps=6.75u pd=6.75u $ clamp diode: holds the mirror node near Vth, under the npn turn-on
+xmd  dmp  enb  vss  vss  sg13_lv_nmos  w=2.01u l=0.13u ng=3 as=0.482p ad=0.482p ps=4.13u pd=4.13u $ dumps iref in power-down
 
+* et is a port so that benches reach the tail emitter as a net of the core
 .ends junex_tail
