@@ -5,10 +5,14 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 CONFIG := signoff/junex.toml
+CORE   := signoff/junex_core.toml
 SIM    := build/signoff/junex.sim
+LAYOUT := build/layout
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: setup run test switch captable halfstep
+.PHONY: setup gds layout run test switch captable halfstep crossings mismatch
 
 # python environment
 $(BIN)/activate: requirements.txt
@@ -18,14 +22,29 @@ $(BIN)/activate: requirements.txt
 
 setup: $(BIN)/activate
 
+# the drawn core: npn cells from the kit's PCell, then Magic
+gds:
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/junex_core.gds $(LAYOUT)/junex_core.spice
+	$(PYTHON_EXE) layout/npn_cells.py $(LAYOUT)/npn 4 8
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/junex_core.tcl > $(LAYOUT)/magic.log 2>&1
+	@if grep -q "^Error\|error:\|invalid command\|can't read" $(LAYOUT)/magic.log || [ ! -s $(LAYOUT)/junex_core.gds ]; then \
+		cat $(LAYOUT)/magic.log; echo "error: Magic did not draw junex_core" >&2; exit 1; fi
+
+# the simulated netlist: signoff's extraction with the MOS fingers merged
+layout: setup gds
+	signoff extract $(CORE) junex_core -D merged=
+	python3 -m junex.merge build/extracted/junex_core.spice $(LAYOUT)/junex_core.spice
+
 # the whole oscillator at typical, and the start-up plot
-run: setup
+run: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 	python3 bench/plot_startup.py $(SIM).osc/spec/osc/tt/osc.raw doc/startup.png
 
 # measurement tests, then the sign-off
-test: setup
+test: layout
 	python3 -m pytest -q
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -42,3 +61,22 @@ captable: setup
 halfstep: setup
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 	signoff sim $(CONFIG) halfstep --corner tt --samples 0
+
+# the crossings of the ranges, and iref 10 % off at the hot and cold ends
+CROSSINGS := ss_bcs_hot ff_wcs_cold ff_low_hot vdd_high_vddd_low vdd_low_vddd_high
+crossings: layout
+	for corner in $(CROSSINGS); do \
+		for bench in ymargin osc; do \
+			signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done
+	for corner in slow_hot fast_cold; do \
+		for bench in ymargin osc; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at iref=90u,110u || exit 1; \
+		done; \
+	done
+
+# mismatch at the hot corner, where the ratio is least
+mismatch: layout
+	signoff sim $(CONFIG) ymargin --corner slow_hot --samples 8
+	signoff sim $(CONFIG) osc --corner slow_hot --samples 8

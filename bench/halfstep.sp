@@ -12,29 +12,10 @@
 
 .control
 set num_threads=1
-foreach case 1 2 3 4 5
-  if $case < 4
-    option method=gear
-    set method = gear
-  else
-    option method=trap
-    set method = trap
-  end
-  if $case = 1
-    set step = 0.1p
-  end
-  if $case = 2
-    set step = 0.05p
-  end
-  if $case = 3
-    set step = 0.025p
-  end
-  if $case = 4
-    set step = 0.1p
-  end
-  if $case = 5
-    set step = 0.05p
-  end
+
+* gear, as the frequency-bearing decks
+option method=gear
+foreach step 0.1p 0.05p 0.025p
   reset
   save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xcore.et) v(en) v(vdd) v(vddd) v(en_s) v(b0_s) v(b1_s) v(vt_s) i(vdd) i(vddd) i(ven) i(vb0) i(vb1) i(vvt) i(vkick)
   tran $step 3.5n 0 $step
@@ -43,7 +24,22 @@ foreach case 1 2 3 4 5
   let tail = 1*v(xdut.xcore.et)
   let kick = 1*i(vkick)
   let power = -(v(vdd)*i(vdd) + v(vddd)*i(vddd) + v(en_s)*i(ven) + v(b0_s)*i(vb0) + v(b1_s)*i(vb1) + v(vt_s)*i(vvt))
-  write halfstep_{$method}_{$step}.raw vout vtank tail kick v(en) v(outp) v(outn) power
+  write halfstep_gear_{$step}.raw vout vtank tail kick v(en) v(outp) v(outn) power
+  destroy all
+end
+
+* trapezoidal
+option method=trap
+foreach step 0.1p 0.05p
+  reset
+  save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xcore.et) v(en) v(vdd) v(vddd) v(en_s) v(b0_s) v(b1_s) v(vt_s) i(vdd) i(vddd) i(ven) i(vb0) i(vb1) i(vvt) i(vkick)
+  tran $step 3.5n 0 $step
+  let vout = v(outp) - v(outn)
+  let vtank = v(xdut.cp) - v(xdut.cn)
+  let tail = 1*v(xdut.xcore.et)
+  let kick = 1*i(vkick)
+  let power = -(v(vdd)*i(vdd) + v(vddd)*i(vddd) + v(en_s)*i(ven) + v(b0_s)*i(vb0) + v(b1_s)*i(vb1) + v(vt_s)*i(vvt))
+  write halfstep_trap_{$step}.raw vout vtank tail kick v(en) v(outp) v(outn) power
   destroy all
 end
 .endc

@@ -16,7 +16,8 @@ vdd   vdd   0  {vdd}
 vddd  vddd  0  {vddd}
 
 * reference, 1 Mohm output resistance
-iref  vdd   iref  100u
+.param iref=100u
+iref  vdd   iref  {iref}
 riref vdd   iref  1meg
 
 * oscillator

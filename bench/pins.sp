@@ -7,7 +7,7 @@
 * slow_hot, the latest).
 * ---------------------------------------------------------------------------
 
-.param bit0=0 bit1=0 vtn=0 tkick=1.0n
+.param bit0=0 bit1=0 vtn=0 tkick=1.45n
 
 ven   en_s  0  pwl(0 0 0.3n 0 0.33n {vddd})
 ren   en_s  en 100

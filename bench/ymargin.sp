@@ -16,7 +16,7 @@
 .include ../ip/wires_route.sp
 .include ../ip/wires_drawn.sp
 
-.param bit0=0 bit1=0 vtn=0 mc=0 mt=0 mf=0
+.param bit0=0 bit1=0 vtn=0 mc=0 mt=0 mf=0 iref=100u
 
 * supplies and static pins
 vdd   vdd   0  {vdd}
@@ -25,8 +25,8 @@ ven   en    0  {vddd}
 vb0   b0    0  {bit0*vddd}
 vb1   b1    0  {bit1*vddd}
 vtune vtune 0  {vtn}
-iref1 0     ir1  100u
-iref2 0     ir2  100u
+iref1 0     ir1  {iref}
+iref2 0     ir2  {iref}
 
 * core half
 vcp   pc    0  dc {vdd} ac {mc}

@@ -24,8 +24,8 @@ xu1  vddd s1   vss  rppd  w=0.5u  l=67u
 xd1  s1   vss  vss  rppd  w=0.5u  l=48u
 
 * units
-xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.1u   $ 39 fF a side: a little over b1, so band 1 at mid tuning sits under 56 GHz at tt
-xub  tp tn g1 s1 vddd vss junex_bank_unit cu=5.0u   $ 37.5 fF a side; b1 switches two: even steps and overlaps
+xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.0u   $ 37.5 fF a side; equal units, so every band step is one unit
+xub  tp tn g1 s1 vddd vss junex_bank_unit cu=5.0u   $ b1 switches two units
 xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=5.0u
 
 .ends junex_bank
@@ -34,7 +34,7 @@ xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=5.0u
 .subckt junex_bank_unit tp tn g s vddd vss cu=4.9u
 xcp  tp   d    cap_cmim  w={cu}  l={cu}
 xcn  tn   e    cap_cmim  w={cu}  l={cu}
-xm   d    gg   e    vss  sg13_lv_nmos  w=88.2u l=0.13u ng=45 as=17.0p ad=17.0p ps=107u pd=107u $ Ron 14 ohm at 0.97 V gate, ss -20 C: tau 0.67 ps; odd ng keeps d and s alike
+xm   d    gg   e    vss  sg13_lv_nmos  w=45.08u l=0.13u ng=23 as=8.9p ad=8.9p ps=55u pd=55u $ Ron 28 ohm at 0.97 V gate, ss -20 C; the finger metal adds 0.34 fF per um across d and e; odd ng keeps d and s alike
 xrg  g    gg   vss  rppd  w=0.5u  l=40u  $ 20 k: gate floats at RF
 xrd  s    d    vss  rppd  w=0.5u  l=40u  $ 20 k: channel bias, under 0.1 mS of loss a side
 xre  s    e    vss  rppd  w=0.5u  l=40u

@@ -3,21 +3,27 @@
 * ---------------------------------------------------------------------------
 * The core's extraction is capacitance only, so the series R and L of its
 * tank wiring are kept here, in every run, between the core's tank pins and
-* the routes. Each is a TopMetal1 strap over a via stack from the device
-* terminal; L about 0.4 pH/um a side for a close differential pair.
+* the routes. Lengths are those of layout/junex_core.tcl; sheet resistance
+* 18 mohm/sq for TopMetal1 and 11 mohm/sq for TopMetal2; L about 0.4 pH/um a
+* side for the close differential pair of straps.
 
-* pair collectors to ap/an
+* pair collectors to ap/an: via arrays Metal1 to TopMetal1 (60 cuts a level),
+* 15 um of 4 um TopMetal1 15 um apart (0.4 pH/um), TopVia2, then 57 um of
+* 4.9 um TopMetal2, the two straps 2 um apart (0.22 pH/um)
 .subckt drawn_active ac anc ap an
-r1   ac   m1   0.30                      $ 15 um of 4 um TopMetal1 (0.07 ohm), via arrays Metal1 to TopMetal1
-l1   m1   ap   5p
-r2   anc  m2   0.30
-l2   m2   an   5p
+r1   ac   m1   0.5                       $ vias 0.3, TopMetal1 0.07, TopMetal2 0.13
+l1   m1   ap   18p
+r2   anc  m2   0.5
+l2   m2   an   18p
 .ends drawn_active
 
-* bank units and varactors to tp/tn
+* bank units and varactors to tp/tn: a 4 um TopMetal1 bus down each side
+* with straps to the cap plates (0.06 to 0.12 ohm), and the Metal3 straps
+* between each cap and its switch (0.3 to 0.4 ohm, taken at the tank plane
+* in the ratio of the unit's capacitance to the tank's)
 .subckt drawn_tank tc tnc tp tn
-r1   tc   m1   0.15                      $ 5 um TopMetal1 bus, units spread along 60 um: a third of it, lumped
-l1   m1   tp   8p
-r2   tnc  m2   0.15
+r1   tc   m1   0.2
+l1   m1   tp   8p                        $ 4 to 13 pH partial, weighted by the units' share
+r2   tnc  m2   0.2
 l2   m2   tn   8p
 .ends drawn_tank

@@ -228,12 +228,14 @@ proc draw_junex_pt {args} {
     # ---- sizes (schematic values; change here) ----
     set nx_pair 4        ;# xq1, xq2 npn13G2 Nx
     set nx_tail 8        ;# xqt npn13G2 Nx (xqr stays Nx = 1)
-    set w_rt    32.0     ;# xrt rppd w (degeneration) ...
+    set w_rt    48.0     ;# xrt rppd w (degeneration) ...
     set l_rt    1.6
     set n_rt    2        ;# ... drawn as n_rt (1 or 2) equal pieces in parallel
-    set l_rr    3.4      ;# xrr rppd w 0.5
+    set l_rr    4.2      ;# xrr rppd w 0.5
     set l_rb    7.7      ;# xrb1, xrb2 rppd w 0.5
     set cc_wl   12.0     ;# xcc1, xcc2 cap_cmim w = l
+    set w_rc    1.0      ;# xrc1, xrc2 rsil
+    set l_rc    1.6
     set cvb_wl  18.0     ;# xcvb cap_cmim w = l
     # rppd chains, left to right: name w l(schematic) segments
     set chains {
@@ -254,7 +256,7 @@ proc draw_junex_pt {args} {
         xmi  1.0  0.13 1
         xmd  0.67 0.13 3
         xmdd 1.33 0.13 3
-        xms  0.5  2.0  1
+        xms  0.5  1.4  1
     }
     # any of the above may be given as arguments: draw_junex_pt nx_tail 10 w_rt 40
     foreach {k v} $args {
@@ -316,24 +318,33 @@ proc draw_junex_pt {args} {
         jpt::R via2 [expr {$x - 1.44}] -0.725 [expr {$x + 1.44}] 0.71
         jpt::R metal3 [expr {$x - 1.5}] -6.9 [expr {$x + 1.5}] 0.77
     }
-    # b tabs on the caps' inner bottom corners; the base wires cross there
+    # xrc1, xrc2 (rsil) under the caps' inner bottom corners: the top head
+    # stacked up to the bottom plate, the bottom head down to the base wire
     set xi0 [expr {$xc - $hcap}]
     set xi1 [expr {$xi0 + 0.7}]
-    jpt::R metal5 [expr {-$xi1}] 5.0 [expr {-$xi0}] 6.3
-    jpt::R metal5 $xi0 5.0 $xi1 6.3
-    jpt::STACK 4 5 [expr {-$xi1}] 5.0 [expr {-$xi0}] 5.7
-    jpt::STACK 3 5 $xi0 5.0 $xi1 5.7
+    set xrs [expr {($xi0 + $xi1) / 2.0}]
+    set yrs [expr {$yc - $hcap + 2.1}]
+    set rsc [jpt::DEV rsil w $w_rc l $l_rc bar 0 guard 0]
+    jpt::PLACE $rsc xrc2 [expr {-$xrs}] $yrs
+    jpt::PLACE $rsc xrc1 $xrs $yrs
+    set hh [expr {$l_rc / 2.0 + 0.2}]             ;# head pad centres
+    foreach s {-1 1} low {4 3} {
+        set x [expr {$s * $xrs}]
+        jpt::STACK 2 5 [expr {$x - 0.43}] [expr {$yrs + $hh - 0.145}] [expr {$x + 0.43}] [expr {$yrs + $hh + 0.355}]
+        jpt::STACK 2 $low [expr {$x - 0.43}] [expr {$yrs - $hh - 0.355}] [expr {$x + 0.43}] [expr {$yrs - $hh + 0.145}]
+    }
+    set ytab [expr {$yrs - $hh + 0.145}]
     set ya 3.2
     set yb 2.2
     # b2 (left cap's bottom plate to Q2's base): Metal4
-    jpt::R metal4 [expr {-$xi1}] [expr {$ya - 0.35}] [expr {-$xi0}] 5.7
+    jpt::R metal4 [expr {-$xi1}] [expr {$ya - 0.35}] [expr {-$xi0}] $ytab
     jpt::R metal4 [expr {-$xi1}] [expr {$ya - 0.35}] 2.6 [expr {$ya + 0.35}]
     jpt::R metal4 1.9 -1.9 2.6 [expr {$ya + 0.35}]
     jpt::STACK 1 4 1.9 -1.9 2.6 -1.1
     jpt::R metal1 1.9 -1.9 3.5 -1.02
     jpt::LBL xpair_b2 metal4 1.9 0.0 2.6 0.5
     # b1 (right cap's bottom plate to Q1's base): Metal3
-    jpt::R metal3 $xi0 [expr {$yb - 0.35}] $xi1 5.7
+    jpt::R metal3 $xi0 [expr {$yb - 0.35}] $xi1 $ytab
     jpt::R metal3 -2.6 [expr {$yb - 0.35}] $xi1 [expr {$yb + 0.35}]
     jpt::R metal3 -2.6 -1.9 -1.9 [expr {$yb + 0.35}]
     jpt::STACK 1 3 -2.6 -1.9 -1.9 -1.1
@@ -772,11 +783,11 @@ proc bv::ty {Yt i} { return [expr {$Yt + 1.3 + 0.8*$i}] }
 
 proc draw_junex_bv {} {
     # ------------------------------------------------------------ sizes
-    set cu(a)  5.1     ;# unit a cap (b0), junex_bank xua
+    set cu(a)  5.0     ;# unit a cap (b0), junex_bank xua
     set cu(b)  5.0     ;# unit b cap (b1)
     set cu(c)  5.0     ;# unit c cap (b1)
-    set sw_w   1.96    ;# switch finger: 88.2u / 45, on the 10 nm grid
-    set sw_nf  45      ;# odd: d and e fingers alike
+    set sw_w   1.96    ;# switch finger: 45.08u / 23, on the 10 nm grid
+    set sw_nf  23      ;# odd: d and e fingers alike
     set sw_l   0.13
     set va_w   1.0     ;# varactor finger: w=10u ng=10
     set va_nf  10
@@ -800,9 +811,9 @@ proc draw_junex_bv {} {
     set p      0.98      ;# rppd column pitch (the PCell's own)
     set Yt     25.5      ;# top of every rppd body
     set yv     [expr {$Yt + 6.2}]       ;# varactor row
-    set ya     [expr {$yv + 8.3}]       ;# unit a
-    set yb     [expr {$ya + 6.7}]       ;# unit b
-    set yc     [expr {$yb + 6.5}]       ;# unit c
+    set ya     [expr {$yv + ($cc + $cu(a))/2.0 + 1.65}]      ;# unit a: plates 0.45 apart
+    set yb     [expr {$ya + ($cu(a) + $cu(b))/2.0 + 1.55}]   ;# unit b: plates 0.35 apart
+    set yc     [expr {$yb + ($cu(b) + $cu(c))/2.0 + 1.55}]   ;# unit c
     set ytop   [expr {$yc + $cu(c)/2.0 + 0.6 + 0.3}]
     # PCell half widths (guard ring outside): fingers at pitch l + 0.38, ring 0.97 beyond
     set sw_hw  [expr {$sw_nf*($sw_l + 0.38)/2.0 + 0.97}]
@@ -812,8 +823,9 @@ proc draw_junex_bv {} {
     set xcap   [expr {max($sw_hw + 0.5 + $cmax/2.0 + 0.6, $xva + $va_hw + 0.5 + $cc/2.0 + 0.6)}]
     set xcap   [expr {round($xcap*200)/200.0}]  ;# centre of every tank cap (16.37)
     set xst    [expr {$xcap - $cc/2.0 - 0.6 + 1.13}]  ;# varactor gate stacks, under xcp/xcn
-    set xbi    22.1      ;# buses: TopMetal1 from xbi to xbo
-    set xbo    26.1
+    # buses: TopMetal1 from xbi to xbo, 1.64 um (TM1.b) from the widest top plate
+    set xbi    [expr {max(22.1, ceil(($xcap + max($cc, $cmax)/2.0 + 1.64)*100)/100.0)}]
+    set xbo    [expr {$xbi + 4.0}]
     set trk(s0) 0; set trk(s1) 1; set trk(g) 2; set trk(vg) 3; set trk(vss) 4
     set yhi    [expr {$Yt + 4.0}]       ;# Metal4 jogs
     set ylo    [expr {$Yt + 2.5}]
@@ -1013,9 +1025,10 @@ proc draw_junex_bv {} {
         bv::stack 2 5 [expr {$xs2-1.0}] [expr {$yv-1.0}] [expr {$xs2+1.0}] [expr {$yv+1.0}]
         # ring ties: varactor ring to the unit a ring, and down to the vss track
         set xr [expr {$s*($xva + $va_hw - 0.48)}]
-        bv::rect metal1 [expr {$xr-0.1}] [expr {$yv+1.05}] [expr {$xr+0.1}] [expr {$ya-1.5}]
+        set hr [expr {$va_w/2.0 + 0.55}]    ;# the ring's inner half height
+        bv::rect metal1 [expr {$xr-0.1}] [expr {$yv+$hr}] [expr {$xr+0.1}] [expr {$ya-1.5}]
         set xd [expr {$s*3.0}]
-        bv::rect metal1 [expr {$xd-0.15}] [expr {$yss-0.2}] [expr {$xd+0.15}] [expr {$yv-1.05}]
+        bv::rect metal1 [expr {$xd-0.2}] [expr {$yss-0.2}] [expr {$xd+0.2}] [expr {$yv-$hr}]
         bv::via 1 3 $xd $yss 0.2 0.1
         lappend tx(vss) $xd
     }
@@ -1177,11 +1190,12 @@ proc draw_junex_bv {} {
 
 proc draw_junex_core {gds} {
     draw_junex_pt
-    set bvtop [lindex [draw_junex_bv] 3]
+    lassign [draw_junex_bv] - - xbo bvtop
+    set xbi [expr {$xbo - 4.0}]
 
     # placement
     set ybv   28.0      ;# bank bottom; pt's top edge is at 20
-    set xl   -26.1      ;# core left edge (the bank's)
+    set xl   [expr {-$xbo}]   ;# core left edge (the bank's)
     set xr    30.0      ;# core right edge, past pt's 26.8
     set ytop  [expr {$ybv + $bvtop}]
     set t1    26.4      ;# channel tracks, Metal3
@@ -1252,19 +1266,23 @@ proc draw_junex_core {gds} {
     jpt::R metal2 26.3 7.31 $xr 7.61
     jpt::R metal4 26.4 -25.0 $xr -24.4
 
-    # ap/an: TopMetal1 above pt's straps, TopVia2, TopMetal2 over the bank
-    foreach {net x0 x1} {ap -9.5 -5.5 an 5.5 9.5} {
-        jpt::R metal6 $x0 19.0 $x1 23.0
-        jpt::R metal7 $x0 20.0 $x1 $ytop
-        jpt::R via6 [expr {$x0 + 0.3}] 20.3 [expr {$x1 - 0.3}] 22.7
-        jpt::LBL $net metal7 $x0 [expr {$ytop - 1.0}] $x1 $ytop 1
+    # ap/an: TopMetal1 above pt's straps, TopVia2, then TopMetal2 over the
+    # bank as a close pair (2 um apart, under the 5 um width of TM2.bR), to
+    # keep the pair's route inductance low: with 28 pH a side a 110 GHz mode
+    # of route and pair took over the lower bands
+    foreach {net x0 x1 s0 s1} {ap -9.5 -5.5 -5.9 -1.0 an 5.5 9.5 1.0 5.9} {
+        jpt::R metal6 $x0 19.5 $x1 23.3
+        jpt::R metal6 [expr {min($x0, $s0)}] 20.3 [expr {max($x1, $s1)}] 23.3
+        jpt::R metal7 $s0 20.3 $s1 $ytop
+        jpt::R via6 [expr {$s0 + 0.3}] 20.6 [expr {$s1 - 0.3}] 23.0
+        jpt::LBL $net metal7 $s0 [expr {$ytop - 1.0}] $s1 $ytop 1
     }
 
     # the other ports, on metal of this cell
-    jpt::LBL tp metal6 -26.1 [expr {$ytop - 1.0}] -22.1 $ytop 1
-    jpt::R metal6 -26.1 [expr {$ytop - 1.0}] -22.1 $ytop
-    jpt::LBL tn metal6 22.1 [expr {$ytop - 1.0}] 26.1 $ytop 1
-    jpt::R metal6 22.1 [expr {$ytop - 1.0}] 26.1 $ytop
+    jpt::LBL tp metal6 -$xbo [expr {$ytop - 1.0}] -$xbi $ytop 1
+    jpt::R metal6 -$xbo [expr {$ytop - 1.0}] -$xbi $ytop
+    jpt::LBL tn metal6 $xbi [expr {$ytop - 1.0}] $xbo $ytop 1
+    jpt::R metal6 $xbi [expr {$ytop - 1.0}] $xbo $ytop
     jpt::LBL vtune metal3 [expr {$xr - 0.5}] [expr {$t2 - 0.25}] $xr [expr {$t2 + 0.25}] 1
     jpt::LBL b0 metal3 $xl [expr {$t1 - 0.25}] [expr {$xl + 0.5}] [expr {$t1 + 0.25}] 1
     jpt::LBL b1 metal3 [expr {$xr - 0.5}] [expr {$t1 - 0.25}] $xr [expr {$t1 + 0.25}] 1
