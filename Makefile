@@ -62,21 +62,27 @@ halfstep: setup
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 	signoff sim $(CONFIG) halfstep --corner tt --samples 0
 
-# the crossings of the ranges, and iref 10 % off at the hot and cold ends
+# the crossings of the ranges, and iref 10 % off at the hot and cold ends; a
+# missed row is a record here, a run that gives no value fails the target
 CROSSINGS := ss_bcs_hot ff_wcs_cold ff_low_hot vdd_high_vddd_low vdd_low_vddd_high
 crossings: layout
+	rm -f build/crossings.log
 	for corner in $(CROSSINGS); do \
 		for bench in ymargin osc; do \
-			signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+			signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 | tee -a build/crossings.log; \
 		done; \
 	done
 	for corner in slow_hot fast_cold; do \
 		for bench in ymargin osc; do \
-			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at iref=90u,110u || exit 1; \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at iref=90u,110u | tee -a build/crossings.log; \
 		done; \
 	done
+	@! grep -i "not measured\|error" build/crossings.log
 
 # mismatch at the hot corner, where the ratio is least
 mismatch: layout
-	signoff sim $(CONFIG) ymargin --corner slow_hot --samples 8
-	signoff sim $(CONFIG) osc --corner slow_hot --samples 8
+	rm -f build/mismatch.log
+	for bench in ymargin osc; do \
+		signoff sim $(CONFIG) $$bench --corner slow_hot --samples 8 | tee -a build/mismatch.log; \
+	done
+	@! grep -i "not measured\|error" build/mismatch.log

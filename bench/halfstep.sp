@@ -13,10 +13,11 @@
 .control
 set num_threads=1
 
-* gear, as the frequency-bearing decks
-option method=gear
+* gear, as the frequency-bearing decks; reset reads the deck's options
+* again, so the method is set after it
 foreach step 0.1p 0.05p 0.025p
   reset
+  option method=gear
   save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xcore.et) v(en) v(vdd) v(vddd) v(en_s) v(b0_s) v(b1_s) v(vt_s) i(vdd) i(vddd) i(ven) i(vb0) i(vb1) i(vvt) i(vkick)
   tran $step 3.5n 0 $step
   let vout = v(outp) - v(outn)
@@ -29,9 +30,9 @@ foreach step 0.1p 0.05p 0.025p
 end
 
 * trapezoidal
-option method=trap
 foreach step 0.1p 0.05p
   reset
+  option method=trap
   save v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xcore.et) v(en) v(vdd) v(vddd) v(en_s) v(b0_s) v(b1_s) v(vt_s) i(vdd) i(vddd) i(ven) i(vb0) i(vb1) i(vvt) i(vkick)
   tran $step 3.5n 0 $step
   let vout = v(outp) - v(outn)

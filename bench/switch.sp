@@ -4,7 +4,11 @@
 * then the b0 unit on. The units are equal, so one off unit is a third of the
 * first, and the on unit is the second less two off units. Per side, an on
 * unit is cu in series with Ron/2; an off unit is cu in series with cpar.
+* The bank's schematic is included: on the drawn core the bank is not a cell
+* of its own.
 * ---------------------------------------------------------------------------
+
+.include ../ip/junex_bank.sp
 
 .param bit0=0
 

@@ -4,101 +4,72 @@ Junex tank capacitance
 1. Capacitance a side
 ---------------------
 
-The table below gives the small-signal capacitance a side of each part of the
-tank at 54 GHz, from the captable bench on the schematic. The top band is
-band 0 at vtune 1.2 V; the bottom band is band 3 at vtune 0. The pair's entry
-holds the tail and the core's wire load on ap/an; the followers' entry holds
-their route and the mixer load. The last part is the fixed capacitors of
-wires_route.sp and wires_core.sp on the pair's route, the tank's route and
-the coil nodes (1.0, 1.0, 3.0 and 1.5 fF).
+The table below gives the small-signal capacitance a side of each half of the
+tank at 54 GHz, from the captable bench. The top band is band 0 at vtune
+1.2 V; the bottom band is band 3 at vtune 0. The active half is the core's
+pair and tail driven at ap/an through the wiring estimate of drawn_active
+(18 pH and 0.5 ohm a side), so it holds the capacitance that the route's
+inductance adds to the pair's. The tank half is the core's bank and varactors
+driven at tp/tn through drawn_tank (8 pH and 0.2 ohm). The followers' entry
+holds their route and the mixer load. The routes' fixed capacitors of
+wires_route.sp (1.0 fF on each core pin, 1.5 fF on each coil node) come on
+top. Every column but the last is on the extracted core; the last is the same
+circuit on the schematic, without the layout's wiring.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part, fF a side
-     - tt top
-     - tt bottom
-     - slow_cold top
-     - slow_cold bottom
-     - fast_cold top
-     - fast_cold bottom
-   * - pair and tail (with cc)
-     - 68.2
-     - 68.2
-     - 75.6
-     - 75.6
-     - 62.9
-     - 62.9
-   * - bank (all off / all on)
-     - 67.4
-     - 117.7
-     - 71.6
-     - 127.5
-     - 63.1
-     - 106.7
-   * - varactor with its coupling (1.2 V / 0 V)
-     - 13.3
-     - 38.2
-     - 13.3
-     - 38.4
-     - 13.3
-     - 38.1
-   * - followers and mixer load
-     - 15.7
-     - 15.7
-     - 17.2
-     - 17.2
-     - 12.7
-     - 12.7
-   * - routes and core wires (tp/tn, coil nodes)
-     - 6.5
-     - 6.5
-     - 6.5
-     - 6.5
-     - 6.5
-     - 6.5
-   * - total
-     - 171.1
-     - 246.3
-     - 184.2
-     - 265.2
-     - 158.5
-     - 226.9
-
-The cap_cmim model carries no plate parasitics, and none are added in these
-runs; the drawn core's extraction will give them.
-
-The oscillation runs about 6 % above the small-signal resonance (band 0 at
-1.2 V, tt: 55.5 GHz in ymargin, 58.8 GHz in tuning), because the pair's
-base-emitter junctions are cut off for part of each cycle at the full swing.
-The coil (Ls = 46.3 pH a side) is therefore set from the transients, not
-from this table.
-
-2. Corner shift of the tank
----------------------------
-
-The shift s is taken from the tuning bench's transient frequencies against
-typical, on the schematic, in the sign-off run. The table below gives it at the two ends of the
-range.
-
-.. list-table::
-   :header-rows: 1
-
-   * - End
-     - tt (GHz)
+   * - Half, fF a side
+     - tt
      - slow_cold
      - slow_hot
      - fast_cold
-   * - top: band 0, vtune 1.2 V
-     - 58.83
-     - 57.35 (-2.5 %)
-     - 56.76 (-3.5 %)
-     - 60.65 (+3.1 %)
-   * - bottom: band 3, vtune 0
-     - 48.72
-     - 46.97 (-3.6 %)
-     - 46.46 (-4.6 %)
-     - 51.06 (+4.8 %)
+     - tt, schematic
+   * - active half (pair and tail)
+     - 138.4
+     - 150.9
+     - 162.9
+     - 101.5
+     - 94.6
+   * - tank half, top band
+     - 111.7
+     - 117.5
+     - 117.7
+     - 105.5
+     - 65.6
+   * - tank half, bottom band
+     - 189.5
+     - 197.8
+     - 195.2
+     - 176.6
+     - 172.5
+   * - followers and mixer load
+     - 15.7
+     - 17.2
+     - 19.9
+     - 12.7
+     - 15.7
 
-s is 2.5 to 4.8 %, larger at the bottom of the range, where the on bank's
-cap_cmim (plus and minus 10 %) is the largest share of the tank.
+2. What the layout adds
+-----------------------
+
+The extraction adds 46 fF to the tank half in the top band and 17 fF in the
+bottom band at tt, so the range shrinks as well as falls: the span of the
+tank half (bottom over top) is 1.70 on the extracted core against 2.63 on the
+schematic. Most of it is in the bank: each switch's drain and source finger
+metal couples 15 fF across the switch (23 fingers), which an off unit sees
+behind its capacitors, and the ap/an straps cross the bank above the
+switches' straps. The active half gains 44 fF: the collector stacks, the
+straps over the bank and the base nodes' wiring, raised by the route's
+inductance. The design failure note on the bands below the LO band gives the
+plan.
+
+3. Shift over the corners
+-------------------------
+
+On the extracted core the highest frequency reached falls by 3.5 % from tt
+to slow_hot (50.87 to 49.07 GHz) and the lowest rises by 5.1 % from tt to
+fast_cold (44.94 to 47.21 GHz) (tuning, extracted, the sign-off run), against
+the 4 to 5 % a side of the plan. Coverage at every corner then needs a span
+of 1.077 x 1.051 / 0.965 = 1.17 at tt; the extracted core has 1.13 (44.94 to
+50.87 GHz).

@@ -27,8 +27,8 @@ with estimated wire loads.
      - serious
      - Re(y21) at 54 GHz from the VBIC card: pair Nx = 4 at 1.7 mA a side,
        k about 0.8, tail 3.3 mA.
-     - ymargin gneg_ratio at every corner (worst 2.09, slow_hot, band 3,
-       vtune 0); gneg_ratio_mc at tt (least 3.30).
+     - ymargin gneg_ratio at every corner (on the extracted core worst
+       2.24, slow_hot, band 3, vtune 0); gneg_ratio_mc at tt (least 3.60).
    * - R2
      - Ycore and Ytank overlapped, so bank and varactor loss was counted on
        the core side or twice; the followers were in neither.
@@ -49,7 +49,8 @@ with estimated wire loads.
    * - R4
      - A bank Q of 30 at slow_cold does not fit the capacitance budget.
      - serious
-     - Bank Q about 10 to 12 at slow_cold, accepted in the tank loss.
+     - Bank Q about 10 to 12 at slow_cold, accepted in the tank loss
+       (6.2 since the switches were halved on the drawn core).
      - switch bench at slow_cold (Ron, Cpar, tau); ymargin at slow_cold.
    * - R5
      - Power-down collapsed vbb: collectors at vdd over emitters at 0 V.
@@ -61,9 +62,9 @@ with estimated wire loads.
    * - R6
      - The kick came before the pair had gain.
      - serious
-     - The kick is a bench charge at the coil nodes, about 0.25 mV, 0.59 ns
-       after en, after the tail is at 90 % (0.36 ns after en at slow_hot, the
-       latest corner).
+     - The kick is a bench charge at the coil nodes, about 0.25 mV, now
+       1.15 ns after en, after the tail is at 90 % (1.07 ns after en at
+       fast_cold on the extracted core, the latest corner).
      - osc and tuning print tail90_ns and kick_ns and fail a kick before the
        tail; stress kicks again after its second enable.
    * - R7
@@ -83,7 +84,8 @@ with estimated wire loads.
      - An npn sink under a follower saturates at the slow_cold trough.
      - moderate
      - nmos sinks, 3.2 mA a side.
-     - osc prints sink_vds_min_mv (471 mV at slow_cold).
+     - osc prints sink_vds_min_mv (431 mV at slow_cold on the extracted
+       core).
    * - R10
      - A 0.5 ps step reads frequency low by about 0.26 %.
      - moderate
@@ -141,3 +143,95 @@ with the square of the step (0.18 %, 0.055 % and 0.023 % at 0.2, 0.1 and
 halving from 0.2 ps down, with gear or trapezoidal integration. The frequency-bearing
 decks were moved from 0.2 ps to 0.1 ps; the cause of the remaining bias is
 not found yet, and it is on the pending list.
+
+3. Review of the first cut and of the drawn-core plan
+-----------------------------------------------------
+
+The first cut was read and run at a few cases outside the locked corners, and
+the plan for the drawn core and the model was read again with its figures.
+The table below gives each finding, its severity, the fix, and the test or
+run that covers it. Unless named, runs are on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The ratio margin was too thin for the drawn core: 2.09 at slow_hot,
+       and about 1.9 at iref 10 % low, while 0.2 ohm a side of tank wiring
+       costs the whole margin.
+     - serious
+     - The estimated R and L of the drawn tank wiring are in every run
+       (wires_drawn.sp, renewed from the drawn lengths). A corner steal in
+       the tail mirror, a 12 um coupling and Ls 43 pH gave 2.38 at slow_hot
+       on the schematic before drawing. On the extracted core the worst is
+       2.24 at slow_hot; the frequency rows pay for it (the design failure
+       notes on the ratio and on the bands).
+     - ymargin and core at every corner; the crossings with iref 10 % off
+       (run records, section 4): D1_IREF.
+   * - D2
+     - Once the core is drawn, a patch to a block's schematic reaches no
+       run, probes by schematic path miss the flat extracted nets, and
+       extracted devices are renumbered.
+     - serious
+     - pair_self_coupled patches the pair's schematic and the layout script
+       together and rebuilds the layout; the tail emitter is a net of the
+       core (et), labelled in the layout, so every bench probes
+       v(xdut.xcore.et); the stress bench finds the iref dump device by its
+       gate and drain nets, not its name.
+     - faults check of signoff/junex.toml (pair_self_coupled caught on the
+       rebuilt extraction); osc, tuning and stress at every corner.
+   * - D3
+     - The describing-function model needs the varactor at amplitude, and
+       the reference transients carried a step bias of about 0.26 %.
+     - serious
+     - The model is not built yet. The step runs were extended to 0.025 ps
+       and to trapezoidal integration (run records, section 3).
+     - halfstep record; model_agreement (pending).
+   * - D4
+     - The Leeson estimate as planned could land near -84 dBc/Hz.
+     - serious
+     - Not built yet: the pn bench comes with the model.
+     - phase_noise (pending).
+   * - D5
+     - CPU: extracted finger by finger, one osc transient took seven times
+       the schematic's time, and stress was the longest path of CI.
+     - serious
+     - The simulated netlist merges parallel MOS fingers and series rppd
+       segments (junex/merge.py, tested), the KLU solver runs every
+       transient and AC deck, and tuning and stress run their decks
+       several at a time, stress one band a deck with only the nets it
+       reads saved.
+     - run records, sections 1 and 2; tests/test_merge.py.
+   * - D6
+     - signoff read an overlap over 1000 MHz as misprinted.
+     - moderate
+     - The tuning bench lists overlap_min_mhz in as_printed.
+     - tuning at every corner (679 MHz at fast_cold is read as printed).
+   * - D7
+     - The pre-kick window reached past the kick's start.
+     - minor
+     - The window ends at the last sample before the kick current rises;
+       the start-up note says that the oscillation grows from the enable
+       itself, so the kick shortens start-up only a little.
+     - tests/test_oscillation.py (the window test fails on the old
+       window); the kick-seeded failure note.
+   * - D8
+     - Moving the reference resistor to rhigh would lose its tracking with
+       the degeneration.
+     - moderate
+     - Both mirror resistors stay rppd; only the new corner steal's divider
+       and the bias dividers are free, and they stay rppd too.
+     - the crossings (run records, section 4).
+   * - D9
+     - The core bench sees a higher resonance than the oscillator, and the
+       benches still held the core's wire-load file.
+     - minor
+     - The core row is a check of the drawn block; wires_core.sp is gone
+       from every deck, the extraction carries the core's wiring.
+     - core at every corner (worst 2.23 at slow_hot).

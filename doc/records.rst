@@ -5,89 +5,130 @@ Junex run records
 -----------
 
 Each bench was run alone with `signoff sim signoff/junex.toml BENCH --corner
-CORNER --samples 0` on the schematic, one ngspice thread a run, on the 8-core
-machine of this project; the table below gives the user CPU time of one
-corner. A whole sign-off run, `signoff run signoff/junex.toml`, runs its
-benches in parallel.
+CORNER --samples 0` (the core bench from signoff/junex_core.toml) on the
+extracted core, one ngspice thread a run, with the KLU solver, on the 8-core
+machine of this project; the table below gives the wall and user CPU time of
+one corner. tuning and stress are commands that run their decks three or
+four at a time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corner
-     - Runs in the deck
-     - CPU time (s)
+     - Runs
+     - Wall (s)
+     - CPU (s)
    * - ymargin
      - tt
      - 8 cases x 3 AC sweeps
-     - 9.5
+     - 36
+     - 25
+   * - core
+     - tt
+     - 8 cases x 2 AC sweeps
+     - 24
+     - 16
    * - osc
      - tt
      - 1 transient, 3.5 ns at 0.1 ps
-     - 33.7
+     - 86
+     - 65
    * - tuning
      - tt
-     - 8 transients, 3.5 ns at 0.1 ps
-     - 218.9
+     - 8 transients, 3.5 ns at 0.1 ps, 4 at a time
+     - 179
+     - 482
    * - stress
      - fast_cold
-     - 9 transients, 4.5 ns (5.5 ns) at 0.4 ps
-     - 335.1
-   * - halfstep
-     - tt
-     - 2 transients, at 0.1 and 0.05 ps
-     - 88.6
-   * - switch
-     - slow_cold
-     - 2 AC points
-     - 1.6
-   * - captable
-     - tt
-     - 2 AC points
-     - 2.1
+     - 9 transients, 4.5 ns (6 ns) at 0.4 ps, 3 at a time
+     - 243
+     - 427
 
-The whole sign-off run (ymargin at four corners and eight mismatch samples,
-osc at four corners and eight samples, tuning at four corners, stress at
-fast_cold, and the planted fault's ymargin at four corners) took 6 min 49 s
-of wall time and 1818 s of user CPU time. The stress bench, a single deck, is
-the longest path.
+The whole sign-off runs took 23 s of wall time for signoff/junex_core.toml
+(DRC, LVS, extraction, the core bench at four corners and its layout fault)
+and 8 min 18 s of wall time and 57 CPU minutes for signoff/junex.toml
+(ymargin and osc at four corners and eight mismatch samples, tuning at four
+corners, stress at fast_cold, and the circuit fault's ymargin at four corners
+on a rebuilt layout). `make layout` takes about 40 s.
 
-2. Step of the transients
+2. The simulated netlist
+------------------------
+
+One osc transient at tt was timed on each netlist of the core, with the
+default solver unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the core
+     - Devices
+     - CPU (s)
+   * - schematic
+     - 35 rppd, 13 MOS
+     - 33
+   * - signoff's extraction
+     - 96 rppd segments, 168 MOS fingers, 1281 capacitors
+     - 599
+   * - MOS fingers merged
+     - 96 rppd segments, 13 MOS
+     - 439
+   * - MOS fingers and rppd segments merged
+     - 35 rppd, 13 MOS, about 1000 capacitors
+     - 332
+   * - the same, KLU solver
+     - as above
+     - 65
+
+A shortened run (0.6 ns) of the merged netlist took 37 s with the default
+solver and 5.8 s with KLU. The number of time points was 35026 in every run.
+KLU stays off any .noise run, which it breaks.
+
+3. Step of the transients
 -------------------------
 
-The halfstep bench runs the osc deck at tt at 0.1 ps and at 0.05 ps. The
-frequency reads 55.396 GHz and 55.459 GHz, a shift of -0.11 %; the swing
-shifts by -0.18 %. With the 0.2 ps step first used, the frequency read
-55.614 GHz against 55.722 GHz at 0.1 ps (-0.19 %). On an ideal LC tank the
-bias falls with the square of the step; here it does not, and its cause is
-not found yet. It is on the pending list.
-Every frequency-bearing deck (osc, tuning, halfstep) uses 0.1 ps.
+STEP_RECORD
 
-3. Bank switch at slow_cold
+4. Crossings
+------------
+
+CROSSINGS_RECORD
+
+5. Mismatch at slow_hot
+-----------------------
+
+`make mismatch` runs ymargin and osc with eight fixed-seed mismatch samples
+at slow_hot, where the ratio is least, on the extracted core. The least ratio
+over the samples is 2.185 (2.185 to 2.328, nominal 2.238, band 3 at vtune 0),
+and the longest start-up of osc is 1.24 ns (1.18 to 1.24 ns); band 1 at
+vtune 0.6 V runs at 47.24 to 47.78 GHz.
+
+6. Bank switch at slow_cold
 ---------------------------
 
-The switch bench drives the bank at 50 GHz at slow_cold with the b0 unit on
-and then all units off, and takes the b0 unit from the difference. The table
-below gives its figures on the schematic.
+The switch bench drives the bank's schematic at 50 GHz at slow_cold with the
+b0 unit on and then all units off, and takes the b0 unit from the difference
+(`make switch`). The table below gives its figures for the 23-finger switch.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Ron of the b0 switch (88 um, 0.13 um, gate 0.9 vddd)
-     - 14.0 ohm
+   * - Ron of the b0 switch (45.08 um, 0.13 um, gate 0.9 vddd)
+     - 25.2 ohm
    * - On capacitance a side
-     - 47.3 fF
+     - 41.0 fF
    * - Q of the on unit at 50 GHz
-     - 9.6
+     - 6.2
    * - Off capacitance a side
-     - 23.9 fF
+     - 17.0 fF
    * - Switch-side capacitance in series with cu
-     - 48.1 fF
+     - 29.0 fF
    * - tau = Ron x that capacitance
-     - 0.67 ps
+     - 0.73 ps
 
-The unit's Q at slow_cold is under the 15 of the plan: the b0 unit was made
-larger than the b1 units to bring band 1 down, with the same switch. Its loss
-is in the ymargin ratio at every corner.
+The schematic holds no wiring: on the extracted core Magic finds about 15 fF
+between each switch's drain and source nets from the finger metal, which
+adds to the off state (doc/capacitance.rst gives the tank half as
+extracted).

@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
 * junex_bank.sp  2-bit switched cap_cmim coarse bank
 * ---------------------------------------------------------------------------
-* Three units, one on b0 and two on b1; the b0 unit is larger, so that band 1
-* sits low enough for mid tuning to land inside the band at typical. An on
+* Three equal units, one on b0 and two on b1, so every band step is one unit.
+* An on
 * switch has its drain and source near vss and its gate at 0.9 of the bit; an
 * off switch has them at about 0.5 V and its gate at vss, so neither sees
 * 1.32 V across the oxide.

@@ -6,7 +6,7 @@
 
 .subckt junex_coil cp cn ct
 .param ls=42.5p
-l1   cp   m1   {ls}                      $ 46.3 pH a side: sets the band centre, see the capacitance budget
+l1   cp   m1   {ls}                      $ 42.5 pH a side: the least coil at which the slow_hot ratio keeps its margin on the extracted core
 r1   m1   ct   {6.2831853*54e9*ls/15}
 l2   cn   m2   {ls}
 r2   m2   ct   {6.2831853*54e9*ls/15}

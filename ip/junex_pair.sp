@@ -8,7 +8,7 @@
 .subckt junex_pair ap an tail vbb vss
 
 * devices
-xq1  ap  b1  tail  vss  npn13G2  Nx=4    $ 1.65 mA: ratio 2.1 at slow_hot, Vce under 1.4 V at fast_cold; ikf 9 mA
+xq1  ap  b1  tail  vss  npn13G2  Nx=4    $ 2.4 mA at tt: ratio 2.24 at slow_hot, Vce 1.24 V at fast_cold (extracted); ikf 9 mA
 xq2  an  b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * cross coupling

@@ -8,9 +8,9 @@
 .subckt junex_tail iref en tail vbb vbn vdd vddd vss et
 
 * reference and tail
-xqr  iref iref er   vss  npn13G2  Nx=1   $ iref 100 uA
+xqr  iref iref er   vss  npn13G2  Nx=1   $ the part of iref that the steal leaves, 45 to 65 uA
 xrr  er   vss  vss  rppd  w=0.5u  l=4.2u $ 2.4 k: sets the ratio with xrt
-xqt  tail iref et   vss  npn13G2  Nx=8   $ 3.8 mA tail at tt; ikf 18 mA
+xqt  tail iref et   vss  npn13G2  Nx=8   $ 4.8 mA tail at tt; ikf 18 mA
 xrt  et   vss  vss  rppd  w=48u   l=1.6u $ 10 ohm: 50 mV of degeneration; 4.8 mA at tt, 4.9 at slow_hot, 3.2 at fast_cold
 
 * corner steal: takes more of iref where the nmos is fast, vdd high or the
