@@ -87,7 +87,36 @@ KLU stays off any .noise run, which it breaks.
 3. Step of the transients
 -------------------------
 
-STEP_RECORD
+The halfstep bench runs the osc deck at tt on the schematic (`make halfstep`
+gives the same on the extracted core) under gear integration at 0.1, 0.05
+and 0.025 ps and under trapezoidal integration at 0.1 and 0.05 ps. The table
+below gives the frequency of the last 1 ns of each run, the window that the
+measures now take.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Gear (GHz)
+     - Trapezoidal (GHz)
+   * - 0.1 ps
+     - 58.080
+     - 58.125
+   * - 0.05 ps
+     - 58.180
+     - 58.220
+   * - 0.025 ps
+     - 58.291
+     - not run
+
+The frequency rises by 0.17 % and 0.19 % for each halving under gear and by
+0.16 % under trapezoidal integration, which reads 0.08 % above gear at the
+same step. Neither converges with the square of the step, as an ideal LC
+tank does, so the bias is not the integrator's truncation alone; its cause
+is not found, and it stays on the pending list. Over the whole settled
+record the frequency reads 0.18 % below the last 1 ns, as it drifts while the
+bias nodes settle; the measures therefore take the last 1 ns. Every
+frequency-bearing deck keeps gear at 0.1 ps.
 
 4. Crossings
 ------------

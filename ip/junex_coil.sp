@@ -5,8 +5,8 @@
 * Q 13.9 at 50 GHz and 16.1 at 58 GHz.
 
 .subckt junex_coil cp cn ct
-.param ls=42.5p
-l1   cp   m1   {ls}                      $ 42.5 pH a side: the least coil at which the slow_hot ratio keeps its margin on the extracted core
+.param ls=36p
+l1   cp   m1   {ls}                      $ 36 pH a side: centres band 1 at mid tuning at tt on the extracted core, ratio 2.49 at slow_hot
 r1   m1   ct   {6.2831853*54e9*ls/15}
 l2   cn   m2   {ls}
 r2   m2   ct   {6.2831853*54e9*ls/15}

@@ -8,13 +8,13 @@
 * side for the close differential pair of straps.
 
 * pair collectors to ap/an: via arrays Metal1 to TopMetal1 (60 cuts a level),
-* 15 um of 4 um TopMetal1 15 um apart (0.4 pH/um), TopVia2, then 57 um of
-* 4.9 um TopMetal2, the two straps 2 um apart (0.22 pH/um)
+* 15 um of 4 um TopMetal1, TopVia2, then 57 um of 4 um TopMetal2 over the
+* bank, the two straps 11 um apart
 .subckt drawn_active ac anc ap an
-r1   ac   m1   0.5                       $ vias 0.3, TopMetal1 0.07, TopMetal2 0.13
-l1   m1   ap   18p
-r2   anc  m2   0.5
-l2   m2   an   18p
+r1   ac   m1   0.55                      $ vias 0.3, TopMetal1 0.07, TopMetal2 0.16
+l1   m1   ap   28p                       $ 72 um of strap
+r2   anc  m2   0.55
+l2   m2   an   28p
 .ends drawn_active
 
 * bank units and varactors to tp/tn: a 4 um TopMetal1 bus down each side

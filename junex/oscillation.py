@@ -77,7 +77,7 @@ def analyse(plot, window=WINDOW):
     # settled oscillation
     settled_amplitude(t, vout, window=window)
     start = startup_time(t, vout, t_enable, window=window)
-    f = frequency(t, vout)
+    f = frequency(t, vout, window=window)
     swing = swing_pp(t, vout, window=window)
     trough = min(_last(t, plot["v(outp)"], window).min(),
                  _last(t, plot["v(outn)"], window).min())

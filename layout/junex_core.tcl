@@ -1267,10 +1267,8 @@ proc draw_junex_core {gds} {
     jpt::R metal4 26.4 -25.0 $xr -24.4
 
     # ap/an: TopMetal1 above pt's straps, TopVia2, then TopMetal2 over the
-    # bank as a close pair (2 um apart, under the 5 um width of TM2.bR), to
-    # keep the pair's route inductance low: with 28 pH a side a 110 GHz mode
-    # of route and pair took over the lower bands
-    foreach {net x0 x1 s0 s1} {ap -9.5 -5.5 -5.9 -1.0 an 5.5 9.5 1.0 5.9} {
+    # bank, 11 um apart: a close pair held 4.6 fF between ap and an
+    foreach {net x0 x1 s0 s1} {ap -9.5 -5.5 -9.5 -5.5 an 5.5 9.5 5.5 9.5} {
         jpt::R metal6 $x0 19.5 $x1 23.3
         jpt::R metal6 [expr {min($x0, $s0)}] 20.3 [expr {max($x1, $s1)}] 23.3
         jpt::R metal7 $s0 20.3 $s1 $ytop

@@ -245,3 +245,16 @@ def test_run_from_unconverged_operating_point_fails():
     with pytest.raises(MeasureError, match="operating point"):
         analyse(plot(record))
 
+
+
+def test_frequency_is_that_of_the_last_window():
+    # the frequency settles 2 % up with a 0.3 ns time constant after the
+    # kick; over the last 1 ns it is within 0.01 % of its final value
+    record = vectors()
+    chirp = 1 + 0.02 * (1 - np.exp(-np.clip(T - KICK, 0, None) / 0.3e-9))
+    phase = 2 * np.pi * F * np.cumsum(chirp) * STEP
+    vout = growth(KICK) * np.sin(phase)
+    record.update({"vout": vout, "v(outp)": COMMON + vout / 2,
+                   "v(outn)": COMMON - vout / 2})
+    result = analyse(plot(record))
+    assert result.f_ghz == pytest.approx(F * 1.02 / 1e9, rel=2e-4)
