@@ -191,8 +191,8 @@ run that covers it. Unless named, runs are on the extracted core.
        the reference transients carried a step bias of about 0.26 %.
      - serious
      - The model is not built yet. The step runs were extended to 0.025 ps
-       and to trapezoidal integration: the settled frequency moves 0.16 to
-       0.19 % for each halving under both methods, which is no truncation
+       and to trapezoidal integration: the settled frequency moves 0.20 to
+       0.23 % for each halving under both methods, which is no truncation
        error of the integrator, and its cause is not found (pending). The
        measures now take the frequency of the last 1 ns, 0.18 % above the
        average over the settled record (run records, section 3).

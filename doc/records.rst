@@ -22,32 +22,32 @@ four at a time.
    * - ymargin
      - tt
      - 8 cases x 3 AC sweeps
-     - 36
-     - 25
+     - 22
+     - 19
    * - core
      - tt
      - 8 cases x 2 AC sweeps
-     - 24
-     - 16
+     - 15
+     - 12
    * - osc
      - tt
      - 1 transient, 3.5 ns at 0.1 ps
-     - 86
-     - 65
+     - 63
+     - 53
    * - tuning
      - tt
      - 8 transients, 3.5 ns at 0.1 ps, 4 at a time
-     - 179
-     - 482
+     - 118
+     - 407
    * - stress
      - fast_cold
      - 9 transients, 4.5 ns (6 ns) at 0.4 ps, 3 at a time
-     - 243
-     - 427
+     - 150
+     - 354
 
-The whole sign-off runs took 23 s of wall time for signoff/junex_core.toml
+The whole sign-off runs took 28 s of wall time for signoff/junex_core.toml
 (DRC, LVS, extraction, the core bench at four corners and its layout fault)
-and 8 min 18 s of wall time and 57 CPU minutes for signoff/junex.toml
+and 7 min 31 s of wall time and 51 CPU minutes for signoff/junex.toml
 (ymargin and osc at four corners and eight mismatch samples, tuning at four
 corners, stress at fast_cold, and the circuit fault's ymargin at four corners
 on a rebuilt layout). `make layout` takes about 40 s.
@@ -56,7 +56,9 @@ on a rebuilt layout). `make layout` takes about 40 s.
 ------------------------
 
 One osc transient at tt was timed on each netlist of the core, with the
-default solver unless named.
+default solver unless named. The schematic and the first three extracted rows
+are of the first drawn core (45-finger bank switches); the last row is of the
+final one, whose extraction holds 102 MOS fingers.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +78,9 @@ default solver unless named.
    * - MOS fingers and rppd segments merged
      - 35 rppd, 13 MOS, about 1000 capacitors
      - 332
-   * - the same, KLU solver
-     - as above
-     - 65
+   * - the same, KLU solver, final core
+     - 35 rppd, 13 MOS, about 1000 capacitors
+     - 53
 
 A shortened run (0.6 ns) of the merged netlist took 37 s with the default
 solver and 5.8 s with KLU. The number of time points was 35026 in every run.
@@ -100,21 +102,22 @@ measures now take.
      - Gear (GHz)
      - Trapezoidal (GHz)
    * - 0.1 ps
-     - 58.080
-     - 58.125
+     - 61.607
+     - 61.668
    * - 0.05 ps
-     - 58.180
-     - 58.220
+     - 61.738
+     - 61.792
    * - 0.025 ps
-     - 58.291
+     - 61.883
      - not run
 
-The frequency rises by 0.17 % and 0.19 % for each halving under gear and by
-0.16 % under trapezoidal integration, which reads 0.08 % above gear at the
-same step. Neither converges with the square of the step, as an ideal LC
+The frequency rises by 0.21 % and 0.23 % for each halving under gear and by
+0.20 % under trapezoidal integration, which reads 0.09 to 0.10 % above gear
+at the same step. Neither converges with the square of the step, as an ideal LC
 tank does, so the bias is not the integrator's truncation alone; its cause
-is not found, and it stays on the pending list. Over the whole settled
-record the frequency reads 0.18 % below the last 1 ns, as it drifts while the
+is not found, and it stays on the pending list. In an earlier run of the
+same deck (Ls 42.5 pH) the whole settled record read 0.18 % below its last
+1 ns, as it drifts while the
 bias nodes settle; the measures therefore take the last 1 ns. Every
 frequency-bearing deck keeps gear at 0.1 ps.
 

@@ -5,7 +5,7 @@
 * tank wiring are kept here, in every run, between the core's tank pins and
 * the routes. Lengths are those of layout/junex_core.tcl; sheet resistance
 * 18 mohm/sq for TopMetal1 and 11 mohm/sq for TopMetal2; L about 0.4 pH/um a
-* side for the close differential pair of straps.
+* side for a differential pair of straps 11 to 15 um apart.
 
 * pair collectors to ap/an: via arrays Metal1 to TopMetal1 (60 cuts a level),
 * 15 um of 4 um TopMetal1, TopVia2, then 57 um of 4 um TopMetal2 over the

@@ -17,5 +17,9 @@ TopMetal2 pair of straps (18 pH) still oscillated there.
 base capacitance it passes the tank's frequency and takes gain away near
 120 GHz. Every band then ran at its tank frequency at tt, slow_hot and
 fast_cold (tuning, extracted), at the cost of about a tenth of the ratio.
-A floorplan with the pair at the coil edge would remove the cause; it is on
-the pending list with the frequency rows.
+With the rsil in place the straps went back to 4 um, 11 um apart (28 pH a
+side): the close pair had held 4.6 fF between ap and an, and the wider pair
+gives the pair more gain through its route; every band still runs at its
+tank frequency at every corner (tuning, extracted, the sign-off run). A
+floorplan with the pair at the coil edge would remove the cause; it is the
+next step for the frequency plan.

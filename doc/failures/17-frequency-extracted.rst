@@ -1,21 +1,25 @@
-Bands below the LO band on the extracted core (open)
-====================================================
+Bands low and narrow on the extracted core (open)
+=================================================
 
-**Failed.** With the core simulated from its extraction the bands lie 42.7
-to 49.1 GHz at slow_hot and 47.2 to 53.4 GHz at fast_cold (tuning,
-extracted), and band 1 at vtune 0.6 V runs at 49.3 GHz at tt (osc,
-extracted): cover_high and osc_tt miss. On the schematic the same circuit
-reaches 58.0 GHz in band 1 at tt (halfstep, 0.1 ps, schematic).
+**Failed.** With the core simulated from its extraction the bands first lay
+42.7 to 49.1 GHz at slow_hot and 47.2 to 53.4 GHz at fast_cold with Ls at
+42.5 pH, and band 1 at vtune 0.6 V ran at 49.3 GHz at tt (tuning and osc,
+extracted): cover_high and osc_tt missed. With Ls at 36 pH band 1 lands at
+53.2 GHz (osc, extracted), where the schematic runs it at 61.6 GHz (halfstep,
+0.1 ps, schematic), but the highest frequency at slow_hot is
+52.8 GHz against the 56 GHz of cover_high, while fast_cold's lowest is
+51.0 GHz against 52 GHz.
 
 **Cause.** The extracted core holds far more capacitance than the schematic's
 wire-load estimate. At 54 GHz the tank half reads 112 fF in the top band
-against 66 fF on the schematic, the active half 138 fF against 95 fF
-(captable, tt; the wiring estimate in both). Two parts of the layout carry
-most of it. The ap/an straps cross the whole bank over the switches' drain
-and source straps, and the switches' finger metal couples drain to source
-(see the finger-coupling note). The added capacitance sits mostly in the top
-band, so the range shrinks as well as drops. A smaller Ls would centre the
-bands but raises the coil's loss faster than the pair's gain allows.
+against 66 fF on the schematic, the active half 116 fF against 78 fF
+(captable, tt; the wiring estimate in both). Most of it sits in
+the top band, so the range shrinks as well as drops: the highest frequency at
+slow_hot over the lowest at fast_cold is 1.034, against the 56/52 = 1.077
+that coverage needs. The parts are the switches' finger metal (15 fF between
+drain and source, see the finger-coupling note), 22 fF of wiring on each
+varactor gate, 11 fF of it to ground and 7 fF to vtune, and the ap/an straps
+that cross the bank.
 
 **Attempts.** Each was run on the extracted core.
 
@@ -27,9 +31,13 @@ bands but raises the coil's loss faster than the pair's gain allows.
    40.5 to 49.1 GHz).
 3. Ls from 42.5 to 26 pH on attempt 2, to centre the bands: 48.1 to 55.8 GHz
    small-signal at tt, but the slow_hot ratio fell to 1.33 (ymargin).
+4. The ap/an straps 11 um apart again and Ls at 36 pH on the small bank: the
+   slow_hot ratio 2.49 (ymargin), band 1 at 53.2 GHz at tt (osc), overlaps of
+   122 MHz and more, and the range above; cover_high stays 3.3 GHz short at
+   slow_hot.
 
-**Fix (planned).** Ls stays at 42.5 pH, where every ratio row holds with
-margin. The layout is to put the pair at the edge that faces the coil, beside
-the bank's feed, so that the ap/an route neither crosses the bank nor adds
-inductance, and to thin the switches' finger metal. The rows stay on the
-pending list with these figures.
+**Fix (planned).** The layout is to put the pair at the edge that faces the
+coil, beside the bank's feed, so that the ap/an route neither crosses the
+bank nor adds inductance, to thin the switches' finger metal, and to keep the
+varactor gates' wiring short and off vtune. cover_high stays on the pending
+list with its figure.

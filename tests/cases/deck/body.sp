@@ -1,0 +1,4 @@
+* body of a command bench's deck
+.include cell.sp
+.include wires.sp
+xdut a b core

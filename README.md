@@ -15,17 +15,17 @@ confirms it.
 
 The core (pair, tail, bank and varactors) is drawn in Magic by one script and
 is simulated from its extraction in every run; the followers, the coil model
-and the routes stay schematic. On the extracted core every row but the
-frequency plan is met at every corner: the bands lie about 10 % below the LO
-band, so cover_high and osc_tt are open, and the model and the phase-noise
-estimate are not built yet. Section 4 lists what is open.
+and the routes stay schematic. On the extracted core every row is met at
+every corner but cover_high: the extracted capacitance narrows the bands, so
+the highest frequency at slow_hot is 52.75 GHz against 56 GHz. The model and
+the phase-noise estimate are not built yet. Section 4 lists what is open.
 
 ## 1. Block diagram
 
 ```
                         vdd (coil centre tap)
                           |
-                +---- junex_coil ----+         42.5 pH + R a side, Q 15 at 54 GHz
+                +---- junex_coil ----+         36 pH + R a side, Q 15 at 54 GHz
                 |                    |
      wire_active|                    |wire_active, wire_tank: R, L and C of the routes
        ap,tp ---+                    +--- an,tn    drawn_active, drawn_tank: R and L of
@@ -73,23 +73,23 @@ followers are not drawn. The corner is where the figure is worst.
 
 | Row | Limit | Figure | Bench | Corner | Status |
 |---|---|---|---|---|---|
-| Negative conductance, -Re Ycore over tank loss, worst band and end | at least 2 | 2.24 | ymargin | slow_hot (band 3, vtune 0) | met |
-| Negative conductance under mismatch, 8 samples | at least 2 | 3.60 | ymargin | tt, sample 8 | met |
-| Negative conductance of the core alone (analog configuration) | at least 2 | 2.23 | core | slow_hot | met |
-| Start-up, 90 % of final amplitude after enable | at most 2 ns | 1.50 ns | tuning | slow_hot | met |
-| Coverage, lowest frequency | at most 52 GHz | 47.21 GHz | tuning | fast_cold | met |
-| Coverage, highest frequency | at least 56 GHz | 49.07 GHz | tuning | slow_hot | missed |
-| Adjacent bands overlap, worst pair | at least 1 MHz | 26 MHz | tuning | slow_hot (bands 2 and 3) | met |
-| Swing into the mixer load | at least 400 mVpp | 617 mVpp | tuning | slow_hot | met |
-| Peak npn13G2 Vce | at most 1.5 V | 1.24 V | stress | fast_cold | met |
-| Peak sg13_lv oxide voltage | at most 1.32 V | 1.22 V | stress | fast_cold | met |
+| Negative conductance, -Re Ycore over tank loss, worst band and end | at least 2 | 2.49 | ymargin | slow_hot (band 3, vtune 0) | met |
+| Negative conductance under mismatch, 8 samples | at least 2 | 4.06 | ymargin | tt, sample 8 | met |
+| Negative conductance of the core alone (analog configuration) | at least 2 | 2.49 | core | slow_hot | met |
+| Start-up, 90 % of final amplitude after enable | at most 2 ns | 1.38 ns | tuning | slow_cold | met |
+| Coverage, lowest frequency | at most 52 GHz | 51.02 GHz | tuning | fast_cold | met |
+| Coverage, highest frequency | at least 56 GHz | 52.75 GHz | tuning | slow_hot | missed |
+| Adjacent bands overlap, worst pair | at least 1 MHz | 119 MHz | tuning | slow_hot (bands 2 and 3) | met |
+| Swing into the mixer load | at least 400 mVpp | 585 mVpp | tuning | slow_hot | met |
+| Peak npn13G2 Vce | at most 1.5 V | 1.27 V | stress | fast_cold | met |
+| Peak sg13_lv oxide voltage | at most 1.32 V | 1.21 V | stress | fast_cold | met |
 | Power, oscillating | at most 40 mW | 17.7 mW | osc | tt | met |
-| Band 1 at vtune 0.6 V | 52 to 56 GHz | 49.34 GHz | osc | tt | missed |
-| Settled swing, band 1 at vtune 0.6 V | at least 400 mVpp | 775 mVpp | osc | slow_hot | met |
-| Start-up under mismatch, 8 samples | at most 2 ns | 1.17 ns | osc | tt, sample 7 | met |
+| Band 1 at vtune 0.6 V | 52 to 56 GHz | 53.15 GHz | osc | tt | met |
+| Settled swing, band 1 at vtune 0.6 V | at least 400 mVpp | 710 mVpp | osc | slow_hot | met |
+| Start-up under mismatch, 8 samples | at most 2 ns | 1.21 ns | osc | tt, sample 6 | met |
 | Phase noise at 1 MHz, model estimate | at most -86 dBc/Hz | not built | pn | tt | open |
 | Model against transient frequency | at most 1 % | not built | model | all | open |
-| Coverage stretch, 50 to 58 GHz | 50 and 58 GHz | 47.21 and 49.07 GHz | tuning | fast_cold, slow_hot | missed (stretch) |
+| Coverage stretch, 50 to 58 GHz | 50 and 58 GHz | 51.02 and 52.75 GHz | tuning | fast_cold, slow_hot | missed (stretch) |
 | Phase noise stretch | at most -92 dBc/Hz | not built | pn | tt | open (stretch) |
 
 The analog configuration passes whole (SIGNOFF PASS): DRC with the kit's
@@ -139,10 +139,11 @@ junex/raw.py is a short reader of the project's own and spicelib is not used.
 ## 4. Open items
 
 signoff/pending holds every row that is not met or not built, and every part
-not built yet, each with its reason; CI prints it. In short: the frequency
-plan on the extracted core (cover_high and osc_tt, with the floorplan change
-that the design failure note on the bands gives), the frequency model and its
-agreement row, the phase-noise estimate, and the fault of the model.
+not built yet, each with its reason; CI prints it. In short: cover_high on
+the extracted core, with the floorplan change that the design failure note on
+the bands gives, the frequency model and its agreement row, the phase-noise
+estimate, the fault of the model, and the step bias of the transients, whose
+cause is not found.
 
 ## 5. Documents
 
