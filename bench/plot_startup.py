@@ -29,7 +29,7 @@ def main(raw, png):
                                 gridspec_kw={"height_ratios": [3, 1]})
     axes[0].plot(t, plot["vout"], linewidth=0.4)
     axes[0].set_ylabel("outp - outn (V)")
-    axes[0].set_title(f"osc, tt, schematic: {result.f_ghz:.2f} GHz, "
+    axes[0].set_title(f"osc, tt, extracted core: {result.f_ghz:.2f} GHz, "
                       f"{result.swing_mvpp:.0f} mVpp, start-up "
                       f"{result.startup_ns:.2f} ns", fontsize=9)
     axes[1].plot(t, plot["v(en)"], label="en")

@@ -173,7 +173,7 @@ run that covers it. Unless named, runs are on the extracted core.
        2.24 at slow_hot; the frequency rows pay for it (the design failure
        notes on the ratio and on the bands).
      - ymargin and core at every corner; the crossings with iref 10 % off
-       (run records, section 4): D1_IREF.
+       (run records, section 4): 2.16 and 2.77 at slow_hot.
    * - D2
      - Once the core is drawn, a patch to a block's schematic reaches no
        run, probes by schematic path miss the flat extracted nets, and

@@ -124,16 +124,81 @@ frequency-bearing deck keeps gear at 0.1 ps.
 4. Crossings
 ------------
 
-CROSSINGS_RECORD
+`make crossings` runs ymargin and osc on the extracted core at the crossings
+that the specification's ranges allow, once, outside CI. The table below
+gives the least ratio (ymargin) and band 1 at vtune 0.6 V (osc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least ratio
+     - Band 1 (GHz)
+     - Swing (mVpp)
+     - Start-up (ns)
+   * - ss transistors, bcs passives, 1.425 V, 85 C
+     - 2.75
+     - 53.04
+     - 771
+     - 1.05
+   * - ff transistors, wcs passives, 1.575 V, -20 C
+     - 4.45
+     - 53.87
+     - 961
+     - 1.08
+   * - ff, 1.425 V, 85 C
+     - 4.38
+     - 54.48
+     - 934
+     - 1.07
+   * - tt, vdd 1.575 V, vddd 1.08 V
+     - 3.69
+     - 53.58
+     - 943
+     - 0.99
+   * - tt, vdd 1.425 V, vddd 1.32 V
+     - 4.65
+     - 52.81
+     - 866
+     - 1.22
+   * - slow_hot, iref 90 uA
+     - 2.16
+     - 51.31
+     - 655
+     - 1.28
+   * - slow_hot, iref 110 uA
+     - 2.77
+     - 50.86
+     - 750
+     - 1.37
+   * - fast_cold, iref 90 uA
+     - 3.32
+     - no figure
+     -
+     -
+   * - fast_cold, iref 110 uA
+     - 6.00
+     - 55.03
+     - 1115
+     - 0.90
+
+Every crossing holds the ratio, and every osc run but one gives its figures.
+At fast_cold with iref 10 % low the corner steal leaves little current to
+charge the mirror node: the tail reaches 90 % 1.25 ns after the enable, after
+the kick, and the oscillation, which starts near 1.4 ns, still settles in the
+last 1 ns (3.5 % over the window), so the measure gives no figure (osc,
+extracted, a rerun of the case). It stays on the pending list.
 
 5. Mismatch at slow_hot
 -----------------------
 
 `make mismatch` runs ymargin and osc with eight fixed-seed mismatch samples
 at slow_hot, where the ratio is least, on the extracted core. The least ratio
-over the samples is 2.185 (2.185 to 2.328, nominal 2.238, band 3 at vtune 0),
-and the longest start-up of osc is 1.24 ns (1.18 to 1.24 ns); band 1 at
-vtune 0.6 V runs at 47.24 to 47.78 GHz.
+over the samples is 2.42 (2.42 to 2.61, nominal 2.49, band 3 at vtune 0).
+Seven osc samples start within 1.36 ns (1.28 to 1.36 ns) and run at 50.86 to
+51.58 GHz; in the eighth the envelope still grows by 2.1 % over the last 1 ns
+of the 3.5 ns record, so the measure gives no figure for it, and it stays on
+the pending list.
 
 6. Bank switch at slow_cold
 ---------------------------
