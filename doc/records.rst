@@ -227,5 +227,5 @@ b0 unit on and then all units off, and takes the b0 unit from the difference
 
 The schematic holds no wiring: on the extracted core Magic finds about 15 fF
 between each switch's drain and source nets from the finger metal, which
-adds to the off state (doc/capacitance.rst gives the tank half as
-extracted).
+adds to the off state (the capacitance table, section 1, gives the tank
+half as extracted).

@@ -96,7 +96,7 @@ The analog configuration passes whole (SIGNOFF PASS): DRC with the kit's
 KLayout deck, LVS with Magic and netgen, the extraction, the core row at every
 corner, and its layout fault caught. The models configuration ends SIGNOFF
 OPEN: every failed row is on the pending list, and its circuit fault is
-caught. doc/records.rst gives each bench's time and the crossing runs.
+caught. The run records give each bench's time and the crossing runs.
 
 The bench decks are in bench/, with their post scripts and the command
 benches tuning and stress; the measurement code is the Python package junex/.
