@@ -1291,6 +1291,11 @@ proc draw_junex_core {gds} {
     jpt::LBL vdd metal2 -20.25 -30.0 -19.25 -29.0 1
     jpt::LBL vddd metal5 28.5 -30.0 29.5 -29.0 1
     jpt::LBL vss metal4 -18.25 -30.0 -17.25 -29.0 1
+
+    # the tail emitter, labelled here for the benches' probe v(xdut.xcore.et),
+    # on pt's Metal2 strap from xqt's emitters down to xrt
+    jpt::R metal2 -1.0 -13.8 1.0 -13.3
+    jpt::LBL et metal2 -1.0 -13.8 1.0 -13.3
     select clear
 
     select top cell
