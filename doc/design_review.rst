@@ -28,7 +28,7 @@ with estimated wire loads.
      - Re(y21) at 54 GHz from the VBIC card: pair Nx = 4 at 1.7 mA a side,
        k about 0.8, tail 3.3 mA.
      - ymargin gneg_ratio at every corner (on the extracted core worst
-       2.24, slow_hot, band 3, vtune 0); gneg_ratio_mc at tt (least 3.60).
+       2.49, slow_hot, band 3, vtune 0); gneg_ratio_mc at tt (least 4.06).
    * - R2
      - Ycore and Ytank overlapped, so bank and varactor loss was counted on
        the core side or twice; the followers were in neither.
@@ -84,7 +84,7 @@ with estimated wire loads.
      - An npn sink under a follower saturates at the slow_cold trough.
      - moderate
      - nmos sinks, 3.2 mA a side.
-     - osc prints sink_vds_min_mv (431 mV at slow_cold on the extracted
+     - osc prints sink_vds_min_mv (436 mV at slow_cold on the extracted
        core).
    * - R10
      - A 0.5 ps step reads frequency low by about 0.26 %.
@@ -170,7 +170,7 @@ run that covers it. Unless named, runs are on the extracted core.
        (wires_drawn.sp, renewed from the drawn lengths). A corner steal in
        the tail mirror, a 12 um coupling and Ls 43 pH gave 2.38 at slow_hot
        on the schematic before drawing. On the extracted core the worst is
-       2.24 at slow_hot; the frequency rows pay for it (the design failure
+       2.49 at slow_hot with Ls at 36 pH; cover_high pays for it (the design failure
        notes on the ratio and on the bands).
      - ymargin and core at every corner; the crossings with iref 10 % off
        (run records, section 4): 2.16 and 2.77 at slow_hot.
@@ -217,7 +217,7 @@ run that covers it. Unless named, runs are on the extracted core.
      - signoff read an overlap over 1000 MHz as misprinted.
      - moderate
      - The tuning bench lists overlap_min_mhz in as_printed.
-     - tuning at every corner (679 MHz at fast_cold is read as printed).
+     - tuning at every corner (751 MHz at fast_cold is read as printed).
    * - D7
      - The pre-kick window reached past the kick's start.
      - minor
@@ -239,4 +239,4 @@ run that covers it. Unless named, runs are on the extracted core.
      - minor
      - The core row is a check of the drawn block; wires_core.sp is gone
        from every deck, the extraction carries the core's wiring.
-     - core at every corner (worst 2.23 at slow_hot).
+     - core at every corner (worst 2.49 at slow_hot).

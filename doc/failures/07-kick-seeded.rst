@@ -15,8 +15,8 @@ last sample before the kick current rises; ending it at the kick's 50 % point
 had let the kick's own first picosecond in.
 
 On the extracted core the layout's small asymmetries seed the oscillation at
-the enable: at tt the tank already swings 0.8 V when the kick comes (osc,
-extracted, prekick 799 mV), and start-up, 1.01 ns after the enable, ends
-before the kick at 1.14 ns. On the schematic the oscillation grew from about
+the enable: at tt the tank already swings 0.7 V when the kick comes (osc,
+extracted, prekick 707 mV), and start-up, 1.14 ns after the enable, is
+reached as the kick comes (1.14 ns). On the schematic the oscillation grew from about
 1e-14 V once the tail was on, so the kick shortened start-up by tens of
 picoseconds only. Start-up is therefore the core's own, not the kick's.

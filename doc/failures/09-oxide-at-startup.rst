@@ -9,5 +9,5 @@ over the 1.32 V limit; settled, it peaked at 1.25 V.
 sat at 0.45 vdd, closer to the depleted end, where the gate swings most.
 
 **Fix.** The gate bias moved to 0.4 vdd, nearer the middle of the two tuning
-ends: 1.27 V on the schematic, 1.22 V on the extracted core (stress,
+ends: 1.27 V on the schematic, 1.21 V on the extracted core (stress,
 fast_cold).

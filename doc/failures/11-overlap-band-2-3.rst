@@ -11,4 +11,5 @@ and again with the extracted capacitance.
 
 **Fix.** The units were rebalanced on the schematic and then made equal
 (5.0 um caps): 26 MHz at slow_hot and 108 MHz at slow_cold on the extracted
-core (tuning).
+core with Ls at 42.5 pH, and 119 MHz at slow_hot and 289 MHz at slow_cold
+with the final 36 pH (tuning, extracted, the sign-off run).
