@@ -12,7 +12,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: setup gds layout run test switch captable halfstep crossings mismatch
+.PHONY: setup gds layout run test datasheet switch captable halfstep crossings mismatch
 
 # python environment
 $(BIN)/activate: requirements.txt
@@ -48,6 +48,10 @@ test: layout
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# the datasheet's plots, from the last signoff run of junex.toml
+datasheet: setup
+	python3 bench/plot_datasheet.py build/signoff/junex doc
 
 # records outside CI
 switch: setup

@@ -190,19 +190,33 @@ run that covers it. Unless named, runs are on the extracted core.
      - The describing-function model needs the varactor at amplitude, and
        the reference transients carried a step bias of about 0.26 %.
      - serious
-     - The model is not built yet. The step runs were extended to 0.025 ps
-       and to trapezoidal integration: the settled frequency moves 0.20 to
-       0.23 % for each halving under both methods, which is no truncation
-       error of the integrator, and its cause is not found (pending). The
-       measures now take the frequency of the last 1 ns, 0.18 % above the
-       average over the settled record (run records, section 3).
-     - halfstep record; tests/test_oscillation.py (last window);
-       model_agreement (pending).
+     - The model drives the coil nodes with a sine of set amplitude and
+       frequency and reads each branch's fundamental (junex/model.py), so
+       the core, the tank with its varactors and the followers are all at
+       amplitude; six stairs locate the point, a 1.4 ns hold and a Newton
+       step settle it, since the pair's base bias lags the stairs (the
+       design failure note on the model). It agrees with the extracted
+       transients, read over their last 1 ns, within 0.03 to 0.12 % at the
+       four corners. Both run under gear at 0.1 ps, so the agreement holds
+       no part of the step bias, which moves the settled frequency 0.20 to
+       0.23 % for each halving under both methods and whose cause is not
+       found (pending).
+     - model_agreement at every corner (model bench); tests/test_model.py
+       (a known tank and nonlinearity, a flipped Re Y, a missing and a
+       garbled run, the worst band in either order, the hold's Newton
+       step); the halfstep record.
    * - D4
      - The Leeson estimate as planned could land near -84 dBc/Hz.
      - serious
-     - Not built yet: the pn bench comes with the model.
-     - phase_noise (pending).
+     - Q from the slope of Im(Ycore + Ytank + Yfollower) at f0 with G the
+       total loss, Ps from the model's amplitude, F from .noise at 16 frozen
+       points of the settled drive (every net of the core and the followers
+       held, the tail included) weighted by the impulse sensitivity, with
+       the default solver; the worst case is named. -93.7 dBc/Hz at 1 MHz,
+       band 3 at vtune 0 V, F 4.5, Q 8.7 (pn, tt).
+     - phase_noise (pn bench, tt); tests/test_noise.py (a resistor's 4kTR,
+       the kit's rppd and the coil's series R make their noise, F's range,
+       the weighting); the fault tail_degeneration_narrow.
    * - D5
      - CPU: extracted finger by finger, one osc transient took seven times
        the schematic's time, and stress was the longest path of CI.
@@ -211,7 +225,10 @@ run that covers it. Unless named, runs are on the extracted core.
        segments (junex/merge.py, tested), the KLU solver runs every
        transient and AC deck, and tuning and stress run their decks
        several at a time, stress one band a deck with only the nets it
-       reads saved.
+       reads saved. The model bench's transients repeat the tuning bench's
+       at every corner (1100 to 1470 CPU seconds a corner with its
+       describing-function runs); the model fault is aimed at pn, which
+       runs at tt only.
      - run records, sections 1 and 2; tests/test_merge.py.
    * - D6
      - signoff read an overlap over 1000 MHz as misprinted.

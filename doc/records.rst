@@ -45,12 +45,47 @@ four at a time.
      - 150
      - 354
 
-The whole sign-off runs took 28 s of wall time for signoff/junex_core.toml
+The model and pn benches print the CPU time of their own ngspice runs
+(cpu_s, the children's user and system time) in the sign-off run. The
+table below gives it; each runs its decks four at a time, one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Runs
+     - CPU (s)
+   * - model
+     - tt
+     - 1 small-signal deck (4 bands x 13 tuning points), 8 transients,
+       8 stair runs (2.95 ns), 9 holds (1.65 ns)
+     - 1172
+   * - model
+     - slow_cold
+     - the same
+     - 1200
+   * - model
+     - slow_hot
+     - the same
+     - 1097
+   * - model
+     - fast_cold
+     - the same, with 8 second stair runs about roots outside the first
+     - 1473
+   * - pn
+     - tt
+     - small-signal deck, 8 stair runs, 8 holds keeping every net, 8
+       .noise decks of 16 frozen points
+     - 852
+
+The whole sign-off runs took 10 s of checks for signoff/junex_core.toml
 (DRC, LVS, extraction, the core bench at four corners and its layout fault)
-and 7 min 31 s of wall time and 51 CPU minutes for signoff/junex.toml
-(ymargin and osc at four corners and eight mismatch samples, tuning at four
-corners, stress at fast_cold, and the circuit fault's ymargin at four corners
-on a rebuilt layout). `make layout` takes about 40 s.
+and 1157 s of wall time for the rows of signoff/junex.toml (ymargin and osc
+at four corners and eight mismatch samples, tuning and model at four
+corners, stress at fast_cold, pn at tt); `make test` as a whole (the layout,
+pytest and both runs, with the circuit faults on rebuilt layouts) took
+20 min 16 s of wall time and 146 CPU minutes. `make layout` takes about 40 s.
 
 2. The simulated netlist
 ------------------------

@@ -55,8 +55,12 @@ def inline(path, cells, seen=None):
     return "\n".join(lines) + "\n"
 
 
-def compose(title, body_path, header, netlist, control):
-    """A whole deck: title, models, cells, the bench body, a control block."""
+def compose(title, body_path, header, netlist, control, circuit=""):
+    """A whole deck: title, models, cells, the bench body, a control block.
+
+    circuit holds lines the script writes below the body (sources whose
+    waveform it sets).
+    """
     header_text = Path(header).read_text()
     netlist_text = Path(netlist).read_text()
     cells = set(subcircuits(netlist_text))
@@ -64,7 +68,7 @@ def compose(title, body_path, header, netlist, control):
     twice = cells & set(subcircuits(body))
     if twice:
         raise MeasureError(f"cells defined twice: {', '.join(sorted(twice))}")
-    return (f"* {title}\n{header_text}\n{netlist_text}\n{body}\n"
+    return (f"* {title}\n{header_text}\n{netlist_text}\n{body}\n{circuit}\n"
             f".control\n{control}\n.endc\n.end\n")
 
 

@@ -9,7 +9,14 @@
 #     $PYTHON_EXE layout/npn_cells.py OUT N [N ...]
 
 import os
+import shutil
 import sys
+import tempfile
+
+# The PCell library preprocesses its modules into files named after them in
+# the temporary directory and deletes them again, so two builds at once (the
+# faults of a sign-off run) delete each other's files: each run gets its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="npn_cells_")
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
                    "libs.tech", "klayout", "python")
@@ -40,4 +47,7 @@ def main(folder, counts):
 if __name__ == "__main__":
     if len(sys.argv) < 3:
         raise SystemExit("usage: layout/npn_cells.py OUT N [N ...]")
-    main(sys.argv[1], [int(arg) for arg in sys.argv[2:]])
+    try:
+        main(sys.argv[1], [int(arg) for arg in sys.argv[2:]])
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)

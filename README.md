@@ -15,10 +15,15 @@ confirms it.
 
 The core (pair, tail, bank and varactors) is drawn in Magic by one script and
 is simulated from its extraction in every run; the followers, the coil model
-and the routes stay schematic. On the extracted core every row is met at
-every corner but cover_high: the extracted capacitance narrows the bands, so
-the highest frequency at slow_hot is 52.75 GHz against 56 GHz. The model and
-the phase-noise estimate are not built yet. Section 4 lists what is open.
+and the routes stay schematic. A Python model (junex/model.py) finds the
+oscillation where the describing functions of the core, the tank and the
+followers sum to zero at the coil nodes, from block runs that the model
+bench makes at each corner, and agrees with the extracted transients within
+0.12 %; the pn bench gives a Leeson phase-noise estimate from it. On the
+extracted core every row is met at every corner but cover_high: the
+extracted capacitance narrows the bands, so the highest frequency at
+slow_hot is 52.75 GHz against 56 GHz. The datasheet is doc/datasheet.rst;
+section 4 lists what is open.
 
 ## 1. Block diagram
 
@@ -67,8 +72,10 @@ The table below gives each row of the specification as the last runs of
 measured it. Every figure is from the extracted core (signoff's Magic
 extraction, capacitance only, with the MOS fingers and rppd segments merged)
 with the followers as schematic, the estimated R and L of the core's drawn
-tank wiring (ip/wires_drawn.sp) and of the routes (ip/wires_route.sp); none is
-from the model. signoff words these rows 'on the schematic' because the
+tank wiring (ip/wires_drawn.sp) and of the routes (ip/wires_route.sp). The
+phase noise is the model's (an estimate: ngspice has no periodic noise
+analysis), and the model's agreement compares the model with the extracted
+transients. signoff words these rows 'on the schematic' because the
 followers are not drawn. The corner is where the figure is worst.
 
 | Row | Limit | Figure | Bench | Corner | Status |
@@ -87,19 +94,26 @@ followers are not drawn. The corner is where the figure is worst.
 | Band 1 at vtune 0.6 V | 52 to 56 GHz | 53.15 GHz | osc | tt | met |
 | Settled swing, band 1 at vtune 0.6 V | at least 400 mVpp | 710 mVpp | osc | slow_hot | met |
 | Start-up under mismatch, 8 samples | at most 2 ns | 1.21 ns | osc | tt, sample 6 | met |
-| Phase noise at 1 MHz, model estimate | at most -86 dBc/Hz | not built | pn | tt | open |
-| Model against transient frequency | at most 1 % | not built | model | all | open |
+| Phase noise at 1 MHz, Leeson estimate of the model | at most -86 dBc/Hz | -93.7 dBc/Hz | pn | tt (band 3, vtune 0) | met |
+| Model against transient frequency, worst case | at most 1 % | 0.12 % | model | fast_cold (band 1, vtune 1.2 V) | met |
 | Coverage stretch, 50 to 58 GHz | 50 and 58 GHz | 51.02 and 52.75 GHz | tuning | fast_cold, slow_hot | missed (stretch) |
-| Phase noise stretch | at most -92 dBc/Hz | not built | pn | tt | open (stretch) |
+| Phase noise stretch | at most -92 dBc/Hz | -93.7 dBc/Hz | pn | tt | met (stretch) |
 
 The analog configuration passes whole (SIGNOFF PASS): DRC with the kit's
 KLayout deck, LVS with Magic and netgen, the extraction, the core row at every
 corner, and its layout fault caught. The models configuration ends SIGNOFF
-OPEN: every failed row is on the pending list, and its circuit fault is
-caught. The run records give each bench's time and the crossing runs.
+OPEN: every failed row is on the pending list, and both circuit faults are
+caught: pair_self_coupled (each coupling capacitor to its own base) fails
+gneg_ratio, and tail_degeneration_narrow (the tail's degeneration resistor
+at a tenth of its width, which starves the tail) fails phase_noise. The run
+records give each bench's time and the crossing runs.
 
 The bench decks are in bench/, with their post scripts and the command
-benches tuning and stress; the measurement code is the Python package junex/.
+benches tuning, stress, model and pn; the measurement code and the model are
+the Python package junex/ (junex/model.py the describing-function model,
+junex/drive.py its decks, junex/noise.py the Leeson estimate). `make
+datasheet` draws doc/tuning.png and doc/phase_noise.png from the last run of
+signoff/junex.toml.
 The start-up of the osc bench at typical is plotted below (made by `make run`,
 which writes doc/startup.png with bench/plot_startup.py).
 
@@ -141,12 +155,14 @@ junex/raw.py is a short reader of the project's own and spicelib is not used.
 signoff/pending holds every row that is not met or not built, and every part
 not built yet, each with its reason; CI prints it. In short: cover_high on
 the extracted core, with the floorplan change that the design failure note on
-the bands gives, the frequency model and its agreement row, the phase-noise
-estimate, the fault of the model, and the step bias of the transients, whose
-cause is not found.
+the bands gives; the step bias of the transients, whose cause is not found;
+and two settling cases run outside CI (fast_cold with iref 10 % low, one
+slow_hot mismatch sample).
 
 ## 5. Documents
 
+- doc/datasheet.rst: the datasheet, from the last sign-off runs, with its
+  plots.
 - doc/design_review.rst: the review of the plan and of the first cut, and what
   covers each finding.
 - doc/capacitance.rst: capacitance a side of each half of the tank, schematic
