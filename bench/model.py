@@ -31,7 +31,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from junex import drive, model
-from junex.deck import compose, run
+from junex.deck import compose, output, run
 from junex.errors import MeasureError
 from junex.oscillation import analyse
 from junex.raw import read_raw, select
@@ -73,13 +73,13 @@ def main():
         # 2. describing-function stairs at each band and tuning end
         located = drive.locate(folder, header, netlist,
                                {c: small[c] for c in cases}, JOBS)
-        # 3. a settled hold at each, and one Newton step
+        # 3. settled holds and Newton steps from each
         points, _ = drive.refine(folder, header, netlist, located, JOBS)
 
         transients, errors = {}, {}
         for band, end in cases:
             label = drive.case(band, end)
-            plot = select(read_raw(folder / f"tran_{label}.raw"), "tran")
+            plot = select(read_raw(output(folder, f"tran_{label}")), "tran")
             f_tran = analyse(plot).f_ghz * 1e9
             transients[band, end] = (f_tran, tank_amplitude(plot, f_tran))
             errors[band, end] = 100 * (points[band, end].f / transients[band, end][0] - 1)
@@ -87,6 +87,7 @@ def main():
         worst_case, worst_error = model.worst(errors)
         emit("ferr_pct_max", abs(worst_error))
         emit("ferr_worst_band", worst_case[0])
+        emit("ferr_worst_vtune_v", worst_case[1])
         for band, end in cases:
             label = drive.case(band, end)
             point, (f_tran, a_tran) = points[band, end], transients[band, end]

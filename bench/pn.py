@@ -31,7 +31,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from junex import drive, model, noise
-from junex.deck import compose, run
+from junex.deck import compose, output, run
 from junex.errors import MeasureError
 from junex.flatten import devices
 from junex.raw import read_raw, select
@@ -104,7 +104,7 @@ def spectra(folder, name, count):
     """(f, S_k(f)) of the frozen points: A^2/Hz of the differential current."""
     rows, f = [], None
     for k in range(count):
-        plot = select(read_raw(Path(folder) / f"{name}_{k:02d}.raw"), "noise")
+        plot = select(read_raw(output(folder, name, f"{name}_{k:02d}.raw")), "noise")
         if f is None:
             f = np.real(plot["frequency"])
         rows.append(np.real(plot["onoise_spectrum"]) ** 2)
@@ -124,7 +124,7 @@ def main():
         small = {c: drive.read_small_signal(folder, *c) for c in cases}
 
         located = drive.locate(folder, header, netlist, small, JOBS)
-        power = float(np.real(select(read_raw(folder / "ss_b0_v0.0.raw"),
+        power = float(np.real(select(read_raw(output(folder, "ss", "ss_b0_v0.0.raw")),
                                      "op")["i(vdd)"][0]))
 
         # 2. hold runs at each located point, every net kept at the end
@@ -135,8 +135,8 @@ def main():
         decks, frozen = {}, {}
         for c in cases:
             name, plan = holds[c]
-            plot = select(read_raw(folder / f"{name}.raw"), "tran")
-            nets = frozen_nets((folder / f"{name}.sp").read_text())
+            plot = select(read_raw(output(folder, name)), "tran")
+            nets = frozen_nets(output(folder, name, f"{name}.sp").read_text())
             phases, vd, values = phases_of(plot, nets, plan[0].hold)
             frozen[c] = phases
             noise_name, decks[noise_name] = noise_deck(header, netlist, c, vd, values)
@@ -169,7 +169,7 @@ def main():
         emit("pn_amplitude_v", point.amplitude)
         emit("pn_flicker_corner_khz", fc / 1e3)
         emit("pn_power_mw", -power * float(os.environ["SIGNOFF_VDD"]) * 1e3)
-        emit("pn_fom_dbc", noise.fom(pn["1mhz"], point.f, 1e6,
+        emit("pn_fom_db", noise.fom(pn["1mhz"], point.f, 1e6,
                                      -power * float(os.environ["SIGNOFF_VDD"])))
         for c, (pn_c, f_c, fc_c) in sorted(results.items()):
             label = drive.case(*c)

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from junex.deck import compose, run
+from junex.deck import compose, output, run
 from junex.errors import MeasureError
 from junex.flatten import devices
 from junex.oscillation import BIASED
@@ -58,11 +58,12 @@ def main():
                                f"drain dmp) found, one expected")
 
         # one deck a band, and the band change with the enable toggle
-        decks = {}
+        decks, deck_of = {}, {"change": "stress_change"}
         for band, (bit0, bit1) in BANDS.items():
             runs = [(f"stress_b{band}_v{end}",
                      {"bit0": bit0, "bit1": bit1, "vtn": end, "change": 0}, "4.5n")
                     for end in ENDS]
+            deck_of.update({f"b{band}_v{end}": f"stress_b{band}" for end in ENDS})
             decks[f"stress_b{band}"] = compose(f"stress: band {band}", body,
                                                header, netlist, control(saves, runs))
         runs = [("stress_change", {"bit0": 0, "bit1": 0, "vtn": 0.6, "change": 1}, "6.0n")]
@@ -74,7 +75,8 @@ def main():
         cases = [f"b{band}_v{end}" for band in BANDS for end in ENDS] + ["change"]
         peaks = {"vce": [], "vox": [], "iref": [], "dump": []}
         for case in cases:
-            plot = select(read_raw(folder / f"stress_{case}.raw"), "tran")
+            plot = select(read_raw(output(folder, deck_of[case],
+                                          f"stress_{case}.raw")), "tran")
             t = plot["time"]
             start = min(plot["v(outp)"][0], plot["v(outn)"][0])
             if start < BIASED:

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from junex.coverage import coverage
-from junex.deck import compose, run
+from junex.deck import compose, output, run
 from junex.errors import MeasureError
 from junex.oscillation import analyse
 from junex.raw import read_raw, select
@@ -58,7 +58,7 @@ def main():
         runs = {}
         for band in BANDS:
             for end in ENDS:
-                path = folder / f"tuning_b{band}_v{end}.raw"
+                path = output(folder, f"tuning_b{band}_v{end}")
                 try:
                     runs[band, end] = analyse(select(read_raw(path), "tran"))
                 except MeasureError as error:

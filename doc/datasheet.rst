@@ -334,9 +334,10 @@ model and the transients run under the same integration (gear, 0.1 ps), so
 this agreement holds no part of the step bias that section 9 lists.
 
 Kvco, from the model's curves, is given in the table below as the mean over
-0 to 1.2 V and the largest slope over a 0.1 V step (model bench). The
-varactor's C moves mostly between 0.2 and 0.4 V of vtune, below the gate's
-0.4 vdd, so the curve is steep there and flat above.
+0 to 1.2 V and the largest slope over a 0.1 V step (model bench). The curves
+are steep between about 0.2 and 0.4 V of vtune and nearly flat above: the
+varactors' gates sit at 0.4 vdd (0.6 V at tt), and their channels leave
+inversion in that range.
 
 KVCO_TABLE
 
@@ -386,7 +387,7 @@ The table below gives the figures of the worst case, band 3 at vtune 0 V
      - -0.27 dBm (A = 0.546 V differential peak)
    * - Flicker corner fc
      - 352 kHz
-   * - FoM at 1 MHz, with the 17.3 mW of the operating point
+   * - FoM at 1 MHz, with the 17.3 mW that vdd gives at the operating point
      - 175.1 dB
 
 Across the eight cases L at 1 MHz lies from -97.0 dBc/Hz (band 0, vtune 0 V;
@@ -416,9 +417,14 @@ The core (pair, tail, bank and varactors) is drawn by layout/junex_core.tcl
 in Magic and measures 56.1 um by 125.1 um (7017 um^2, signoff's figure of
 the drawn cell): the bank and varactors on top, the pair and tail below on
 the same tank axis, ap/an brought up over the bank on TopMetal2 to the edge
-that faces the coil, with tp/tn beside them. It passes the kit's KLayout DRC
-and LVS with Magic and netgen (``signoff run signoff/junex_core.toml``). The
-coil, the followers and the routes are not drawn.
+that faces the coil, with tp/tn beside them. Its pins, labelled in the top
+cell, are ap, an (the pair's collectors), tp, tn (the bank and varactors),
+vtune, b0, b1, en, iref, vbn (the follower sinks' bias), vdd, vddd and vss;
+the tail emitter et is labelled too, as an inner net that the benches
+probe. It passes the kit's
+KLayout DRC and LVS with Magic and netgen (``signoff run
+signoff/junex_core.toml``). The coil, the followers and the routes are not
+drawn.
 
 .. image:: layout.png
 

@@ -72,8 +72,15 @@ def compose(title, body_path, header, netlist, control, circuit=""):
             f".control\n{control}\n.endc\n.end\n")
 
 
+def output(folder, name, file=None):
+    """Path of a file that deck name wrote in its own folder (its raw file
+    name.raw unless file is given)."""
+    return Path(folder) / name / (file or f"{name}.raw")
+
+
 def run(decks, folder, jobs=JOBS):
-    """Run {name: deck text} in folder, jobs at a time, one thread each.
+    """Run {name: deck text}, each in its own folder folder/name, jobs at a
+    time, one thread each.
 
     Fails on a non-zero exit, an error line in a log or a missing log.
     """
@@ -82,13 +89,15 @@ def run(decks, folder, jobs=JOBS):
         raise MeasureError("SPICE_USERINIT_DIR is not set: ngspice would "
                            "run without the kit's device models")
     for name, text in decks.items():
-        (folder / f"{name}.sp").write_text(text)
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        output(folder, name, f"{name}.sp").write_text(text)
 
     def one(name):
-        with open(folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+        where = folder / name
+        with open(where / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where,
                                   stdout=log, stderr=subprocess.STDOUT)
-        text = (folder / f"{name}.log").read_text()
+        text = (where / f"{name}.log").read_text()
         if done.returncode:
             return f"{name}: ngspice exited {done.returncode}"
         found = FAILURE.search(text)

@@ -6,8 +6,10 @@
 Stage 1, one deck a corner: the operating point and an .ac sweep of the
 tank-plane admittances at every band and at TUNE_POINTS tuning voltages;
 it gives the small-signal resonance, the loss and the tail current, which
-place the drive. Stage 2, one deck a band and tuning end: the describing-
-function stairs about the expected oscillation (bench/model.sp).
+place the drive. Stage 2 (locate), one deck a band and tuning end: the
+describing-function stairs about the expected oscillation. Stage 3
+(refine): holds at the located points and Newton steps from them. Every
+deck runs in its own folder (junex.deck.run).
 """
 
 from dataclasses import dataclass
@@ -16,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from junex import model
-from junex.deck import compose, run
+from junex.deck import compose, output, run
 from junex.errors import MeasureError
 from junex.raw import read_raw, select
 
@@ -28,15 +30,19 @@ TUNE_POINTS = tuple(round(0.1 * k, 1) for k in range(13))  # 0 to 1.2 V
 AC_SPAN = "ac lin 601 30g 90g"
 
 # The drive: the oscillation sits from 5 % below the small-signal resonance
-# (fast_cold) to 9 % above it (slow_hot) on the extracted core; the
-# amplitude below (2/pi) Itail / G, the fundamental of a fully
-# switched pair into the small-signal loss: 0.5 to 1.05 of it at tt on the
-# extracted core. The smallest amplitude comes first, as in a start; the
-# pair's base bias lags the stairs, so their root only locates the point
-# for the holds (refine). A root outside the stairs moves them once
-# (OutOfSpan).
+# (fast_cold) to 9 % above it (slow_hot) on the extracted core, and its
+# amplitude at 0.5 to 1.1 of (2/pi) Itail / G, the fundamental of a fully
+# switched pair into the small-signal loss. The smallest amplitude comes
+# first, as in a start; the pair's base bias lags the stairs, so their root
+# only locates the point for the holds (refine). A root outside the stairs
+# moves them once (OutOfSpan, or about the root). Below about 0.3 V the
+# driven core need not settle (at fast_cold a 0.28 V stair moved 8 % in f),
+# so the first stairs are lifted until the lowest is A_FLOOR; the lowest
+# oscillation amplitude over the corners is 0.36 V (slow_hot, band 3). The
+# second stairs, about a root or below the first, are not lifted.
 F_SPREAD = (0.95, 1.09)
-A_SPREAD = (0.55, 0.8, 1.05)
+A_SPREAD = (0.6, 0.85, 1.15)
+A_FLOOR = 0.35
 # second stairs about a root that fell outside the first
 F_AROUND = (0.985, 1.015)
 A_AROUND = (1.3, 1.0, 0.7)
@@ -78,7 +84,7 @@ class SmallSignal:
 
 
 def read_small_signal(folder, band, v):
-    path = Path(folder) / f"ss_b{band}_v{v:.1f}.raw"
+    path = output(folder, "ss", f"ss_b{band}_v{v:.1f}.raw")
     plots = read_raw(path)
     op, ac = select(plots, "op"), select(plots, "ac")
     tail = float(np.real(op["i(vsap)"][0] + op["i(vsan)"][0]))
@@ -92,10 +98,13 @@ def read_small_signal(folder, band, v):
     return SmallSignal(f=f0, g=g, loss=loss, tail=tail)
 
 
-def plan_for(small, scale=1.0):
-    """The six stairs about the expected oscillation of one case."""
+def plan_for(small, scale=1.0, floor=A_FLOOR):
+    """The six stairs about the expected oscillation of one case, raised
+    together so that the lowest is at least floor."""
     a_full = scale * 2 / np.pi * small.tail / small.loss
-    return model.stairs([a_full * k for k in A_SPREAD],
+    amplitudes = [a_full * k for k in A_SPREAD]
+    lift = max(0.0, floor - min(amplitudes))
+    return model.stairs([a + lift for a in amplitudes],
                         [small.f * k for k in F_SPREAD])
 
 
@@ -118,7 +127,7 @@ def describing_deck(header, netlist, case_, plan, name=None, saves="",
 
 def read_describing(folder, name, plan, settled=LOCATE_SETTLED):
     """The point that one run of stairs gives, and its surfaces."""
-    plot = select(read_raw(Path(folder) / f"{name}.raw"), "tran")
+    plot = select(read_raw(output(folder, name)), "tran")
     surfaces = model.fit(plan, model.fundamentals(plot, plan, settled=settled))
     return model.solve(surfaces), surfaces
 
@@ -155,7 +164,7 @@ def locate(folder, header, netlist, small, jobs):
         try:
             located[c] = read_describing(folder, f"df_{case(*c)}", plan)
         except model.OutOfSpan as error:
-            again[c] = plan_for(small[c], error.scale)
+            again[c] = plan_for(small[c], error.scale, floor=0.0)
             continue
         except MeasureError as error:
             raise MeasureError(f"band {c[0]}, vtune {c[1]} V: {error}")
@@ -196,7 +205,7 @@ def refine(folder, header, netlist, located, jobs, saves="", keep=None):
         run(decks, folder, jobs=jobs)
         again = {}
         for c, point in start.items():
-            plot = select(read_raw(Path(folder) / f"{holds[c][0]}.raw"), "tran")
+            plot = select(read_raw(output(folder, holds[c][0])), "tran")
             try:
                 held = model.fundamentals(plot, plans[c])
                 new = model.refine(point, located[c][1], held)

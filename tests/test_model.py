@@ -81,15 +81,16 @@ def test_unsettled_stair_fails():
 
 def test_missing_run_fails(tmp_path):
     plan = plan_about(F0, A0)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="no such raw file"):
         drive.read_describing(tmp_path, "df_b0_lo", plan)
 
 
 def test_garbled_raw_fails(tmp_path):
     plan = plan_about(F0, A0)
-    (tmp_path / "df_b0_lo.raw").write_bytes(b"Title: x\nPlotname: Transient"
-                                            b" Analysis\n\x00\xff garbage")
-    with pytest.raises(MeasureError):
+    (tmp_path / "df_b0_lo").mkdir()
+    (tmp_path / "df_b0_lo" / "df_b0_lo.raw").write_bytes(
+        b"Title: x\nPlotname: Transient Analysis\n\x00\xff garbage")
+    with pytest.raises(MeasureError, match="df_b0_lo.raw: plot 1"):
         drive.read_describing(tmp_path, "df_b0_lo", plan)
 
 
