@@ -16,7 +16,7 @@ cells (the extracted core, the followers' schematic) in $SIGNOFF_NETLIST:
 The model's f and A come from Ycore + Ytank + Yfollower = 0 (junex.model);
 ferr is the model's frequency against the transient's. Its tuning curves
 are the small-signal resonance scaled by the describing functions' ratio at
-the two ends. Every ngspice run is one thread, JOBS at a time.
+the two ends, taken linear in the small-signal resonance between them. Every ngspice run is one thread, JOBS at a time.
 """
 
 import os
@@ -111,6 +111,7 @@ def main():
             emit(f"kvco_b{band}_mean_ghz_per_v",
                  (curve[-1] - curve[0]) / (drive.TUNE_POINTS[-1] - drive.TUNE_POINTS[0]) / 1e9)
             emit(f"kvco_b{band}_max_ghz_per_v", slopes.max() / 1e9)
+            emit(f"kvco_b{band}_min_ghz_per_v", slopes.min() / 1e9)
 
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         emit("cpu_s", usage.ru_utime + usage.ru_stime)

@@ -192,7 +192,7 @@ eight fixed-seed samples at tt.
      - extracted
    * - Phase noise at 1 MHz, worst band (pn, tt), dBc/Hz
      -
-     - -93.7
+     - -93.6
      -
      - at most -86
      - met (estimate)
@@ -206,7 +206,7 @@ eight fixed-seed samples at tt.
      - extracted
    * - Model against the transients, worst case (model), %
      - 0.03 (slow_hot)
-     - 0.10
+     - 0.09
      - 0.12 (fast_cold)
      - at most 1
      - met
@@ -234,7 +234,7 @@ eight fixed-seed samples at tt.
      - extracted
    * - Phase noise stretch (pn, tt), dBc/Hz
      -
-     - -93.7
+     - -93.6
      -
      - at most -92
      - met (stretch, estimate)
@@ -252,8 +252,10 @@ eight fixed-seed samples at tt.
 
 The figure below gives f(vtune) of every band at each corner: the lines are
 the model (the small-signal resonance at each tuning voltage, scaled by the
-describing functions' large-signal ratio at the two ends), the points the
-extracted transients at the tuning ends (model bench, every corner).
+describing functions' large-signal ratio at the two ends, taken linear in
+the small-signal resonance between them), the points the extracted
+transients at the tuning ends (model bench, every corner). Between the ends
+the curves are the model's alone: no transient runs there.
 
 .. image:: tuning.png
 
@@ -272,64 +274,64 @@ peak at the coil nodes) and the loaded Q, at tt (model bench).
      - Transient A (V)
      - Q
    * - 0, 0 V
-     - 52.617
+     - 52.632
      - 52.630
-     - -0.02
-     - 0.797
+     - 0.01
+     - 0.799
      - 0.790
      - 18.2
    * - 0, 1.2 V
-     - 54.696
+     - 54.710
      - 54.720
-     - -0.04
-     - 0.808
+     - -0.02
+     - 0.809
      - 0.800
      - 21.2
    * - 1, 0 V
-     - 51.229
+     - 51.235
      - 51.263
-     - -0.07
+     - -0.05
      - 0.705
      - 0.703
      - 13.0
    * - 1, 1.2 V
-     - 53.186
+     - 53.180
      - 53.212
-     - -0.05
+     - -0.06
      - 0.721
      - 0.718
      - 14.2
    * - 2, 0 V
-     - 49.983
+     - 49.987
      - 50.033
-     - -0.10
-     - 0.629
+     - -0.09
+     - 0.627
      - 0.624
      - 10.4
    * - 2, 1.2 V
-     - 51.892
+     - 51.901
      - 51.941
-     - -0.09
+     - -0.08
      - 0.650
      - 0.648
-     - 11.0
+     - 11.1
    * - 3, 0 V
-     - 48.628
+     - 48.626
      - 48.659
-     - -0.06
-     - 0.546
+     - -0.07
+     - 0.543
      - 0.537
      - 8.7
    * - 3, 1.2 V
-     - 50.508
+     - 50.509
      - 50.553
      - -0.09
-     - 0.574
+     - 0.571
      - 0.567
      - 9.0
 
-The worst error at each corner is 0.10 % at tt (band 2), 0.09 % at slow_cold
-(band 0), 0.03 % at slow_hot (band 2) and 0.12 % at fast_cold (band 1). The
+The worst error at each corner is 0.09 % at tt (band 2), 0.08 % at slow_cold
+(band 0), 0.03 % at slow_hot (band 2) and 0.12 % at fast_cold (band 0). The
 model and the transients run under the same integration (gear, 0.1 ps), so
 this agreement holds no part of the step bias that section 9 lists.
 
@@ -339,7 +341,37 @@ are steep between about 0.2 and 0.4 V of vtune and nearly flat above: the
 varactors' gates sit at 0.4 vdd (0.6 V at tt), and their channels leave
 inversion in that range.
 
-KVCO_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 mean / max (GHz/V)
+     - Band 1 mean / max (GHz/V)
+     - Band 2 mean / max (GHz/V)
+     - Band 3 mean / max (GHz/V)
+   * - tt
+     - 1.73 / 9.6
+     - 1.62 / 9.0
+     - 1.59 / 8.8
+     - 1.57 / 8.7
+   * - slow_cold
+     - 1.44 / 9.3
+     - 1.41 / 9.1
+     - 1.47 / 9.5
+     - 1.49 / 9.5
+   * - slow_hot
+     - 1.60 / 9.3
+     - 1.54 / 8.9
+     - 1.50 / 8.8
+     - 1.41 / 8.2
+   * - fast_cold
+     - 1.93 / 12.6
+     - 1.88 / 12.2
+     - 1.87 / 12.2
+     - 1.78 / 11.6
+
+The least slope over any 0.1 V step is 0.04 GHz/V (slow_cold): every
+curve rises with vtune over the whole range.
 
 6. Start-up
 -----------
@@ -378,20 +410,20 @@ The table below gives the figures of the worst case, band 3 at vtune 0 V
    * - f0
      - 48.63 GHz
    * - L at 100 kHz, 1 MHz, 10 MHz
-     - -68.5, -93.7, -114.9 dBc/Hz
+     - -68.4, -93.6, -114.8 dBc/Hz
    * - Noise factor F
-     - 4.52
+     - 4.60
    * - Loaded Q
      - 8.7
    * - Ps
-     - -0.27 dBm (A = 0.546 V differential peak)
+     - -0.32 dBm (A = 0.543 V differential peak)
    * - Flicker corner fc
-     - 352 kHz
+     - 350 kHz
    * - FoM at 1 MHz, with the 17.3 mW that vdd gives at the operating point
-     - 175.1 dB
+     - 174.9 dB
 
 Across the eight cases L at 1 MHz lies from -97.0 dBc/Hz (band 0, vtune 0 V;
-F 7.7, Q 18.2) to -93.7 dBc/Hz; F runs from 4.3 in band 3 to 8.7 in band 0,
+F 7.7, Q 18.2) to -93.6 dBc/Hz; F runs from 4.3 in band 3 to 8.7 in band 0,
 where the tank's own loss is least. The figure below gives the estimate of
 the worst case against offset (pn bench, tt).
 

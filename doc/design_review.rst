@@ -212,8 +212,8 @@ run that covers it. Unless named, runs are on the extracted core.
        total loss, Ps from the model's amplitude, F from .noise at 16 frozen
        points of the settled drive (every net of the core and the followers
        held, the tail included) weighted by the impulse sensitivity, with
-       the default solver; the worst case is named. -93.7 dBc/Hz at 1 MHz,
-       band 3 at vtune 0 V, F 4.5, Q 8.7 (pn, tt).
+       the default solver; the worst case is named. -93.6 dBc/Hz at 1 MHz,
+       band 3 at vtune 0 V, F 4.6, Q 8.7 (pn, tt).
      - phase_noise (pn bench, tt); tests/test_noise.py (a resistor's 4kTR,
        the kit's rppd and the coil's series R make their noise, F's range,
        the weighting); the fault tail_degeneration_narrow.
@@ -226,7 +226,7 @@ run that covers it. Unless named, runs are on the extracted core.
        transient and AC deck, and tuning and stress run their decks
        several at a time, stress one band a deck with only the nets it
        reads saved. The model bench's transients repeat the tuning bench's
-       at every corner (1100 to 1470 CPU seconds a corner with its
+       at every corner (1110 to 1260 CPU seconds a corner with its
        describing-function runs); the model fault is aimed at pn, which
        runs at tt only.
      - run records, sections 1 and 2; tests/test_merge.py.

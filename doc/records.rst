@@ -47,7 +47,8 @@ four at a time.
 
 The model and pn benches print the CPU time of their own ngspice runs
 (cpu_s, the children's user and system time) in the sign-off run. The
-table below gives it; each runs its decks four at a time, one thread each.
+table below gives it; each runs its decks four at a time, one thread each,
+every deck in its own folder.
 
 .. list-table::
    :header-rows: 1
@@ -58,34 +59,35 @@ table below gives it; each runs its decks four at a time, one thread each.
      - CPU (s)
    * - model
      - tt
-     - 1 small-signal deck (4 bands x 13 tuning points), 8 transients,
-       8 stair runs (2.95 ns), 9 holds (1.65 ns)
-     - 1172
+     - 1 small-signal deck (4 bands x 13 tuning points), 8 transients
+       (3.5 ns), 9 stair runs (2.95 ns), 9 holds (1.65 ns)
+     - 1167
    * - model
      - slow_cold
-     - the same
-     - 1200
+     - the same, with 10 stair runs and 10 holds
+     - 1257
    * - model
      - slow_hot
-     - the same
-     - 1097
+     - as at tt
+     - 1111
    * - model
      - fast_cold
-     - the same, with 8 second stair runs about roots outside the first
-     - 1473
+     - 9 stair runs, 10 holds
+     - 1164
    * - pn
      - tt
-     - small-signal deck, 8 stair runs, 8 holds keeping every net, 8
-       .noise decks of 16 frozen points
-     - 852
+     - small-signal deck (8 cases), 9 stair runs, 9 holds keeping every
+       net, 8 .noise decks of 16 frozen points
+     - 844
 
-The whole sign-off runs took 10 s of checks for signoff/junex_core.toml
-(DRC, LVS, extraction, the core bench at four corners and its layout fault)
-and 1157 s of wall time for the rows of signoff/junex.toml (ymargin and osc
-at four corners and eight mismatch samples, tuning and model at four
-corners, stress at fast_cold, pn at tt); `make test` as a whole (the layout,
-pytest and both runs, with the circuit faults on rebuilt layouts) took
-20 min 16 s of wall time and 146 CPU minutes. `make layout` takes about 40 s.
+The whole sign-off runs of the last CI run on a clean clone took, for
+signoff/junex_core.toml, under a minute (DRC, LVS, extraction, the core
+bench at four corners and its layout fault), and for signoff/junex.toml
+ROWS_S s of wall time for the rows (ymargin and osc at four corners and
+eight mismatch samples, tuning and model at four corners, stress at
+fast_cold, pn at tt) and FAULTS_S s for the two circuit faults on rebuilt
+layouts (ymargin at four corners, pn at tt). `make test` as a whole took
+TOTAL of wall time and CPU_MIN CPU minutes. `make layout` takes about 40 s.
 
 2. The simulated netlist
 ------------------------

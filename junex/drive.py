@@ -35,17 +35,21 @@ AC_SPAN = "ac lin 601 30g 90g"
 # switched pair into the small-signal loss. The smallest amplitude comes
 # first, as in a start; the pair's base bias lags the stairs, so their root
 # only locates the point for the holds (refine). A root outside the stairs
-# moves them once (OutOfSpan, or about the root). Below about 0.3 V the
+# moves them (OutOfSpan, or about the root). Below about 0.3 V the
 # driven core need not settle (at fast_cold a 0.28 V stair moved 8 % in f),
 # so the first stairs are lifted until the lowest is A_FLOOR; the lowest
 # oscillation amplitude over the corners is 0.36 V (slow_hot, band 3). The
-# second stairs, about a root or below the first, are not lifted.
+# further stairs, about a root or below the first, are not lifted.
 F_SPREAD = (0.95, 1.09)
 A_SPREAD = (0.6, 0.85, 1.15)
 A_FLOOR = 0.35
-# second stairs about a root that fell outside the first
+# further stairs: about a root that fell outside the last, or below or
+# above all of them (a starved tail, as in a fault, oscillates far lower)
 F_AROUND = (0.985, 1.015)
 A_AROUND = (1.3, 1.0, 0.7)
+A_BELOW = (0.3 / 0.6, 0.425 / 0.6, 0.575 / 0.6)
+A_ABOVE = (1.05, 1.5, 2.0)
+LOCATE_RUNS = 3
 # the stairs only locate (refine settles): a loose test of their settling
 LOCATE_SETTLED = 5e-2
 # holds: a Newton step below these ends them
@@ -98,10 +102,10 @@ def read_small_signal(folder, band, v):
     return SmallSignal(f=f0, g=g, loss=loss, tail=tail)
 
 
-def plan_for(small, scale=1.0, floor=A_FLOOR):
+def plan_for(small, floor=A_FLOOR):
     """The six stairs about the expected oscillation of one case, raised
     together so that the lowest is at least floor."""
-    a_full = scale * 2 / np.pi * small.tail / small.loss
+    a_full = 2 / np.pi * small.tail / small.loss
     amplitudes = [a_full * k for k in A_SPREAD]
     lift = max(0.0, floor - min(amplitudes))
     return model.stairs([a + lift for a in amplitudes],
@@ -148,39 +152,52 @@ def inside(point, plan, margin=0.01):
             <= max(frequencies) * (1 + margin))
 
 
+def moved(plan, direction):
+    """Stairs for a root that lies below or above all of plan's amplitudes:
+    from half the lowest to just under it, or from the highest to twice it,
+    at the same frequencies."""
+    amplitudes = [s.amplitude for s in plan]
+    lo, hi = min(amplitudes), max(amplitudes)
+    levels = [lo * k for k in A_BELOW] if direction == "below" \
+        else [hi * k for k in A_ABOVE]
+    return model.stairs(levels, sorted({s.frequency for s in plan}))
+
+
 def locate(folder, header, netlist, small, jobs):
     """Stage 2: stairs at every case; {case: (point, surfaces)}.
 
     The slow bias nodes (the pair's base bias above all) lag the stairs, so
     a located point carries the stairs' history; refine() settles it. A
-    case whose root lies outside its stairs runs once more: about the root
-    where there is one, else with the amplitudes moved as OutOfSpan says.
+    case whose root lies outside its stairs runs again, up to LOCATE_RUNS
+    runs in all: about the root where there is one, else below or above the
+    stairs as OutOfSpan says.
     """
     plans = {c: plan_for(small[c]) for c in small}
-    run({f"df_{case(*c)}": describing_deck(header, netlist, c, plans[c])
-         for c in plans}, folder, jobs=jobs)
-    located, again = {}, {}
-    for c, plan in plans.items():
-        try:
-            located[c] = read_describing(folder, f"df_{case(*c)}", plan)
-        except model.OutOfSpan as error:
-            again[c] = plan_for(small[c], error.scale, floor=0.0)
-            continue
-        except MeasureError as error:
-            raise MeasureError(f"band {c[0]}, vtune {c[1]} V: {error}")
-        if not inside(located[c][0], plan):
-            again[c] = plan_about(located[c][0])
-    if again:
-        run({f"df2_{case(*c)}": describing_deck(header, netlist, c, plan,
-                                                 name=f"df2_{case(*c)}")
-             for c, plan in again.items()}, folder, jobs=jobs)
-        for c, plan in again.items():
+    located = {}
+    for k in range(1, LOCATE_RUNS + 1):
+        names = {c: f"df{k}_{case(*c)}" for c in plans}
+        run({names[c]: describing_deck(header, netlist, c, plan, name=names[c])
+             for c, plan in plans.items()}, folder, jobs=jobs)
+        again = {}
+        for c, plan in plans.items():
             try:
-                located[c] = read_describing(folder, f"df2_{case(*c)}", plan)
+                point, surfaces = read_describing(folder, names[c], plan)
+            except model.OutOfSpan as error:
+                again[c] = moved(plan, error.direction)
+                continue
             except MeasureError as error:
-                raise MeasureError(f"band {c[0]}, vtune {c[1]} V, second "
-                                   f"stairs: {error}")
-    return located
+                raise MeasureError(f"band {c[0]}, vtune {c[1]} V, stairs "
+                                   f"{k}: {error}")
+            if inside(point, plan) or k == LOCATE_RUNS:
+                located[c] = (point, surfaces)
+            else:
+                again[c] = plan_about(point)
+        if not again:
+            return located
+        plans = again
+    raise MeasureError(f"no oscillation located in {LOCATE_RUNS} runs of "
+                       f"stairs at " + ", ".join(f"band {b}, vtune {v} V"
+                                                 for b, v in plans))
 
 
 def refine(folder, header, netlist, located, jobs, saves="", keep=None):

@@ -48,12 +48,12 @@ F_STEP = 0.015        # the turn in frequency after a hold
 
 
 class OutOfSpan(MeasureError):
-    """The amplitude root lies outside the driven amplitudes: scale says by
-    how much to move them (below 1: lower)."""
+    """The amplitude root lies outside the driven amplitudes, "below" or
+    "above" them."""
 
-    def __init__(self, message, scale):
+    def __init__(self, message, direction):
         super().__init__(message)
-        self.scale = scale
+        self.direction = direction
 
 
 @dataclass(frozen=True)
@@ -286,10 +286,10 @@ def solve(surfaces):
         if np.all(values[valid] > 0):
             raise OutOfSpan(f"Re Ytotal is positive at every driven "
                             f"amplitude down to {lo:.3f} V: the loss wins "
-                            f"there", 0.5)
+                            f"there", "below")
         if np.all(values[valid] < 0):
             raise OutOfSpan(f"Re Ytotal is still negative at {hi:.3f} V: "
-                            f"the amplitude lies above the driven span", 1.6)
+                            f"the amplitude lies above the driven span", "above")
         raise MeasureError("Re Ytotal falls with amplitude: no stable "
                            "amplitude (is the sign of Re Y flipped?)")
     if rising.size > 1:
@@ -362,11 +362,15 @@ def resonance(f, y):
 def tuning_curve(v, f_small, v_ends, ratio_ends):
     """f(vtune) of one band: the small-signal resonance at each tuning
     voltage, scaled by the large-signal over small-signal ratio that the
-    describing functions give at the two tuning ends, taken linear in
-    vtune between them."""
-    v = np.asarray(v, float)
-    (v0, v1), (r0, r1) = v_ends, ratio_ends
-    return np.asarray(f_small) * (r0 + (r1 - r0) * (v - v0) / (v1 - v0))
+    describing functions give at the two tuning ends, taken linear in the
+    small-signal resonance between them (the ratio follows the varactor's
+    state, not the tuning voltage itself)."""
+    v, f_small = np.asarray(v, float), np.asarray(f_small, float)
+    (r0, r1) = ratio_ends
+    f0, f1 = np.interp(v_ends, v, f_small)
+    if f1 == f0:
+        raise MeasureError("the small-signal resonance does not tune")
+    return f_small * (r0 + (r1 - r0) * (f_small - f0) / (f1 - f0))
 
 
 def worst(cases, key=abs):

@@ -147,3 +147,11 @@ def test_far_hold_fails():
     hold = model.hold_plan(off)
     with pytest.raises(MeasureError, match="far"):
         model.refine(off, surfaces, model.fundamentals(synthetic(hold), hold))
+
+
+def test_tuning_curve_follows_the_small_signal_shape():
+    # flat above 0.6 V: the large-signal ratio stays with the varactor
+    curve = model.tuning_curve([0, 0.6, 1.2], [50e9, 52e9, 52e9],
+                               (0, 1.2), (1.02, 1.04))
+    assert curve[1] == pytest.approx(52e9 * 1.04)
+    assert curve[2] == pytest.approx(52e9 * 1.04)

@@ -94,10 +94,10 @@ followers are not drawn. The corner is where the figure is worst.
 | Band 1 at vtune 0.6 V | 52 to 56 GHz | 53.15 GHz | osc | tt | met |
 | Settled swing, band 1 at vtune 0.6 V | at least 400 mVpp | 710 mVpp | osc | slow_hot | met |
 | Start-up under mismatch, 8 samples | at most 2 ns | 1.21 ns | osc | tt, sample 6 | met |
-| Phase noise at 1 MHz, Leeson estimate of the model | at most -86 dBc/Hz | -93.7 dBc/Hz | pn | tt (band 3, vtune 0) | met |
-| Model against transient frequency, worst case | at most 1 % | 0.12 % | model | fast_cold (band 1, vtune 1.2 V) | met |
+| Phase noise at 1 MHz, Leeson estimate of the model | at most -86 dBc/Hz | -93.6 dBc/Hz | pn | tt (band 3, vtune 0) | met |
+| Model against transient frequency, worst case | at most 1 % | 0.12 % | model | fast_cold (band 0, vtune 1.2 V) | met |
 | Coverage stretch, 50 to 58 GHz | 50 and 58 GHz | 51.02 and 52.75 GHz | tuning | fast_cold, slow_hot | missed (stretch) |
-| Phase noise stretch | at most -92 dBc/Hz | -93.7 dBc/Hz | pn | tt | met (stretch) |
+| Phase noise stretch | at most -92 dBc/Hz | -93.6 dBc/Hz | pn | tt | met (stretch) |
 
 The analog configuration passes whole (SIGNOFF PASS): DRC with the kit's
 KLayout deck, LVS with Magic and netgen, the extraction, the core row at every
