@@ -46,9 +46,10 @@ four at a time.
      - 354
 
 The model and pn benches print the CPU time of their own ngspice runs
-(cpu_s, the children's user and system time) in the sign-off run. The
-table below gives it; each runs its decks four at a time, one thread each,
-every deck in its own folder.
+(cpu_s, the children's user and system time) in the sign-off run; the
+table below gives it from the last CI run on a clean clone, where the
+corners' benches shared the 8 cores. Each runs its decks four at a time,
+one thread each, every deck in its own folder.
 
 .. list-table::
    :header-rows: 1
@@ -61,33 +62,33 @@ every deck in its own folder.
      - tt
      - 1 small-signal deck (4 bands x 13 tuning points), 8 transients
        (3.5 ns), 9 stair runs (2.95 ns), 9 holds (1.65 ns)
-     - 1167
+     - 1375
    * - model
      - slow_cold
      - the same, with 10 stair runs and 10 holds
-     - 1257
+     - 1488
    * - model
      - slow_hot
      - as at tt
-     - 1111
+     - 1300
    * - model
      - fast_cold
      - 9 stair runs, 10 holds
-     - 1164
+     - 1377
    * - pn
      - tt
      - small-signal deck (8 cases), 9 stair runs, 9 holds keeping every
        net, 8 .noise decks of 16 frozen points
-     - 844
+     - 1010
 
 The whole sign-off runs of the last CI run on a clean clone took, for
 signoff/junex_core.toml, under a minute (DRC, LVS, extraction, the core
 bench at four corners and its layout fault), and for signoff/junex.toml
-ROWS_S s of wall time for the rows (ymargin and osc at four corners and
+1272 s of wall time for the rows (ymargin and osc at four corners and
 eight mismatch samples, tuning and model at four corners, stress at
-fast_cold, pn at tt) and FAULTS_S s for the two circuit faults on rebuilt
+fast_cold, pn at tt) and 428 s for the two circuit faults on rebuilt
 layouts (ymargin at four corners, pn at tt). `make test` as a whole took
-TOTAL of wall time and CPU_MIN CPU minutes. `make layout` takes about 40 s.
+29 min 35 s of wall time and 192 CPU minutes. `make layout` takes about 40 s.
 
 2. The simulated netlist
 ------------------------
