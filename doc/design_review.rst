@@ -204,7 +204,8 @@ run that covers it. Unless named, runs are on the extracted core.
      - model_agreement at every corner (model bench); tests/test_model.py
        (a known tank and nonlinearity, a flipped Re Y, a missing and a
        garbled run, the worst band in either order, the hold's Newton
-       step); the halfstep record.
+       step); tests/test_model_deck.py (the model's deck holds the nets of
+       junex.sp); the halfstep record.
    * - D4
      - The Leeson estimate as planned could land near -84 dBc/Hz.
      - serious
