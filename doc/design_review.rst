@@ -102,8 +102,11 @@ with estimated wire loads.
    * - R12
      - The model's small-signal varactor C misses the transient.
      - moderate
-     - The model is to fit the large-signal effective C.
-     - model_agreement (pending: the model is not built yet).
+     - The model drives the tank at the oscillation's amplitude, so the
+       varactors' large-signal C is in its describing functions; its tuning
+       curves scale the small-signal resonance by the large-signal ratio at
+       the two tuning ends.
+     - model_agreement at every corner (0.03 to 0.12 %, model bench).
    * - R13
      - Tank routes had no series R or L, so the ratio and the top band
        were optimistic.
