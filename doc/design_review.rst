@@ -230,7 +230,7 @@ run that covers it. Unless named, runs are on the extracted core.
        transient and AC deck, and tuning and stress run their decks
        several at a time, stress one band a deck with only the nets it
        reads saved. The model bench's transients repeat the tuning bench's
-       at every corner (1300 to 1490 CPU seconds a corner with its
+       at every corner (1050 to 1490 CPU seconds a corner with its
        describing-function runs); the model fault is aimed at pn, which
        runs at tt only.
      - run records, sections 1 and 2; tests/test_merge.py.

@@ -47,9 +47,11 @@ four at a time.
 
 The model and pn benches print the CPU time of their own ngspice runs
 (cpu_s, the children's user and system time) in the sign-off run; the
-table below gives it from the last CI run on a clean clone, where the
-corners' benches shared the 8 cores. Each runs its decks four at a time,
-one thread each, every deck in its own folder.
+table below gives it from one CI run on a clean clone, where the corners'
+benches shared the 8 cores (a later CI run of the same benches read 1049
+to 1167 s for model and 797 s for pn: the times move by up to a fifth with
+the load). Each runs its decks four at a time, one thread each, every deck
+in its own folder.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +83,7 @@ one thread each, every deck in its own folder.
        net, 8 .noise decks of 16 frozen points
      - 1010
 
-The whole sign-off runs of the last CI run on a clean clone took, for
+The whole sign-off runs of that CI run on a clean clone took, for
 signoff/junex_core.toml, under a minute (DRC, LVS, extraction, the core
 bench at four corners and its layout fault), and for signoff/junex.toml
 1272 s of wall time for the rows (ymargin and osc at four corners and
