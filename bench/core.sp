@@ -5,6 +5,10 @@
 * driven at the same plane. The resonance sits higher than the oscillator's
 * (no follower capacitance), so this is a check of the drawn block, not the
 * margin of record. 4 bands x 2 tuning ends, one raw file a case.
+* The sweep runs from 10 to 300 GHz in 0.1 GHz steps: the main resonance is
+* judged from 30 to 90 GHz, every further one in the sweep must not grow.
+* vpair, the pair's collector voltage per volt at the plane, refers Ytotal
+* to the collectors for the count of growing modes, as in ymargin.
 * ---------------------------------------------------------------------------
 
 .include ../ip/junex_core.sp
@@ -61,19 +65,21 @@ foreach band 0 1 2 3
     alterparam mc = 0.5
     alterparam mt = 0
     reset
-    ac lin 601 30g 90g
+    ac lin 2901 10g 300g
     let ycore = (i(vcn) - i(vcp))/2
+    let vpair = v(pcc) - v(ncc)
     set pcore = $curplot
 
     * tank half
     alterparam mc = 0
     alterparam mt = 0.5
     reset
-    ac lin 601 30g 90g
+    ac lin 2901 10g 300g
     let ytank = (i(vtn) - i(vtp))/2
 
     let ycore = {$pcore}.ycore
-    write core_b{$band}_v{$end}.raw ycore ytank
+    let vpair = {$pcore}.vpair
+    write core_b{$band}_v{$end}.raw ycore ytank vpair
   end
 end
 .endc

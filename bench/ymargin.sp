@@ -6,9 +6,14 @@
 *   tank      coil, routes, bank and varactor of xct (its ap/an held at vdd)
 *   follower  follower routes, followers and the mixer load
 * 4 bands x 2 tuning ends, one raw file a case, scikit-rf in the post script.
-* The sweep runs from 30 to 90 GHz, wider than the LO band, so that a
-* resonance that strays out of band is still found and judged; exactly one
-* rising crossing of Im(Ytotal) is required in it.
+* The sweep runs from 10 to 300 GHz in 0.1 GHz steps. The main resonance is
+* the one rising crossing of Im(Ytotal) from 30 to 90 GHz, wider than the LO
+* band, so that one that strays out of band is still found and judged. Every
+* other rising crossing in the sweep is a further mode, such as the pair's
+* route inductance with the pair's capacitance at 100 to 130 GHz, and must
+* not have a negative conductance there. vpair, the pair's collector voltage
+* per volt at the plane in the core run, refers Ytotal to the collectors,
+* where the growing modes are counted from its phase (junex/ymargin.py).
 * ---------------------------------------------------------------------------
 
 .include ../ip/junex_core.sp
@@ -75,15 +80,16 @@ foreach band 0 1 2 3
     alterparam mt = 0
     alterparam mf = 0
     reset
-    ac lin 601 30g 90g
+    ac lin 2901 10g 300g
     let ycore = (i(vcn) - i(vcp))/2
+    let vpair = v(pcc) - v(ncc)
     set pcore = $curplot
 
     * tank half
     alterparam mc = 0
     alterparam mt = 0.5
     reset
-    ac lin 601 30g 90g
+    ac lin 2901 10g 300g
     let ytank = (i(vtn) - i(vtp))/2
     set ptank = $curplot
 
@@ -91,11 +97,12 @@ foreach band 0 1 2 3
     alterparam mt = 0
     alterparam mf = 0.5
     reset
-    ac lin 601 30g 90g
+    ac lin 2901 10g 300g
     let yfollower = (i(vfn) - i(vfp))/2
     let ycore = {$pcore}.ycore
+    let vpair = {$pcore}.vpair
     let ytank = {$ptank}.ytank
-    write ymargin_b{$band}_v{$end}.raw ycore ytank yfollower
+    write ymargin_b{$band}_v{$end}.raw ycore ytank yfollower vpair
   end
 end
 .endc

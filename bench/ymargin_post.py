@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# bench/ymargin_post.py  negative-conductance ratio, worst band and end
+# bench/ymargin_post.py  negative-conductance ratio, worst case; other modes
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -18,7 +18,7 @@ import numpy as np
 BANDS = (0, 1, 2, 3)
 ENDS = ("0", "1.2")
 PORTS = {"core": ("pc", "nc"), "tank": ("pt", "nt"), "follower": ("pf", "nf")}
-SWEEP = (30e9, 90e9)
+BAND = (30e9, 90e9)   # main resonance; the whole sweep for further ones
 QUIET = ("0", "vdd", "vddd", "en", "b0", "b1", "vtune", "ir1", "ir2",
          "vbn1", "vbn2")
 
@@ -47,9 +47,12 @@ def main():
                 plot = select(read_raw(run / f"{bench}_b{band}_v{end}.raw"), "ac")
                 follower = (plot["yfollower"] if "follower" in ports
                             else np.zeros_like(plot["ycore"]))
-                results[(band, float(end))] = margin(
-                    plot["frequency"], plot["ycore"], plot["ytank"],
-                    follower, band=SWEEP)
+                try:
+                    results[(band, float(end))] = margin(
+                        plot["frequency"], plot["ycore"], plot["ytank"],
+                        follower, band=BAND, vpair=plot["vpair"])
+                except MeasureError as error:
+                    raise MeasureError(f"band {band}, vtune {end}: {error}") from None
         (band, end), least = worst(results)
 
         emit("gneg_ratio_min", least.ratio)
@@ -63,6 +66,23 @@ def main():
         emit("f0_max_ghz", max(r.f0 for r in results.values()) / 1e9)
         for (band, end), result in sorted(results.items()):
             emit(f"gneg_ratio_b{band}_{'lo' if end == 0 else 'hi'}", result.ratio)
+
+        # growing modes by the argument principle: 1, or 0 if the main is damped
+        emit("growing_modes_max", max(r.growing_modes for r in results.values()))
+        emit("growing_modes_min", min(r.growing_modes for r in results.values()))
+
+        # further resonances: a count, and figures only if there is one
+        further = [(x, case) for case, result in results.items()
+                   for x in result.further]
+        emit("second_mode_count", len(further))
+        if further:
+            x, (band, end) = min(further, key=lambda row: (row[0].g, row[1]))
+            emit("second_mode_re_min_ms", x.g * 1e3)
+            emit("second_mode_f_ghz", x.f / 1e9)
+            emit("second_mode_band", band)
+            emit("second_mode_vtune", end)
+            emit("second_mode_f_min_ghz", min(x.f for x, _ in further) / 1e9)
+            emit("second_mode_f_max_ghz", max(x.f for x, _ in further) / 1e9)
     except (MeasureError, OSError) as error:
         fail(f"{bench}: {error}")
 

@@ -2,16 +2,16 @@
 * junex_bank.sp  2-bit switched cap_cmim coarse bank
 * ---------------------------------------------------------------------------
 * Three equal units, one on b0 and two on b1, so every band step is one unit.
-* An on switch has its drain and source near vss and its gate at 0.9 of the
+* An on switch has its drain and source near vss and its gate at 0.95 of the
 * bit; an off switch has them at about 0.5 V and its gate at vss, so neither
 * sees 1.32 V across the oxide.
 
 .subckt junex_bank tp tn b0 b1 vddd vss
 
-* bit inputs, 0.9 of the pin
-xr0a b0   g0   vss  rppd  w=0.5u  l=10u  $ 5 k over 47 k
+* bit inputs, 0.95 of the pin
+xr0a b0   g0   vss  rppd  w=0.5u  l=4.7u $ 2.5 k over 47 k: the gate at 0.95 of the bit
 xr0b g0   vss  vss  rppd  w=0.5u  l=90u
-xr1a b1   g1   vss  rppd  w=0.5u  l=10u
+xr1a b1   g1   vss  rppd  w=0.5u  l=4.7u
 xr1b g1   vss  vss  rppd  w=0.5u  l=90u
 
 * channel bias, inverted bit
@@ -33,7 +33,7 @@ xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=5.0u
 .subckt junex_bank_unit tp tn g s vddd vss cu=4.9u
 xcp  tp   d    cap_cmim  w={cu}  l={cu}
 xcn  tn   e    cap_cmim  w={cu}  l={cu}
-xm   d    gg   e    vss  sg13_lv_nmos  w=45.08u l=0.13u ng=23 as=8.9p ad=8.9p ps=55u pd=55u $ Ron 25 ohm at 0.97 V gate, ss -20 C; the finger metal adds 0.34 fF per um across d and e; odd ng keeps d and s alike
+xm   d    gg   e    vss  sg13_lv_nmos  w=90.16u l=0.13u ng=23 as=17.8p ad=17.8p ps=100u pd=100u $ twice the first width: the three units were half the tank loss in band 3 at slow_hot; drain and source fingers leave at opposite ends (4.8 fF across d and e, extracted); odd ng keeps d and s alike
 xrg  g    gg   vss  rppd  w=0.5u  l=40u  $ 20 k: gate floats at RF
 xrd  s    d    vss  rppd  w=0.5u  l=40u  $ 20 k: channel bias, under 0.1 mS of loss a side
 xre  s    e    vss  rppd  w=0.5u  l=40u

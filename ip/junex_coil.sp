@@ -5,8 +5,8 @@
 * Q 13.9 at 50 GHz and 16.1 at 58 GHz.
 
 .subckt junex_coil cp cn ct
-.param ls=36p
-l1   cp   m1   {ls}                      $ 36 pH a side: centres band 1 at mid tuning at tt on the extracted core, ratio 2.49 at slow_hot
+.param ls=32p
+l1   cp   m1   {ls}                      $ 32 pH a side: the highest frequency at slow_hot 56.2 GHz, the lowest at fast_cold 51.6, ratio 2.01 at slow_hot (extracted)
 r1   m1   ct   {6.2831853*54e9*ls/15}
 l2   cn   m2   {ls}
 r2   m2   ct   {6.2831853*54e9*ls/15}

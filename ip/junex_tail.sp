@@ -8,16 +8,17 @@
 .subckt junex_tail iref en tail vbb vbn vdd vddd vss et
 
 * reference and tail
-xqr  iref iref er   vss  npn13G2  Nx=1   $ the part of iref that the steal leaves: 64 uA at tt, 44 at fast_cold, 78 at slow_hot
-xrr  er   vss  vss  rppd  w=0.5u  l=4.2u $ 2.4 k: sets the ratio with xrt
-xqt  tail iref et   vss  npn13G2  Nx=8   $ 4.8 mA tail at tt; ikf 18 mA
-xrt  et   vss  vss  rppd  w=48u   l=1.6u $ 10 ohm: 50 mV of degeneration; 4.8 mA at tt, 4.9 at slow_hot, 3.2 at fast_cold
+xqr  iref iref er   vss  npn13G2  Nx=1   $ carries the part of iref that the steal leaves
+xrr  er   vss  vss  rppd  w=0.5u  l=9.5u $ 5.1 k: sets the ratio with xrt, high for the tail the ratio needs at slow_hot
+xqt  tail iref et   vss  npn13G2  Nx=8   $ 8.0 mA tail at tt; ikf 18 mA
+xrt  et   vss  vss  rppd  w=48u   l=1.6u $ 10 ohm: 80 mV of degeneration; 8.0 mA at tt, 7.6 at slow_hot, 3.7 at fast_cold, 9.1 at slow_cold (DC, tail node at 0.55 V)
 
 * corner steal: takes more of iref where the nmos is fast, vdd high or the
-* die cold, so the tail rises toward slow_hot and falls toward fast_cold
-xrs1 vdd  gs   vss  rppd  w=0.5u  l=30u  $ 0.7 vdd: the steal is larger cold (32 uA at slow_cold against 22 at slow_hot)
+* die cold, so the tail holds up toward slow_hot and falls toward fast_cold
+xrs1 vdd  gs   vss  rppd  w=0.5u  l=30u  $ 0.7 vdd
 xrs2 gs   vss  vss  rppd  w=0.5u  l=70u
-xms  iref gs   vss  vss  sg13_lv_nmos  w=0.5u l=1.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 36 uA of iref at tt, 56 at fast_cold, 22 at slow_hot (DC operating point)
+xms  iref gs   vss  vss  sg13_lv_nmos  w=0.65u l=1.4u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u $ keeps the tail at fast_cold (3.7 mA) under half of slow_hot's, for Vce and the oxide there
+xmgs gs   enb  vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the steal off in power-down: the whole of iref charges the mirror node after enable
 
 * vbb: a fixed share of vdd, in power-down too, so no npn is left with its
 * collector at vdd and its emitter at vss

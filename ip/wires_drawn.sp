@@ -4,26 +4,33 @@
 * The core's extraction is capacitance only, so the series R and L of its
 * tank wiring are kept here, in every run, between the core's tank pins and
 * the routes. Lengths are those of layout/junex_core.tcl; sheet resistance
-* 18 mohm/sq for TopMetal1 and 11 mohm/sq for TopMetal2; L about 0.4 pH/um a
-* side for a differential pair of straps 11 to 15 um apart.
+* 103 mohm/sq for Metal2 to Metal5, 18 for TopMetal1 and 11 for TopMetal2;
+* L about 0.4 pH/um a side for a pair of straps 11 to 15 um apart and
+* 0.5 pH/um for lines 30 to 70 um apart.
 
-* pair collectors to ap/an: via arrays Metal1 to TopMetal1 (60 cuts a level),
-* 15 um of 4 um TopMetal1, TopVia2, then 57 um of 4 um TopMetal2 over the
-* bank, the two straps 11 um apart
+* the collector feed, a designed element: from each collector a via array
+* Metal1 to TopMetal1 (60 cuts a level), then 15 um of 4 um TopMetal1 up
+* through the coupling cap's top plate to ap/an on the edge that faces the
+* coil, the two straps 15 um apart; nothing else crosses them
 .subckt drawn_active ac anc ap an
-r1   ac   m1   0.55                      $ vias 0.3, TopMetal1 0.07, TopMetal2 0.16
-l1   m1   ap   28p                       $ 72 um of strap
-r2   anc  m2   0.55
-l2   m2   an   28p
+r1   ac   m1   0.37                      $ vias 0.3, TopMetal1 0.07
+l1   m1   ap   6p                        $ 15 um of strap: the pair at the coil's edge
+r2   anc  m2   0.37
+l2   m2   an   6p
 .ends drawn_active
 
-* bank units and varactors to tp/tn: a 4 um TopMetal1 bus down each side
-* with straps to the cap plates (0.06 to 0.12 ohm), and the Metal3 straps
-* between each cap and its switch (0.3 to 0.4 ohm, taken at the tank plane
-* in the ratio of the unit's capacitance to the tank's)
+* bank and varactor caps to tp/tn: TopMetal1 straps from the caps' top
+* plates to 4 um buses of TopMetal1 under TopMetal2, 3.7 to 26.6 um down
+* from the top corners (6.3 pH and 0.05 ohm, each segment weighted by the
+* square of its share of the current), and the lines from each cap's bottom
+* plate to its device, taken at the tank plane in the square of the branch's
+* share of the tank's capacitance (bottom band: 0.057 a unit, 0.082 the
+* varactor): a unit's line 1.1 ohm and 16 pH a side (Metal4 + Metal5 1.4 um
+* wide and 25 um long, Metal2 + Metal3 pad), the varactor's 2.1 ohm and
+* 15 pH (line, pad and the gate bars' 1 ohm)
 .subckt drawn_tank tc tnc tp tn
-r1   tc   m1   0.2
-l1   m1   tp   8p                        $ 4 to 13 pH partial, weighted by the units' share
-r2   tnc  m2   0.2
-l2   m2   tn   8p
+r1   tc   m1   0.4                       $ bus 0.05, unit lines 0.19, varactor 0.17
+l1   m1   tp   10p                       $ bus 6.3, unit lines 2.7, varactor 1.2
+r2   tnc  m2   0.4
+l2   m2   tn   10p
 .ends drawn_tank

@@ -1,36 +1,22 @@
 # ---------------------------------------------------------------------------
-# junex_core.tcl  the Junex core drawn in Magic: pair, tail, bank, varactor
+# junex_core.tcl  the Junex core drawn in Magic
 # ---------------------------------------------------------------------------
-# Two cells, junex_pt (pair and tail) and junex_bv (bank and varactors), each
-# drawn about the tank axis x = 0, and junex_core, which stacks them and
-# writes build/layout/junex_core.gds. Units are um. The npn13G2 cells with
-# Nx > 1 come from the kit's KLayout PCell (layout/npn_cells.py, run first by
-# make layout); Nx = 1 is read from the kit's sg13g2_pr.gds.
-# Layers: metal1..metal5, metal6 = TopMetal1 (MIM top plate), metal7 =
-# TopMetal2, via5 = TopVia1, via6 = TopVia2. MIM bottom plates are Metal5.
+# Three cells about the tank axis x = 0: junex_pair (the pair, its coupling
+# and base bias) at the edge that faces the coil, junex_bank (bank and
+# varactors), whose tank caps stand in a column each side of the pair with
+# the tp/tn buses outside them and whose switches and varactors sit under
+# the pair, and junex_tail (tail, mirror, bias and enable) at the bottom.
+# junex_core stacks them and writes build/layout/junex_core.gds. Units are um.
 
 # ===========================================================================
-# junex_pt: pair and tail
+# drawing helpers, one set for the whole core (um, 5 nm grid)
 # ===========================================================================
-# source this file, then call draw_junex_pt [name value ...]: it (re)creates
-# cell junex_pt in the current Magic session and leaves it loaded; the sizes at
-# the top of the proc are the defaults (e.g. draw_junex_pt nx_tail 10 w_rt 40).
-# Units are um; x = 0 is the tank axis.
-#
-# npn13G2 cells: Nx = 1 is read from the kit's sg13g2_pr.gds; Nx > 1 from
-# $::jpt::npn_dir/npn13G2_x<Nx>.gds, written before Magic by
-#     $PYTHON_EXE layout/npn_pcell.py build/npn 4 8
-# (the kit's KLayout PCell, library SG13_dev, renamed npn13G2_x<Nx>).
-#
-# Floor plan, top to bottom:
-#   ap/an TopMetal1 straps on the top edge, through the cross-coupling caps
-#   Q1/Q2 mirrored about x = 0; base wires cross between the caps (b1 Metal3,
-#   b2 Metal4); RB1/RB2 under the pair; tail bar (Metal3)
-#   xqt + xqr side by side, xrt + xrr side by side, vss rail (Metal3)
-#   MOS column to the right of xqr; rppd array under the tail, xcvb over it
-#   vss (Metal4) and vdd (Metal3) buses and the ports on the bottom edge
+# Magic's own commands (box, paint, label, port) are called unqualified, so
+# no helper here takes one of their names. Layers: metal1..metal5, metal6 =
+# TopMetal1 (MIM top plate), metal7 = TopMetal2, via1..via4, via5 = TopVia1,
+# via6 = TopVia2. MIM bottom plates are Metal5.
 
-namespace eval jpt {
+namespace eval jx {
     variable npn_dir [file normalize [file join [file dirname [info script]] .. build layout npn]]
     variable cache
     array set cache {}
@@ -38,45 +24,61 @@ namespace eval jpt {
     variable tmpn 0
 }
 
-# -- drawing helpers (um) ----------------------------------------------------
-
-proc jpt::g {v} {
-    # snap to the 5 nm internal grid
+# snap to the 5 nm grid
+proc jx::g {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
 }
 
-proc jpt::setbox {x1 y1 x2 y2} {
+proc jx::setbox {x1 y1 x2 y2} {
     if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
     if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
 }
 
-proc jpt::R {layer x1 y1 x2 y2} {
+# one rectangle of a layer
+proc jx::R {layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     paint $layer
 }
 
-# metal stack from metal lo to metal hi over one rectangle; via1..via4 areas
-# shrunk by 0.06 (endcap 0.065 all round), TopVia1 area by 0.32 (TopMetal1
-# enclosure 0.42 with the 0.1 cut border)
-proc jpt::STACK {lo hi x1 y1 x2 y2} {
+# metal lo to metal hi over one rectangle; via1..via4 shrunk by 0.06 (endcap
+# 0.065 all round), TopVia1 by 0.32 (TopMetal1 enclosure 0.42); TopVia2 is
+# drawn over the whole overlap, Magic keeps its 0.5 border (at least 1.9 wide)
+proc jx::STACK {lo hi x1 y1 x2 y2} {
     if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
     if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
     for {set m $lo} {$m <= $hi} {incr m} {
         R metal$m $x1 $y1 $x2 $y2
     }
     for {set m $lo} {$m < $hi} {incr m} {
-        set s [expr {$m == 5 ? 0.32 : 0.06}]
+        set s [expr {$m == 6 ? 0.0 : ($m == 5 ? 0.32 : 0.06)}]
         R via$m [expr {$x1 + $s}] [expr {$y1 + $s}] [expr {$x2 - $s}] [expr {$y2 - $s}]
     }
 }
 
-# one 0.2 um cut (via1..via4) centred at x y
-proc jpt::CUT {n x y} {
+# a stack given by its cut area, each metal ext beyond it (via1..via4 only)
+proc jx::CUTS {lo hi x1 y1 x2 y2 {ext 0.06}} {
+    for {set m $lo} {$m <= $hi} {incr m} {
+        R metal$m [expr {$x1 - $ext}] [expr {$y1 - $ext}] [expr {$x2 + $ext}] [expr {$y2 + $ext}]
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        R via$m $x1 $y1 $x2 $y2
+    }
+}
+
+# a small stack centred at x y: cut area s x s
+proc jx::VIA {lo hi x y {s 0.3} {ext 0.06}} {
+    set h [expr {$s / 2.0}]
+    CUTS $lo $hi [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $ext
+}
+
+# one 0.2 um cut (via1..via4) centred at x y, no metal
+proc jx::CUT {n x y} {
     R via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc jpt::LBL {name layer x1 y1 x2 y2 {port 0}} {
+# a label over a rectangle; port 1 makes it a port
+proc jx::LBL {name layer x1 y1 x2 y2 {port 0}} {
     setbox $x1 $y1 $x2 $y2
     label $name c $layer
     if {$port} {
@@ -84,8 +86,8 @@ proc jpt::LBL {name layer x1 y1 x2 y2 {port 0}} {
     }
 }
 
-# make (once) a gencell device and return its cell name
-proc jpt::DEV {gencell args} {
+# make (once) a kit device with magic::gencell and return its cell name
+proc jx::DEV {gencell args} {
     variable cache
     variable tmpn
     set key "$gencell $args"
@@ -93,7 +95,7 @@ proc jpt::DEV {gencell args} {
         return $cache($key)
     }
     box values 0 0 0 0
-    set inst jpt_tmp[incr tmpn]
+    set inst jx_tmp[incr tmpn]
     magic::gencell sg13g2::$gencell $inst {*}$args
     set c [instance list celldef $inst]
     select cell $inst
@@ -104,7 +106,7 @@ proc jpt::DEV {gencell args} {
 }
 
 # place a cell with its origin at x y; orient "" or h, v, 90, 180, 270
-proc jpt::PLACE {cell inst x y {orient ""}} {
+proc jx::PLACE {cell inst x y {orient ""}} {
     box values 0 0 0 0
     if {$orient eq ""} {
         getcell $cell child 0 0 parent [g $x]um [g $y]um
@@ -115,9 +117,20 @@ proc jpt::PLACE {cell inst x y {orient ""}} {
     select clear
 }
 
+# bounding box of a placed instance in the parent (um)
+proc jx::IBOX {inst} {
+    select cell $inst
+    set oldunits [units]
+    units microns
+    set b [box values]
+    units {*}$oldunits
+    select clear
+    return $b
+}
+
 # rppd segment, vertical, its bottom pad centre at x ybot; returns
-# {ytop_pad_centre ybot_pad_centre}. Records its EXTBlock area.
-proc jpt::RSEG {inst w l x ybot} {
+# {ytop_pad_centre ybot_pad_centre} and records its EXTBlock area
+proc jx::RSEG {inst w l x ybot} {
     variable extb
     set c [DEV rppd w $w l $l bar 0 guard 0]
     set yc [expr {$ybot + $l / 2.0 + 0.24}]
@@ -127,10 +140,10 @@ proc jpt::RSEG {inst w l x ybot} {
     return [list [expr {$yc + $l / 2.0 + 0.24}] $ybot]
 }
 
-# a chain of rppd segments in series, bottom pads at ybot. xs, ls: x and l
-# of each segment; first: "bot" or "top", where the chain's first terminal
-# is. Joints alternate top and bottom; returns {x_first y_first x_last y_last}.
-proc jpt::CHAIN {name w ls xs ybot first} {
+# rppd segments in series, bottom pads at ybot; xs, ls: x and l of each;
+# first: "bot" or "top", where the first terminal is; joints alternate top
+# and bottom on Metal2; returns {x_first y_first x_last y_last}
+proc jx::CHAIN {name w ls xs ybot first} {
     set n [llength $xs]
     set h [expr {$w / 2.0 - 0.07}]
     for {set i 1} {$i <= $n} {incr i} {
@@ -154,30 +167,55 @@ proc jpt::CHAIN {name w ls xs ybot first} {
     return [list $xx(1) $y1 $xx($n) $yn]
 }
 
-# nmos with guard ring, gate contacts top and bottom, and no Metal2 of its
-# own (viasrc, viadrn, viagate 0); origin at its centre. A via1 on each strip:
-# drains go up on Metal2 over the gate bar to a bar above, sources down to a
-# bar below. The gate: a via1 on the top gate bar above the first source,
-# Metal2 up past the ring, via2, and a Metal3 line at top + 0.95 to xg.
-proc jpt::MOS {inst w l nf xm yc xg} {
-    set c [DEV sg13_lv_nmos w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+# EXTBlock (GDS 111/0) over every rppd recorded by RSEG and CHAIN in the
+# current cell, as the cell's MASKHINTS; Magic does not write it itself
+proc jx::EXTBLOCK {} {
+    variable extb
+    set hints {}
+    foreach r $extb {
+        foreach v $r {lappend hints [g $v]}
+    }
+    set oldunits [units]
+    units microns
+    property MASKHINTS_EXTBLOCK $hints
+    units {*}$oldunits
+    set extb {}
+}
+
+# nmos with guard ring and Metal1 fingers only (no Metal2 of the PCell's),
+# origin at its centre. Drain fingers (even) go up on Metal2 over the gate
+# bar to a bar above, source fingers (odd) down to a bar below. The gate: a
+# via1 on the top gate bar above the first source, Metal2 up past the ring,
+# via2, and a Metal3 line at top + 0.95 to xg. dc is the PCell's contact
+# coverage (%); dy moves each via1 from the finger's centre, drains up and
+# sources down, so that their Metal2 never runs side by side: 23 fingers of
+# 1.96 um couple 7.8 fF drain to source at dc 100 and dy 0, 2.5 fF at dc 30
+# and dy 0.13 (Magic extraction). Returns a dict of the bars.
+proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0}} {
+    set pars [list w $w l $l nf $nf guard 1 conn_gates 1]
+    if {$dc != 100} {
+        lappend pars diffcov $dc
+    }
+    set c [DEV sg13_lv_nmos {*}$pars viasrc 0 viadrn 0 viagate 0]
     PLACE $c $inst $xm $yc
     set p   [expr {$l + 0.38}]
     set bx  [expr {$nf * $p / 2.0 + 0.69}]
     set by  [expr {$w / 2.0 + 0.77}]
     set top [expr {$yc + $by}]
     set bot [expr {$yc - $by}]
+    set e   [expr {$dy > 0 ? 0.145 : 0.15}]
     set dxs {}
     set sxs {}
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$xm + ($k - $nf / 2.0) * $p}]
-        CUT 1 $x $yc
         if {$k % 2 == 0} {
             lappend dxs $x
-            R metal2 [expr {$x - 0.1}] [expr {$yc - 0.15}] [expr {$x + 0.1}] [expr {$top + 0.55}]
+            CUT 1 $x [expr {$yc + $dy}]
+            R metal2 [expr {$x - 0.1}] [expr {$yc + $dy - $e}] [expr {$x + 0.1}] [expr {$top + 0.55}]
         } else {
             lappend sxs $x
-            R metal2 [expr {$x - 0.1}] [expr {$bot - 0.65}] [expr {$x + 0.1}] [expr {$yc + 0.15}]
+            CUT 1 $x [expr {$yc - $dy}]
+            R metal2 [expr {$x - 0.1}] [expr {$bot - 0.65}] [expr {$x + 0.1}] [expr {$yc - $dy + $e}]
         }
     }
     set dx0 [expr {[lindex $dxs 0] - 0.1}]
@@ -207,12 +245,8 @@ proc jpt::MOS {inst w l nf xm yc xg} {
                 sxs $sxs dxs $dxs bx $bx by $by]
 }
 
-proc jpt::npnname {nx} {
-    return [expr {$nx == 1 ? "npn13G2" : "npn13G2_x$nx"}]
-}
-
 # a MOS gate line joined to its own drain bar at xg (Metal2 patch and via2)
-proc jpt::gate_to_drain {d n xg} {
+proc jx::gate_to_drain {d n xg} {
     lassign [dict get $d $n dbar] d0 d1
     set gy [dict get $d $n gy]
     R metal2 [expr {$xg - 0.15}] $d0 [dict get $d $n dx0] $d1
@@ -220,18 +254,55 @@ proc jpt::gate_to_drain {d n xg} {
     CUT 2 $xg $gy
 }
 
-# -- the cell ----------------------------------------------------------------
+proc jx::npnname {nx} {
+    return [expr {$nx == 1 ? "npn13G2" : "npn13G2_x$nx"}]
+}
 
-proc draw_junex_pt {args} {
-    set ::jpt::extb {}
+# read the npn13G2 cells: Nx = 1 from the kit's GDS, Nx > 1 from npn_dir
+proc jx::npn_cells {args} {
+    variable npn_dir
+    gds readonly true
+    foreach nx $args {
+        set nm npn13G2_x$nx
+        if {$nx > 1 && [lsearch [cellname list allcells] $nm] < 0} {
+            set f [file join $npn_dir $nm.gds]
+            if {![file exists $f]} {
+                error "$f is missing: run make layout"
+            }
+            gds read $f
+        }
+    }
+    if {[lsearch [cellname list allcells] npn13G2] < 0} {
+        gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    }
+}
 
+# start (or restart) a cell and make it the edit cell
+proc jx::CELL {name} {
+    if {[lsearch [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    load $name
+    snap internal
+    box values 0 0 0 0
+    set ::jx::extb {}
+}
+
+# ===========================================================================
+# junex_pair and junex_tail
+# ===========================================================================
+# Drawn in one frame: the pair's tail bar at y -6.9 meets xqt's collector
+# pad at the same place in junex_tail, and junex_core joins the two with a
+# TopMetal2 tail line; vbb joins the same way.
+
+proc draw_junex_pair_tail {} {
     # ---- sizes (schematic values; change here) ----
     set nx_pair 4        ;# xq1, xq2 npn13G2 Nx
     set nx_tail 8        ;# xqt npn13G2 Nx (xqr stays Nx = 1)
     set w_rt    48.0     ;# xrt rppd w (degeneration) ...
     set l_rt    1.6
     set n_rt    2        ;# ... drawn as n_rt (1 or 2) equal pieces in parallel
-    set l_rr    4.2      ;# xrr rppd w 0.5
+    set l_rr    9.5      ;# xrr rppd w 0.5
     set l_rb    7.7      ;# xrb1, xrb2 rppd w 0.5
     set cc_wl   12.0     ;# xcc1, xcc2 cap_cmim w = l
     set w_rc    1.0      ;# xrc1, xrc2 rsil
@@ -256,37 +327,16 @@ proc draw_junex_pt {args} {
         xmi  1.0  0.13 1
         xmd  0.67 0.13 3
         xmdd 1.33 0.13 3
-        xms  0.5  1.4  1
-    }
-    # any of the above may be given as arguments: draw_junex_pt nx_tail 10 w_rt 40
-    foreach {k v} $args {
-        set $k $v
+        xms  0.65 1.4  1
+        xmgs 0.5  0.13 1
     }
     # ---- placement constants ----
     set yqt    -10.78   ;# tail npn row (centre)
     set yab    -37.0    ;# bottom pad centre of the rppd array
     set xl     -12.85   ;# left edge of the array and of xcvb
 
-    if {[lsearch [cellname list allcells] junex_pt] >= 0} {
-        cellname delete junex_pt
-    }
-    load junex_pt
-    snap internal
-    gds readonly true
-    foreach nx [list $nx_pair $nx_tail] {
-        set nm npn13G2_x$nx
-        if {$nx > 1 && [lsearch [cellname list allcells] $nm] < 0} {
-            set f [file join $::jpt::npn_dir $nm.gds]
-            if {![file exists $f]} {
-                error "$f is missing: run make layout"
-            }
-            gds read $f
-        }
-    }
-    if {[lsearch [cellname list allcells] npn13G2] < 0} {
-        gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-    }
-    load junex_pt
+    jx::npn_cells $nx_pair $nx_tail
+    jx::CELL junex_pair
 
     # ===================== pair =====================
     set offp [expr {($nx_pair - 1) * 0.925}]
@@ -297,26 +347,26 @@ proc draw_junex_pt {args} {
     set xc   [expr {max($xq, $hcap + 0.9)}]  ;# cap centres, ap/an straps
     set yc   [expr {6.2 + $hcap}]            ;# cap Metal5 0.5 above the collector stacks
     set ytop [expr {$yc + $hcap + 0.6}]      ;# top edge
-    jpt::PLACE [jpt::npnname $nx_pair] xq1 [expr {-$xq - $offp}] 0
-    jpt::PLACE [jpt::npnname $nx_pair] xq2 [expr {$xq + $offp}] 0 h
-    set ccell [jpt::DEV cap_cmim w $cc_wl l $cc_wl]
-    jpt::PLACE $ccell xcc2 [expr {-$xc}] $yc
-    jpt::PLACE $ccell xcc1 $xc $yc h
+    jx::PLACE [jx::npnname $nx_pair] xq1 [expr {-$xq - $offp}] 0
+    jx::PLACE [jx::npnname $nx_pair] xq2 [expr {$xq + $offp}] 0 h
+    set ccell [jx::DEV cap_cmim w $cc_wl l $cc_wl]
+    jx::PLACE $ccell xcc2 [expr {-$xc}] $yc
+    jx::PLACE $ccell xcc1 $xc $yc h
     foreach s {-1 1} net {ap an} {
         set x [expr {$s * $xq}]
         # collector: Metal1 up from the C strip, full stack to TopMetal1
-        jpt::R metal1 [expr {$x - $hc}] $cy0 [expr {$x + $hc}] 5.7
-        jpt::STACK 1 6 [expr {$x - $hc}] 3.9 [expr {$x + $hc}] 5.7
+        jx::R metal1 [expr {$x - $hc}] $cy0 [expr {$x + $hc}] 5.7
+        jx::STACK 1 6 [expr {$x - $hc}] 3.9 [expr {$x + $hc}] 5.7
         # TopMetal1 strap 4 um wide through the cap's top plate to the top edge
         set xs [expr {$s * $xc}]
-        jpt::R metal6 [expr {$xs - 2.0}] 3.9 [expr {$xs + 2.0}] $ytop
+        jx::R metal6 [expr {$xs - 2.0}] 3.9 [expr {$xs + 2.0}] $ytop
         # TopMetal1 filled between the stack and the cap's top plate (TM1.b notch)
         set htm [expr {$cc_wl / 2.0 - 0.2}]
-        jpt::R metal6 [expr {max($x - $hc, $xs - $htm)}] 3.9 [expr {min($x + $hc, $xs + $htm)}] [expr {$yc - $htm + 0.5}]
-        jpt::LBL $net metal6 [expr {$xs - 2.0}] [expr {$ytop - 0.5}] [expr {$xs + 2.0}] $ytop 1
+        jx::R metal6 [expr {max($x - $hc, $xs - $htm)}] 3.9 [expr {min($x + $hc, $xs + $htm)}] [expr {$yc - $htm + 0.5}]
+        jx::LBL $net metal6 [expr {$xs - 2.0}] [expr {$ytop - 0.5}] [expr {$xs + 2.0}] $ytop 1
         # tail: Metal3 from the E strap down to the tail bar
-        jpt::R via2 [expr {$x - 1.44}] -0.725 [expr {$x + 1.44}] 0.71
-        jpt::R metal3 [expr {$x - 1.5}] -6.9 [expr {$x + 1.5}] 0.77
+        jx::R via2 [expr {$x - 1.44}] -0.725 [expr {$x + 1.44}] 0.71
+        jx::R metal3 [expr {$x - 1.5}] -6.9 [expr {$x + 1.5}] 0.77
     }
     # xrc1, xrc2 (rsil) under the caps' inner bottom corners: the top head
     # stacked up to the bottom plate, the bottom head down to the base wire
@@ -324,108 +374,118 @@ proc draw_junex_pt {args} {
     set xi1 [expr {$xi0 + 0.7}]
     set xrs [expr {($xi0 + $xi1) / 2.0}]
     set yrs [expr {$yc - $hcap + 2.1}]
-    set rsc [jpt::DEV rsil w $w_rc l $l_rc bar 0 guard 0]
-    jpt::PLACE $rsc xrc2 [expr {-$xrs}] $yrs
-    jpt::PLACE $rsc xrc1 $xrs $yrs
+    set rsc [jx::DEV rsil w $w_rc l $l_rc bar 0 guard 0]
+    jx::PLACE $rsc xrc2 [expr {-$xrs}] $yrs
+    jx::PLACE $rsc xrc1 $xrs $yrs
     set hh [expr {$l_rc / 2.0 + 0.2}]             ;# head pad centres
     foreach s {-1 1} low {4 3} {
         set x [expr {$s * $xrs}]
-        jpt::STACK 2 5 [expr {$x - 0.43}] [expr {$yrs + $hh - 0.145}] [expr {$x + 0.43}] [expr {$yrs + $hh + 0.355}]
-        jpt::STACK 2 $low [expr {$x - 0.43}] [expr {$yrs - $hh - 0.355}] [expr {$x + 0.43}] [expr {$yrs - $hh + 0.145}]
+        jx::STACK 2 5 [expr {$x - 0.43}] [expr {$yrs + $hh - 0.145}] [expr {$x + 0.43}] [expr {$yrs + $hh + 0.355}]
+        jx::STACK 2 $low [expr {$x - 0.43}] [expr {$yrs - $hh - 0.355}] [expr {$x + 0.43}] [expr {$yrs - $hh + 0.145}]
     }
     set ytab [expr {$yrs - $hh + 0.145}]
     set ya 3.2
     set yb 2.2
     # b2 (left cap's bottom plate to Q2's base): Metal4
-    jpt::R metal4 [expr {-$xi1}] [expr {$ya - 0.35}] [expr {-$xi0}] $ytab
-    jpt::R metal4 [expr {-$xi1}] [expr {$ya - 0.35}] 2.6 [expr {$ya + 0.35}]
-    jpt::R metal4 1.9 -1.9 2.6 [expr {$ya + 0.35}]
-    jpt::STACK 1 4 1.9 -1.9 2.6 -1.1
-    jpt::R metal1 1.9 -1.9 3.5 -1.02
-    jpt::LBL xpair_b2 metal4 1.9 0.0 2.6 0.5
+    jx::R metal4 [expr {-$xi1}] [expr {$ya - 0.35}] [expr {-$xi0}] $ytab
+    jx::R metal4 [expr {-$xi1}] [expr {$ya - 0.35}] 2.6 [expr {$ya + 0.35}]
+    jx::R metal4 1.9 -1.9 2.6 [expr {$ya + 0.35}]
+    jx::STACK 1 4 1.9 -1.9 2.6 -1.1
+    jx::R metal1 1.9 -1.9 3.5 -1.02
+    jx::LBL xpair_b2 metal4 1.9 0.0 2.6 0.5
     # b1 (right cap's bottom plate to Q1's base): Metal3
-    jpt::R metal3 $xi0 [expr {$yb - 0.35}] $xi1 $ytab
-    jpt::R metal3 -2.6 [expr {$yb - 0.35}] $xi1 [expr {$yb + 0.35}]
-    jpt::R metal3 -2.6 -1.9 -1.9 [expr {$yb + 0.35}]
-    jpt::STACK 1 3 -2.6 -1.9 -1.9 -1.1
-    jpt::R metal1 -3.5 -1.9 -1.9 -1.02
-    jpt::LBL xpair_b1 metal3 -2.6 0.0 -1.9 0.5
+    jx::R metal3 $xi0 [expr {$yb - 0.35}] $xi1 $ytab
+    jx::R metal3 -2.6 [expr {$yb - 0.35}] $xi1 [expr {$yb + 0.35}]
+    jx::R metal3 -2.6 -1.9 -1.9 [expr {$yb + 0.35}]
+    jx::STACK 1 3 -2.6 -1.9 -1.9 -1.1
+    jx::R metal1 -3.5 -1.9 -1.9 -1.02
+    jx::LBL xpair_b1 metal3 -2.6 0.0 -1.9 0.5
 
     # RB1, RB2 horizontal under the pair: inner pad b, outer pad vbb
     set yrb -4.2
-    set rbc [jpt::DEV rppd w 0.5 l $l_rb bar 0 guard 0]
+    set rbc [jx::DEV rppd w 0.5 l $l_rb bar 0 guard 0]
     set xrb [expr {3.24 + $l_rb / 2.0 + 0.61}]
-    jpt::PLACE $rbc xrb1 [expr {-$xrb}] $yrb 90
-    jpt::PLACE $rbc xrb2 $xrb $yrb 90
+    jx::PLACE $rbc xrb1 [expr {-$xrb}] $yrb 90
+    jx::PLACE $rbc xrb2 $xrb $yrb 90
     set pin  [expr {$xrb - $l_rb / 2.0 - 0.24}]
     set pout [expr {$xrb + $l_rb / 2.0 + 0.24}]
     foreach s {-1 1} {
-        lappend ::jpt::extb [list [expr {$s * $xrb - $l_rb / 2.0 - 0.61}] [expr {$yrb - 0.43}] \
+        lappend ::jx::extb [list [expr {$s * $xrb - $l_rb / 2.0 - 0.61}] [expr {$yrb - 0.43}] \
                                   [expr {$s * $xrb + $l_rb / 2.0 + 0.61}] [expr {$yrb + 0.43}]]
-        jpt::R metal2 [expr {$s * 1.9}] -4.385 [expr {$s * 2.6}] -1.1
-        jpt::R metal2 [expr {$s * ($pin + 0.185)}] -4.385 [expr {$s * 1.9}] -4.015
-        jpt::STACK 2 4 [expr {$s * ($pout - 0.3)}] [expr {$yrb - 0.3}] [expr {$s * ($pout + 0.3)}] [expr {$yrb + 0.3}]
+        jx::R metal2 [expr {$s * 1.9}] -4.385 [expr {$s * 2.6}] -1.1
+        jx::R metal2 [expr {$s * ($pin + 0.185)}] -4.385 [expr {$s * 1.9}] -4.015
+        jx::STACK 2 4 [expr {$s * ($pout - 0.3)}] [expr {$yrb - 0.3}] [expr {$s * ($pout + 0.3)}] [expr {$yrb + 0.3}]
     }
-    jpt::R metal4 $xl -4.4 [expr {$pout + 0.3}] -4.0
-    jpt::LBL vbb metal4 -1.0 -4.4 1.0 -4.0
+    jx::R metal4 [expr {-$pout - 0.3}] -4.4 [expr {$pout + 0.3}] -4.0
+    # vbb pad up to its TopMetal2 line
+    jx::STACK 4 7 -10.6 -6.9 -8.4 -4.0
+    jx::LBL vbb metal4 -1.0 -4.4 1.0 -4.0
 
-    # tail bar and xqt's collector
+    # tail bar, and its pad up to the TopMetal2 tail line
+    jx::R metal3 [expr {-$xq - 1.5}] -6.9 [expr {$xq + 1.5}] -5.3
+    jx::STACK 3 7 -1.5 -6.9 1.5 -4.65
+    jx::LBL tail metal3 -1.0 -6.9 1.0 -5.3
+
+
+    jx::EXTBLOCK
+    select clear
+
+    jx::CELL junex_tail
+    # xqt's collector, and its pad up to the TopMetal2 tail line
     set offt [expr {($nx_tail - 1) * 0.925}]
     set hct  [expr {0.925 + $offt}]
     set hbt  [expr {0.975 + $offt}]
-    jpt::R metal3 [expr {-$xq - 1.5}] -6.9 [expr {$xq + 1.5}] -5.3
-    jpt::PLACE [jpt::npnname $nx_tail] xqt [expr {-$offt}] $yqt
-    jpt::R metal1 [expr {-$hct}] [expr {$yqt + 1.02}] $hct -5.3
-    jpt::STACK 1 3 [expr {-$hct}] -6.9 $hct -5.3
-    jpt::LBL tail metal3 -1.0 -6.9 1.0 -5.3
+    jx::PLACE [jx::npnname $nx_tail] xqt [expr {-$offt}] $yqt
+    jx::R metal1 [expr {-$hct}] [expr {$yqt + 1.02}] $hct -5.3
+    jx::STACK 1 3 [expr {-$hct}] -6.9 $hct -5.3
+    jx::STACK 3 7 -1.5 -6.9 1.5 -4.65
+    jx::LBL tail metal3 -1.0 -6.9 1.0 -5.3
 
     # ===================== tail =====================
     set xr [expr {3.35 + $offt + 0.6 + 3.35}]   ;# xqr centre, bboxes 0.6 apart
-    jpt::PLACE npn13G2 xqr $xr $yqt
-    jpt::R metal1 [expr {$xr - 0.925}] [expr {$yqt - 1.26}] [expr {$xr - 0.6}] [expr {$yqt + 1.25}]
-    jpt::R metal1 [expr {$hbt - 0.05}] [expr {$yqt - 1.26}] [expr {$xr - 0.8}] [expr {$yqt - 1.02}]
-    jpt::R metal1 [expr {$xr + 0.8}] [expr {$yqt + 1.01}] [expr {$xr + 2.75}] [expr {$yqt + 1.25}]
+    jx::PLACE npn13G2 xqr $xr $yqt
+    jx::R metal1 [expr {$xr - 0.925}] [expr {$yqt - 1.26}] [expr {$xr - 0.6}] [expr {$yqt + 1.25}]
+    jx::R metal1 [expr {$hbt - 0.05}] [expr {$yqt - 1.26}] [expr {$xr - 0.8}] [expr {$yqt - 1.02}]
+    jx::R metal1 [expr {$xr + 0.8}] [expr {$yqt + 1.01}] [expr {$xr + 2.75}] [expr {$yqt + 1.25}]
     set xip0 [expr {$xr + 2.05}]
     set xip1 [expr {$xr + 2.75}]
-    jpt::STACK 1 3 $xip0 [expr {$yqt + 0.75}] $xip1 [expr {$yqt + 1.45}]
+    jx::STACK 1 3 $xip0 [expr {$yqt + 0.75}] $xip1 [expr {$yqt + 1.45}]
 
     # xrt: n_rt pieces under xqt, rows 0.5 apart; row 1 et on top, row 2 et at the bottom
     set wp  [expr {$w_rt / $n_rt}]
     set hp  [expr {$wp / 2.0 - 0.07}]              ;# Metal2 pad half width
     set hr  [expr {$l_rt / 2.0 + 0.61}]            ;# EXTBlock half height
-    set rtc [jpt::DEV rppd w $wp l $l_rt bar 0 guard 0]
+    set rtc [jx::DEV rppd w $wp l $l_rt bar 0 guard 0]
     set yrt1 [expr {$yqt - 3.33 - 0.31 - $hr}]
     set yrt2 [expr {$yrt1 - 2 * $hr - 0.5}]
-    jpt::PLACE $rtc xrt_1 0 $yrt1
-    lappend ::jpt::extb [list [expr {-$wp / 2.0 - 0.18}] [expr {$yrt1 - $hr}] [expr {$wp / 2.0 + 0.18}] [expr {$yrt1 + $hr}]]
+    jx::PLACE $rtc xrt_1 0 $yrt1
+    lappend ::jx::extb [list [expr {-$wp / 2.0 - 0.18}] [expr {$yrt1 - $hr}] [expr {$wp / 2.0 + 0.18}] [expr {$yrt1 + $hr}]]
     set et1 [expr {min($hct, $hp) - 0.05}]
-    jpt::R metal2 [expr {-$et1}] [expr {$yrt1 + $l_rt / 2.0 + 0.055}] $et1 [expr {$yqt - 0.7}]
-    jpt::LBL et metal2 -1.0 [expr {$yrt1 + 2.0}] 1.0 [expr {$yrt1 + 2.5}]
+    jx::R metal2 [expr {-$et1}] [expr {$yrt1 + $l_rt / 2.0 + 0.055}] $et1 [expr {$yqt - 0.7}]
+    jx::LBL et metal2 -1.0 [expr {$yrt1 + 2.0}] 1.0 [expr {$yrt1 + 2.5}]
     set ypv [expr {$yrt1 - $l_rt / 2.0 - 0.24}]    ;# row 1's bottom pad (vss)
     set yrtb [expr {$yrt1 - $hr}]                  ;# bottom of xrt
     if {$n_rt == 2} {
-        jpt::PLACE $rtc xrt_2 0 $yrt2
-        lappend ::jpt::extb [list [expr {-$wp / 2.0 - 0.18}] [expr {$yrt2 - $hr}] [expr {$wp / 2.0 + 0.18}] [expr {$yrt2 + $hr}]]
+        jx::PLACE $rtc xrt_2 0 $yrt2
+        lappend ::jx::extb [list [expr {-$wp / 2.0 - 0.18}] [expr {$yrt2 - $hr}] [expr {$wp / 2.0 + 0.18}] [expr {$yrt2 + $hr}]]
         # vss between the rows
-        jpt::R metal2 [expr {-$hp}] [expr {$yrt2 + $l_rt / 2.0 + 0.055}] $hp [expr {$yrt1 - $l_rt / 2.0 - 0.055}]
+        jx::R metal2 [expr {-$hp}] [expr {$yrt2 + $l_rt / 2.0 + 0.055}] $hp [expr {$yrt1 - $l_rt / 2.0 - 0.055}]
         # et to row 2's bottom pad on Metal4
         set yb2 [expr {$yrt2 - $l_rt / 2.0 - 0.24}]
         set xe [expr {min(4.0, $hp - 0.5)}]
-        jpt::STACK 2 4 [expr {-$xe}] [expr {$yqt - 0.72}] $xe [expr {$yqt + 0.7}]
-        jpt::STACK 2 4 [expr {-$xe}] [expr {$yb2 - 0.18}] $xe [expr {$yb2 + 0.18}]
-        jpt::R metal4 [expr {-$xe}] [expr {$yb2 - 0.18}] $xe [expr {$yqt + 0.7}]
+        jx::STACK 2 4 [expr {-$xe}] [expr {$yqt - 0.72}] $xe [expr {$yqt + 0.7}]
+        jx::STACK 2 4 [expr {-$xe}] [expr {$yb2 - 0.18}] $xe [expr {$yb2 + 0.18}]
+        jx::R metal4 [expr {-$xe}] [expr {$yb2 - 0.18}] $xe [expr {$yqt + 0.7}]
         set ypv [expr {($yrt1 + $yrt2) / 2.0}]
         set yrtb [expr {$yrt2 - $hr}]
     }
-    # xrr under xqr: er on Metal2
-    set hrr [expr {$l_rr / 2.0 + 0.61}]
-    set yrr [expr {$yqt - 3.33 - 0.31 - $hrr}]
-    set rrc [jpt::DEV rppd w 0.5 l $l_rr bar 0 guard 0]
-    jpt::PLACE $rrc xrr $xr $yrr
-    lappend ::jpt::extb [list [expr {$xr - 0.43}] [expr {$yrr - $hrr}] [expr {$xr + 0.43}] [expr {$yrr + $hrr}]]
-    jpt::R metal2 [expr {$xr - 0.3}] [expr {$yrr + $l_rr / 2.0 + 0.055}] [expr {$xr + 0.3}] [expr {$yqt - 0.7}]
-    jpt::LBL xtail_er metal2 [expr {$xr - 0.3}] [expr {$yqt - 3.0}] [expr {$xr + 0.3}] [expr {$yqt - 2.5}]
-    set yrrb [expr {$yrr - $l_rr / 2.0 - 0.24}]
+    # xrr under xqr, two segments in series (er at the first's top pad, vss
+    # at the second's), joined at the bottom: er on Metal2
+    set lseg [expr {$l_rr / 2.0}]
+    set ybrr [expr {$yqt - 3.64 - 0.61 - $lseg - 0.24}]
+    lassign [jx::CHAIN xrr 0.5 [list $lseg $lseg] [list $xr [expr {$xr + 0.8}]] $ybrr top] - ytrr xrrv -
+    jx::R metal2 [expr {$xr - 0.3}] [expr {$ytrr - 0.185}] [expr {$xr + 0.3}] [expr {$yqt - 0.7}]
+    jx::LBL xtail_er metal2 [expr {$xr - 0.3}] [expr {$yqt - 3.0}] [expr {$xr + 0.3}] [expr {$yqt - 2.5}]
 
     # ---- MOS column right of xqr ----
     set xm [expr {$xr + 6.275}]
@@ -439,38 +499,38 @@ proc draw_junex_pt {args} {
     foreach {name w l nf} $mos {
         set by [expr {$w / 2.0 + 0.77}]
         set ycm [expr {$y0 + $by}]
-        dict set d $name [jpt::MOS $name $w $l $nf $xm $ycm $xg]
+        dict set d $name [jx::MOS $name $w $l $nf $xm $ycm $xg]
         set y0 [expr {$ycm + $by + 1.5}]
     }
     # vss rail (Metal3): over xrt's vss pads, xrr's bottom pad, under the column
     set yr1 [expr {$ypv + 0.65}]
     set yr0 [expr {$ypv - 0.65}]
     set xrl [expr {min(-$hp - 0.6, $xl + 3.3)}]
-    jpt::R metal3 $xrl $yr0 [expr {$xm + 0.85}] $yr1
-    jpt::R via2 [expr {-$hp + 0.06}] [expr {$ypv - 0.125}] [expr {$hp - 0.06}] [expr {$ypv + 0.125}]
-    jpt::R metal2 [expr {$xr - 0.25}] [expr {$yrrb - 0.185}] [expr {$xr + 0.25}] $yr1
-    jpt::R via2 [expr {$xr - 0.15}] [expr {$yr0 + 0.1}] [expr {$xr + 0.15}] [expr {$yr1 - 0.1}]
-    jpt::LBL vss metal3 -1.0 $yr0 1.0 $yr1
+    jx::R metal3 $xrl $yr0 [expr {$xm + 0.85}] $yr1
+    jx::R via2 [expr {-$hp + 0.06}] [expr {$ypv - 0.125}] [expr {$hp - 0.06}] [expr {$ypv + 0.125}]
+    jx::R metal2 [expr {$xrrv - 0.18}] $yr0 [expr {$xrrv + 0.18}] [expr {$ytrr + 0.185}]
+    jx::R via2 [expr {$xrrv - 0.1}] [expr {$yr0 + 0.1}] [expr {$xrrv + 0.1}] [expr {$yr1 - 0.1}]
+    jx::LBL vss metal3 -1.0 $yr0 1.0 $yr1
     # rings chained on Metal1; each vss source bar stacked down to its ring
     set names [dict keys $d]
-    set srcnet {xmn vss xmnd vss xmi vss xmd vss xmdd dmp xms vss}
+    set srcnet {xmn vss xmnd vss xmi vss xmd vss xmdd dmp xms vss xmgs vss}
     for {set i 0} {$i < [llength $names]} {incr i} {
         set n [lindex $names $i]
         set bot [dict get $d $n bot]
         if {$i > 0} {
             set top [dict get $d [lindex $names [expr {$i - 1}]] top]
-            jpt::R metal1 [expr {$xm + 0.5}] [expr {$top - 0.26}] [expr {$xm + 0.8}] [expr {$bot + 0.26}]
+            jx::R metal1 [expr {$xm + 0.5}] [expr {$top - 0.26}] [expr {$xm + 0.8}] [expr {$bot + 0.26}]
         }
         if {[dict get $srcnet $n] eq "vss"} {
             lassign [dict get $d $n sbar] s0 s1
-            jpt::R metal1 [expr {$xm + 0.5}] $s0 [expr {$xm + 0.8}] [expr {$bot + 0.26}]
-            jpt::CUT 1 [expr {$xm + 0.65}] [expr {($s0 + $s1) / 2.0}]
+            jx::R metal1 [expr {$xm + 0.5}] $s0 [expr {$xm + 0.8}] [expr {$bot + 0.26}]
+            jx::CUT 1 [expr {$xm + 0.65}] [expr {($s0 + $s1) / 2.0}]
         }
     }
     # the lowest device's sources down to the rail
     lassign [dict get $d [lindex $names 0] sbar] s0 s1
-    jpt::R metal2 [expr {$xm + 0.45}] [expr {$yr1 - 0.4}] [expr {$xm + 0.85}] $s1
-    jpt::R via2 [expr {$xm + 0.55}] [expr {$yr1 - 0.3}] [expr {$xm + 0.75}] [expr {$yr1 - 0.1}]
+    jx::R metal2 [expr {$xm + 0.45}] [expr {$yr1 - 0.4}] [expr {$xm + 0.85}] $s1
+    jx::R via2 [expr {$xm + 0.55}] [expr {$yr1 - 0.3}] [expr {$xm + 0.75}] [expr {$yr1 - 0.1}]
 
     # ===================== rppd array =====================
     set first {xrv2 top xrs1 top}
@@ -502,13 +562,13 @@ proc draw_junex_pt {args} {
             set pl $lk
         }
         set f [expr {[dict exists $first $name] ? [dict get $first $name] : "bot"}]
-        dict set ends $name [jpt::CHAIN $name $w $ls $xs $yab $f]
+        dict set ends $name [jx::CHAIN $name $w $ls $xs $yab $f]
         set cw($name) $w
     }
     set xar [expr {$x + $pw / 2.0}]         ;# right edge of the array
     # EXTBlock: fill gaps under 0.31 between neighbouring segments (EXTB.b)
     set arr {}
-    foreach r $::jpt::extb {
+    foreach r $::jx::extb {
         lassign $r rx0 ry0 rx1 ry1
         if {$ry0 < $yab} {lappend arr $r}
     }
@@ -517,712 +577,672 @@ proc draw_junex_pt {args} {
         lassign [lindex $arr $i] ax0 ay0 ax1 ay1
         lassign [lindex $arr [expr {$i + 1}]] bx0 by0 bx1 by1
         if {$bx0 > $ax1 && $bx0 - $ax1 < 0.31} {
-            lappend ::jpt::extb [list $ax1 [expr {max($ay0, $by0)}] $bx0 [expr {min($ay1, $by1)}]]
+            lappend ::jx::extb [list $ax1 [expr {max($ay0, $by0)}] $bx0 [expr {min($ay1, $by1)}]]
         }
     }
     # joints between chains on the bottom pads
     foreach {a b} {xrv2 xrd xrd xru xre1 xre2 xre2 xrs2 xrs1 xrn} {
         lassign [dict get $ends $a] ax0 ay0 ax1 ay1
         lassign [dict get $ends $b] bx0 by0 bx1 by1
-        jpt::R metal2 [expr {$ax1 - $cw($a) / 2.0 + 0.07}] [expr {$yab - 0.185}] \
+        jx::R metal2 [expr {$ax1 - $cw($a) / 2.0 + 0.07}] [expr {$yab - 0.185}] \
                       [expr {$bx0 + $cw($b) / 2.0 - 0.07}] [expr {$yab + 0.185}]
         set mid($a) [expr {($ax1 + $bx0) / 2.0}]
     }
     # gs: xrs2's top end to xrs1's top start (Metal2)
     lassign [dict get $ends xrs2] - - gx1 gy1
     lassign [dict get $ends xrs1] gx2 gy2
-    jpt::R metal2 [expr {$gx1 - 0.18}] [expr {$gy2 - 0.185}] [expr {$gx1 + 0.18}] $gy1
-    jpt::R metal2 [expr {$gx1 - 0.18}] [expr {$gy2 - 0.185}] [expr {$gx2 + 0.18}] [expr {$gy2 + 0.185}]
+    jx::R metal2 [expr {$gx1 - 0.18}] [expr {$gy2 - 0.185}] [expr {$gx1 + 0.18}] $gy1
+    jx::R metal2 [expr {$gx1 - 0.18}] [expr {$gy2 - 0.185}] [expr {$gx2 + 0.18}] [expr {$gy2 + 0.185}]
     # buses on the bottom edge: vss Metal4, vdd Metal3
     set yvs1 [expr {$yab - 0.5}]
     set yvs0 [expr {$yab - 1.2}]
     set ybot [expr {$yab - 1.9}]
     set yvd1 [expr {$ybot + 0.5}]
-    jpt::R metal4 $xl $yvs0 [expr {$mid(xre2) + 0.5}] $yvs1
-    jpt::R metal3 $xl $ybot [expr {$mid(xrs1) + 0.3}] $yvd1
+    jx::R metal4 $xl $yvs0 [expr {$mid(xre2) + 0.5}] $yvs1
+    jx::R metal3 $xl $ybot [expr {$mid(xrs1) + 0.3}] $yvd1
     # vss: xrv2/xrd joint, xre2/xrs2 joint
     foreach xv [list $mid(xrv2) $mid(xre2)] {
-        jpt::STACK 2 4 [expr {$xv - 0.2}] [expr {$yab - 0.185}] [expr {$xv + 0.2}] [expr {$yab + 0.185}]
-        jpt::R metal4 [expr {$xv - 0.2}] $yvs0 [expr {$xv + 0.2}] $yab
+        jx::STACK 2 4 [expr {$xv - 0.2}] [expr {$yab - 0.185}] [expr {$xv + 0.2}] [expr {$yab + 0.185}]
+        jx::R metal4 [expr {$xv - 0.2}] $yvs0 [expr {$xv + 0.2}] $yab
     }
-    jpt::R metal4 $xl $ybot [expr {$xl + 1.0}] $yvs0
-    jpt::LBL vss metal4 $xl $ybot [expr {$xl + 1.0}] [expr {$ybot + 0.4}] 1
+    jx::R metal4 $xl $ybot [expr {$xl + 1.0}] $yvs0
+    jx::LBL vss metal4 $xl $ybot [expr {$xl + 1.0}] [expr {$ybot + 0.4}] 1
     # vdd: xrv1's start and the xrs1/xrn joint
     foreach xv [list [lindex [dict get $ends xrv1] 0] $mid(xrs1)] {
-        jpt::R metal2 [expr {$xv - 0.18}] $ybot [expr {$xv + 0.18}] $yab
-        jpt::R via2 [expr {$xv - 0.1}] [expr {$ybot + 0.1}] [expr {$xv + 0.1}] [expr {$yvd1 - 0.1}]
+        jx::R metal2 [expr {$xv - 0.18}] $ybot [expr {$xv + 0.18}] $yab
+        jx::R via2 [expr {$xv - 0.1}] [expr {$ybot + 0.1}] [expr {$xv + 0.1}] [expr {$yvd1 - 0.1}]
     }
-    jpt::LBL vdd metal3 [expr {$xl + 2.0}] $ybot [expr {$xl + 3.0}] $yvd1 1
+    jx::LBL vdd metal3 [expr {$xl + 2.0}] $ybot [expr {$xl + 3.0}] $yvd1 1
     # vddd (xru's end), en (xre1's start): Metal2 to the bottom edge
     lassign [dict get $ends xru] - - x1 y1
-    jpt::R metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] $yab
-    jpt::LBL vddd metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] [expr {$ybot + 0.4}] 1
+    jx::R metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] $yab
+    jx::LBL vddd metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] [expr {$ybot + 0.4}] 1
     lassign [dict get $ends xre1] x1 y1
-    jpt::R metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] $yab
-    jpt::LBL en metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] [expr {$ybot + 0.4}] 1
+    jx::R metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] $yab
+    jx::LBL en metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] [expr {$ybot + 0.4}] 1
 
     # ---- column nets ----
     set xe0 [expr {$xar - 0.2}]             ;# vbn Metal4 on the right edge
     set xe1 [expr {$xar + 0.2}]
     set xrr [expr {$xm + $bxmax + 0.3}]     ;# Metal2 on the column's right
     # vbn: xmn D and G, xmnd D; Metal2 on the right; to xrn's end on Metal4
-    jpt::gate_to_drain $d xmn $xg
+    jx::gate_to_drain $d xmn $xg
     lassign [dict get $d xmn dbar] a0 a1
     lassign [dict get $d xmnd dbar] b0 b1
-    jpt::R metal2 [dict get $d xmn dx1] $a0 $xe1 $a1
-    jpt::R metal2 [dict get $d xmnd dx1] $b0 [expr {$xrr + 0.3}] $b1
-    jpt::R metal2 $xrr $a0 [expr {$xrr + 0.3}] $b1
-    jpt::CUT 2 [expr {$xe1 - 0.2}] [expr {($a0 + $a1) / 2.0}]
-    jpt::CUT 3 [expr {$xe1 - 0.2}] [expr {($a0 + $a1) / 2.0}]
-    jpt::R metal3 [expr {$xe1 - 0.4}] [expr {$a0 - 0.05}] $xe1 [expr {$a1 + 0.05}]
+    jx::R metal2 [dict get $d xmn dx1] $a0 $xe1 $a1
+    jx::R metal2 [dict get $d xmnd dx1] $b0 [expr {$xrr + 0.3}] $b1
+    jx::R metal2 $xrr $a0 [expr {$xrr + 0.3}] $b1
+    jx::CUT 2 [expr {$xe1 - 0.2}] [expr {($a0 + $a1) / 2.0}]
+    jx::CUT 3 [expr {$xe1 - 0.2}] [expr {($a0 + $a1) / 2.0}]
+    jx::R metal3 [expr {$xe1 - 0.4}] [expr {$a0 - 0.05}] $xe1 [expr {$a1 + 0.05}]
     lassign [dict get $ends xrn] - - x1 y1
-    jpt::STACK 2 4 [expr {$x1 - 0.2}] [expr {$yab - 0.2}] [expr {$x1 + 0.2}] [expr {$yab + 0.2}]
-    jpt::R metal4 [expr {$x1 - 0.2}] [expr {$yab - 0.2}] $xe1 [expr {$yab + 0.2}]
-    jpt::R metal4 $xe0 [expr {$yab - 0.2}] $xe1 $a1
-    jpt::LBL vbn metal4 $xe0 [expr {$yab + 3.0}] $xe1 [expr {$yab + 3.5}] 1
-    # enb: xmd G, xmnd G, xmi D on Metal4 at xg; Metal3 to the xrd/xru joint
+    jx::STACK 2 4 [expr {$x1 - 0.2}] [expr {$yab - 0.2}] [expr {$x1 + 0.2}] [expr {$yab + 0.2}]
+    jx::R metal4 [expr {$x1 - 0.2}] [expr {$yab - 0.2}] $xe1 [expr {$yab + 0.2}]
+    jx::R metal4 $xe0 [expr {$yab - 0.2}] $xe1 $a1
+    jx::LBL vbn metal4 $xe0 [expr {$yab + 3.0}] $xe1 [expr {$yab + 3.5}] 1
+    # enb: xmd G, xmnd G, xmgs G, xmi D on Metal4 at xg; Metal3 to the xrd/xru joint
     set gmd  [dict get $d xmd gy]
     set gmnd [dict get $d xmnd gy]
     lassign [dict get $d xmi dbar] c0 c1
-    jpt::R metal2 [expr {$xg - 0.2}] $c0 [dict get $d xmi dx0] $c1
-    jpt::CUT 2 $xg [expr {($c0 + $c1) / 2.0}]
-    jpt::R metal3 [expr {$xg - 0.3}] $c0 [expr {$xg + 0.3}] $c1
-    jpt::CUT 3 $xg [expr {($c0 + $c1) / 2.0}]
-    jpt::CUT 3 $xg $gmd
-    jpt::CUT 3 $xg $gmnd
+    jx::R metal2 [expr {$xg - 0.2}] $c0 [dict get $d xmi dx0] $c1
+    jx::CUT 2 $xg [expr {($c0 + $c1) / 2.0}]
+    jx::R metal3 [expr {$xg - 0.3}] $c0 [expr {$xg + 0.3}] $c1
+    jx::CUT 3 $xg [expr {($c0 + $c1) / 2.0}]
+    jx::CUT 3 $xg $gmd
+    jx::CUT 3 $xg $gmnd
     set yen [expr {$yrtb - 0.1}]
-    jpt::R metal4 [expr {$xg - 0.15}] [expr {$yen - 0.2}] [expr {$xg + 0.15}] [expr {$gmd + 0.15}]
-    jpt::CUT 3 $xg $yen
+    set gmgs [dict get $d xmgs gy]
+    jx::CUT 3 $xg $gmgs
+    jx::R metal4 [expr {$xg - 0.15}] [expr {$yen - 0.2}] [expr {$xg + 0.15}] [expr {$gmgs + 0.15}]
+    jx::CUT 3 $xg $yen
     set xj $mid(xrd)
-    jpt::R metal3 [expr {$xj - 0.2}] [expr {$yen - 0.2}] [expr {$xg + 0.15}] [expr {$yen + 0.2}]
-    jpt::R metal3 [expr {$xj - 0.2}] [expr {$yab - 0.15}] [expr {$xj + 0.2}] [expr {$yen + 0.2}]
-    jpt::CUT 2 $xj $yab
-    jpt::LBL xtail_enb metal3 [expr {$xj - 0.2}] [expr {$yab + 8.0}] [expr {$xj + 0.2}] [expr {$yab + 8.5}]
+    jx::R metal3 [expr {$xj - 0.2}] [expr {$yen - 0.2}] [expr {$xg + 0.15}] [expr {$yen + 0.2}]
+    jx::R metal3 [expr {$xj - 0.2}] [expr {$yab - 0.15}] [expr {$xj + 0.2}] [expr {$yen + 0.2}]
+    jx::CUT 2 $xj $yab
+    jx::LBL xtail_enb metal3 [expr {$xj - 0.2}] [expr {$yab + 8.0}] [expr {$xj + 0.2}] [expr {$yab + 8.5}]
     # eni: xmi's gate line on to xg - 0.8, Metal4 down, Metal3 across, Metal4 to the xre1/xre2 joint
     set gmi [dict get $d xmi gy]
     set xni [expr {$xg - 0.8}]
     set yni [expr {$yen + 0.6}]
-    jpt::R metal3 [expr {$xni - 0.15}] [expr {$gmi - 0.15}] $xg [expr {$gmi + 0.15}]
-    jpt::CUT 3 $xni $gmi
-    jpt::R metal4 [expr {$xni - 0.15}] [expr {$yni - 0.15}] [expr {$xni + 0.15}] [expr {$gmi + 0.15}]
-    jpt::CUT 3 $xni $yni
+    jx::R metal3 [expr {$xni - 0.15}] [expr {$gmi - 0.15}] $xg [expr {$gmi + 0.15}]
+    jx::CUT 3 $xni $gmi
+    jx::R metal4 [expr {$xni - 0.15}] [expr {$yni - 0.15}] [expr {$xni + 0.15}] [expr {$gmi + 0.15}]
+    jx::CUT 3 $xni $yni
     set xj $mid(xre1)
-    jpt::R metal3 [expr {$xj - 0.15}] [expr {$yni - 0.15}] [expr {$xni + 0.15}] [expr {$yni + 0.15}]
-    jpt::CUT 3 $xj $yni
-    jpt::R metal4 [expr {$xj - 0.15}] [expr {$yab - 0.2}] [expr {$xj + 0.15}] [expr {$yni + 0.15}]
-    jpt::STACK 2 4 [expr {$xj - 0.2}] [expr {$yab - 0.185}] [expr {$xj + 0.2}] [expr {$yab + 0.185}]
-    jpt::LBL xtail_eni metal4 [expr {$xj - 0.15}] [expr {$yab + 8.0}] [expr {$xj + 0.15}] [expr {$yab + 8.5}]
+    jx::R metal3 [expr {$xj - 0.15}] [expr {$yni - 0.15}] [expr {$xni + 0.15}] [expr {$yni + 0.15}]
+    jx::CUT 3 $xj $yni
+    jx::R metal4 [expr {$xj - 0.15}] [expr {$yab - 0.2}] [expr {$xj + 0.15}] [expr {$yni + 0.15}]
+    jx::STACK 2 4 [expr {$xj - 0.2}] [expr {$yab - 0.185}] [expr {$xj + 0.2}] [expr {$yab + 0.185}]
+    jx::LBL xtail_eni metal4 [expr {$xj - 0.15}] [expr {$yab + 8.0}] [expr {$xj + 0.15}] [expr {$yab + 8.5}]
     # gs: xms's gate line on to xg - 1.6, Metal4 down below the rows, across to xrs2's top end
     set gms [dict get $d xms gy]
     set xgs [expr {$xg - 1.6}]
     set ygs [expr {$yen - 0.6}]
-    jpt::R metal3 [expr {$xgs - 0.15}] [expr {$gms - 0.15}] $xg [expr {$gms + 0.15}]
-    jpt::CUT 3 $xgs $gms
-    jpt::R metal4 [expr {$xgs - 0.15}] [expr {$ygs - 0.15}] [expr {$xgs + 0.15}] [expr {$gms + 0.15}]
-    jpt::R metal4 [expr {$xgs - 0.15}] [expr {$ygs - 0.15}] [expr {$gx1 + 0.2}] [expr {$ygs + 0.15}]
-    jpt::R metal4 [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}] [expr {$gx1 + 0.2}] [expr {$ygs + 0.15}]
-    jpt::STACK 2 4 [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}] [expr {$gx1 + 0.2}] [expr {$gy1 + 0.2}]
-    jpt::LBL xtail_gs metal4 [expr {$gx1 - 0.2}] [expr {$gy1 + 0.3}] [expr {$gx1 + 0.2}] [expr {$gy1 + 0.6}]
+    jx::R metal3 [expr {$xgs - 0.15}] [expr {$gms - 0.15}] $xg [expr {$gms + 0.15}]
+    jx::CUT 3 $xgs $gms
+    # xmgs's drain bar on to xgs, the gs Metal4 up to it
+    lassign [dict get $d xmgs dbar] q0 q1
+    set yq [expr {($q0 + $q1) / 2.0}]
+    jx::R metal2 [expr {$xgs - 0.15}] $q0 [dict get $d xmgs dx0] $q1
+    jx::VIA 2 4 $xgs $yq 0.2 0.1
+    jx::R metal4 [expr {$xgs - 0.15}] [expr {$ygs - 0.15}] [expr {$xgs + 0.15}] [expr {$yq + 0.15}]
+    jx::R metal4 [expr {$xgs - 0.15}] [expr {$ygs - 0.15}] [expr {$gx1 + 0.2}] [expr {$ygs + 0.15}]
+    jx::R metal4 [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}] [expr {$gx1 + 0.2}] [expr {$ygs + 0.15}]
+    jx::STACK 2 4 [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}] [expr {$gx1 + 0.2}] [expr {$gy1 + 0.2}]
+    jx::LBL xtail_gs metal4 [expr {$gx1 - 0.2}] [expr {$gy1 + 0.3}] [expr {$gx1 + 0.2}] [expr {$gy1 + 0.6}]
     # dmp: xmdd's S bar to xmd's D bar (both Metal2, in the same gap)
     lassign [dict get $d xmd dbar] e0 e1
     lassign [dict get $d xmdd sbar] f0 f1
     set xdm [lindex [dict get $d xmdd sxs] 0]
-    jpt::R metal2 [expr {$xdm - 0.1}] $e0 [expr {$xdm + 0.1}] $f1
-    jpt::R metal2 [dict get $d xmd dx0] $e0 [expr {$xdm + 0.1}] $e1
-    jpt::LBL xtail_dmp metal2 [expr {$xdm - 0.1}] $e1 [expr {$xdm + 0.1}] $f0
+    jx::R metal2 [expr {$xdm - 0.1}] $e0 [expr {$xdm + 0.1}] $f1
+    jx::R metal2 [dict get $d xmd dx0] $e0 [expr {$xdm + 0.1}] $e1
+    jx::LBL xtail_dmp metal2 [expr {$xdm - 0.1}] $e1 [expr {$xdm + 0.1}] $f0
     # iref: xqr's pad up to xmdd's gate line; xmdd D to its gate; xmdd D to xms D on the right
-    jpt::gate_to_drain $d xmdd $xg
+    jx::gate_to_drain $d xmdd $xg
     set gdd [dict get $d xmdd gy]
-    jpt::R metal3 $xip0 [expr {$yqt + 0.75}] $xip1 [expr {$gdd + 0.15}]
-    jpt::R metal3 $xip0 [expr {$gdd - 0.15}] $xg [expr {$gdd + 0.15}]
+    jx::R metal3 $xip0 [expr {$yqt + 0.75}] $xip1 [expr {$gdd + 0.15}]
+    jx::R metal3 $xip0 [expr {$gdd - 0.15}] $xg [expr {$gdd + 0.15}]
     lassign [dict get $d xmdd dbar] h0 h1
     lassign [dict get $d xms dbar] k0 k1
-    jpt::R metal2 [dict get $d xmdd dx1] $h0 [expr {$xrr + 0.3}] $h1
-    jpt::R metal2 [dict get $d xms dx1] $k0 $xe1 $k1
-    jpt::R metal2 $xrr $h0 [expr {$xrr + 0.3}] $k1
-    jpt::LBL iref metal2 [expr {$xe1 - 0.5}] $k0 $xe1 $k1 1
+    jx::R metal2 [dict get $d xmdd dx1] $h0 [expr {$xrr + 0.3}] $h1
+    jx::R metal2 [dict get $d xms dx1] $k0 $xe1 $k1
+    jx::R metal2 $xrr $h0 [expr {$xrr + 0.3}] $k1
+    jx::LBL iref metal2 [expr {$xe1 - 0.5}] $k0 $xe1 $k1 1
 
     # ===================== xcvb over the array =====================
-    set vcell [jpt::DEV cap_cmim w $cvb_wl l $cvb_wl]
+    set vcell [jx::DEV cap_cmim w $cvb_wl l $cvb_wl]
     set hv  [expr {$cvb_wl / 2.0 + 0.6}]
     set xcv [expr {$xl + $hv}]
     set ycv [expr {$yvs0 + $hv}]
-    jpt::PLACE $vcell xcvb $xcv $ycv
+    jx::PLACE $vcell xcvb $xcv $ycv
     # bottom plate (vss) to the vss bus
-    jpt::STACK 4 5 [expr {$xcv - $hv + 0.3}] $yvs0 [expr {$xcv + $hv - 0.3}] [expr {$yvs0 + 0.6}]
+    jx::STACK 4 5 [expr {$xcv - $hv + 0.3}] $yvs0 [expr {$xcv + $hv - 0.3}] [expr {$yvs0 + 0.6}]
     # the rail to the vss bus: Metal3 down the left of xrt, via3 at the bus
-    jpt::R metal3 [expr {$xl + 2.5}] [expr {$yvs0 + 0.1}] [expr {$xl + 3.3}] $yr1
-    jpt::R via3 [expr {$xl + 2.6}] [expr {$yvs0 + 0.2}] [expr {$xl + 3.2}] [expr {$yvs1 - 0.1}]
+    jx::R metal3 [expr {$xl + 2.5}] [expr {$yvs0 + 0.1}] [expr {$xl + 3.3}] $yr1
+    jx::R via3 [expr {$xl + 2.6}] [expr {$yvs0 + 0.2}] [expr {$xl + 3.2}] [expr {$yvs1 - 0.1}]
     # top plate (vbb): TopMetal1 up past the Metal5 plate, stack to the vbb Metal4
     set yvt [expr {$ycv + $hv}]
     set ytp [expr {$ycv + $cvb_wl / 2.0 - 0.2}]
     set xv0 [expr {$xcv - $cvb_wl / 2.0 + 0.2}]
-    jpt::R metal6 $xv0 [expr {$ytp - 0.6}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
-    jpt::STACK 4 6 $xv0 [expr {$yvt + 0.3}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
+    jx::R metal6 $xv0 [expr {$ytp - 0.6}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
+    jx::STACK 4 6 $xv0 [expr {$yvt + 0.3}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
     # vbb Metal4 on the left edge: RB pads, xcvb, xrv1's top, xrv2's first top
     lassign [dict get $ends xrv1] - - x1 y1
     lassign [dict get $ends xrv2] x2 y2
-    jpt::STACK 2 4 [expr {$x1 - 0.43}] [expr {$y1 - 0.25}] [expr {$x1 + 0.43}] [expr {$y1 + 0.25}]
-    jpt::R metal2 $xl [expr {$y2 - 0.185}] [expr {$x2 + 0.43}] [expr {$y2 + 0.185}]
-    jpt::STACK 2 4 $xl [expr {$y2 - 0.25}] [expr {$xl + 0.8}] [expr {$y2 + 0.25}]
-    jpt::R metal4 $xl [expr {$y1 - 0.25}] [expr {$xl + 0.8}] -4.0
-    jpt::R metal4 $xl [expr {$yvt + 0.3}] $xv0 [expr {$yvt + 2.1}]
+    jx::STACK 2 4 [expr {$x1 - 0.43}] [expr {$y1 - 0.25}] [expr {$x1 + 0.43}] [expr {$y1 + 0.25}]
+    jx::R metal2 $xl [expr {$y2 - 0.185}] [expr {$x2 + 0.43}] [expr {$y2 + 0.185}]
+    jx::STACK 2 4 $xl [expr {$y2 - 0.25}] [expr {$xl + 0.8}] [expr {$y2 + 0.25}]
+    jx::R metal4 $xl [expr {$y1 - 0.25}] [expr {$xl + 0.8}] -4.0
+    jx::R metal4 $xl [expr {$yvt + 0.3}] $xv0 [expr {$yvt + 2.1}]
 
-    # ===================== EXTBlock over every rppd =====================
-    set hints {}
-    foreach r $::jpt::extb {
-        foreach v $r {lappend hints [jpt::g $v]}
-    }
-    set oldunits [units]
-    units microns
-    property MASKHINTS_EXTBLOCK $hints
-    units {*}$oldunits
+    # vbb pad up to its TopMetal2 line
+    jx::R metal4 $xl -4.4 -8.4 -4.0
+    jx::STACK 4 7 -10.6 -6.9 -8.4 -4.0
+    jx::LBL vbb metal4 -10.6 -4.4 -8.4 -4.0
+
+    jx::EXTBLOCK
     select clear
-    return junex_pt
 }
 
 # ===========================================================================
-# junex_bv: bank and varactors
+# junex_bank: bank and varactors
 # ===========================================================================
-# source this file, then:  draw_junex_bv   (draws cell junex_bv, leaves it loaded)
-# Axis x = 0 is the tank axis: tp side at x < 0, tn side at x > 0.
+# Axis x = 0 is the tank axis: tp side at x < 0, tn side at x > 0; the
+# bottom edge is y = 0.
 #
-#   top    tank rows, bottom to top: varactors, unit a (b0), unit b, unit c (b1);
-#          tp/tn buses on TopMetal1 along the left/right edges, ports at the top corners
-#   middle channel: five Metal3 tracks (s0 s1 g0|g1 vg vss), Metal4 drops from the tank
-#   bottom rppd band (every resistor as straight segments in series, tops aligned);
-#          the vg and vtune decoupling MIMs sit over it; b0 b1 vdd vddd vtune vss
-#          leave on the bottom edge (Metal2 to Metal4)
-# Layers: metal1..metal5 = Metal1..Metal5, metal6 = TopMetal1 (MIM top plate),
-# via5 = TopVia1. MIM bottom plates are Metal5.
-# ------------------------------------------------------------ helpers (namespace bv)
-# Magic's own commands (box, paint, label, port) are called unqualified: a helper of
-# the same name in this namespace would shadow them, so the helpers are named apart.
+#   top    tank caps in a column a side, from the top edge down: units c,
+#          b, a and the varactor coupling cap, beside the pair; the tp/tn
+#          TopMetal1 buses outside them, ports at the top corners
+#   middle varactor row and switch rows a, b, c on the axis, under the pair
+#   bottom rppd band (jx::CHAIN columns, tops aligned) under the xcvg and
+#          xcvt MIMs, five Metal3 bias tracks (s0 s1 g0|g1 vg vss) across
+#          its top; b0 b1 vdd vddd vtune vss on the bottom edge
+# No TopMetal2 or TopVia2: the core runs its tail and vbb lines over the cell.
 
-namespace eval bv {
-    variable devs [dict create]
-}
-
-proc bv::f {v} { return [format %.3fum $v] }
-
-# the box on a rectangle given in um (any corner order)
-proc bv::bx {x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box values [bv::f $x1] [bv::f $y1] [bv::f $x2] [bv::f $y2]
-}
-
-proc bv::rect {layer x1 y1 x2 y2} { bv::bx $x1 $y1 $x2 $y2; paint $layer }
-
-# metal and via names by level: 1..5 metal1..metal5, 6 TopMetal1, 7 TopMetal2
-proc bv::m {n} { return metal$n }
-proc bv::v {n} { return via$n }
-
-# a via stack from metal lo to metal hi over the cut area (x1 y1 x2 y2);
-# each metal is drawn ext um beyond the cut area on all sides
-proc bv::stack {lo hi x1 y1 x2 y2 {ext 0.06}} {
-    for {set n $lo} {$n <= $hi} {incr n} {
-        bv::rect [bv::m $n] [expr {$x1-$ext}] [expr {$y1-$ext}] [expr {$x2+$ext}] [expr {$y2+$ext}]
+# x of every rppd segment and inverter of a band group (segs: kind -> segment
+# lengths), left to right from
+# x0: pitch p between segments whose bodies span the same y (pSD, SalBlock
+# and EXTBlock merge), pq where they do not (Sal.d: SalBlock 0.2 from the
+# other's poly head), 2 um either side of an inverter; returns
+# {xs-of-each-column next-x}
+proc bank_cols {cols segs x0 p pq} {
+    array set seg $segs
+    set x $x0
+    set out {}
+    set prev {}
+    foreach col $cols {
+        lassign $col name kind
+        if {$kind eq "mos"} {
+            set x [expr {$x - $p + 2.0}]
+            lappend out $x
+            set x [expr {$x + 2.0}]
+            set prev {}
+            continue
+        }
+        set ls $seg($kind)
+        set lm [tcl::mathfunc::max {*}$ls]
+        set xs {}
+        foreach L $ls {
+            set span [list $lm $L]
+            if {$prev ne {} && $span ne $prev} {
+                set x [expr {$x - $p + $pq}]
+            }
+            lappend xs $x
+            set x [expr {$x + $p}]
+            set prev $span
+        }
+        lappend out $xs
     }
-    for {set n $lo} {$n < $hi} {incr n} {
-        bv::rect [bv::v $n] $x1 $y1 $x2 $y2
-    }
+    return [list $out $x]
 }
 
-# a small stack centred on (x, y): cut area s x s
-proc bv::via {lo hi x y {s 0.3} {ext 0.06}} {
-    set h [expr {$s/2.0}]
-    bv::stack $lo $hi [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] $ext
-}
-
-# plain label on a metal at (x, y)
-proc bv::lab {name layer x y} {
-    bv::bx $x $y $x $y
-    label $name c $layer
-}
-
-# port label over a rectangle of metal
-proc bv::pin {name layer x1 y1 x2 y2 idx} {
-    bv::bx $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $idx
-}
-
-# make (once) the cell of a kit device and place it with its origin at (x, y)
-proc bv::dev {inst gen pars x y} {
-    variable devs
-    set key "$gen $pars"
-    if {![dict exists $devs $key]} {
-        box values 0 0 0 0
-        magic::gencell $gen bv_tmp {*}$pars
-        set def [instance list celldef bv_tmp]
-        select cell bv_tmp
-        delete
-        dict set devs $key $def
-    }
-    set def [dict get $devs $key]
-    select clear
-    getcell $def child 0 0 parent [bv::f $x] [bv::f $y]
-    identify $inst
-    select clear
-    return $def
-}
-
-# bounding box of a placed instance, in um, in the parent
-proc bv::ibox {inst} {
-    select cell $inst
-    set b [box values]
-    select clear
-    return $b
-}
-
-# y of channel track i
-proc bv::ty {Yt i} { return [expr {$Yt + 1.3 + 0.8*$i}] }
-
-# ------------------------------------------------------------ the cell
-
-proc draw_junex_bv {} {
+# ---------------------------------------------------------------------------
+proc draw_junex_bank {hpair} {
     # ------------------------------------------------------------ sizes
     set cu(a)  5.0     ;# unit a cap (b0), junex_bank xua
     set cu(b)  5.0     ;# unit b cap (b1)
     set cu(c)  5.0     ;# unit c cap (b1)
-    set sw_w   1.96    ;# switch finger: 45.08u / 23, on the 10 nm grid
+    set sw_w   3.92    ;# switch finger: 90.16u / 23, on the 10 nm grid
     set sw_nf  23      ;# odd: d and e fingers alike
     set sw_l   0.13
+    set sw_dc  30      ;# S/D contacts over 30 % of the finger: Metal1 d to e 1.9 fF, not 6
+    set sw_dy  0.13    ;# via1 at the strip ends (half length 0.275 - 0.145)
     set va_w   1.0     ;# varactor finger: w=10u ng=10
-    set va_nf  10
+    set va_nf  14
     set va_l   0.5
-    set cc     8.2     ;# varactor coupling cap
+    set cc     9.7     ;# varactor coupling cap
     set cvg    6.0     ;# vg decoupling cap
     set cvt    10.0    ;# vtune decoupling cap
     set in_w   1.0     ;# channel-bias inverters xi0 xi1
     set in_l   0.13
     set rw     0.5     ;# every rppd
     # rppd segments in series (um); their sum is the schematic's l
-    set seg(unit) {20 20}                 ;# xrg xrd xre of each unit, xrgp xrgn: 40u
-    set seg(rb)   {22.5 22.5 22.5 22.5}   ;# xr0b xr1b: 90u
-    set seg(ra)   {10}                    ;# xr0a xr1a: 10u
-    set seg(u)    {22.35 22.35 22.3}      ;# xu0 xu1: 67u
-    set seg(d)    {24 24}                 ;# xd0 xd1: 48u
-    set seg(rv1)  {20 20 20}            ;# xrv1: 60u
-    set seg(rv2)  {20 20}               ;# xrv2: 40u
+    array set bank_seg {
+        unit {20 20}
+        rb   {22.5 22.5 22.5 22.5}
+        ra   {4.7}
+        u    {22.35 22.35 22.3}
+        d    {24 24}
+        rv1  {20 20 20}
+        rv2  {20 20}
+    }
+    # unit: xrg xrd xre of each unit, xrgp xrgn 40u; rb: xr0b xr1b 90u;
+    # ra: xr0a xr1a 10u; u: xu0 xu1 67u; d: xd0 xd1 48u; rv1 60u; rv2 40u
 
-    # ------------------------------------------------------------ floorplan
-    set p      0.98      ;# rppd column pitch (the PCell's own)
+    # ------------------------------------------------------------ floor plan
+    # The switches and varactors sit in rows over the band; their caps sit
+    # in a column a side at the top, beside the pair, which junex_core puts
+    # between the columns. Each cap's bottom plate reaches its device down a
+    # line between pair and column (Metal3 to Metal5, 1.4 um), so that the
+    # tp/tn buses stay short and the pair stays at the edge that faces the coil.
+    set p      0.8       ;# rppd pitch: pSD, SalBlock and EXTBlock merge (jx::CHAIN's)
+    set pq     0.98      ;# rppd pitch where the bodies differ in extent (the PCell's own)
     set Yt     25.5      ;# top of every rppd body
     set yv     [expr {$Yt + 6.2}]       ;# varactor row
-    set ya     [expr {$yv + ($cc + $cu(a))/2.0 + 1.65}]      ;# unit a: plates 0.45 apart
-    set yb     [expr {$ya + ($cu(a) + $cu(b))/2.0 + 1.55}]   ;# unit b: plates 0.35 apart
-    set yc     [expr {$yb + ($cu(b) + $cu(c))/2.0 + 1.55}]   ;# unit c
-    set ytop   [expr {$yc + $cu(c)/2.0 + 0.6 + 0.3}]
-    # PCell half widths (guard ring outside): fingers at pitch l + 0.38, ring 0.97 beyond
+    set sw_by  [expr {$sw_w/2.0 + 0.77}]   ;# switch ring's half height
+    set ya     [expr {$yv + 3.1 + $sw_by}]   ;# switch rows 0.7 apart
+    set yb     [expr {$ya + 2*$sw_by + 2.8}]
+    set yc     [expr {$yb + 2*$sw_by + 2.8}]
+    set yrow   [expr {$yc + $sw_by + 1.1}]   ;# top of the rows
+    set ytop   [expr {$yrow + 1.0 + $hpair}]   ;# the edge that faces the coil
     set sw_hw  [expr {$sw_nf*($sw_l + 0.38)/2.0 + 0.97}]
     set va_hw  [expr {$va_nf*($va_l + 0.38)/2.0 + 0.97}]
-    set xva    [expr {$va_hw + 0.43}]   ;# varactor centres, rings 0.86 apart
-    set cmax   [expr {max($cu(a), $cu(b), $cu(c))}]
-    set xcap   [expr {max($sw_hw + 0.5 + $cmax/2.0 + 0.6, $xva + $va_hw + 0.5 + $cc/2.0 + 0.6)}]
-    set xcap   [expr {round($xcap*200)/200.0}]  ;# centre of every tank cap (16.37)
-    set xst    [expr {$xcap - $cc/2.0 - 0.6 + 1.13}]  ;# varactor gate stacks, under xcp/xcn
+    set xva    [expr {$va_hw + 0.43}]   ;# varactor centres (5.8): rings 1.6 apart
+    # lines: outer to inner gp, a, b, c, so none crosses another
+    set xln(c)  15.8
+    set xln(b)  17.7
+    set xln(a)  19.6
+    set xln(gp) 21.5
+    set wln     1.4
+    # column: every cap centred at xcol, its plate 0.6 past the outer line
+    set xcol   [expr {$xln(gp) + $wln/2.0 + 0.6 + $cc/2.0 + 0.6}]
+    set ycap(c) [expr {$ytop - 0.6 - $cu(c)/2.0 - 0.6}]
+    set ycap(b) [expr {$ycap(c) - ($cu(c) + $cu(b))/2.0 - 2.1}]
+    set ycap(a) [expr {$ycap(b) - ($cu(b) + $cu(a))/2.0 - 2.1}]
+    set ycap(gp) [expr {$ycap(a) - ($cu(a) + $cc)/2.0 - 2.1}]
     # buses: TopMetal1 from xbi to xbo, 1.64 um (TM1.b) from the widest top plate
-    set xbi    [expr {max(22.1, ceil(($xcap + max($cc, $cmax)/2.0 + 1.64)*100)/100.0)}]
+    set xbi    [expr {ceil(($xcol + $cc/2.0 + 1.64)*100)/100.0}]
     set xbo    [expr {$xbi + 4.0}]
-    set trk(s0) 0; set trk(s1) 1; set trk(g) 2; set trk(vg) 3; set trk(vss) 4
-    set yhi    [expr {$Yt + 4.0}]       ;# Metal4 jogs
-    set ylo    [expr {$Yt + 2.5}]
+    # bias tracks (Metal3) over the rppd bodies, under the inverters
+    set trk(s0) 0; set trk(s1) 1; set trk(g0) 2; set trk(g1) 2; set trk(vg) 3; set trk(vss) 4
+    foreach n {s0 s1 g0 g1 vg vss} { set ty($n) [expr {$Yt - 5.9 + 0.8*$trk($n)}] }
+    set ylo    [expr {$Yt + 2.5}]       ;# Metal4 jogs of the gate spines
+    set yj     [expr {$Yt + 1.0}]       ;# vtune Metal5 jog, 4 um under the varactors
+    # Metal3 jogs of the lines' bias drops, between the band and the varactors
+    array set yjog [list c [expr {$Yt + 1.2}] b [expr {$Yt + 2.0}] a [expr {$Yt + 2.8}] gp [expr {$Yt + 3.6}]]
+    set xvt    8.0                      ;# vtune: xcvt, its TopMetal1 riser and its pin
+    # gate spines (Metal4) of units a b c, clear of the vtune stack at x = 0
+    array set xsp {a -0.75 b 0.75 c 1.5}
 
-    load junex_bv
-    box 0 0 0 0
-    snap internal
-    set nets {}
+    jx::CELL junex_bank
 
     # ============================================================ band
-    # columns left to right: {name segments ends} where ends name the net at the
-    # first and at the last end (seg 0 top; last seg top if even count, else bottom)
-    set cols {
+    # {name kind {net at the first end, net at the last end}}; first end at
+    # the top of segment 1; T:net lands a Metal4 drop, B:net goes to the edge
+    set left {
         {rd_c unit {s1 T:d_c}} {rd_b unit {T:d_b s1}} {rd_a unit {T:d_a s0}} {rgp unit {T:gp vg}}
-        {xi0 mos {}}
-        {r0b rb {vss g0}} {r0a ra {g0 B:b0}} {u0 u {s0 B:vddd}} {d0 d {s0 vss}} {rv1 rv1 {vg B:vdd}}
-        {rg_a unit {g0 T:gg_a}} {rg_b unit {g1 T:gg_b}} {rg_c unit {g1 T:gg_c}}
-        {rv2 rv2 {vg vss}} {d1 d {vss s1}} {u1 u {s1 B:vddd}} {r1a ra {g1 B:b1}} {r1b rb {g1 vss}}
-        {xi1 mos {}}
-        {rgn unit {vg T:gn}} {re_a unit {s0 T:e_a}} {re_b unit {s1 T:e_b}} {re_c unit {T:e_c s1}}
+        {xi0 mos} {r0b rb {vss g0}} {r0a ra {g0 B:b0}} {u0 u {s0 B:vddd}} {d0 d {s0 vss}}
+        {rv1 rv1 {vg B:vdd}}
     }
-    set x -25.6
-    set first 1
-    set ext_groups {}
-    set gx1 {}
-    set gymin $Yt
-    foreach col $cols {
+    set mid {
+        {rg_a unit {g0 T:gg_a}} {rg_b unit {g1 T:gg_b}} {rg_c unit {g1 T:gg_c}}
+    }
+    set right {
+        {rv2 rv2 {vg vss}} {d1 d {vss s1}} {u1 u {s1 B:vddd}} {r1a ra {g1 B:b1}} {r1b rb {g1 vss}}
+        {xi1 mos} {rgn unit {vg T:gn}} {re_a unit {s0 T:e_a}} {re_b unit {s1 T:e_b}} {re_c unit {T:e_c s1}}
+    }
+    # left group from the left edge, right group ending on its mirror, the
+    # gate resistors in the middle under the spines
+    set x0 -25.6
+    lassign [bank_cols $left [array get bank_seg] $x0 $p $pq] lxs -
+    lassign [bank_cols $right [array get bank_seg] 0 $p $pq] - rw_end
+    lassign [bank_cols $right [array get bank_seg] [expr {-$x0 - $rw_end + $p}] $p $pq] rxs -
+    lassign [bank_cols $mid [array get bank_seg] 0 $p $pq] - mw_end
+    lassign [bank_cols $mid [array get bank_seg] [expr {-($mw_end - $p)/2.0}] $p $pq] mxs -
+    set cols [concat $left $mid $right]
+    set cxs  [concat $lxs $mxs $rxs]
+
+    set vddd_x {}
+    set runs {}
+    set run {}
+    foreach col $cols xs $cxs {
         lassign $col name kind ends
         if {$kind eq "mos"} {
-            # a channel-bias inverter: 2.0 um from the last and the next column
-            if {$gx1 ne {}} { lappend ext_groups [list $gx1 $gx2 $gymin] }
-            set gx1 {}
-            set gymin $Yt
-            set x [expr {$x - $p + 2.0}]
-            set mx($name) $x
-            set x [expr {$x + 2.0}]
+            set mx($name) $xs
             continue
         }
-        set segs $seg($kind)
-        set n [llength $segs]
-        set xs {}
-        for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$x + $i*$p}] }
-        # place runs of equal length as one PCell each
-        set i 0
-        while {$i < $n} {
-            set L [lindex $segs $i]
-            set j $i
-            while {$j + 1 < $n && [lindex $segs [expr {$j+1}]] == $L} { incr j }
-            set k [expr {$j - $i + 1}]
-            set xc [expr {([lindex $xs $i] + [lindex $xs $j])/2.0}]
-            bv::dev R${name}_$i sg13g2::rppd [list w $rw l $L nx $k bar 0 guard 0] $xc [expr {$Yt - $L/2.0}]
-            set i [expr {$j + 1}]
+        set ls $bank_seg($kind)
+        set ybot [expr {$Yt - [tcl::mathfunc::max {*}$ls] - 0.24}]
+        # runs of columns closer than 1 um: one EXTBlock over each (EXTB.b)
+        if {$run ne {} && [lindex $xs 0] - [lindex $run 1] > 1.0} {
+            lappend runs $run
+            set run {}
         }
-        # series bridges on Metal1: bottom after an even segment, top after an odd one
-        for {set i 0} {$i < $n - 1} {incr i} {
-            set xa [lindex $xs $i]; set xb [lindex $xs [expr {$i+1}]]
-            if {$i % 2 == 0} {
-                set yb0 [expr {$Yt - [lindex $segs $i]}]
-                bv::rect metal1 [expr {$xa-0.23}] [expr {$yb0-0.385}] [expr {$xb+0.23}] [expr {$yb0-0.095}]
-                bv::rect metal2 [expr {$xa-0.18}] [expr {$yb0-0.425}] [expr {$xb+0.18}] [expr {$yb0-0.055}]
+        if {$run eq {}} {
+            set run [list [lindex $xs 0] [lindex $xs end] $ybot]
+        } else {
+            set run [list [lindex $run 0] [lindex $xs end] [expr {min([lindex $run 2], $ybot)}]]
+        }
+        lassign [jx::CHAIN $name $rw $ls $xs $ybot top] xf yf xl yl
+        foreach net $ends ex [list $xf $xl] ey [list $yf $yl] {
+            if {[string match T:* $net]} {
+                set n [string range $net 2 end]
+                jx::VIA 2 4 $ex $ey 0.2 0.1
+                set land($n) [list $ex $ey]
+            } elseif {[string match B:* $net]} {
+                set n [string range $net 2 end]
+                if {$n eq "vddd"} {
+                    jx::R metal2 [expr {$ex-0.15}] 0.35 [expr {$ex+0.15}] $ey
+                    jx::VIA 2 3 $ex 0.5 0.2 0.1
+                    lappend vddd_x $ex
+                } else {
+                    jx::R metal2 [expr {$ex-0.15}] 0 [expr {$ex+0.15}] $ey
+                    set botpin($n) $ex
+                }
             } else {
-                bv::rect metal1 [expr {$xa-0.23}] [expr {$Yt+0.095}] [expr {$xb+0.23}] [expr {$Yt+0.385}]
-                bv::rect metal2 [expr {$xa-0.18}] [expr {$Yt+0.055}] [expr {$xb+0.18}] [expr {$Yt+0.425}]
+                set yt $ty($net)
+                jx::R metal2 [expr {$ex-0.15}] [expr {$yt-0.16}] [expr {$ex+0.15}] $ey
+                jx::VIA 2 3 $ex $yt 0.2 0.06
+                lappend tx($net) $ex
             }
         }
-        # the two ends
-        set e0 [list [lindex $xs 0] top]
-        if {$n % 2 == 0} {
-            set e1 [list [lindex $xs end] top]
-        } else {
-            set e1 [list [lindex $xs end] bot [expr {$Yt - [lindex $segs end]}]]
-        }
-        set end($name,0) [concat $e0 [lindex $ends 0]]
-        set end($name,1) [concat $e1 [lindex $ends 1]]
-        if {$gx1 eq {}} { set gx1 [expr {[lindex $xs 0] - 0.43}] }
-        set gx2 [expr {[lindex $xs end] + 0.43}]
-        foreach L $segs { if {$Yt - $L < $gymin} { set gymin [expr {$Yt - $L}] } }
-        set x [expr {[lindex $xs end] + $p}]
-    }
-    lappend ext_groups [list $gx1 $gx2 $gymin]
-
-    # EXTBlock (GDS 111/0) over every rppd group, poly heads included, 0.18 beyond
-    set hints {}
-    foreach g $ext_groups {
-        lassign $g x1 x2 ymin
-        lappend hints [bv::f $x1] [bv::f [expr {$ymin - 0.61}]] [bv::f $x2] [bv::f [expr {$Yt + 0.61}]]
     }
 
-    # connect resistor ends: track nets go up on Metal2 to a Metal3 track;
-    # T:net lands a Metal4 drop from the tank; B:net goes down to the bottom edge
-    foreach key [array names end] {
-        lassign $end($key) ex side a3 a4
-        if {$side eq "top"} { set net $a3 } else { set yb0 $a3; set net $a4 }
-        if {[string match T:* $net]} {
-            set n [string range $net 2 end]
-            bv::via 2 4 $ex [expr {$Yt + 0.24}] 0.2 0.1
-            set land($n) [list $ex [expr {$Yt + 0.24}]]
-        } elseif {[string match B:* $net]} {
-            set n [string range $net 2 end]
-            set yh [expr {$yb0 - 0.055}]
-            if {$n eq "vddd"} {
-                bv::rect metal2 [expr {$ex-0.15}] 0.35 [expr {$ex+0.15}] $yh
-                bv::via 2 3 $ex 0.5 0.2 0.1
-                lappend vddd_x $ex
-            } else {
-                bv::rect metal2 [expr {$ex-0.15}] 0 [expr {$ex+0.15}] $yh
-                set botpin($n) $ex
-            }
-        } else {
-            set t [expr {$net eq "g0" || $net eq "g1" ? $trk(g) : $trk($net)}]
-            set yt [bv::ty $Yt $t]
-            bv::rect metal2 [expr {$ex-0.15}] [expr {$Yt+0.055}] [expr {$ex+0.15}] [expr {$yt+0.16}]
-            bv::via 2 3 $ex $yt 0.2 0.06
-            lappend tx($net) $ex
-        }
+    lappend runs $run
+    foreach r $runs {
+        lassign $r x1 x2 yr0
+        lappend ::jx::extb [list [expr {$x1 - $rw/2.0 - 0.18}] [expr {$yr0 + 0.24 - 0.61}] \
+                                 [expr {$x2 + $rw/2.0 + 0.18}] [expr {$Yt + 0.61}]]
     }
 
     # channel-bias inverters xi0 (g0, s0) and xi1 (g1, s1); source and ring at vss
     set yi [expr {$Yt - 1.6}]
     set ygi [expr {$in_w/2.0 + 0.22}]
-    set hsi [expr {$in_w/2.0 - 0.135}]
+    set invc [jx::DEV sg13_lv_nmos w $in_w l $in_l nf 1 guard 1 conn_gates 1]
     foreach {name g s} {xi0 g0 s0 xi1 g1 s1} {
         set xm $mx($name)
-        bv::dev $name sg13g2::sg13_lv_nmos [list w $in_w l $in_l nf 1 guard 1 conn_gates 1] $xm $yi
-        # drain (left strip) and source (right strip) to Metal3 jumpers, up again on Metal2
+        jx::PLACE $invc $name $xm $yi
+        # drain (left strip) and source (right strip) to Metal3 jumpers, down again on Metal2
         foreach {sx tnet} [list -1 $s 1 vss] {
             set xsd [expr {$xm + $sx*0.255}]
-            bv::rect via2 [expr {$xsd-0.1}] [expr {$yi-0.1}] [expr {$xsd+0.1}] [expr {$yi+0.1}]
-            bv::rect metal3 [expr {$xm + $sx*0.11}] [expr {$yi-0.2}] [expr {$xm + $sx*0.95}] [expr {$yi+0.2}]
+            jx::R via2 [expr {$xsd-0.1}] [expr {$yi-0.1}] [expr {$xsd+0.1}] [expr {$yi+0.1}]
+            jx::R metal3 [expr {$xm + $sx*0.11}] [expr {$yi-0.2}] [expr {$xm + $sx*0.95}] [expr {$yi+0.2}]
             set xo [expr {$xm + $sx*0.75}]
-            bv::rect via2 [expr {$xo-0.1}] [expr {$yi-0.1}] [expr {$xo+0.1}] [expr {$yi+0.1}]
-            set yt [bv::ty $Yt $trk($tnet)]
-            bv::rect metal2 [expr {$xo-0.15}] [expr {$yi-0.16}] [expr {$xo+0.15}] [expr {$yt+0.16}]
-            bv::via 2 3 $xo $yt 0.2 0.06
+            jx::R via2 [expr {$xo-0.1}] [expr {$yi-0.1}] [expr {$xo+0.1}] [expr {$yi+0.1}]
+            set yt $ty($tnet)
+            jx::R metal2 [expr {$xo-0.15}] [expr {$yt-0.16}] [expr {$xo+0.15}] [expr {$yi+0.16}]
+            jx::VIA 2 3 $xo $yt 0.2 0.06
             lappend tx($tnet) $xo
         }
-        # the lone bottom gate pad grows to the Metal2 minimum area
-        bv::rect metal2 [expr {$xm-0.255}] [expr {$yi-$ygi-0.38}] [expr {$xm+0.255}] [expr {$yi-$ygi+0.145}]
+        # the lone top gate pad grows to the Metal2 minimum area
+        jx::R metal2 [expr {$xm-0.255}] [expr {$yi+$ygi-0.145}] [expr {$xm+0.255}] [expr {$yi+$ygi+0.38}]
         # source tied to the guard ring on Metal1
-        bv::rect metal1 [expr {$xm+0.3}] [expr {$yi-0.2}] [expr {$xm+0.8}] [expr {$yi+0.2}]
-        # gate up on Metal2 from the top gate pad
-        set yt [bv::ty $Yt $trk(g)]
-        bv::rect metal2 [expr {$xm-0.15}] [expr {$yi+$ygi-0.145}] [expr {$xm+0.15}] [expr {$yt+0.16}]
-        bv::via 2 3 $xm $yt 0.2 0.06
+        jx::R metal1 [expr {$xm+0.3}] [expr {$yi-0.2}] [expr {$xm+0.8}] [expr {$yi+0.2}]
+        # gate down on Metal2 from the bottom gate pad
+        set yt $ty($g)
+        jx::R metal2 [expr {$xm-0.15}] [expr {$yt-0.16}] [expr {$xm+0.15}] [expr {$yi-$ygi+0.145}]
+        jx::VIA 2 3 $xm $yt 0.2 0.06
         lappend tx($g) $xm
     }
 
     # ============================================================ decoupling MIMs over the band
     set xgc -9.0
     set ygc [expr {$Yt - 0.5 - ($cvg/2.0 + 0.6)}]
-    bv::dev xcvg sg13g2::cap_cmim [list w $cvg l $cvg] $xgc $ygc
-    set xtc 8.0
+    jx::PLACE [jx::DEV cap_cmim w $cvg l $cvg] xcvg $xgc $ygc
     set ytc [expr {$Yt - 0.5 - ($cvt/2.0 + 0.6)}]
-    bv::dev xcvt sg13g2::cap_cmim [list w $cvt l $cvt] $xtc $ytc
-    # xcvg top plate (vg): TopMetal1 up to a TopVia1 over the vg track
-    set yvg [bv::ty $Yt $trk(vg)]
-    bv::rect metal6 [expr {$xgc-0.82}] $ygc [expr {$xgc+0.82}] [expr {$yvg+0.82}]
-    bv::rect metal5 [expr {$xgc-0.41}] [expr {$yvg-0.41}] [expr {$xgc+0.41}] [expr {$yvg+0.41}]
-    bv::rect via5 [expr {$xgc-0.31}] [expr {$yvg-0.31}] [expr {$xgc+0.31}] [expr {$yvg+0.31}]
-    bv::stack 3 5 [expr {$xgc-0.25}] [expr {$yvg-0.1}] [expr {$xgc+0.25}] [expr {$yvg+0.1}] 0.1
+    jx::PLACE [jx::DEV cap_cmim w $cvt l $cvt] xcvt $xvt $ytc
+    # xcvg top plate (vg): TopMetal1 up past its bottom plate to a TopVia1,
+    # Metal4 down to the vg track under the plate
+    set yvg $ty(vg)
+    set y5 [expr {$Yt + 0.4}]
+    jx::R metal6 [expr {$xgc-0.82}] $ygc [expr {$xgc+0.82}] [expr {$y5+0.82}]
+    jx::R metal5 [expr {$xgc-0.41}] [expr {$y5-0.41}] [expr {$xgc+0.41}] [expr {$y5+0.41}]
+    jx::R via5 [expr {$xgc-0.31}] [expr {$y5-0.31}] [expr {$xgc+0.31}] [expr {$y5+0.31}]
+    jx::VIA 4 5 $xgc $y5 0.2 0.1
+    jx::R metal4 [expr {$xgc-0.15}] $yvg [expr {$xgc+0.15}] $y5
+    jx::VIA 3 4 $xgc $yvg 0.2 0.1
     lappend tx(vg) $xgc
-    # bottom plates (vss): Metal5 tongues up to the vss track
-    set yss [bv::ty $Yt $trk(vss)]
-    foreach {xq yq} [list [expr {$xgc - 1.8}] [expr {$ygc + $cvg/2.0}] 4.9 [expr {$ytc + $cvt/2.0}]] {
-        bv::rect metal5 [expr {$xq-0.5}] $yq [expr {$xq+0.5}] [expr {$yss+0.3}]
-        bv::stack 3 5 [expr {$xq-0.3}] [expr {$yss-0.1}] [expr {$xq+0.3}] [expr {$yss+0.1}] 0.1
+    # bottom plates (vss): a stack down to the vss track under each
+    set yss $ty(vss)
+    foreach xq [list [expr {$xgc + 2.0}] 5.0] {
+        jx::CUTS 3 5 [expr {$xq-0.3}] [expr {$yss-0.1}] [expr {$xq+0.3}] [expr {$yss+0.1}] 0.1
         lappend tx(vss) $xq
     }
 
     # ============================================================ varactor row
-    set gva [list w $va_w l $va_l nf $va_nf guard 1 conn_gates 1 viasrc 60 viadrn 60]
-    bv::dev xmp sg13g2::sg13_lv_nmos $gva [expr {-$xva}] $yv
-    bv::dev xmn sg13g2::sg13_lv_nmos $gva $xva $yv
-    bv::dev xcp sg13g2::cap_cmim [list w $cc l $cc] [expr {-$xcap}] $yv
-    bv::dev xcn sg13g2::cap_cmim [list w $cc l $cc] $xcap $yv
-    set pv [expr {$va_l + 0.38}]
-    set x0v [expr {-$va_nf*$pv/2.0}]
-    set ygv [expr {$va_w/2.0 + 0.22}]
+    # ring metal on the sides only (gtc gbc full_metal 0): no vss beside the
+    # gate bars; S/D contacts over 30 %: the vtune strips end 0.5 from them
+    set vac [jx::DEV sg13_lv_nmos w $va_w l $va_l nf $va_nf guard 1 conn_gates 1 diffcov 30 \
+                 gtc 0 gbc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0]
+    set ccc [jx::DEV cap_cmim w $cc l $cc]
+    jx::PLACE $vac xmp [expr {-$xva}] $yv
+    jx::PLACE $vac xmn $xva $yv
+    jx::PLACE $ccc xcp [expr {-$xcol}] $ycap(gp)
+    jx::PLACE $ccc xcn $xcol $ycap(gp)
+    set pv  [expr {$va_l + 0.38}]
+    set hgv [expr {$va_nf*$pv/2.0}]          ;# gate bars' half length (4.4)
     foreach s {-1 1} {
         set xm [expr {$s*$xva}]
-        # vtune: every source and drain strip to one Metal3 strap
+        # vtune: via1, a Metal2 pad at the M2 minimum area, via2 on every strip
         for {set k 0} {$k <= $va_nf} {incr k} {
-            set xk [expr {$xm + $x0v + $k*$pv}]
-            bv::rect metal2 [expr {$xk-0.15}] [expr {$yv-0.3}] [expr {$xk+0.15}] [expr {$yv+0.3}]
-            bv::rect via2 [expr {$xk-0.1}] [expr {$yv-0.15}] [expr {$xk+0.1}] [expr {$yv+0.15}]
+            set xk [expr {$xm - $hgv + $k*$pv}]
+            jx::R metal1 [expr {$xk-0.13}] [expr {$yv-0.175}] [expr {$xk+0.13}] [expr {$yv+0.175}]   ;# M1.d: 0.091 um2, no wider than the strip
+            jx::CUT 1 $xk $yv
+            jx::R metal2 [expr {$xk-0.195}] [expr {$yv-0.185}] [expr {$xk+0.195}] [expr {$yv+0.185}]   ;# M2.d: 0.144 um2, low
+            jx::CUT 2 $xk $yv
         }
-        # gate (gp, gn), the RF node: both gate straps doubled on Metal3 (via2 all along)
-        # and out to a Metal2..Metal5 stack under the coupling cap's bottom plate
-        set xg0 [expr {$xm + $s*(-$x0v)}]
-        set xg1 [expr {$xm + $s*$x0v}]
-        set xs2 [expr {$s*$xst}]
+        # gate (gp, gn), the RF node: the PCell's two gate bars (Metal1 along
+        # the whole width, every finger contacted), a via1 at the outer end
+        # of each, Metal2 out over the ring to the foot of its line.
+        # Metal1 alone is about 1 ohm a varactor; a Metal2 strap along the
+        # bars measured 1.7 fF to vtune, a bar widened to 0.34 um 8.0 fF in all.
+        set xo [expr {$xm + $s*($hgv + 0.25)}]     ;# pad's outer end, 0.18 from the ring's side
+        set xv [expr {$xm + $s*($hgv + 0.095)}]    ;# via1 centre
         foreach sy {-1 1} {
-            bv::rect metal2 $xg0 [expr {$yv + $sy*($ygv-0.145)}] $xs2 [expr {$yv + $sy*($ygv+0.145)}]
-            bv::rect metal3 $xg1 [expr {$yv + $sy*($ygv-0.21)}] $xs2 [expr {$yv + $sy*($ygv+0.21)}]
-            bv::rect via2 [expr {$xg1 + $s*0.1}] [expr {$yv + $sy*$ygv - 0.1}] [expr {$xg0 - $s*0.1}] [expr {$yv + $sy*$ygv + 0.1}]
+            set yg [expr {$yv + $sy*0.72}]         ;# gate bar centre
+            jx::R metal1 [expr {$xv - $s*0.145}] [expr {$yg-0.105}] $xo [expr {$yg+0.105}]
+            jx::CUT 1 $xv $yg
+            jx::R metal2 [expr {$xv - $s*0.145}] [expr {$yg-0.105}] [expr {$s*$xln(gp)}] [expr {$yg+0.105}]
         }
-        bv::stack 2 5 [expr {$xs2-1.0}] [expr {$yv-1.0}] [expr {$xs2+1.0}] [expr {$yv+1.0}]
-        # ring ties: varactor ring to the unit a ring, and down to the vss track
-        set xr [expr {$s*($xva + $va_hw - 0.48)}]
-        set hr [expr {$va_w/2.0 + 0.55}]    ;# the ring's inner half height
-        bv::rect metal1 [expr {$xr-0.1}] [expr {$yv+$hr}] [expr {$xr+0.1}] [expr {$ya-1.5}]
-        set xd [expr {$s*3.0}]
-        bv::rect metal1 [expr {$xd-0.2}] [expr {$yss-0.2}] [expr {$xd+0.2}] [expr {$yv-$hr}]
-        bv::via 1 3 $xd $yss 0.2 0.1
-        lappend tx(vss) $xd
+        # a Metal2 + Metal3 pad 1.66 um high from past the last vtune pad to
+        # the line: 0.35 ohm where two 0.21 um straps would give 2.7
+        jx::CUTS 2 3 [expr {$xm + $s*($hgv + 0.51)}] [expr {$yv-0.765}] [expr {$s*($xln(gp) + 0.5)}] [expr {$yv+0.765}]
+        jx::CUTS 3 4 [expr {$s*$xln(gp) - 0.5}] [expr {$yv-0.765}] [expr {$s*$xln(gp) + 0.5}] [expr {$yv+0.765}]
+        set foot(gp,$s) [expr {$yv - 0.825}]
+        # ring tie: the outer side of the ring down to the vss track (Metal4)
+        set xr [expr {$xm + $s*($hgv + 0.51)}]
+        set yr4 [expr {$yv - 1.5}]
+        jx::R metal1 [expr {$xr-0.08}] $yr4 [expr {$xr+0.08}] [expr {$yv-0.6}]
+        jx::VIA 1 4 $xr $yr4 0.2 0.1
+        jx::R metal4 [expr {$xr-0.15}] $yss [expr {$xr+0.15}] $yr4
+        jx::VIA 3 4 $xr $yss 0.2 0.1
+        lappend tx(vss) $xr
     }
-    set xve [expr {$xva - $x0v + 0.3}]
-    bv::rect metal3 [expr {-$xve}] [expr {$yv-0.3}] $xve [expr {$yv+0.3}]
-    # vtune up to TopMetal1 (down to xcvt's top plate) and down on Metal4 to its port
-    set xvt $xtc
-    bv::stack 3 5 [expr {$xvt-0.2}] [expr {$yv-0.2}] [expr {$xvt+0.2}] [expr {$yv+0.2}] 0.1
-    bv::rect via5 [expr {$xvt-0.31}] [expr {$yv-0.31}] [expr {$xvt+0.31}] [expr {$yv+0.31}]
-    bv::rect metal5 [expr {$xvt-0.41}] [expr {$yv-0.41}] [expr {$xvt+0.41}] [expr {$yv+0.41}]
-    bv::rect metal6 [expr {$xvt-0.82}] [expr {$ytc}] [expr {$xvt+0.82}] [expr {$yv+0.82}]
-    bv::rect metal4 [expr {$xvt-0.15}] 0 [expr {$xvt+0.15}] $yv
+    # vtune strap across both varactors on Metal3, through the gap between
+    # them to a stack at x = 0, down on Metal5 and over to xvt at yj
+    set xve [expr {$xva + $hgv + 0.15}]   ;# via2 endcap 0.055
+    jx::R metal3 [expr {-$xve}] [expr {$yv-0.1}] $xve [expr {$yv+0.1}]
+    jx::VIA 3 5 0 $yv 0.2 0.1
+    jx::R metal5 -0.3 [expr {$yj-0.15}] 0.3 $yv
+    jx::R metal5 -0.3 [expr {$yj-0.15}] [expr {$xvt+0.3}] [expr {$yj+0.15}]
+    # at xvt: TopVia1 up to the TopMetal1 riser from xcvt's top plate, via4
+    # down to the Metal4 pin drop
+    jx::R metal5 [expr {$xvt-0.41}] [expr {$yj-0.41}] [expr {$xvt+0.41}] [expr {$yj+0.41}]
+    jx::R via5 [expr {$xvt-0.31}] [expr {$yj-0.31}] [expr {$xvt+0.31}] [expr {$yj+0.31}]
+    jx::R metal6 [expr {$xvt-0.82}] $ytc [expr {$xvt+0.82}] [expr {$yj+0.82}]
+    jx::VIA 4 5 $xvt $yj 0.2 0.1
+    jx::R metal4 [expr {$xvt-0.15}] 0 [expr {$xvt+0.15}] $yj
     set botpin(vtune) $xvt
 
     # ============================================================ bank units
-    set sp [expr {$sw_l + 0.38}]
-    set x0s [expr {-$sw_nf*$sp/2.0}]
-    set hs [expr {$sw_w/2.0 - 0.135}]
-    set ygs [expr {$sw_w/2.0 + 0.22}]
-    set xDl [expr {$x0s + ($sw_nf - 1)*$sp}]   ;# last d finger (even index)
-    set xS1 [expr {$x0s + $sp}]                ;# first e finger
-    # gate spines: unit b straight down onto its rg column, a and c either side
-    set xgb [lindex $land(gg_b) 0]
-    array set xsp [list a [expr {$xgb - 0.75}] b $xgb c [expr {$xgb + 0.75}]]
+    # switches in rows on the axis, caps in the columns; d and e leave the
+    # drain and source bars on Metal2 + Metal3 pads 3.9 um high beside the
+    # switch (0.1 ohm) to the foot of their lines
     foreach u {a b c} yr [list $ya $yb $yc] {
         set c $cu($u)
         set h [expr {$c/2.0}]
-        bv::dev xm_$u sg13g2::sg13_lv_nmos [list w $sw_w l $sw_l nf $sw_nf guard 1 conn_gates 1] 0 $yr
-        bv::dev xcp_$u sg13g2::cap_cmim [list w $c l $c] [expr {-$xcap}] $yr
-        bv::dev xcn_$u sg13g2::cap_cmim [list w $c l $c] $xcap $yr
-        # finger vias: d (even) into the upper strap, e (odd) into the lower
-        for {set k 0} {$k <= $sw_nf} {incr k} {
-            set xk [expr {$x0s + $k*$sp}]
-            if {$k % 2 == 0} {
-                bv::rect via2 [expr {$xk-0.1}] [expr {$yr+0.16}] [expr {$xk+0.1}] [expr {$yr+$hs-0.055}]
-            } else {
-                bv::rect via2 [expr {$xk-0.1}] [expr {$yr-$hs+0.055}] [expr {$xk+0.1}] [expr {$yr-0.16}]
-            }
-        }
-        # bottom-plate stacks under each cap (Metal3..Metal5)
-        set vx1 [expr {$xcap - $h + 0.45}]
-        set vx2 [expr {$xcap + $h - 0.45}]
-        bv::stack 3 5 [expr {-$vx2}] [expr {$yr-$h+0.45}] [expr {-$vx1}] [expr {$yr+$h-0.45}]
-        bv::stack 3 5 $vx1 [expr {$yr-$h+0.45}] $vx2 [expr {$yr+$h-0.45}]
-        # d strap (upper half, to the tp-side cap) and e strap (lower half, to the tn side)
-        bv::rect metal3 [expr {-$vx1-0.2}] [expr {$yr+0.105}] [expr {$xDl+0.3}] [expr {$yr+2.4}]
         set xg $xsp($u)
-        bv::rect metal3 [expr {$xS1-0.3}] [expr {$yr-0.79}] [expr {$vx1+0.2}] [expr {$yr-0.105}]
-        bv::rect metal3 [expr {$xS1-0.3}] [expr {$yr-2.4}] [expr {$xg-0.51}] [expr {$yr-0.79}]
-        bv::rect metal3 [expr {$xg+0.51}] [expr {$yr-2.4}] [expr {$vx1+0.2}] [expr {$yr-0.79}]
-        # gate: island in the e strap, via2 onto the lower gate strap, Metal4 spine down
-        bv::rect metal3 [expr {$xg-0.3}] [expr {$yr-$ygs-0.2}] [expr {$xg+0.3}] [expr {$yr-$ygs+0.2}]
-        bv::rect via2 [expr {$xg-0.15}] [expr {$yr-$ygs-0.1}] [expr {$xg+0.15}] [expr {$yr-$ygs+0.1}]
-        bv::rect via3 [expr {$xg-0.1}] [expr {$yr-$ygs-0.1}] [expr {$xg+0.1}] [expr {$yr-$ygs+0.1}]
-        set drop(gg_$u) [list $xg [expr {$yr-$ygs+0.15}]]
-        # d and e out to the side channels on Metal3
-        set drop(d_$u) [list [expr {-$vx1}] $yr]
-        set drop(e_$u) [list $vx1 $yr]
+        set m [jx::MOS xm_$u $sw_w $sw_l $sw_nf 0 $yr $xg $sw_dc $sw_dy]
+        jx::PLACE [jx::DEV cap_cmim w $c l $c] xcp_$u [expr {-$xcol}] $ycap($u)
+        jx::PLACE [jx::DEV cap_cmim w $c l $c] xcn_$u $xcol $ycap($u)
+        set top [dict get $m top]
+        set bot [dict get $m bot]
+        # d: the drain bar 0.8 high (Metal3 over it stops 0.21 short of the
+        # gate riser), then the pad out left to the line
+        jx::R metal2 [dict get $m dx0] [expr {$top+0.25}] [dict get $m dx1] [expr {$top+1.05}]
+        set xr3 [expr {[lindex [dict get $m sxs] 0] - 0.1 - 0.21}]
+        jx::CUTS 2 3 [expr {-$sw_hw - 0.1}] [expr {$top+0.31}] [expr {$xr3-0.06}] [expr {$top+0.99}]
+        jx::CUTS 2 3 [expr {-$xln($u) - 0.5}] [expr {$yr-1.14}] [expr {-$sw_hw - 0.6}] [expr {$top+0.99}]
+        foreach layer {metal2 metal3} {
+            jx::R $layer [expr {-$sw_hw - 0.7}] [expr {$top+0.25}] [expr {-$sw_hw}] [expr {$top+1.05}]
+        }
+        # e: the source bar 0.8 high, Metal2 + Metal3 out right, the pad to the line
+        jx::CUTS 2 3 [expr {[dict get $m sx0]+0.06}] [expr {$bot-0.99}] [expr {$sw_hw + 0.1}] [expr {$bot-0.31}]
+        jx::CUTS 2 3 [expr {$sw_hw + 0.6}] [expr {$bot-0.99}] [expr {$xln($u) + 0.5}] [expr {$yr+1.14}]
+        foreach layer {metal2 metal3} {
+            jx::R $layer $sw_hw [expr {$bot-1.05}] [expr {$sw_hw + 0.7}] [expr {$bot-0.25}]
+        }
+        foreach s {-1 1} {
+            jx::CUTS 3 4 [expr {$s*$xln($u) - 0.5}] [expr {$yr-1.14}] [expr {$s*$xln($u) + 0.5}] [expr {$yr+1.14}]
+            set foot($u,$s) [expr {$yr - 1.2}]
+        }
+        # gate: via3 at the spine
+        jx::VIA 3 4 $xg [dict get $m gy] 0.2 0.05
+        set spine($u) [list $xg [dict get $m gy]]
         # switch rings tied to the ring above on Metal1
         if {$u ne "c"} {
             set ynext [expr {$u eq "a" ? $yb : $yc}]
             foreach s {-1 1} {
-                bv::rect metal1 [expr {$s*($sw_hw-0.48)-0.1}] $yr [expr {$s*($sw_hw-0.48)+0.1}] $ynext
+                jx::R metal1 [expr {$s*($sw_hw-0.48)-0.1}] $yr [expr {$s*($sw_hw-0.48)+0.1}] $ynext
             }
         }
         # tp / tn straps on TopMetal1
         set ht [expr {$h - 0.2}]
-        bv::rect metal6 [expr {-$xbi}] [expr {$yr-$ht}] [expr {-$xcap}] [expr {$yr+$ht}]
-        bv::rect metal6 $xcap [expr {$yr-$ht}] $xbi [expr {$yr+$ht}]
-        lappend nets [list xbank_xu${u}_d metal3 [expr {-$xcap+$h}] [expr {$yr+1.2}]]
-        lappend nets [list xbank_xu${u}_e metal3 [expr {$xcap-$h}] [expr {$yr-1.5}]]
-        lappend nets [list xbank_xu${u}_gg metal3 $xg [expr {$yr-$ygs}]]
+        jx::R metal6 [expr {-$xbi}] [expr {$ycap($u)-$ht}] [expr {-$xcol}] [expr {$ycap($u)+$ht}]
+        jx::R metal6 $xcol [expr {$ycap($u)-$ht}] $xbi [expr {$ycap($u)+$ht}]
+        lappend nets [list xbank_xu${u}_d metal2 -8.0 [expr {$top+0.5}]]
+        lappend nets [list xbank_xu${u}_e metal2 8.0 [expr {$bot-0.5}]]
+        lappend nets [list xbank_xu${u}_gg metal3 $xg [dict get $m gy]]
     }
-    set drop(gp) [list [expr {-$xst}] $yv]
-    set drop(gn) [list $xst $yv]
     set htv [expr {$cc/2.0 - 0.2}]
-    bv::rect metal6 [expr {-$xbi}] [expr {$yv-$htv}] [expr {-$xcap}] [expr {$yv+$htv}]
-    bv::rect metal6 $xcap [expr {$yv-$htv}] $xbi [expr {$yv+$htv}]
-    # buses and ports tp, tn (TopMetal1, top corners)
-    set ybb [expr {$yv - $htv}]
-    bv::rect metal6 [expr {-$xbo}] $ybb [expr {-$xbi}] $ytop
-    bv::rect metal6 $xbi $ybb $xbo $ytop
+    jx::R metal6 [expr {-$xbi}] [expr {$ycap(gp)-$htv}] [expr {-$xcol}] [expr {$ycap(gp)+$htv}]
+    jx::R metal6 $xcol [expr {$ycap(gp)-$htv}] $xbi [expr {$ycap(gp)+$htv}]
+    # buses (TopMetal1)
+    set ybb [expr {$ycap(gp) - $htv}]
+    jx::R metal6 [expr {-$xbo}] $ybb [expr {-$xbi}] $ytop
+    jx::R metal6 $xbi $ybb $xbo $ytop
 
-    # ============================================================ side channels and drops
-    # channel x of each Metal4 drop; a drop not over its column jogs at yhi or ylo
-    array set chx {d_c -24.62 d_b -23.64 d_a -22.64 gp -22.04 e_c 24.54 e_b 23.56 e_a 22.56 gn 21.96}
-    array set jog {d_a lo gp hi e_a lo gn hi gg_a lo gg_c lo}
-    foreach n {d_a d_b d_c gp e_a e_b e_c gn gg_a gg_b gg_c} {
-        lassign $drop($n) dx dy
-        lassign $land($n) lx ly
-        if {[info exists chx($n)]} {
-            # Metal3 from the tank node out to the channel, via3 onto the drop
-            set cx $chx($n)
-            bv::rect metal3 $dx [expr {$dy-0.25}] $cx [expr {$dy+0.25}]
-            bv::via 3 4 $cx $dy 0.2 0.1
-        } else {
-            set cx $dx
+    # ============================================================ lines
+    # each cap's bottom plate down to its device: Metal3 to Metal5, 1.4 um,
+    # from its foot to the plate's height, and a Metal5 tab into the plate;
+    # below the foot a Metal4 drop to a Metal3 jog over to its rppd (bias)
+    array set node {a,-1 d_a a,1 e_a b,-1 d_b b,1 e_b c,-1 d_c c,1 e_c gp,-1 gp gp,1 gn}
+    foreach u {gp a b c} {
+        set cw [expr {$u eq "gp" ? $cc : $cu($u)}]
+        set xin [expr {$xcol - $cw/2.0 - 0.6}]    ;# the plate's inner edge
+        foreach s {-1 1} {
+            set x0 [expr {$s*$xln($u)}]
+            set yt [expr {$ycap($u) + 1.0}]
+            jx::CUTS 3 5 [expr {$x0 - $wln/2.0 + 0.06}] [expr {$foot($u,$s) + 0.06}] \
+                         [expr {$x0 + $wln/2.0 - 0.06}] [expr {$yt - 0.06}]
+            jx::R metal5 $x0 [expr {$yt - 2.0}] [expr {$s*($xin + 0.3)}] $yt
+            # bias drop
+            set n $node($u,$s)
+            lassign $land($n) lx ly
+            set yg $yjog($u)
+            jx::R metal4 [expr {$x0-0.2}] [expr {$yg-0.2}] [expr {$x0+0.2}] [expr {$foot($u,$s)+0.1}]
+            jx::VIA 3 4 $x0 $yg 0.2 0.1
+            jx::R metal3 $x0 [expr {$yg-0.2}] $lx [expr {$yg+0.2}]
+            jx::VIA 3 4 $lx $yg 0.2 0.1
+            jx::R metal4 [expr {$lx-0.2}] $ly [expr {$lx+0.2}] $yg
         }
-        if {[info exists jog($n)]} {
-            set yj [expr {$jog($n) eq "hi" ? $yhi : $ylo}]
-            bv::rect metal4 [expr {$cx-0.15}] [expr {$yj-0.15}] [expr {$cx+0.15}] $dy
-            bv::rect metal4 $cx [expr {$yj-0.15}] $lx [expr {$yj+0.15}]
-            bv::rect metal4 [expr {$lx-0.15}] $ly [expr {$lx+0.15}] [expr {$yj+0.15}]
-        } else {
-            if {abs($cx - $lx) > 0.001} { error "drop $n at $cx does not meet its column at $lx" }
-            bv::rect metal4 [expr {$cx-0.15}] $ly [expr {$cx+0.15}] $dy
-        }
+    }
+    # gate spines: Metal4 down to ylo, over to the column, down onto it
+    foreach u {a b c} {
+        lassign $spine($u) sx sy
+        lassign $land(gg_$u) lx ly
+        jx::R metal4 [expr {$sx-0.15}] [expr {$ylo-0.15}] [expr {$sx+0.15}] $sy
+        jx::R metal4 $sx [expr {$ylo-0.15}] $lx [expr {$ylo+0.15}]
+        jx::R metal4 [expr {$lx-0.15}] $ly [expr {$lx+0.15}] [expr {$ylo+0.15}]
     }
 
     # ============================================================ tracks
+    array set tlab {s0 xbank_s0 s1 xbank_s1 g0 xbank_g0 g1 xbank_g1 vg xvar_vg vss {}}
     foreach net {s0 s1 g0 g1 vg vss} {
-        set t [expr {$net eq "g0" || $net eq "g1" ? $trk(g) : $trk($net)}]
-        set yt [bv::ty $Yt $t]
+        set yt $ty($net)
         set xl [tcl::mathfunc::min {*}$tx($net)]
         set xr [tcl::mathfunc::max {*}$tx($net)]
-        bv::rect metal3 [expr {$xl-0.2}] [expr {$yt-0.2}] [expr {$xr+0.2}] [expr {$yt+0.2}]
-        array set tlab {s0 xbank_s0 s1 xbank_s1 g0 xbank_g0 g1 xbank_g1 vg xvar_vg vss {}}
+        jx::R metal3 [expr {$xl-0.2}] [expr {$yt-0.2}] [expr {$xr+0.2}] [expr {$yt+0.2}]
         if {$tlab($net) ne {}} { lappend nets [list $tlab($net) metal3 [expr {($xl+$xr)/2.0}] $yt] }
     }
     # vddd along the bottom
     set xl [tcl::mathfunc::min {*}$vddd_x]
     set xr [tcl::mathfunc::max {*}$vddd_x]
-    bv::rect metal3 [expr {$xl-0.2}] 0.3 [expr {$xr+0.2}] 0.7
+    jx::R metal3 [expr {$xl-0.2}] 0.3 [expr {$xr+0.2}] 0.7
     set botpin(vddd) 1.5
-    bv::rect metal3 1.2 0 1.8 0.7
+    jx::R metal3 1.2 0 1.8 0.7
     # vss down to its port on Metal4
-    set botpin(vss) -6.41
-    bv::rect metal4 -6.56 0 -6.26 [expr {$yss+0.15}]
-    bv::via 3 4 -6.41 $yss 0.2 0.1
+    set botpin(vss) -3.0
+    jx::R metal4 -3.15 0 -2.85 [expr {$yss+0.15}]
+    jx::VIA 3 4 -3.0 $yss 0.2 0.1
 
     # ============================================================ labels and ports
     select clear
-    property MASKHINTS_EXTBLOCK [join $hints " "]
-    set i 1
-    bv::pin tp metal6 [expr {-$xbo}] [expr {$ytop-1.0}] [expr {-$xbi}] $ytop 1
-    bv::pin tn metal6 $xbi [expr {$ytop-1.0}] $xbo $ytop 2
+    jx::EXTBLOCK
+    jx::LBL tp metal6 [expr {-$xbo}] [expr {$ytop-1.0}] [expr {-$xbi}] $ytop 1
+    jx::LBL tn metal6 $xbi [expr {$ytop-1.0}] $xbo $ytop 1
     array set plyr {b0 metal2 b1 metal2 vtune metal4 vdd metal2 vddd metal3 vss metal4}
     array set pw {b0 0.15 b1 0.15 vtune 0.15 vdd 0.15 vddd 0.3 vss 0.15}
-    set i 3
     foreach n {b0 b1 vtune vdd vddd vss} {
         set px $botpin($n)
-        bv::pin $n $plyr($n) [expr {$px-$pw($n)}] 0 [expr {$px+$pw($n)}] 0.3 $i
-        incr i
+        jx::LBL $n $plyr($n) [expr {$px-$pw($n)}] 0 [expr {$px+$pw($n)}] 0.3 1
     }
-    foreach l $nets { bv::lab {*}$l }
-    bv::lab xvar_gp metal3 -16.0 $yv
-    bv::lab xvar_gn metal3 16.0 $yv
+    foreach l $nets {
+        lassign $l name layer x y
+        jx::LBL $name $layer $x $y $x $y
+    }
+    jx::LBL xvar_gp metal2 [expr {-$xln(gp)}] $yv [expr {-$xln(gp)}] $yv
+    jx::LBL xvar_gn metal2 $xln(gp) $yv $xln(gp) $yv
     select clear
-    return [list 0 0 $xbo $ytop]
+    return [list [expr {-$xbo}] 0 $xbo $ytop [expr {$yrow + 1.0}]]
 }
 
 # ===========================================================================
-# junex_core: bank and varactor over pair and tail, on one tank axis
+# junex_core: pair over bank over tail, on one tank axis
 # ===========================================================================
-# junex_bv sits on top with tp/tn at its top corners; junex_pt below, on the
-# same axis, brings ap/an up over the bank on TopMetal2, so that the edge
-# facing the coil reads tp ap an tn. The bank's bias pins leave through a
-# channel between the two cells; side spines join the supplies of both.
+# junex_pair sits on top, at the edge that faces the coil, between the cap
+# columns of junex_bank; junex_tail is below junex_bank. The bank's bias
+# pins leave through a channel between junex_bank and junex_tail; side
+# spines join the supplies of both.
 
 proc draw_junex_core {gds} {
-    draw_junex_pt
-    lassign [draw_junex_bv] - - xbo bvtop
+    draw_junex_pair_tail
+    lassign [draw_junex_bank 26.9] - - xbo bvtop ybase
     set xbi [expr {$xbo - 4.0}]
 
     # placement
-    set ybv   28.0      ;# bank bottom; pt's top edge is at 20
+    set ybv   28.0      ;# bank bottom; the tail's top edge is at 20
+    set ypair [expr {$ybv + $ybase + 6.9}]   ;# the pair's tail bar on the rows' top
     set xl   [expr {-$xbo}]   ;# core left edge (the bank's)
-    set xr    30.0      ;# core right edge, past pt's 26.8
+    set xr   [expr {max(30.0, $xbo)}]   ;# core right edge, past the tail's 26.8
     set ytop  [expr {$ybv + $bvtop}]
     set t1    26.4      ;# channel tracks, Metal3
     set t2    24.8
     set t3    23.2
 
-    if {[lsearch [cellname list allcells] junex_core] >= 0} {
-        cellname delete junex_core
-    }
-    load junex_core
-    snap internal
-    box values 0 0 0 0
-    getcell junex_pt child 0 0 parent 0um 0um
-    identify xpt
-    box values 0 0 0 0
-    getcell junex_bv child 0 0 parent 0um ${ybv}um
-    identify xbv
-    select clear
+    jx::CELL junex_core
+    jx::PLACE junex_tail xtl 0 0
+    jx::PLACE junex_bank xbv 0 $ybv
+    jx::PLACE junex_pair xpr 0 $ypair
 
     # bank pins into the channel: {net layer x half-width track}
     set pins {
-        {b0    2 -10.82 0.15 t1 left}
-        {vss   4  -6.41 0.15 t2 left}
-        {vdd   2  -2.98 0.15 t3 left}
+        {b0    2 -12.62 0.15 t1 left}
+        {vss   4  -3.00 0.15 t2 left}
+        {vdd   2  -5.50 0.15 t3 left}
         {vddd  3   1.50 0.30 t3 right}
         {vtune 4   8.00 0.15 t2 right}
-        {b1    2  10.74 0.15 t1 right}
+        {b1    2  12.62 0.15 t1 right}
     }
     set width(b0) 0.5; set width(b1) 0.5; set width(vtune) 0.5
     set width(vss) 1.0; set width(vdd) 1.0; set width(vddd) 1.0
@@ -1232,70 +1252,73 @@ proc draw_junex_core {gds} {
         lassign $pin net layer x hw track side
         set y [set $track]
         set h [expr {$width($net) / 2.0}]
-        jpt::R metal$layer [expr {$x - $hw}] $y [expr {$x + $hw}] [expr {$ybv + 0.3}]
+        jx::R metal$layer [expr {$x - $hw}] $y [expr {$x + $hw}] [expr {$ybv + 0.3}]
         if {$layer == 2} {
-            jpt::STACK 2 3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            jx::STACK 2 3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
         } elseif {$layer == 4} {
-            jpt::STACK 3 4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            jx::STACK 3 4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
         }
         if {$side eq "left"} {
-            jpt::R metal3 $end($net) [expr {$y - $h}] [expr {$x + $hw}] [expr {$y + $h}]
+            jx::R metal3 $end($net) [expr {$y - $h}] [expr {$x + $hw}] [expr {$y + $h}]
         } else {
-            jpt::R metal3 [expr {$x - $hw}] [expr {$y - $h}] $end($net) [expr {$y + $h}]
+            jx::R metal3 [expr {$x - $hw}] [expr {$y - $h}] $end($net) [expr {$y + $h}]
         }
     }
 
-    # left spines: vss on Metal4, vdd on Metal2, down to pt's bottom buses
-    jpt::R metal4 -18.25 -38.2 -17.25 [expr {$t2 + 0.5}]
-    jpt::STACK 3 4 -18.25 [expr {$t2 - 0.5}] -17.25 [expr {$t2 + 0.5}]
-    jpt::R metal4 -18.25 -38.2 -12.35 -37.5
-    jpt::R metal2 -20.25 -39.4 -19.25 [expr {$t3 + 0.5}]
-    jpt::STACK 2 3 -20.25 [expr {$t3 - 0.5}] -19.25 [expr {$t3 + 0.5}]
-    jpt::STACK 2 3 -20.25 -39.4 -19.25 -38.4
-    jpt::R metal3 -20.25 -38.9 -12.35 -38.4
+    # left spines: vss on Metal4, vdd on Metal2, down to the tail's bottom buses
+    jx::R metal4 -18.25 -38.2 -17.25 [expr {$t2 + 0.5}]
+    jx::STACK 3 4 -18.25 [expr {$t2 - 0.5}] -17.25 [expr {$t2 + 0.5}]
+    jx::R metal4 -18.25 -38.2 -12.35 -37.5
+    jx::R metal2 -20.25 -39.4 -19.25 [expr {$t3 + 0.5}]
+    jx::STACK 2 3 -20.25 [expr {$t3 - 0.5}] -19.25 [expr {$t3 + 0.5}]
+    jx::STACK 2 3 -20.25 -39.4 -19.25 -38.4
+    jx::R metal3 -20.25 -38.9 -12.35 -38.4
 
-    # right spine: vddd on Metal5, from the channel to pt's vddd pin below it
-    jpt::R metal5 28.5 -40.6 29.5 [expr {$t3 + 0.5}]
-    jpt::STACK 3 5 28.5 [expr {$t3 - 0.5}] 29.5 [expr {$t3 + 0.5}]
-    jpt::R metal2 11.02 -40.6 11.38 -38.5
-    jpt::STACK 2 3 10.95 -40.6 11.45 -40.0
-    jpt::R metal3 10.95 -40.6 29.5 -40.0
-    jpt::STACK 3 5 28.5 -40.6 29.5 -39.6
+    # right spine: vddd on Metal5, from the channel to the tail's vddd pin below it
+    jx::R metal5 28.5 -40.6 29.5 [expr {$t3 + 0.5}]
+    jx::STACK 3 5 28.5 [expr {$t3 - 0.5}] 29.5 [expr {$t3 + 0.5}]
+    jx::R metal2 11.02 -40.6 11.38 -38.5
+    jx::STACK 2 3 10.95 -40.6 11.45 -40.0
+    jx::R metal3 10.95 -40.6 29.5 -40.0
+    jx::STACK 3 5 28.5 -40.6 29.5 -39.6
 
     # iref and vbn out to the right edge
-    jpt::R metal2 26.3 7.31 $xr 7.61
-    jpt::R metal4 26.4 -25.0 $xr -24.4
+    jx::R metal2 26.3 7.31 $xr 7.61
+    jx::R metal4 26.4 -25.0 $xr -24.4
 
-    # ap/an: TopMetal1 above pt's straps, TopVia2, then TopMetal2 over the
-    # bank, 11 um apart: a close pair held 4.6 fF between ap and an
-    foreach {net x0 x1 s0 s1} {ap -9.5 -5.5 -9.5 -5.5 an 5.5 9.5 5.5 9.5} {
-        jpt::R metal6 $x0 19.5 $x1 23.3
-        jpt::R metal6 [expr {min($x0, $s0)}] 20.3 [expr {max($x1, $s1)}] 23.3
-        jpt::R metal7 $s0 20.3 $s1 $ytop
-        jpt::R via6 [expr {$s0 + 0.3}] 20.6 [expr {$s1 - 0.3}] 23.0
-        jpt::LBL $net metal7 $s0 [expr {$ytop - 1.0}] $s1 $ytop 1
+    # tail and vbb: TopMetal2 lines from the tail cell's pads across the bank
+    # to the pair's (3.0 and 2.2 um wide, 0.3 and 0.4 ohm)
+    jx::R metal7 -1.5 -6.9 1.5 [expr {$ypair - 4.65}]
+    jx::R metal7 -10.6 -6.9 -8.4 [expr {$ypair - 4.0}]
+
+    # TopMetal2 over the tp/tn buses, joined all along: a third of the
+    # TopMetal1 bus's resistance
+    foreach sx {-1 1} {
+        jx::STACK 6 7 [expr {$sx * $xbi}] [expr {$ybv + 48.6}] [expr {$sx * $xbo}] $ytop
     }
 
-    # the other ports, on metal of this cell
-    jpt::LBL tp metal6 -$xbo [expr {$ytop - 1.0}] -$xbi $ytop 1
-    jpt::R metal6 -$xbo [expr {$ytop - 1.0}] -$xbi $ytop
-    jpt::LBL tn metal6 $xbi [expr {$ytop - 1.0}] $xbo $ytop 1
-    jpt::R metal6 $xbi [expr {$ytop - 1.0}] $xbo $ytop
-    jpt::LBL vtune metal3 [expr {$xr - 0.5}] [expr {$t2 - 0.25}] $xr [expr {$t2 + 0.25}] 1
-    jpt::LBL b0 metal3 $xl [expr {$t1 - 0.25}] [expr {$xl + 0.5}] [expr {$t1 + 0.25}] 1
-    jpt::LBL b1 metal3 [expr {$xr - 0.5}] [expr {$t1 - 0.25}] $xr [expr {$t1 + 0.25}] 1
-    jpt::R metal2 11.97 -38.9 12.33 -38.5
-    jpt::LBL en metal2 11.97 -38.9 12.33 -38.5 1
-    jpt::LBL iref metal2 [expr {$xr - 0.5}] 7.31 $xr 7.61 1
-    jpt::LBL vbn metal4 [expr {$xr - 0.5}] -25.0 $xr -24.4 1
-    jpt::LBL vdd metal2 -20.25 -30.0 -19.25 -29.0 1
-    jpt::LBL vddd metal5 28.5 -30.0 29.5 -29.0 1
-    jpt::LBL vss metal4 -18.25 -30.0 -17.25 -29.0 1
+    # ports: tp ap an tn on the top edge, the rest on metal of this cell
+    jx::LBL tp metal6 -$xbo [expr {$ytop - 1.0}] -$xbi $ytop 1
+    jx::LBL tn metal6 $xbi [expr {$ytop - 1.0}] $xbo $ytop 1
+    foreach {net x0 x1} {ap -9.5 -5.5 an 5.5 9.5} {
+        jx::R metal6 $x0 [expr {$ytop - 1.0}] $x1 $ytop
+        jx::LBL $net metal6 $x0 [expr {$ytop - 1.0}] $x1 $ytop 1
+    }
+    jx::LBL vtune metal3 [expr {$xr - 0.5}] [expr {$t2 - 0.25}] $xr [expr {$t2 + 0.25}] 1
+    jx::LBL b0 metal3 $xl [expr {$t1 - 0.25}] [expr {$xl + 0.5}] [expr {$t1 + 0.25}] 1
+    jx::LBL b1 metal3 [expr {$xr - 0.5}] [expr {$t1 - 0.25}] $xr [expr {$t1 + 0.25}] 1
+    jx::R metal2 11.97 -38.9 12.33 -38.5
+    jx::LBL en metal2 11.97 -38.9 12.33 -38.5 1
+    jx::LBL iref metal2 [expr {$xr - 0.5}] 7.31 $xr 7.61 1
+    jx::LBL vbn metal4 [expr {$xr - 0.5}] -25.0 $xr -24.4 1
+    jx::LBL vdd metal2 -20.25 -30.0 -19.25 -29.0 1
+    jx::LBL vddd metal5 28.5 -30.0 29.5 -29.0 1
+    jx::LBL vss metal4 -18.25 -30.0 -17.25 -29.0 1
 
     # the tail emitter, labelled here for the benches' probe v(xdut.xcore.et),
-    # on pt's Metal2 strap from xqt's emitters down to xrt
-    jpt::R metal2 -1.0 -13.8 1.0 -13.3
-    jpt::LBL et metal2 -1.0 -13.8 1.0 -13.3
+    # on the tail cell's Metal2 strap from xqt's emitters down to xrt
+    jx::R metal2 -1.0 -13.8 1.0 -13.3
+    jx::LBL et metal2 -1.0 -13.8 1.0 -13.3
     select clear
 
     select top cell
