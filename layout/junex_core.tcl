@@ -1204,7 +1204,7 @@ proc draw_junex_bank {hpair} {
     jx::LBL xvar_gp metal2 [expr {-$xln(gp)}] $yv [expr {-$xln(gp)}] $yv
     jx::LBL xvar_gn metal2 $xln(gp) $yv $xln(gp) $yv
     select clear
-    return [list [expr {-$xbo}] 0 $xbo $ytop [expr {$yrow + 1.0}]]
+    return [list [expr {-$xbo}] 0 $xbo $ytop [expr {$yrow + 1.0}] $ybb]
 }
 
 # ===========================================================================
@@ -1217,18 +1217,18 @@ proc draw_junex_bank {hpair} {
 
 proc draw_junex_core {gds} {
     draw_junex_pair_tail
-    lassign [draw_junex_bank 26.9] - - xbo bvtop ybase
+    lassign [draw_junex_bank 26.9] - - xbo bvtop ybase ybus
     set xbi [expr {$xbo - 4.0}]
 
     # placement
-    set ybv   28.0      ;# bank bottom; the tail's top edge is at 20
+    set ybv   19.0      ;# bank bottom; the tail's top edge is at 11.85
     set ypair [expr {$ybv + $ybase + 6.9}]   ;# the pair's tail bar on the rows' top
     set xl   [expr {-$xbo}]   ;# core left edge (the bank's)
     set xr   [expr {max(30.0, $xbo)}]   ;# core right edge, past the tail's 26.8
     set ytop  [expr {$ybv + $bvtop}]
-    set t1    26.4      ;# channel tracks, Metal3
-    set t2    24.8
-    set t3    23.2
+    set t1    [expr {$ybv - 1.6}]   ;# channel tracks, Metal3
+    set t2    [expr {$ybv - 3.2}]
+    set t3    [expr {$ybv - 4.8}]
 
     jx::CELL junex_core
     jx::PLACE junex_tail xtl 0 0
@@ -1294,7 +1294,7 @@ proc draw_junex_core {gds} {
     # TopMetal2 over the tp/tn buses, joined all along: a third of the
     # TopMetal1 bus's resistance
     foreach sx {-1 1} {
-        jx::STACK 6 7 [expr {$sx * $xbi}] [expr {$ybv + 48.6}] [expr {$sx * $xbo}] $ytop
+        jx::STACK 6 7 [expr {$sx * $xbi}] [expr {$ybv + $ybus}] [expr {$sx * $xbo}] $ytop
     }
 
     # ports: tp ap an tn on the top edge, the rest on metal of this cell

@@ -1,5 +1,5 @@
-Bands low and narrow on the extracted core (open)
-=================================================
+Bands low and narrow on the extracted core
+==========================================
 
 **Failed.** With the core simulated from its extraction the bands first lay
 42.7 to 49.1 GHz at slow_hot and 47.2 to 53.4 GHz at fast_cold with Ls at
@@ -36,8 +36,11 @@ that cross the bank.
    122 MHz and more, and the range above; cover_high stays 3.3 GHz short at
    slow_hot.
 
-**Fix (planned).** The layout is to put the pair at the edge that faces the
-coil, beside the bank's feed, so that the ap/an route neither crosses the
-bank nor adds inductance, to thin the switches' finger metal, and to keep the
-varactor gates' wiring short and off vtune. cover_high stays on the pending
-list with its figure.
+**Fix.** A new floor plan: the pair at the edge that faces the coil with a
+6 pH feed that crosses nothing, the tank's caps in a column each side of it,
+the switches' drain and source fingers leaving at opposite ends (4.8 fF
+across a switch where 15 fF was), and the varactor gates wired short and
+off vtune. It took three attempts (the notes on the pair above the bank and
+on the bands apart on the first column floor plan). The highest frequency
+at slow_hot is now 56.17 GHz and fast_cold's lowest 51.59 GHz (tuning,
+extracted), with the worst ratio 2.01 at slow_hot (ymargin).
