@@ -13,7 +13,10 @@ tips the mode over.
 
 **Fix.** A 20 ohm rsil in each follower's base (ip/junex_buf.sp) leaves the
 crossing 2.0 mS damped at fast_cold and costs nothing of the ratio at
-slow_hot (2.06 before and after, at Ls 33 pH). A lower pair rsil (17.5 ohm)
-would have given 2.11, with 0.58 mS left at the crossing; a longer feed (8
-to 12 pH, estimated) makes the mode grow outright. The feed stays at 6 pH
-and the pair's rsil at 20 ohm.
+slow_hot (2.06 before and after, at Ls 33 pH). That margin then bought back
+some of the pair's gain: the core bench, which has no followers, read 1.97
+at slow_hot with the pair's rsil at 20 ohm, so the rsil is 17.5 ohm, with
+0.67 mS left at the crossing (ymargin, fast_cold) and 2.02 on the core
+bench at slow_hot. A longer feed (8 to 12 pH, estimated) makes the mode grow
+outright, so the feed stays at 6 pH; 25 ohm in the followers' bases adds
+nothing, their conductance being positive there already.
