@@ -3,10 +3,10 @@
 * en rises 0.3 ns after a converged operating point, through 100 ohm with a
 * 30 ps edge. The kick is a bench charge into the coil nodes that stands for
 * the tank's noise: 3 uA for 7 ps, about 0.25 mV differential, at 1.8 ns,
-* after the tail current has reached 90 % at every corner (1.39 ns after en
-* at fast_cold, the latest: the corner steal leaves the mirror node little
-* current to charge it with). On the extracted core the oscillation often
-* grows from the enable itself, before the kick.
+* after the tail current has reached 90 % at every corner (0.54 ns after en
+* at slow_hot, the latest; the corner steal is held off until the enable,
+* so the whole of iref charges the mirror node). On the extracted core the
+* oscillation often grows from the enable itself, before the kick.
 * ---------------------------------------------------------------------------
 
 .param bit0=0 bit1=0 vtn=0 tkick=1.8n

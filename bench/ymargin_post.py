@@ -68,8 +68,11 @@ def main():
             emit(f"gneg_ratio_b{band}_{'lo' if end == 0 else 'hi'}", result.ratio)
 
         # growing modes by the argument principle: 1, or 0 if the main is damped
-        emit("growing_modes_max", max(r.growing_modes for r in results.values()))
-        emit("growing_modes_min", min(r.growing_modes for r in results.values()))
+        counts = [r.growing_modes for r in results.values() if r.growing_modes is not None]
+        emit("growing_modes_undecided", len(results) - len(counts))
+        if counts:
+            emit("growing_modes_max", max(counts))
+            emit("growing_modes_min", min(counts))
 
         # further resonances: a count, and figures only if there is one
         further = [(x, case) for case, result in results.items()

@@ -261,3 +261,71 @@ run that covers it. Unless named, runs are on the extracted core.
      - The core row is a check of the drawn block; wires_core.sp is gone
        from every deck, the extraction carries the core's wiring.
      - core at every corner (worst 2.49 at slow_hot).
+
+4. Review of the drawn core, the model and the datasheet
+--------------------------------------------------------
+
+The landed drawn core, its model and its datasheet were run from a clean
+clone and read against their waveforms, the capacitance table and the
+failure notes. The table below gives the findings on the frequency plan,
+the bank, the second mode and the layout script, their fixes on the new
+floor plan and the runs that cover them; the findings on start-up, settling,
+the step bias, Kvco, the loaded Q and the CI time (E3, E5 to E8, E10) are
+open and stand with the next step. Runs are on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - cover_high missed at slow_hot and slow_cold (52.75 GHz at slow_hot):
+       the 28 pH feed over the bank and the extracted capacitance narrowed
+       the bands; the pair simply moved to the coil's edge would lose the
+       ratio.
+     - critical
+     - A new floor plan with a designed 6 pH feed that crosses nothing: the
+       pair at the coil's edge, the tank caps in a column each side of it,
+       the switches and varactors under it on lines (three recorded
+       attempts, design failure notes on the pair above the bank and on the
+       bands apart). The feed's ratio was made up by a tail that holds up at
+       slow_hot (7.6 mA), switches of twice the width at 0.95 of the bit,
+       and Ls 32 pH. @E1FIG@
+     - tuning at every corner (cover_high, cover_low, band_overlap);
+       ymargin and core at every corner; the capacitance table.
+   * - E2
+     - The switches' finger metal coupled 15 fF across each switch, halving
+       a unit's Con/Coff; the switch record read the schematic only.
+     - serious
+     - Drain and source fingers leave at opposite ends on Metal1 (jx::MOS,
+       30 % contacts, via1 at the finger ends): 4.8 fF across a switch of
+       twice the width. The unit's step and loss are read from the
+       extracted core, band against band.
+     - captable's table of the tank half by band (capacitance table,
+       section 3); ymargin band 3 at slow_hot.
+   * - E4
+     - ymargin and core swept 30 to 90 GHz, so nothing guarded the second
+       mode that the transients had found near 120 GHz.
+     - serious
+     - Both sweep 10 to 300 GHz. A further rising crossing of Im(Ytotal)
+       with a negative Re fails the run, and the growing modes are counted
+       from the phase of Ytotal referred to the collectors, which must give
+       exactly one: a fast mode bends Im away and leaves no crossing (the
+       design failure note on it). On the new floor plan the second mode
+       sits at 136 to 190 GHz, damped by the pair's 17.5 ohm rsil and 20 ohm
+       in the followers' bases (design failure note on the followers). @E4FIG@
+     - ymargin and core at every corner (growing_modes_max,
+       second_mode_re_min_ms); tests/test_ymargin.py (a damped and a growing
+       second resonance, a fast mode with no crossing, a crossing outside
+       the band, a short and a coarse sweep).
+   * - E9
+     - The layout script had two sets of drawing helpers, one a half.
+     - minor
+     - One set (namespace jx) draws the pair, tail, bank and core cells of
+       the new floor plan.
+     - reading; DRC and LVS of junex_core.toml; the layout fault
+       var_coupling_size, moved to the new script and caught.

@@ -8,7 +8,7 @@
 .subckt junex_pair ap an tail vbb vss
 
 * devices
-xq1  ap  b1  tail  vss  npn13G2  Nx=4    $ 2.4 mA at tt: ratio 2.49 at slow_hot, Vce 1.27 V at fast_cold (extracted); ikf 9 mA
+xq1  ap  b1  tail  vss  npn13G2  Nx=4    $ 4.0 mA at tt: ratio 2.06 at slow_hot, Vce 1.38 V at fast_cold (extracted); ikf 9 mA
 xq2  an  b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * cross coupling

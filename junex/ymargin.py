@@ -41,6 +41,8 @@ principle
     N = (180 - dphi) / 360,   dphi = unwrapped phase change of F, degrees
 
 modes grow, each a clockwise turn of F through the negative real axis.
+Where the main resonance does not grow (ratio under 1) the count may stay
+undecided (growing_modes None): the ratio fails that case anyway.
 The followers' positive conductance is left out, as at the crossings; where
 there is none, as at fast_cold, the count is exact. N must be 1; N = 0 is
 returned, for the ratio to judge.
@@ -224,7 +226,17 @@ def margin(frequency, ycore, ytank, yfollower, band=(40e9, 70e9), vpair=None):
     ratio = -gc / loss
 
     # growing modes, counted at the collectors; followers as at the crossings
-    modes = growing_modes(frequency, (ytotal - np.maximum(g_follower, 0.0)) / vpair)
+    try:
+        modes = growing_modes(frequency, (ytotal - np.maximum(g_follower, 0.0)) / vpair)
+    except MeasureError:
+        # a main resonance that does not grow fails on its ratio in any
+        # case, so only there may the count stay undecided
+        if ratio >= 1:
+            raise
+        return Margin(f0=f0, g_core=gc, g_tank=gt, g_follower=gf,
+                      loss=loss, ratio=ratio, re_total=re_total,
+                      starts=bool(re_total < 0), falling_crossings=int(falling.size),
+                      growing_modes=None, further=tuple(further))
     inside = [f for f in modes.clockwise if band[0] <= f <= band[1]]
     main_turn = min(inside, key=lambda f: abs(f - f0), default=None)
     if modes.n >= 2 or (modes.n == 1 and main_turn is None):

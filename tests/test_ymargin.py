@@ -279,6 +279,15 @@ def test_sweep_short_of_the_asymptotes_fails():
         margin(short, *rolloff(-12e-3, 40e9, short), band=SEARCH)
 
 
+def test_undecided_count_is_left_to_a_failing_ratio():
+    # damped main resonance (ratio under 1) on the short sweep: the count is
+    # undecided (0.5 turn), the case returns its ratio for the row to fail
+    short = F_WIDE[F_WIDE <= 100e9]
+    result = margin(short, *rolloff(-3e-3, 40e9, short), band=SEARCH)
+    assert result.growing_modes is None
+    assert 0 < result.ratio < 1
+
+
 def test_coarse_sweep_fails():
     coarse = np.linspace(10e9, 200e9, 40)
     with pytest.raises(MeasureError, match="too coarse"):
