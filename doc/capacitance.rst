@@ -123,3 +123,13 @@ unit's step, so adjacent bands overlap at every corner.
      - 6.69
      - 184.0
      - 5.10
+
+4. Shift over the corners
+-------------------------
+
+On the extracted core the highest frequency reached falls by 3.5 % from tt
+to slow_hot (58.37 to 56.34 GHz) and the lowest rises by 5.1 % from tt to
+fast_cold (49.17 to 51.68 GHz) (tuning, extracted, the sign-off run).
+Coverage at every corner with 0.5 % to spare at each end then needs a
+span of 1.089 x 1.035 x 1.051 = 1.185 at tt; the tt bands span 1.187
+(49.17 to 58.37 GHz).

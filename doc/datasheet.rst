@@ -26,16 +26,17 @@ mixer's LO input, 40 fF a side across 500 ohm differential.
 
                         vdd (coil centre tap)
                           |
-                +---- junex_coil ----+          36 pH + R a side, Q 15 at 54 GHz
+                +---- junex_coil ----+          32 pH + R a side, Q 15 at 54 GHz
                 |                    |
          ap,tp -+--------------------+- an,tn   the tank plane (coil nodes)
    +---------------------- junex_core (drawn) -----------------------+
-   | junex_pair  npn13G2 Nx 4, 215 fF cross coupling, 20 ohm rsil    |
-   | junex_tail  iref mirror, 4.8 mA at tt, corner steal             |
-   | junex_bank  three equal units, 37.5 fF a side                   |
-   | junex_var   nmos varactors, gate at 0.4 vdd                     |
+   | junex_pair  npn13G2 Nx 4, 215 fF cross coupling, 17.5 ohm rsil  |
+   | junex_tail  iref mirror, 8.0 mA at tt, corner steal held off    |
+   |             until the enable                                    |
+   | junex_bank  three equal units, 37.5 fF a side, 90 um switches   |
+   | junex_var   nmos varactors, 14 fingers, gate at 0.4 vdd         |
    +-----------------------------------------------------------------+
-       ap, an --> junex_buf: npn followers, nmos sinks --> outp, outn
+       ap, an --> junex_buf: 20 ohm, npn followers, nmos sinks --> outp, outn
 
 2. Pins
 -------
@@ -128,121 +129,121 @@ eight fixed-seed samples at tt.
      - Status
      - Netlist
    * - Negative conductance over tank loss, worst band and end (ymargin)
-     - 2.49 (slow_hot)
-     - 4.20
-     - 4.79 (fast_cold)
+     - 2.06 (slow_hot)
+     - 3.42
+     - 3.42 (tt)
      - at least 2
      - met
      - extracted
    * - The same under mismatch (ymargin)
-     - 4.06
+     - 3.33
      -
-     - 4.48
+     - 3.57
      - at least 2
      - met
      - extracted
    * - Start-up to 90 % after enable, worst case (tuning), ns
-     - 1.14 (fast_cold)
-     - 1.18
-     - 1.38 (slow_cold)
+     - 0.90 (fast_cold)
+     - 1.16
+     - 1.46 (slow_hot)
      - at most 2
      - met
      - extracted
    * - Lowest frequency reached (tuning), GHz
-     - 46.24 (slow_hot)
-     - 48.66
-     - 51.02 (fast_cold)
+     - 46.64 (slow_hot)
+     - 49.17
+     - 51.68 (fast_cold)
      - at most 52
      - met
      - extracted
    * - Highest frequency reached (tuning), GHz
-     - 52.75 (slow_hot)
-     - 54.72
-     - 57.48 (fast_cold)
+     - 56.34 (slow_hot)
+     - 58.37
+     - 62.11 (fast_cold)
      - at least 56
-     - missed at slow_hot and slow_cold
+     - met
      - extracted
    * - Adjacent bands overlap, worst pair (tuning), MHz
-     - 119 (slow_hot)
-     - 521
-     - 751 (fast_cold)
+     - 317 (slow_cold)
+     - 1058
+     - 1876 (fast_cold)
      - at least 1
      - met
      - extracted
    * - Swing into the mixer load (tuning), mVpp
-     - 585 (slow_hot)
-     - 845
-     - 861 (fast_cold)
+     - 700 (slow_hot)
+     - 944
+     - 944 (tt)
      - at least 400
      - met
      - extracted
    * - Peak npn13G2 Vce (stress, fast_cold), V
      -
      -
-     - 1.27
+     - 1.38
      - at most 1.5
      - met
      - extracted
    * - Peak sg13_lv oxide voltage (stress, fast_cold), V
      -
      -
-     - 1.21
+     - 1.27
      - at most 1.32
      - met
      - extracted
    * - Phase noise at 1 MHz, worst band (pn, tt), dBc/Hz
      -
-     - -93.6
+     - -95.4
      -
      - at most -86
      - met (estimate)
      - model, from the extracted core
    * - Power, oscillating (osc, tt), mW
      -
-     - 17.7
+     - 22.5
      -
      - at most 40
      - met
      - extracted
    * - Model against the transients, worst case (model), %
-     - 0.03 (slow_hot)
-     - 0.09
-     - 0.12 (fast_cold)
+     - 0.08 (slow_hot)
+     - 0.13
+     - 0.26 (slow_cold)
      - at most 1
      - met
      - model and extracted
    * - Band 1 at vtune 0.6 V (osc, tt), GHz
      -
-     - 53.15
+     - 55.31
      -
      - 52 to 56
      - met
      - extracted
    * - Settled swing, band 1 at vtune 0.6 V (osc), mVpp
-     - 710 (slow_hot)
-     - 910
-     - 1039 (fast_cold)
+     - 753 (slow_hot)
+     - 959
+     - 1013 (fast_cold)
      - at least 400
      - met
      - extracted
    * - Start-up under mismatch (osc), ns
-     - 1.16
+     - 1.14
      -
-     - 1.21
+     - 1.18
      - at most 2
      - met
      - extracted
    * - Phase noise stretch (pn, tt), dBc/Hz
      -
-     - -93.6
+     - -95.4
      -
      - at most -92
      - met (stretch, estimate)
      - model
    * - Coverage stretch, 50 to 58 GHz (tuning), GHz
-     - 51.02 low end
+     - 51.68 low end
      -
-     - 52.75 high end
+     - 56.34 high end
      - 50 and 58
      - missed (stretch)
      - extracted
@@ -274,64 +275,65 @@ peak at the coil nodes) and the loaded Q, at tt (model bench).
      - Transient A (V)
      - Q
    * - 0, 0 V
-     - 52.632
-     - 52.630
-     - 0.01
-     - 0.799
-     - 0.790
-     - 18.2
+     - 54.413
+     - 54.486
+     - -0.13
+     - 0.894
+     - 0.903
+     - 12.6
    * - 0, 1.2 V
-     - 54.710
-     - 54.720
-     - -0.02
-     - 0.809
-     - 0.800
-     - 21.2
+     - 58.424
+     - 58.372
+     - 0.09
+     - 0.933
+     - 0.944
+     - 14.3
    * - 1, 0 V
-     - 51.235
-     - 51.263
-     - -0.05
-     - 0.705
-     - 0.703
-     - 13.0
+     - 52.133
+     - 52.196
+     - -0.12
+     - 0.821
+     - 0.825
+     - 10.6
    * - 1, 1.2 V
-     - 53.180
-     - 53.212
-     - -0.06
-     - 0.721
-     - 0.718
-     - 14.2
+     - 55.524
+     - 55.544
+     - -0.04
+     - 0.854
+     - 0.863
+     - 11.3
    * - 2, 0 V
-     - 49.987
-     - 50.033
-     - -0.09
-     - 0.627
-     - 0.624
-     - 10.4
+     - 50.793
+     - 50.850
+     - -0.11
+     - 0.780
+     - 0.783
+     - 9.9
    * - 2, 1.2 V
-     - 51.901
-     - 51.941
-     - -0.08
-     - 0.650
-     - 0.648
-     - 11.1
-   * - 3, 0 V
-     - 48.626
-     - 48.659
+     - 54.066
+     - 54.103
      - -0.07
-     - 0.543
-     - 0.537
-     - 8.7
+     - 0.823
+     - 0.830
+     - 10.6
+   * - 3, 0 V
+     - 49.161
+     - 49.172
+     - -0.02
+     - 0.720
+     - 0.720
+     - 9.1
    * - 3, 1.2 V
-     - 50.509
-     - 50.553
-     - -0.09
-     - 0.571
-     - 0.567
-     - 9.0
+     - 52.059
+     - 52.086
+     - -0.05
+     - 0.768
+     - 0.771
+     - 9.5
 
-The worst error at each corner is 0.09 % at tt (band 2), 0.08 % at slow_cold
-(band 0), 0.03 % at slow_hot (band 2) and 0.12 % at fast_cold (band 0). The
+The worst error at each corner is 0.13 % at tt (band 0), 0.26 % at
+slow_cold (band 0), 0.08 % at slow_hot (band 3) and 0.25 % at fast_cold
+(band 3). The
 model and the transients run under the same integration (gear, 0.1 ps), so
 this agreement holds no part of the step bias that section 9 lists.
 
@@ -350,38 +352,44 @@ inversion in that range.
      - Band 2 mean / max (GHz/V)
      - Band 3 mean / max (GHz/V)
    * - tt
-     - 1.73 / 9.6
-     - 1.62 / 9.0
-     - 1.59 / 8.8
-     - 1.57 / 8.7
+     - 3.34 / 18.4
+     - 2.83 / 15.6
+     - 2.73 / 15.0
+     - 2.41 / 13.3
    * - slow_cold
-     - 1.44 / 9.3
-     - 1.41 / 9.1
-     - 1.47 / 9.5
-     - 1.49 / 9.5
+     - 2.69 / 17.1
+     - 2.32 / 14.8
+     - 2.23 / 14.2
+     - 2.04 / 13.0
    * - slow_hot
-     - 1.60 / 9.3
-     - 1.54 / 8.9
-     - 1.50 / 8.8
-     - 1.41 / 8.2
+     - 3.05 / 17.9
+     - 2.63 / 15.4
+     - 2.56 / 15.0
+     - 2.21 / 13.0
    * - fast_cold
-     - 1.93 / 12.6
-     - 1.88 / 12.2
-     - 1.87 / 12.2
-     - 1.78 / 11.6
+     - 3.82 / 25.3
+     - 3.58 / 23.6
+     - 3.54 / 23.4
+     - 3.11 / 20.5
 
-The least slope over any 0.1 V step is 0.04 GHz/V (slow_cold): every
-curve rises with vtune over the whole range.
+The least slope over any 0.1 V step is 0.06 GHz/V (slow_cold): every
+curve rises with vtune over the whole range. The larger varactors (14
+fingers behind 140 fF) steepen the curves against the first drawn core
+(mean 2.0 to 3.8 GHz/V, largest 13 to 25 GHz/V).
 
 6. Start-up
 -----------
 
-The oscillator starts from the enable and a defined kick of 3 uA for 7 ps
-into the coil nodes at 1.45 ns (a bench charge standing in for the tank's
-noise). Start-up to 90 % of the final swing takes 1.14 to 1.38 ns after the
-enable over the corners and tuning ends (tuning), and 1.16 to 1.21 ns in
-eight mismatch samples at tt (osc). The figure below gives the start-up at
-tt (osc bench, tt, band 1 at vtune 0.6 V; made by ``make run``).
+The tail's corner steal is held off while the oscillator is disabled, so at
+the enable the whole of iref charges the mirror node and the tail reaches
+90 % 0.37 to 0.54 ns after it at every corner (tuning). The oscillation
+then grows from the enable itself, before the defined kick of 3 uA for 7 ps
+into the coil nodes at 1.8 ns (a bench charge standing in for the tank's
+noise), which comes after the tail at every corner. Start-up to 90 % of the
+final swing takes 0.90 to 1.46 ns after the enable over the corners and
+tuning ends (tuning), and 1.14 to 1.18 ns in eight mismatch samples at tt
+(osc). The figure below gives the start-up at tt (osc bench, tt, band 1 at
+vtune 0.6 V, extracted; made by ``make run``).
 
 .. image:: startup.png
 
@@ -408,23 +416,24 @@ The table below gives the figures of the worst case, band 3 at vtune 0 V
    * - Figure
      - Value
    * - f0
-     - 48.63 GHz
+     - 49.16 GHz
    * - L at 100 kHz, 1 MHz, 10 MHz
-     - -68.4, -93.6, -114.8 dBc/Hz
+     - -68.4, -95.4, -117.7 dBc/Hz
    * - Noise factor F
-     - 4.60
+     - 4.59
    * - Loaded Q
-     - 8.7
+     - 9.1
    * - Ps
-     - -0.32 dBm (A = 0.543 V differential peak)
+     - 2.46 dBm (A = 0.720 V differential peak)
    * - Flicker corner fc
-     - 350 kHz
-   * - FoM at 1 MHz, with the 17.3 mW that vdd gives at the operating point
-     - 174.9 dB
+     - 817 kHz
+   * - FoM at 1 MHz, with the 22.1 mW that vdd gives at the operating point
+     - 175.8 dB
 
-Across the eight cases L at 1 MHz lies from -97.0 dBc/Hz (band 0, vtune 0 V;
-F 7.7, Q 18.2) to -93.6 dBc/Hz; F runs from 4.3 in band 3 to 8.7 in band 0,
-where the tank's own loss is least. The figure below gives the estimate of
+Across the eight cases L at 1 MHz lies from -96.1 dBc/Hz (band 0, vtune 0 V;
+F 5.8, Q 12.6) to -95.4 dBc/Hz; F runs from 4.3 in band 3 to 6.4 in band 0,
+where the tank's own loss is least. With the 6 pH feed the loaded Q in band
+0 (12.6 to 14.3) now stays under the coil's own 15. The figure below gives the estimate of
 the worst case against offset (pn bench, tt).
 
 .. image:: phase_noise.png
@@ -434,46 +443,52 @@ the worst case against offset (pn bench, tt).
 
 The stress bench runs, at fast_cold, every band at both tuning ends and a
 deck that changes band and toggles the enable while oscillating; the peak
-npn13G2 Vce over all of them is 1.27 V (the pair, band 0 at vtune 1.2 V) and
-the peak sg13_lv oxide voltage 1.21 V (a bank switch, band 2 at vtune 1.2
-V), against 1.5 V and 1.32 V. In power-down the tail and the follower sinks
-are off, vbb stays at 0.95 vdd and iref is dumped through an nmos diode, so
-the iref pin stays at 0.97 V or below (stress, fast_cold). No bench measures
-the supply current in power-down or the settling time after a band change;
+npn13G2 Vce over all of them is 1.38 V (the pair, band 0 at vtune 1.2 V) and
+the peak sg13_lv oxide voltage 1.27 V (unit a's bank switch, its gate at
+0.95 of the bit, band 1 at vtune 1.2 V), against 1.5 V and 1.32 V. In
+power-down the tail and the follower sinks are off, vbb stays at 0.95 vdd,
+the corner steal is off and iref is dumped through an nmos diode, so the
+iref pin stays at 1.05 V or below (stress, fast_cold). No bench measures the
+supply current in power-down or the settling time after a band change;
 both are listed as not measured in section 10.
 
 9. Layout
 ---------
 
 The core (pair, tail, bank and varactors) is drawn by layout/junex_core.tcl
-in Magic and measures 56.1 um by 125.1 um (7017 um^2, signoff's figure of
-the drawn cell): the bank and varactors on top, the pair and tail below on
-the same tank axis, ap/an brought up over the bank on TopMetal2 to the edge
-that faces the coil, with tp/tn beside them. Its pins, labelled in the top
-cell, are ap, an (the pair's collectors), tp, tn (the bank and varactors),
-vtune, b0, b1, en, iref, vbn (the follower sinks' bias), vdd, vddd and vss;
-the tail emitter et is labelled too, as an inner net that the benches
-probe. It passes the kit's
-KLayout DRC and LVS with Magic and netgen (``signoff run
-signoff/junex_core.toml``). The coil, the followers and the routes are not
-drawn.
+in Magic and measures 77.5 um by 145.4 um (11264 um^2, signoff's figure of
+the drawn cell). The pair sits at the edge that faces the coil, its
+collectors reaching ap/an through 15 um of TopMetal1 that crosses nothing
+(the 6 pH feed of drawn_active); a column of the bank's and varactors'
+caps stands each side of it, with the tp/tn buses outside; the switches
+and varactors sit in rows under the pair, each joined to its caps by a
+Metal3 to Metal5 line down the gap between pair and column; under them
+the bank's bias resistors, and at the bottom the tail mirror with its bias,
+whose tail and vbb reach the pair on TopMetal2. Its pins, labelled in the
+top cell, are ap, an (the pair's collectors), tp, tn (the bank and
+varactors), vtune, b0, b1, en, iref, vbn (the follower sinks' bias), vdd,
+vddd and vss; the tail emitter et is labelled too, as an inner net that the
+benches probe. It passes the kit's KLayout DRC and LVS with Magic and netgen
+(``signoff run signoff/junex_core.toml``). The coil, the followers and the
+routes are not drawn.
 
 .. image:: layout.png
 
 10. What is open
 ----------------
 
-The following are not met or not built; signoff/pending lists each with its
-reason.
+Every row of the specification is met. The following are open;
+signoff/pending lists each with its reason.
 
-- Highest frequency: 52.75 GHz at slow_hot and 52.97 GHz at slow_cold
-  against 56 GHz, after four recorded attempts; the extracted capacitance
-  narrows the bands, and the floorplan with the pair at the coil's edge is
-  the next step.
 - The step bias of the transients: the settled frequency moves by about
   0.2 % for each halving of the step under both gear and trapezoidal
   integration (halfstep, tt, schematic), and its cause is not found.
-- Two settling cases run outside CI: fast_cold with iref 10 % low, and one
-  slow_hot mismatch sample of osc.
+- The crossings run outside CI (run records, section 4): with iref 10 % low
+  the ratio falls to 1.88 at slow_hot and 1.70 at fast_cold, and with iref
+  10 % high the second mode near 145 GHz grows at fast_cold. The corner
+  steal takes a current that does not follow iref, so the tail at fast_cold
+  moves by about three times iref's change.
+- The margins of the new floor plan are thin: the ratio 2.06 at slow_hot
+  against a plan of 2.2, and the second mode 0.67 mS damped at fast_cold.
 - Not measured by any bench: the supply current in power-down and the
   settling time after a band change.

@@ -28,7 +28,7 @@ with estimated wire loads.
      - Re(y21) at 54 GHz from the VBIC card: pair Nx = 4 at 1.7 mA a side,
        k about 0.8, tail 3.3 mA.
      - ymargin gneg_ratio at every corner (on the extracted core worst
-       2.49, slow_hot, band 3, vtune 0); gneg_ratio_mc at tt (least 4.06).
+       2.06, slow_hot, band 3, vtune 0); gneg_ratio_mc at tt (least 3.33).
    * - R2
      - Ycore and Ytank overlapped, so bank and varactor loss was counted on
        the core side or twice; the followers were in neither.
@@ -106,7 +106,7 @@ with estimated wire loads.
        varactors' large-signal C is in its describing functions; its tuning
        curves scale the small-signal resonance by the large-signal ratio at
        the two tuning ends.
-     - model_agreement at every corner (0.03 to 0.12 %, model bench).
+     - model_agreement at every corner (0.08 to 0.26 %, model bench).
    * - R13
      - Tank routes had no series R or L, so the ratio and the top band
        were optimistic.
@@ -172,11 +172,11 @@ run that covers it. Unless named, runs are on the extracted core.
      - The estimated R and L of the drawn tank wiring are in every run
        (wires_drawn.sp, renewed from the drawn lengths). A corner steal in
        the tail mirror, a 12 um coupling and Ls 43 pH gave 2.38 at slow_hot
-       on the schematic before drawing. On the extracted core the worst is
-       2.49 at slow_hot with Ls at 36 pH; cover_high pays for it (the design failure
-       notes on the ratio and on the bands).
+       on the schematic before drawing. On the new floor plan the worst is
+       2.06 at slow_hot, with the coverage met (section 4, E1).
      - ymargin and core at every corner; the crossings with iref 10 % off
-       (run records, section 4): 2.16 and 2.77 at slow_hot.
+       (run records, section 4): 1.88 and 2.19 at slow_hot, the low case
+       under 2 and on the pending list.
    * - D2
      - Once the core is drawn, a patch to a block's schematic reaches no
        run, probes by schematic path miss the flat extracted nets, and
@@ -199,7 +199,7 @@ run that covers it. Unless named, runs are on the extracted core.
        amplitude; six stairs locate the point, a 1.4 ns hold and a Newton
        step settle it, since the pair's base bias lags the stairs (the
        design failure note on the model). It agrees with the extracted
-       transients, read over their last 1 ns, within 0.03 to 0.12 % at the
+       transients, read over their last 1 ns, within 0.08 to 0.26 % at the
        four corners. Both run under gear at 0.1 ps, so the agreement holds
        no part of the step bias, which moves the settled frequency 0.20 to
        0.23 % for each halving under both methods and whose cause is not
@@ -216,8 +216,8 @@ run that covers it. Unless named, runs are on the extracted core.
        total loss, Ps from the model's amplitude, F from .noise at 16 frozen
        points of the settled drive (every net of the core and the followers
        held, the tail included) weighted by the impulse sensitivity, with
-       the default solver; the worst case is named. -93.6 dBc/Hz at 1 MHz,
-       band 3 at vtune 0 V, F 4.6, Q 8.7 (pn, tt).
+       the default solver; the worst case is named. -95.4 dBc/Hz at 1 MHz,
+       band 3 at vtune 0 V, F 4.6, Q 9.1 (pn, tt).
      - phase_noise (pn bench, tt); tests/test_noise.py (a resistor's 4kTR,
        the kit's rppd and the coil's series R make their noise, F's range,
        the weighting); the fault tail_degeneration_narrow.
@@ -230,7 +230,7 @@ run that covers it. Unless named, runs are on the extracted core.
        transient and AC deck, and tuning and stress run their decks
        several at a time, stress one band a deck with only the nets it
        reads saved. The model bench's transients repeat the tuning bench's
-       at every corner (1050 to 1490 CPU seconds a corner with its
+       at every corner (1229 to 1386 CPU seconds a corner with its
        describing-function runs); the model fault is aimed at pn, which
        runs at tt only.
      - run records, sections 1 and 2; tests/test_merge.py.
@@ -238,7 +238,7 @@ run that covers it. Unless named, runs are on the extracted core.
      - signoff read an overlap over 1000 MHz as misprinted.
      - moderate
      - The tuning bench lists overlap_min_mhz in as_printed.
-     - tuning at every corner (751 MHz at fast_cold is read as printed).
+     - tuning at every corner (1876 MHz at fast_cold is read as printed).
    * - D7
      - The pre-kick window reached past the kick's start.
      - minor
@@ -260,7 +260,7 @@ run that covers it. Unless named, runs are on the extracted core.
      - minor
      - The core row is a check of the drawn block; wires_core.sp is gone
        from every deck, the extraction carries the core's wiring.
-     - core at every corner (worst 2.49 at slow_hot).
+     - core at every corner (worst 2.02 at slow_hot).
 
 4. Review of the drawn core, the model and the datasheet
 --------------------------------------------------------
@@ -294,7 +294,12 @@ open and stand with the next step. Runs are on the extracted core.
        attempts, design failure notes on the pair above the bank and on the
        bands apart). The feed's ratio was made up by a tail that holds up at
        slow_hot (7.6 mA), switches of twice the width at 0.95 of the bit,
-       and Ls 32 pH. @E1FIG@
+       and Ls 32 pH. On the extracted core the highest frequency is 56.34 GHz at
+       slow_hot (56.51 at slow_cold), the lowest 51.68 GHz at fast_cold,
+       the bands overlap by 317 MHz or more and the worst ratio is 2.06 at
+       slow_hot (2.02 on the core bench); the plan's 2.2 at slow_hot is not
+       reached, nor 2 with iref 10 % low (1.88 at slow_hot, 1.70 at
+       fast_cold; pending).
      - tuning at every corner (cover_high, cover_low, band_overlap);
        ymargin and core at every corner; the capacitance table.
    * - E2
@@ -317,7 +322,11 @@ open and stand with the next step. Runs are on the extracted core.
        exactly one: a fast mode bends Im away and leaves no crossing (the
        design failure note on it). On the new floor plan the second mode
        sits at 136 to 190 GHz, damped by the pair's 17.5 ohm rsil and 20 ohm
-       in the followers' bases (design failure note on the followers). @E4FIG@
+       in the followers' bases (design failure note on the followers). The further crossings lie at 135 to 184 GHz,
+       damped by 0.67 mS (fast_cold) to 34 mS, and every case counts one
+       growing mode; on the old floor plan the count found a second in every
+       case at fast_cold. With iref 10 % high at fast_cold the mode grows
+       (pending).
      - ymargin and core at every corner (growing_modes_max,
        second_mode_re_min_ms); tests/test_ymargin.py (a damped and a growing
        second resonance, a fast mode with no crossing, a crossing outside

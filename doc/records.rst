@@ -21,35 +21,38 @@ four at a time.
      - CPU (s)
    * - ymargin
      - tt
-     - 8 cases x 3 AC sweeps
-     - 22
-     - 19
+     - 8 cases x 3 AC sweeps of 2901 points (10 to 300 GHz)
+     - 44
+     - 44
    * - core
      - tt
-     - 8 cases x 2 AC sweeps
-     - 15
-     - 12
+     - 8 cases x 2 AC sweeps of 2901 points
+     - 30
+     - 31
    * - osc
      - tt
      - 1 transient, 3.5 ns at 0.1 ps
-     - 63
-     - 53
+     - 43
+     - 43
    * - tuning
      - tt
      - 8 transients, 3.5 ns at 0.1 ps, 4 at a time
-     - 118
-     - 407
+     - 103
+     - 370
    * - stress
      - fast_cold
      - 9 transients, 4.5 ns (6 ns) at 0.4 ps, 3 at a time
-     - 150
-     - 354
+     - 120
+     - 310
+
+The wider sweep of ymargin and core (10 to 300 GHz in 0.1 GHz steps,
+against 30 to 90 GHz before) costs them about twice their time.
 
 The model and pn benches print the CPU time of their own ngspice runs
 (cpu_s, the children's user and system time) in the sign-off run; the
-table below gives it from one CI run on a clean clone, where the corners'
-benches shared the 8 cores (a later CI run of the same benches read 1049
-to 1167 s for model and 797 s for pn: the times move by up to a fifth with
+table below gives it from the last full run of `make test` on a clean
+clone, where the corners' benches shared the 8 cores with the crossing and
+mismatch records of section 4 and 5 (the times move by up to a fifth with
 the load). Each runs its decks four at a time, one thread each, every deck
 in its own folder.
 
@@ -63,34 +66,34 @@ in its own folder.
    * - model
      - tt
      - 1 small-signal deck (4 bands x 13 tuning points), 8 transients
-       (3.5 ns), 9 stair runs (2.95 ns), 9 holds (1.65 ns)
-     - 1375
+       (3.5 ns), its stair runs and holds
+     - 1386
    * - model
      - slow_cold
-     - the same, with 10 stair runs and 10 holds
-     - 1488
+     - the same
+     - 1364
    * - model
      - slow_hot
-     - as at tt
-     - 1300
+     - the same
+     - 1316
    * - model
      - fast_cold
-     - 9 stair runs, 10 holds
-     - 1377
+     - the same
+     - 1229
    * - pn
      - tt
-     - small-signal deck (8 cases), 9 stair runs, 9 holds keeping every
-       net, 8 .noise decks of 16 frozen points
-     - 1010
+     - small-signal deck (8 cases), stair runs, holds keeping every net,
+       8 .noise decks of 16 frozen points
+     - 906
 
-The whole sign-off runs of that CI run on a clean clone took, for
-signoff/junex_core.toml, under a minute (DRC, LVS, extraction, the core
-bench at four corners and its layout fault), and for signoff/junex.toml
-1272 s of wall time for the rows (ymargin and osc at four corners and
-eight mismatch samples, tuning and model at four corners, stress at
-fast_cold, pn at tt) and 428 s for the two circuit faults on rebuilt
-layouts (ymargin at four corners, pn at tt). `make test` as a whole took
-29 min 35 s of wall time and 192 CPU minutes. `make layout` takes about 40 s.
+In that run the whole sign-off of signoff/junex_core.toml took under a
+minute (DRC, LVS, extraction, the core bench at four corners and its
+layout fault), and signoff/junex.toml 1360 s of wall time for the rows
+(ymargin and osc at four corners and eight mismatch samples, tuning and
+model at four corners, stress at fast_cold, pn at tt) and 389 s for the two
+circuit faults on rebuilt layouts. `make test` as a whole took 30 min 25 s
+of wall time and 188 CPU minutes (user and system). `make layout` takes
+about 45 s.
 
 2. The simulated netlist
 ------------------------
@@ -166,7 +169,8 @@ frequency-bearing deck keeps gear at 0.1 ps.
 
 `make crossings` runs ymargin and osc on the extracted core at the crossings
 that the specification's ranges allow, once, outside CI. The table below
-gives the least ratio (ymargin) and band 1 at vtune 0.6 V (osc).
+gives the least ratio (ymargin) and band 1 at vtune 0.6 V (osc) on the new
+floor plan.
 
 .. list-table::
    :header-rows: 1
@@ -177,95 +181,108 @@ gives the least ratio (ymargin) and band 1 at vtune 0.6 V (osc).
      - Swing (mVpp)
      - Start-up (ns)
    * - ss transistors, bcs passives, 1.425 V, 85 C
-     - 2.75
-     - 53.04
-     - 771
-     - 1.05
+     - 2.28
+     - 55.60
+     - 822
+     - 1.11
    * - ff transistors, wcs passives, 1.575 V, -20 C
-     - 4.45
-     - 53.87
-     - 961
+     - 3.30
+     - 56.52
+     - 944
      - 1.08
    * - ff, 1.425 V, 85 C
-     - 4.38
-     - 54.48
-     - 934
-     - 1.07
+     - 4.03
+     - 56.05
+     - 1001
+     - 1.06
    * - tt, vdd 1.575 V, vddd 1.08 V
-     - 3.69
-     - 53.58
-     - 943
-     - 0.99
+     - 3.08
+     - 55.78
+     - 988
+     - 1.04
    * - tt, vdd 1.425 V, vddd 1.32 V
-     - 4.65
-     - 52.81
-     - 866
-     - 1.22
+     - 3.70
+     - 54.90
+     - 919
+     - 1.21
    * - slow_hot, iref 90 uA
-     - 2.16
-     - 51.31
-     - 655
-     - 1.28
+     - 1.88
+     - 53.39
+     - 706
+     - 1.29
    * - slow_hot, iref 110 uA
-     - 2.77
-     - 50.86
-     - 750
-     - 1.37
+     - 2.19
+     - 52.95
+     - 786
+     - 1.30
    * - fast_cold, iref 90 uA
-     - 3.32
-     - no figure
-     -
-     -
+     - 1.70
+     - 59.36
+     - 633
+     - 0.62
    * - fast_cold, iref 110 uA
-     - 6.00
-     - 55.03
-     - 1115
-     - 0.90
+     - no figure
+     - 57.84
+     - 1064
+     - 0.98
 
-Every crossing holds the ratio, and every osc run but one gives its figures.
-At fast_cold with iref 10 % low the corner steal leaves little current to
-charge the mirror node: the tail reaches 90 % 1.25 ns after the enable, after
-the kick, and the oscillation, which starts near 1.4 ns, still settles in the
-last 1 ns (3.5 % over the window), so the measure gives no figure (osc,
-extracted, a rerun of the case). It stays on the pending list.
+Every crossing of process, supply and temperature holds the ratio, and
+every osc run gives its figures, the fast_cold case with iref 10 % low
+included, which the first drawn core could not settle. The reference's
+tolerance does not hold: with iref 10 % low the ratio falls under 2 at
+slow_hot and fast_cold, and with iref 10 % high ymargin finds the second
+mode growing at fast_cold (-3.0 mS at 144.5 GHz, band 0, vtune 0), so it
+gives no figure. The corner steal takes a current that does not follow
+iref, and the tail at fast_cold moves by about three times iref's change.
+These three stay on the pending list; at ff with wcs passives the second
+mode is damped by only 0.16 mS.
 
 5. Mismatch at slow_hot
 -----------------------
 
 `make mismatch` runs ymargin and osc with eight fixed-seed mismatch samples
-at slow_hot, where the ratio is least, on the extracted core. The least ratio
-over the samples is 2.42 (2.42 to 2.61, nominal 2.49, band 3 at vtune 0).
-Seven osc samples start within 1.36 ns (1.28 to 1.36 ns) and run at 50.86 to
-51.58 GHz; in the eighth the envelope still grows by 2.1 % over the last 1 ns
-of the 3.5 ns record, so the measure gives no figure for it, and it stays on
-the pending list.
+at slow_hot, where the ratio is least, on the extracted core. The ratio
+holds 2.01 to 2.14 over the samples (nominal 2.06, band 3 at vtune 0).
+Five osc samples start within 1.34 ns (1.26 to 1.34 ns) and run at 52.75 to
+53.23 GHz; in the other three the envelope still changes by 2.1 to 2.2 %
+over the last 1 ns of the 3.5 ns record, so the measure gives no figure for
+them, and they stay on the pending list.
 
-6. Bank switch at slow_cold
----------------------------
+6. Bank switch
+--------------
 
-The switch bench drives the bank's schematic at 50 GHz at slow_cold with the
-b0 unit on and then all units off, and takes the b0 unit from the difference
-(`make switch`). The table below gives its figures for the 23-finger switch.
+The switch bench drives the bank's schematic at 50 GHz with the b0 unit on
+and then all units off, and takes the b0 unit from the difference (`make
+switch`). The table below gives its figures for the 90 um switch at 0.95 of
+the bit; the first drawn core's 45 um switch at 0.9 of the bit read 25.2 ohm,
+Q 6.2 and 17.0 fF off at slow_cold.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Ron of the b0 switch (45.08 um, 0.13 um, gate 0.9 vddd)
-     - 25.2 ohm
+     - slow_cold
+     - slow_hot
+   * - Ron of the b0 switch (90.16 um, 0.13 um)
+     - 10.0 ohm
+     - 11.4 ohm
    * - On capacitance a side
-     - 41.0 fF
+     - 41.7 fF
+     - 41.6 fF
    * - Q of the on unit at 50 GHz
-     - 6.2
+     - 15.3
+     - 13.4
    * - Off capacitance a side
-     - 17.0 fF
+     - 23.8 fF
+     - 23.8 fF
    * - Switch-side capacitance in series with cu
-     - 29.0 fF
+     - 55.3 fF
+     - 55.7 fF
    * - tau = Ron x that capacitance
-     - 0.73 ps
+     - 0.55 ps
+     - 0.63 ps
 
-The schematic holds no wiring: on the extracted core Magic finds about 15 fF
-between each switch's drain and source nets from the finger metal, which
-adds to the off state (the capacitance table, section 1, gives the tank
-half as extracted).
+The schematic holds no wiring. On the extracted core each switch holds
+4.8 fF between its drain and source nets, and the units' steps and loss
+are read band against band from the drawn bank (the capacitance table,
+section 3).

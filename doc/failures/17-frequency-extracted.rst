@@ -42,5 +42,5 @@ the switches' drain and source fingers leaving at opposite ends (4.8 fF
 across a switch where 15 fF was), and the varactor gates wired short and
 off vtune. It took three attempts (the notes on the pair above the bank and
 on the bands apart on the first column floor plan). The highest frequency
-at slow_hot is now 56.17 GHz and fast_cold's lowest 51.59 GHz (tuning,
-extracted), with the worst ratio 2.01 at slow_hot (ymargin).
+at slow_hot is now 56.34 GHz and fast_cold's lowest 51.68 GHz (tuning,
+extracted), with the worst ratio 2.06 at slow_hot (ymargin).

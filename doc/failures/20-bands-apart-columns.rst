@@ -21,6 +21,6 @@ as wide (90 um) and their gates sit at 0.95 of the bit: their loss about
 halves and their off capacitance closes the step. The varactors have 14
 fingers behind 140 fF. The tail mirror's reference resistor is 5.1 k and the
 corner steal larger, so the tail is 7.6 mA at slow_hot and 3.7 mA at
-fast_cold. Ls is 32 pH. The ratio is 2.01 at slow_hot and the bands overlap
-by 568 MHz or more (ymargin and tuning, extracted, the final sizes); each
-step was run on the extracted core at slow_hot and fast_cold.
+fast_cold. Ls is 32.04 pH. The ratio is 2.06 at slow_hot and the bands
+overlap by 317 MHz or more (ymargin and tuning, extracted, the final sizes);
+each step was run on the extracted core at slow_hot and fast_cold.
