@@ -24,13 +24,13 @@ l2   m2   an   6p
 * from the top corners (6.3 pH and 0.05 ohm, each segment weighted by the
 * square of its share of the current), and the lines from each cap's bottom
 * plate to its device, taken at the tank plane in the square of the branch's
-* share of the tank's capacitance (bottom band: 0.057 a unit, 0.082 the
-* varactor): a unit's line 1.1 ohm and 16 pH a side (Metal4 + Metal5 1.4 um
-* wide and 25 um long, Metal2 + Metal3 pad), the varactor's 2.1 ohm and
-* 15 pH (line, pad and the gate bars' 1 ohm)
+* share of the tank's capacitance (bottom band: 0.052 a unit, 0.10 the
+* varactor): a unit's line 0.75 ohm and 16 pH a side (Metal3 to Metal5
+* 1.4 um wide and 25 um long, Metal2 + Metal3 pad), the varactor's 2.2 ohm
+* and 15 pH (line, pad and the gate bars' 1.4 ohm)
 .subckt drawn_tank tc tnc tp tn
-r1   tc   m1   0.4                       $ bus 0.05, unit lines 0.19, varactor 0.17
-l1   m1   tp   10p                       $ bus 6.3, unit lines 2.7, varactor 1.2
+r1   tc   m1   0.4                       $ bus 0.05, unit lines 0.12, varactor 0.22
+l1   m1   tp   10p                       $ bus 6.3, unit lines 2.5, varactor 1.5
 r2   tnc  m2   0.4
 l2   m2   tn   10p
 .ends drawn_tank

@@ -13,8 +13,8 @@ coverage from slow_hot's highest frequency (58.40 GHz) to fast_cold's lowest
 capacitance, so a unit's step (on less off) outgrew the varactors' range in
 the large signal. The feed's 28 pH no longer multiplied the pair's negative
 conductance (by about 1.7 at slow_hot), and the three units that are on in
-band 3 were half the tank's loss there: 4.2 of 8.9 mS, a series resistance
-of about 25 ohm a side each at slow_hot.
+band 3 were half the tank's loss there: 4.2 of 8.9 mS (ymargin, band 3
+against band 0 less the coil's part, slow_hot).
 
 **Fix.** The coverage to spare went into the ratio. The switches are twice
 as wide (90 um) and their gates sit at 0.95 of the bit: their loss about
