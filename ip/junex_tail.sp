@@ -18,7 +18,7 @@ xrt  et   vss  vss  rppd  w=48u   l=1.6u $ 10 ohm: 80 mV of degeneration; 8.0 mA
 xrs1 vdd  gs   vss  rppd  w=0.5u  l=30u  $ 0.7 vdd
 xrs2 gs   vss  vss  rppd  w=0.5u  l=70u
 xms  iref gs   vss  vss  sg13_lv_nmos  w=0.65u l=1.4u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u $ keeps the tail at fast_cold (3.7 mA) under half of slow_hot's, for Vce and the oxide there
-xmgs gs   enb  vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the steal off in power-down: the whole of iref charges the mirror node after enable
+xmgs gs   enb  vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the steal off in power-down: after enable the whole of iref charges the mirror node until the steal's gate has charged (about 0.3 ns)
 
 * vbb: a fixed share of vdd, in power-down too, so no npn is left with its
 * collector at vdd and its emitter at vss

@@ -20,17 +20,18 @@ l2   m2   an   6p
 .ends drawn_active
 
 * bank and varactor caps to tp/tn: TopMetal1 straps from the caps' top
-* plates to 4 um buses of TopMetal1 under TopMetal2, 3.7 to 26.6 um down
-* from the top corners (6.3 pH and 0.05 ohm, each segment weighted by the
-* square of its share of the current), and the lines from each cap's bottom
-* plate to its device, taken at the tank plane in the square of the branch's
-* share of the tank's capacitance (bottom band: 0.052 a unit, 0.10 the
-* varactor): a unit's line 0.75 ohm and 16 pH a side (Metal3 to Metal5
-* 1.4 um wide and 25 um long, Metal2 + Metal3 pad), the varactor's 2.2 ohm
-* and 15 pH (line, pad and the gate bars' 1.4 ohm)
+* plates to 4 um buses of TopMetal1 under TopMetal2, 3.7 to 27.4 um down
+* from the top corners (6.0 pH with the straps, 0.05 ohm, each segment
+* weighted by the square of its share of the current), and the lines from
+* each cap's bottom plate to its device, taken at the tank plane in the
+* square of the branch's share of the tank's capacitance (bottom band: 0.052
+* a unit, 0.10 the varactor): a unit's line 0.9 ohm and 19 pH a side (Metal3
+* to Metal5 1.4 um wide and 28 to 30 um long, Metal2 + Metal3 pad 11 um),
+* the varactor's 2.0 ohm and 17 pH (29 um of line, 7 um of pad, and its two
+* 12 um gate bars fed from one end, 1.1 ohm)
 .subckt drawn_tank tc tnc tp tn
-r1   tc   m1   0.4                       $ bus 0.05, unit lines 0.12, varactor 0.22
-l1   m1   tp   10p                       $ bus 6.3, unit lines 2.5, varactor 1.5
+r1   tc   m1   0.4                       $ bus 0.05, unit lines 0.14, varactor 0.20
+l1   m1   tp   10.7p                     $ bus 6.0, unit lines 3.0, varactor 1.7
 r2   tnc  m2   0.4
-l2   m2   tn   10p
+l2   m2   tn   10.7p
 .ends drawn_tank
