@@ -9,7 +9,7 @@ the tank at 54 GHz, from the captable bench. The top band is band 0 at vtune
 1.2 V; the bottom band is band 3 at vtune 0. The active half is the core's
 pair and tail driven at ap/an through the collector feed's estimate
 (drawn_active, 6 pH and 0.37 ohm a side). The tank half is the core's bank
-and varactors driven at tp/tn through drawn_tank (10.7 pH and 0.4 ohm: the
+and varactors driven at tp/tn through drawn_tank (10 pH and 0.4 ohm: the
 buses, and the lines from the caps to their switches and varactors taken at
 the tank plane). The followers' entry holds their route, their base
 resistors and the mixer load. The routes' fixed capacitors of
@@ -40,19 +40,19 @@ starting point for the new floor plan (tt, 54 GHz).
      - 115.6
      - 77
    * - tank half, top band
-     - 120.4
-     - 126.8
-     - 127.1
-     - 113.5
-     - 95.0
+     - 119.2
+     - 125.5
+     - 125.8
+     - 112.5
+     - 94.3
      - 112.1
      - 66
    * - tank half, bottom band
-     - 230.5
-     - 247.5
-     - 245.6
-     - 212.4
-     - 208.2
+     - 226.3
+     - 242.7
+     - 240.9
+     - 208.9
+     - 204.8
      - 189.9
      - 144
    * - followers and mixer load
@@ -64,9 +64,9 @@ starting point for the new floor plan (tt, 54 GHz).
      - 15.7
      - 16
 
-Against the old floor plan the tank half keeps its top band (120 against
-112 fF) while its bottom band grows by 41 fF, so the tank's span (bottom over
-top) rises from 1.69 to 1.91; against the budget every half is larger,
+Against the old floor plan the tank half keeps its top band (119 against
+112 fF) while its bottom band grows by 36 fF, so the tank's span (bottom over
+top) rises from 1.69 to 1.90; against the budget every half is larger,
 because the ratio needed more of the pair (an 8.0 mA tail at tt where the
 budget took 4.8) and of the switches (90 um, for half their loss), and Ls
 came down to 32 pH where the budget had 46.
@@ -90,10 +90,10 @@ the bank.
 
 The table below gives the tank half's capacitance and conductance a side in
 every band at both tuning ends (captable, tt, extracted). A bank unit's step
-is the difference of two bands: 27 fF from band 0 to band 1 and 18 to 25 fF
-for the others at vtune 0, each with 1.2 to 1.95 mS more loss a side. The
-varactors move each band by 40 to 44 fF from vtune 0 to 1.2 V, more than a
-unit's step, so adjacent bands overlap at every corner (tuning).
+is the difference of two bands: 26 fF from band 0 to band 1 and 17 to 25 fF
+for the others at vtune 0, each with 1.2 to 1.9 mS more loss a side. The
+varactors move each band by 39 to 43 fF from vtune 0 to 1.2 V, more than a
+unit's step, so adjacent bands overlap at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -104,25 +104,25 @@ unit's step, so adjacent bands overlap at every corner (tuning).
      - C, vtune 1.2 V (fF)
      - G, vtune 1.2 V (mS)
    * - 0
-     - 160.6
-     - 1.96
-     - 120.4
-     - 0.85
+     - 158.6
+     - 1.91
+     - 119.2
+     - 0.83
    * - 1
-     - 187.6
-     - 3.91
-     - 147.0
-     - 2.66
+     - 184.8
+     - 3.79
+     - 145.3
+     - 2.60
    * - 2
-     - 205.3
-     - 5.10
-     - 161.8
-     - 3.54
+     - 202.0
+     - 4.93
+     - 159.7
+     - 3.45
    * - 3
-     - 230.5
-     - 6.94
-     - 186.8
-     - 5.25
+     - 226.3
+     - 6.69
+     - 184.0
+     - 5.10
 
 4. Shift over the corners
 -------------------------

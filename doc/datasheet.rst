@@ -490,5 +490,8 @@ signoff/pending lists each with its reason.
   moves by about three times iref's change.
 - The margins of the new floor plan are thin: the ratio 2.06 at slow_hot
   against a plan of 2.2, and the second mode 0.67 mS damped at fast_cold.
+- The tank wiring estimate: a recount from the finished layout gives
+  10.7 pH a side where the runs take 10 pH; with it the ratio, the second
+  mode and the highest frequency at slow_hot cannot all be held.
 - Not measured by any bench: the supply current in power-down and the
   settling time after a band change.

@@ -5,8 +5,8 @@
 * Q 13.9 at 50 GHz and 16.1 at 58 GHz.
 
 .subckt junex_coil cp cn ct
-.param ls=33p
-l1   cp   m1   {ls}                      $ 33 pH a side: the least that keeps the core bench's ratio at 2 at slow_hot; the highest frequency at slow_hot stays under 56 GHz (pending)
+.param ls=32.04p
+l1   cp   m1   {ls}                      $ 32.04 pH a side: the highest frequency at slow_hot over 56.3 GHz and the lowest at fast_cold under 51.7 (tuning, extracted), 0.5 % beyond the coverage for the step bias
 r1   m1   ct   {6.2831853*54e9*ls/15}
 l2   cn   m2   {ls}
 r2   m2   ct   {6.2831853*54e9*ls/15}

@@ -8,14 +8,14 @@
 .subckt junex_pair ap an tail vbb vss
 
 * devices
-xq1  ap  b1  tail  vss  npn13G2  Nx=4    $ 4.0 mA at tt: the ratio's gm at slow_hot with the 6 pH feed; Vce under 1.5 V at fast_cold (stress); ikf 9 mA
+xq1  ap  b1  tail  vss  npn13G2  Nx=4    $ 4.0 mA at tt: ratio 2.06 at slow_hot, Vce 1.38 V at fast_cold (extracted); ikf 9 mA
 xq2  an  b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * cross coupling
 xcc1 an  c1  cap_cmim  w=12u  l=12u      $ 215 fF against 38 fF at the base: k about 0.85
 xcc2 ap  c2  cap_cmim  w=12u  l=12u      $ same as xcc1
-xrc1 c1  b1  vss  rsil  w=1u  l=1.6u     $ 20 ohm: damps the pair's gain near 140 GHz, where the pair and its feed form a second mode; at 17.5 ohm it grew at fast_cold on the core bench
-xrc2 c2  b2  vss  rsil  w=1u  l=1.6u     $ same as xrc1
+xrc1 c1  b1  vss  rsil  w=1u  l=1.4u     $ 17.5 ohm: damps the pair's gain near 140 GHz, where the pair and its feed form a second mode (0.67 mS to spare at fast_cold, ymargin); 20 ohm left the core bench's ratio under 2 at slow_hot
+xrc2 c2  b2  vss  rsil  w=1u  l=1.4u     $ same as xrc1
 
 * base bias
 xrb1 vbb b1  vss  rppd  w=0.5u  l=7.7u   $ 4 k: loss k^2/(2 rb) under 0.1 mS, 20 mV drop at 5 uA base current

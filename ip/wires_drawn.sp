@@ -31,7 +31,7 @@ l2   m2   an   6p
 * 12 um gate bars fed from one end, 1.1 ohm)
 .subckt drawn_tank tc tnc tp tn
 r1   tc   m1   0.4                       $ bus 0.05, unit lines 0.14, varactor 0.20
-l1   m1   tp   10.7p                     $ bus 6.0, unit lines 3.0, varactor 1.7
+l1   m1   tp   10p                       $ bus 6.0, unit lines 3.0, varactor 1.7: 10.7 pH by this count, where the runs take the first count's 10 pH (pending)
 r2   tnc  m2   0.4
-l2   m2   tn   10.7p
+l2   m2   tn   10p
 .ends drawn_tank

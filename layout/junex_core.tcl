@@ -306,7 +306,7 @@ proc draw_junex_pair_tail {} {
     set l_rb    7.7      ;# xrb1, xrb2 rppd w 0.5
     set cc_wl   12.0     ;# xcc1, xcc2 cap_cmim w = l
     set w_rc    1.0      ;# xrc1, xrc2 rsil
-    set l_rc    1.6
+    set l_rc    1.4
     set cvb_wl  18.0     ;# xcvb cap_cmim w = l
     # rppd chains, left to right: name w l(schematic) segments
     set chains {

@@ -173,7 +173,10 @@ ratio falls to 1.88 at slow_hot and 1.70 at fast_cold with iref low, and the
 second mode grows at fast_cold with iref high, since the corner steal takes
 a current that does not follow iref), and three slow_hot mismatch samples
 of osc that do not settle within the record. The ratio at slow_hot (2.06)
-stays under the plan's margin of 2.2.
+stays under the plan's margin of 2.2. A recount of the tank wiring from the
+finished layout gives 10.7 pH a side where the runs take 10 pH; with it the
+core bench's ratio, the second mode at fast_cold and the highest frequency
+at slow_hot cannot all be held (design failure note on the estimate).
 
 ## 5. Documents
 
