@@ -22,6 +22,27 @@ namespace eval jx {
     array set cache {}
     variable extb {}
     variable tmpn 0
+    variable edit {}
+    variable rows
+    array set rows {}
+    # Magic's layers by the names of the kit's ITF stack
+    variable itf
+    array set itf {
+        metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 metal5 Metal5
+        metal6 TopMetal1 metal7 TopMetal2
+        via1 Via1 via2 Via2 via3 Via3 via4 Via4 via5 TopVia1 via6 TopVia2
+    }
+    # cuts as the kit's Magic cifoutput places them: border, size, spacing,
+    # and the spacing in an array over 1.42 um a side (um)
+    variable cutrule
+    array set cutrule {
+        1 {0.005 0.19 0.22 0.29}
+        2 {0.005 0.19 0.22 0.29}
+        3 {0.005 0.19 0.22 0.29}
+        4 {0.005 0.19 0.22 0.29}
+        5 {0.1   0.42 0.42 0.42}
+        6 {0.5   0.9  1.06 1.06}
+    }
 }
 
 # snap to the 5 nm grid
@@ -51,9 +72,14 @@ proc jx::STACK {lo hi x1 y1 x2 y2} {
         R metal$m $x1 $y1 $x2 $y2
     }
     for {set m $lo} {$m < $hi} {incr m} {
-        set s [expr {$m == 6 ? 0.0 : ($m == 5 ? 0.32 : 0.06)}]
-        R via$m [expr {$x1 + $s}] [expr {$y1 + $s}] [expr {$x2 - $s}] [expr {$y2 - $s}]
+        R via$m {*}[stack_cut $m $x1 $y1 $x2 $y2]
     }
+}
+
+# the cut area of level m in a stack over x1 y1 x2 y2 (ordered)
+proc jx::stack_cut {m x1 y1 x2 y2} {
+    set s [expr {$m == 6 ? 0.0 : ($m == 5 ? 0.32 : 0.06)}]
+    return [list [expr {$x1 + $s}] [expr {$y1 + $s}] [expr {$x2 - $s}] [expr {$y2 - $s}]]
 }
 
 # a stack given by its cut area, each metal ext beyond it (via1..via4 only)
@@ -75,6 +101,175 @@ proc jx::VIA {lo hi x y {s 0.3} {ext 0.06}} {
 # one 0.2 um cut (via1..via4) centred at x y, no metal
 proc jx::CUT {n x y} {
     R via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# ---------------------------------------------------------------------------
+# the tank current's lines
+# ---------------------------------------------------------------------------
+# Every piece that carries the tank's current is drawn through jx::CARRY,
+# which paints it with R, STACK, CUTS or CUT and, in the same call, adds it
+# to the cell's table of lines; a placed cell's lines join its parent's, and
+# junex_core writes the table beside the GDS for junex/wiring.py. key is
+# {element branch share dir}: share is the part of the element's current in
+# the bottom band, dir the way it runs, +x -x +y -y along a line (the metals
+# of a stack side by side) or up and down through cuts. KIT records a line
+# that a kit cell draws; an empty key paints only.
+
+proc jx::CARRY {key kind args} {
+    if {$key eq {}} {
+        if {$kind ne "KIT"} {$kind {*}$args}
+        return
+    }
+    set along [expr {[lindex $key 3] in {+x -x +y -y}}]
+    switch -- $kind {
+        R - KIT {
+            lassign $args layer x1 y1 x2 y2
+            if {$kind eq "R"} {R {*}$args}
+            line_rows $key $layer $x1 $y1 $x2 $y2
+        }
+        STACK {
+            lassign $args lo hi x1 y1 x2 y2
+            STACK {*}$args
+            if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+            if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+            for {set m $lo} {$m <= $hi} {incr m} {
+                if {$along} {
+                    line_rows $key metal$m $x1 $y1 $x2 $y2
+                } elseif {$m < $hi} {
+                    cut_row $key $m {*}[stack_cut $m $x1 $y1 $x2 $y2]
+                }
+            }
+        }
+        CUTS {
+            lassign $args lo hi x1 y1 x2 y2 ext
+            if {$ext eq {}} {set ext 0.06}
+            CUTS {*}$args
+            # the metals as painted, with the cuts' own metal
+            set mx1 [expr {min($x1, $x2, $x1 - $ext, $x2 + $ext)}]
+            set mx2 [expr {max($x1, $x2, $x1 - $ext, $x2 + $ext)}]
+            set my1 [expr {min($y1, $y2, $y1 - $ext, $y2 + $ext)}]
+            set my2 [expr {max($y1, $y2, $y1 - $ext, $y2 + $ext)}]
+            for {set m $lo} {$m <= $hi} {incr m} {
+                if {$along} {
+                    line_rows $key metal$m $mx1 $my1 $mx2 $my2
+                } elseif {$m < $hi} {
+                    cut_row $key $m $x1 $y1 $x2 $y2
+                }
+            }
+        }
+        CUT {
+            lassign $args n x y
+            CUT {*}$args
+            cut_row $key $n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+        default {
+            error "jx::CARRY: no kind $kind"
+        }
+    }
+}
+
+# a row of each layer for a line over one rectangle, on its centre line
+proc jx::line_rows {key layers x1 y1 x2 y2} {
+    variable rows
+    variable edit
+    variable itf
+    lassign $key element branch share dir
+    lassign [lsort -real [list [g $x1] [g $x2]]] x1 x2
+    lassign [lsort -real [list [g $y1] [g $y2]]] y1 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    switch -- $dir {
+        +x {set line [list $x1 $yc $x2 $yc [expr {$y2 - $y1}]]}
+        -x {set line [list $x2 $yc $x1 $yc [expr {$y2 - $y1}]]}
+        +y {set line [list $xc $y1 $xc $y2 [expr {$x2 - $x1}]]}
+        -y {set line [list $xc $y2 $xc $y1 [expr {$x2 - $x1}]]}
+        default {error "jx::CARRY: a line runs +x, -x, +y or -y, not '$dir'"}
+    }
+    foreach layer $layers {
+        lappend rows($edit) [list $element $branch $share $itf($layer) {*}$line - - -]
+    }
+}
+
+# a row for the cuts of level n over one cut area
+proc jx::cut_row {key n x1 y1 x2 y2} {
+    variable rows
+    variable edit
+    variable itf
+    variable cutrule
+    lassign $key element branch share dir
+    set lower $itf(metal$n)
+    set upper $itf(metal[expr {$n + 1}])
+    switch -- $dir {
+        up   {set way [list $lower $upper]}
+        down {set way [list $upper $lower]}
+        default {error "jx::CARRY: cuts run up or down, not '$dir'"}
+    }
+    lassign [lsort -real [list [g $x1] [g $x2]]] x1 x2
+    lassign [lsort -real [list [g $y1] [g $y2]]] y1 y2
+    lassign $cutrule($n) border size space wide
+    set w [expr {$x2 - $x1}]
+    set h [expr {$y2 - $y1}]
+    if {$w > 1.42 && $h > 1.42} {
+        set space $wide
+    }
+    set count 1
+    foreach side [list $w $h] {
+        set count [expr {$count * max(0, int(floor(($side - 2 * $border + $space) / ($size + $space) + 1e-6)))}]
+    }
+    lappend rows($edit) [list $element $branch $share $itf(via$n) $x1 $y1 $x2 $y2 - {*}$way $count]
+}
+
+# a stack lo..hi laid over lines of metal lo already drawn here or in placed
+# cells: each line it covers gets a twin on every metal above, and
+# junex/wiring.py shares the line's current among them
+proc jx::OVERLAY {lo hi x1 y1 x2 y2} {
+    variable rows
+    variable edit
+    variable itf
+    STACK $lo $hi $x1 $y1 $x2 $y2
+    lassign [lsort -real [list [g $x1] [g $x2]]] x1 x2
+    lassign [lsort -real [list [g $y1] [g $y2]]] y1 y2
+    set twins {}
+    foreach row $rows($edit) {
+        lassign $row - - - layer x0 y0 xe ye w
+        if {$layer ne $itf(metal$lo)} {
+            continue
+        }
+        set h [expr {$w / 2.0}]
+        if {$y0 == $ye} {
+            set box [list [expr {min($x0, $xe)}] [expr {$y0 - $h}] [expr {max($x0, $xe)}] [expr {$y0 + $h}]]
+        } else {
+            set box [list [expr {$x0 - $h}] [expr {min($y0, $ye)}] [expr {$x0 + $h}] [expr {max($y0, $ye)}]]
+        }
+        lassign $box bx1 by1 bx2 by2
+        if {$bx1 >= $x1 - 1e-6 && $bx2 <= $x2 + 1e-6 && $by1 >= $y1 - 1e-6 && $by2 <= $y2 + 1e-6} {
+            for {set m [expr {$lo + 1}]} {$m <= $hi} {incr m} {
+                lappend twins [lreplace $row 3 3 $itf(metal$m)]
+            }
+        }
+    }
+    lappend rows($edit) {*}$twins
+}
+
+# the edit cell's table, its columns aligned, with a header line
+proc jx::WRITE_LINES {path} {
+    variable rows
+    variable edit
+    set form "%-7s %-7s %7s %-10s %9s %9s %9s %9s %7s %-10s %-10s %5s"
+    set f [open $path w]
+    puts $f [format $form element branch share layer x0 y0 x1 y1 width from to cuts]
+    foreach row $rows($edit) {
+        lassign $row element branch share layer x0 y0 x1 y1 w from to cuts
+        set nums {}
+        foreach v [list $x0 $y0 $x1 $y1 $w] {
+            if {$v ne "-"} {
+                set v [format %.4f $v]
+            }
+            lappend nums $v
+        }
+        puts $f [format $form $element $branch [format %.4f $share] $layer {*}$nums $from $to $cuts]
+    }
+    close $f
 }
 
 # a label over a rectangle; port 1 makes it a port
@@ -115,6 +310,19 @@ proc jx::PLACE {cell inst x y {orient ""}} {
     }
     identify $inst
     select clear
+    # its tank current lines join the parent's
+    variable rows
+    variable edit
+    if {[info exists rows($cell)] && [llength $rows($cell)]} {
+        if {$orient ne ""} {
+            error "jx::PLACE: $cell carries tank current and is placed only unturned"
+        }
+        foreach row $rows($cell) {
+            lassign $row - - - - x0 y0 x1 y1
+            lappend rows($edit) [lreplace $row 4 7 [expr {$x0 + [g $x]}] [expr {$y0 + [g $y]}] \
+                                                   [expr {$x1 + [g $x]}] [expr {$y1 + [g $y]}]]
+        }
+    }
 }
 
 # bounding box of a placed instance in the parent (um)
@@ -190,8 +398,11 @@ proc jx::EXTBLOCK {} {
 # coverage (%); dy moves each via1 from the finger's centre, drains up and
 # sources down, so that their Metal2 never runs side by side: 23 fingers of
 # 1.96 um couple 7.8 fF drain to source at dc 100 and dy 0, 2.5 fF at dc 30
-# and dy 0.13 (Magic extraction). Returns a dict of the bars.
-proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0}} {
+# and dy 0.13 (Magic extraction). key (element branch share) records the
+# fingers as a tank current that runs from drain to source, each finger
+# taking its part: an end finger one half-channel, the others two. Returns a
+# dict of the bars.
+proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0} {key {}}} {
     set pars [list w $w l $l nf $nf guard 1 conn_gates 1]
     if {$dc != 100} {
         lappend pars diffcov $dc
@@ -206,16 +417,26 @@ proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0}} {
     set e   [expr {$dy > 0 ? 0.145 : 0.15}]
     set dxs {}
     set sxs {}
+    set down {}
+    set up   {}
+    set fall {}
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$xm + ($k - $nf / 2.0) * $p}]
+        if {$key ne {}} {
+            lassign $key element branch share
+            set part [expr {$share * ($k == 0 || $k == $nf ? 1 : 2) / double($nf)}]
+            set down [list $element $branch $part down]
+            set up   [list $element $branch $part up]
+            set fall [list $element $branch $part -y]
+        }
         if {$k % 2 == 0} {
             lappend dxs $x
-            CUT 1 $x [expr {$yc + $dy}]
-            R metal2 [expr {$x - 0.1}] [expr {$yc + $dy - $e}] [expr {$x + 0.1}] [expr {$top + 0.55}]
+            CARRY $down CUT 1 $x [expr {$yc + $dy}]
+            CARRY $fall R metal2 [expr {$x - 0.1}] [expr {$yc + $dy - $e}] [expr {$x + 0.1}] [expr {$top + 0.55}]
         } else {
             lappend sxs $x
-            CUT 1 $x [expr {$yc - $dy}]
-            R metal2 [expr {$x - 0.1}] [expr {$bot - 0.65}] [expr {$x + 0.1}] [expr {$yc - $dy + $e}]
+            CARRY $up CUT 1 $x [expr {$yc - $dy}]
+            CARRY $fall R metal2 [expr {$x - 0.1}] [expr {$bot - 0.65}] [expr {$x + 0.1}] [expr {$yc - $dy + $e}]
         }
     }
     set dx0 [expr {[lindex $dxs 0] - 0.1}]
@@ -286,6 +507,8 @@ proc jx::CELL {name} {
     snap internal
     box values 0 0 0 0
     set ::jx::extb {}
+    set ::jx::edit $name
+    set ::jx::rows($name) {}
 }
 
 # ===========================================================================
@@ -354,15 +577,21 @@ proc draw_junex_pair_tail {} {
     jx::PLACE $ccell xcc1 $xc $yc h
     foreach s {-1 1} net {ap an} {
         set x [expr {$s * $xq}]
+        # the feed: into ap's collector, out of an's, all of the current
+        set feed [list active feed 1.0 [expr {$s < 0 ? "-y" : "+y"}]]
+        set turn [list active feed 1.0 [expr {$s < 0 ? "down" : "up"}]]
         # collector: Metal1 up from the C strip, full stack to TopMetal1
-        jx::R metal1 [expr {$x - $hc}] $cy0 [expr {$x + $hc}] 5.7
-        jx::STACK 1 6 [expr {$x - $hc}] 3.9 [expr {$x + $hc}] 5.7
-        # TopMetal1 strap 4 um wide through the cap's top plate to the top edge
-        set xs [expr {$s * $xc}]
-        jx::R metal6 [expr {$xs - 2.0}] 3.9 [expr {$xs + 2.0}] $ytop
-        # TopMetal1 filled between the stack and the cap's top plate (TM1.b notch)
+        jx::CARRY $feed R metal1 [expr {$x - $hc}] $cy0 [expr {$x + $hc}] 3.9
+        jx::CARRY $turn STACK 1 6 [expr {$x - $hc}] 3.9 [expr {$x + $hc}] 5.7
+        # TopMetal1 filled between the stack and the cap's top plate (TM1.b
+        # notch), then a strap 4 um wide through the cap's top plate to the
+        # top edge, its foot drawn inside the fill
+        set xs  [expr {$s * $xc}]
         set htm [expr {$cc_wl / 2.0 - 0.2}]
-        jx::R metal6 [expr {max($x - $hc, $xs - $htm)}] 3.9 [expr {min($x + $hc, $xs + $htm)}] [expr {$yc - $htm + 0.5}]
+        set yf  [expr {$yc - $htm + 0.5}]
+        jx::CARRY $feed R metal6 [expr {max($x - $hc, $xs - $htm)}] 3.9 [expr {min($x + $hc, $xs + $htm)}] $yf
+        jx::R metal6 [expr {$xs - 2.0}] 3.9 [expr {$xs + 2.0}] $yf
+        jx::CARRY $feed R metal6 [expr {$xs - 2.0}] $yf [expr {$xs + 2.0}] $ytop
         jx::LBL $net metal6 [expr {$xs - 2.0}] [expr {$ytop - 0.5}] [expr {$xs + 2.0}] $ytop 1
         # tail: Metal3 from the E strap down to the tail bar
         jx::R via2 [expr {$x - 1.44}] -0.725 [expr {$x + 1.44}] 0.71
@@ -799,6 +1028,18 @@ proc bank_cols {cols segs x0 p pq} {
 # ---------------------------------------------------------------------------
 proc draw_junex_bank {hpair} {
     # ------------------------------------------------------------ sizes
+    # The tank's current in the bottom band (band 3, vtune 0), where the
+    # start-up margin is least, divides among the branches as their
+    # capacitance: a bank unit's cap, or the varactor's coupling cap in
+    # series with the varactor. The four add to one; a bus carries the
+    # branches below its tap.
+    set share(unit_a) 0.228
+    set share(unit_b) 0.228
+    set share(unit_c) 0.228
+    set share(var)    0.316
+    # a bar fed evenly along its length (switch fingers, gate contacts, the
+    # varactors' strips) carries 1/sqrt(3) of its end current, rms
+    set spread [expr {sqrt(1.0 / 3.0)}]
     set cu(a)  5.0     ;# unit a cap (b0), junex_bank xua
     set cu(b)  5.0     ;# unit b cap (b1)
     set cu(c)  5.0     ;# unit c cap (b1)
@@ -1020,33 +1261,43 @@ proc draw_junex_bank {hpair} {
     jx::PLACE $ccc xcp [expr {-$xcol}] $ycap(gp)
     jx::PLACE $ccc xcn $xcol $ycap(gp)
     set pv  [expr {$va_l + 0.38}]
-    set hgv [expr {$va_nf*$pv/2.0}]          ;# gate bars' half length (4.4)
+    set hgv [expr {$va_nf*$pv/2.0}]          ;# gate bars' half length (6.16)
+    set sv $share(var)
     foreach s {-1 1} {
         set xm [expr {$s*$xva}]
-        # vtune: via1, a Metal2 pad at the M2 minimum area, via2 on every strip
+        # vtune: via1, a Metal2 pad at the M2 minimum area, via2 on every
+        # strip. The tank's current leaves xmp's channel up through its
+        # strips and enters xmn's, an end strip taking one half-channel.
+        set way [expr {$s < 0 ? "up" : "down"}]
         for {set k 0} {$k <= $va_nf} {incr k} {
             set xk [expr {$xm - $hgv + $k*$pv}]
+            set strip [list tank var [expr {$sv * ($k == 0 || $k == $va_nf ? 1 : 2) / (2.0*$va_nf)}] $way]
             jx::R metal1 [expr {$xk-0.13}] [expr {$yv-0.175}] [expr {$xk+0.13}] [expr {$yv+0.175}]   ;# M1.d: 0.091 um2, no wider than the strip
-            jx::CUT 1 $xk $yv
+            jx::CARRY $strip CUT 1 $xk $yv
             jx::R metal2 [expr {$xk-0.195}] [expr {$yv-0.185}] [expr {$xk+0.195}] [expr {$yv+0.185}]   ;# M2.d: 0.144 um2, low
-            jx::CUT 2 $xk $yv
+            jx::CARRY $strip CUT 2 $xk $yv
         }
         # gate (gp, gn), the RF node: the PCell's two gate bars (Metal1 along
         # the whole width, every finger contacted), a via1 at the outer end
         # of each, Metal2 out over the ring to the foot of its line.
         # Metal1 alone is about 1 ohm a varactor; a Metal2 strap along the
         # bars measured 1.7 fF to vtune, a bar widened to 0.34 um 8.0 fF in all.
+        # The kit's bars (0.16 um) are recorded, not drawn; each strap ends
+        # where the pad below covers it.
         set xo [expr {$xm + $s*($hgv + 0.25)}]     ;# pad's outer end, 0.18 from the ring's side
         set xv [expr {$xm + $s*($hgv + 0.095)}]    ;# via1 centre
+        set half [expr {$sv / 2.0}]
         foreach sy {-1 1} {
             set yg [expr {$yv + $sy*0.72}]         ;# gate bar centre
+            jx::CARRY [list tank var [expr {$half*$spread}] +x] KIT metal1 [expr {$xm - $hgv}] [expr {$yg-0.08}] [expr {$xm + $hgv}] [expr {$yg+0.08}]
             jx::R metal1 [expr {$xv - $s*0.145}] [expr {$yg-0.105}] $xo [expr {$yg+0.105}]
-            jx::CUT 1 $xv $yg
-            jx::R metal2 [expr {$xv - $s*0.145}] [expr {$yg-0.105}] [expr {$s*$xln(gp)}] [expr {$yg+0.105}]
+            jx::CARRY [list tank var $half [expr {$s < 0 ? "down" : "up"}]] CUT 1 $xv $yg
+            jx::CARRY [list tank var $half +x] R metal2 [expr {$xv - $s*0.145}] [expr {$yg-0.105}] [expr {$xm + $s*($hgv + 0.57)}] [expr {$yg+0.105}]
         }
         # a Metal2 + Metal3 pad 1.66 um high from past the last vtune pad to
-        # the line: 0.35 ohm where two 0.21 um straps would give 2.7
-        jx::CUTS 2 3 [expr {$xm + $s*($hgv + 0.51)}] [expr {$yv-0.765}] [expr {$s*($xln(gp) + 0.5)}] [expr {$yv+0.765}]
+        # the line: 0.35 ohm where two 0.21 um straps would give 2.7. The
+        # Metal3 + Metal4 at the line's foot lies inside the line.
+        jx::CARRY [list tank var $sv +x] CUTS 2 3 [expr {$xm + $s*($hgv + 0.51)}] [expr {$yv-0.765}] [expr {$s*($xln(gp) + 0.5)}] [expr {$yv+0.765}]
         jx::CUTS 3 4 [expr {$s*$xln(gp) - 0.5}] [expr {$yv-0.765}] [expr {$s*$xln(gp) + 0.5}] [expr {$yv+0.765}]
         set foot(gp,$s) [expr {$yv - 0.825}]
         # ring tie: the outer side of the ring down to the vss track (Metal4)
@@ -1060,8 +1311,13 @@ proc draw_junex_bank {hpair} {
     }
     # vtune strap across both varactors on Metal3, through the gap between
     # them to a stack at x = 0, down on Metal5 and over to xvt at yj
+    # The strap also carries the tank's current from xmp to xmn, gathered
+    # and shed along each varactor.
     set xve [expr {$xva + $hgv + 0.15}]   ;# via2 endcap 0.055
-    jx::R metal3 [expr {-$xve}] [expr {$yv-0.1}] $xve [expr {$yv+0.1}]
+    set xvi [expr {$xva - $hgv}]
+    jx::CARRY [list tank var [expr {$sv*$spread}] +x] R metal3 [expr {-$xve}] [expr {$yv-0.1}] [expr {-$xvi}] [expr {$yv+0.1}]
+    jx::CARRY [list tank var $sv +x] R metal3 [expr {-$xvi}] [expr {$yv-0.1}] $xvi [expr {$yv+0.1}]
+    jx::CARRY [list tank var [expr {$sv*$spread}] +x] R metal3 $xvi [expr {$yv-0.1}] $xve [expr {$yv+0.1}]
     jx::VIA 3 5 0 $yv 0.2 0.1
     jx::R metal5 -0.3 [expr {$yj-0.15}] 0.3 $yv
     jx::R metal5 -0.3 [expr {$yj-0.15}] [expr {$xvt+0.3}] [expr {$yj+0.15}]
@@ -1082,26 +1338,34 @@ proc draw_junex_bank {hpair} {
         set c $cu($u)
         set h [expr {$c/2.0}]
         set xg $xsp($u)
-        set m [jx::MOS xm_$u $sw_w $sw_l $sw_nf 0 $yr $xg $sw_dc $sw_dy]
+        set su $share(unit_$u)
+        set unit    [list tank unit_$u $su +x]
+        set fingers [list tank unit_$u [expr {$su*$spread}] +x]
+        set m [jx::MOS xm_$u $sw_w $sw_l $sw_nf 0 $yr $xg $sw_dc $sw_dy [list tank unit_$u $su]]
         jx::PLACE [jx::DEV cap_cmim w $c l $c] xcp_$u [expr {-$xcol}] $ycap($u)
         jx::PLACE [jx::DEV cap_cmim w $c l $c] xcn_$u $xcol $ycap($u)
         set top [dict get $m top]
         set bot [dict get $m bot]
         # d: the drain bar 0.8 high (Metal3 over it stops 0.21 short of the
-        # gate riser), then the pad out left to the line
-        jx::R metal2 [dict get $m dx0] [expr {$top+0.25}] [dict get $m dx1] [expr {$top+1.05}]
+        # gate riser), then the pad out left to the line; the bar's Metal2
+        # left of xr3 lies under the Metal3, the joiners fill the gap
         set xr3 [expr {[lindex [dict get $m sxs] 0] - 0.1 - 0.21}]
-        jx::CUTS 2 3 [expr {-$sw_hw - 0.1}] [expr {$top+0.31}] [expr {$xr3-0.06}] [expr {$top+0.99}]
-        jx::CUTS 2 3 [expr {-$xln($u) - 0.5}] [expr {$yr-1.14}] [expr {-$sw_hw - 0.6}] [expr {$top+0.99}]
+        jx::R metal2 [dict get $m dx0] [expr {$top+0.25}] $xr3 [expr {$top+1.05}]
+        jx::CARRY $fingers R metal2 $xr3 [expr {$top+0.25}] [dict get $m dx1] [expr {$top+1.05}]
+        jx::CARRY $unit CUTS 2 3 [expr {-$sw_hw - 0.1}] [expr {$top+0.31}] [expr {$xr3-0.06}] [expr {$top+0.99}]
+        jx::CARRY $unit CUTS 2 3 [expr {-$xln($u) - 0.5}] [expr {$yr-1.14}] [expr {-$sw_hw - 0.6}] [expr {$top+0.99}]
         foreach layer {metal2 metal3} {
-            jx::R $layer [expr {-$sw_hw - 0.7}] [expr {$top+0.25}] [expr {-$sw_hw}] [expr {$top+1.05}]
+            jx::CARRY $unit R $layer [expr {-$sw_hw - 0.54}] [expr {$top+0.25}] [expr {-$sw_hw - 0.16}] [expr {$top+1.05}]
         }
         # e: the source bar 0.8 high, Metal2 + Metal3 out right, the pad to the line
-        jx::CUTS 2 3 [expr {[dict get $m sx0]+0.06}] [expr {$bot-0.99}] [expr {$sw_hw + 0.1}] [expr {$bot-0.31}]
-        jx::CUTS 2 3 [expr {$sw_hw + 0.6}] [expr {$bot-0.99}] [expr {$xln($u) + 0.5}] [expr {$yr+1.14}]
+        set sx1 [dict get $m sx1]
+        jx::CARRY $fingers CUTS 2 3 [expr {[dict get $m sx0]+0.06}] [expr {$bot-0.99}] $sx1 [expr {$bot-0.31}]
+        jx::CARRY $unit CUTS 2 3 $sx1 [expr {$bot-0.99}] [expr {$sw_hw + 0.1}] [expr {$bot-0.31}]
+        jx::CARRY $unit CUTS 2 3 [expr {$sw_hw + 0.6}] [expr {$bot-0.99}] [expr {$xln($u) + 0.5}] [expr {$yr+1.14}]
         foreach layer {metal2 metal3} {
-            jx::R $layer $sw_hw [expr {$bot-1.05}] [expr {$sw_hw + 0.7}] [expr {$bot-0.25}]
+            jx::CARRY $unit R $layer [expr {$sw_hw + 0.16}] [expr {$bot-1.05}] [expr {$sw_hw + 0.54}] [expr {$bot-0.25}]
         }
+        # pads to lines: Metal3 + Metal4 inside the line's foot
         foreach s {-1 1} {
             jx::CUTS 3 4 [expr {$s*$xln($u) - 0.5}] [expr {$yr-1.14}] [expr {$s*$xln($u) + 0.5}] [expr {$yr+1.14}]
             set foot($u,$s) [expr {$yr - 1.2}]
@@ -1118,19 +1382,27 @@ proc draw_junex_bank {hpair} {
         }
         # tp / tn straps on TopMetal1
         set ht [expr {$h - 0.2}]
-        jx::R metal6 [expr {-$xbi}] [expr {$ycap($u)-$ht}] [expr {-$xcol}] [expr {$ycap($u)+$ht}]
-        jx::R metal6 $xcol [expr {$ycap($u)-$ht}] $xbi [expr {$ycap($u)+$ht}]
+        jx::CARRY $unit R metal6 [expr {-$xbi}] [expr {$ycap($u)-$ht}] [expr {-$xcol}] [expr {$ycap($u)+$ht}]
+        jx::CARRY $unit R metal6 $xcol [expr {$ycap($u)-$ht}] $xbi [expr {$ycap($u)+$ht}]
         lappend nets [list xbank_xu${u}_d metal2 -8.0 [expr {$top+0.5}]]
         lappend nets [list xbank_xu${u}_e metal2 8.0 [expr {$bot-0.5}]]
         lappend nets [list xbank_xu${u}_gg metal3 $xg [dict get $m gy]]
     }
     set htv [expr {$cc/2.0 - 0.2}]
-    jx::R metal6 [expr {-$xbi}] [expr {$ycap(gp)-$htv}] [expr {-$xcol}] [expr {$ycap(gp)+$htv}]
-    jx::R metal6 $xcol [expr {$ycap(gp)-$htv}] $xbi [expr {$ycap(gp)+$htv}]
-    # buses (TopMetal1)
+    jx::CARRY [list tank var $sv +x] R metal6 [expr {-$xbi}] [expr {$ycap(gp)-$htv}] [expr {-$xcol}] [expr {$ycap(gp)+$htv}]
+    jx::CARRY [list tank var $sv +x] R metal6 $xcol [expr {$ycap(gp)-$htv}] $xbi [expr {$ycap(gp)+$htv}]
+    # buses (TopMetal1), in pieces from tap to tap
     set ybb [expr {$ycap(gp) - $htv}]
-    jx::R metal6 [expr {-$xbo}] $ybb [expr {-$xbi}] $ytop
-    jx::R metal6 $xbi $ybb $xbo $ytop
+    set below 0.0
+    foreach y0 [list $ybb $ycap(gp) $ycap(a) $ycap(b) $ycap(c)] \
+            y1 [list $ycap(gp) $ycap(a) $ycap(b) $ycap(c) $ytop] \
+            tap {{} var unit_a unit_b unit_c} {
+        if {$tap ne {}} {
+            set below [expr {$below + $share($tap)}]
+        }
+        jx::CARRY [list tank bus $below -y] R metal6 [expr {-$xbo}] $y0 [expr {-$xbi}] $y1
+        jx::CARRY [list tank bus $below +y] R metal6 $xbi $y0 $xbo $y1
+    }
 
     # ============================================================ lines
     # each cap's bottom plate down to its device: Metal3 to Metal5, 1.4 um,
@@ -1140,12 +1412,14 @@ proc draw_junex_bank {hpair} {
     foreach u {gp a b c} {
         set cw [expr {$u eq "gp" ? $cc : $cu($u)}]
         set xin [expr {$xcol - $cw/2.0 - 0.6}]    ;# the plate's inner edge
+        set branch [expr {$u eq "gp" ? "var" : "unit_$u"}]
         foreach s {-1 1} {
             set x0 [expr {$s*$xln($u)}]
             set yt [expr {$ycap($u) + 1.0}]
-            jx::CUTS 3 5 [expr {$x0 - $wln/2.0 + 0.06}] [expr {$foot($u,$s) + 0.06}] \
+            jx::CARRY [list tank $branch $share($branch) [expr {$s < 0 ? "-y" : "+y"}]] \
+                CUTS 3 5 [expr {$x0 - $wln/2.0 + 0.06}] [expr {$foot($u,$s) + 0.06}] \
                          [expr {$x0 + $wln/2.0 - 0.06}] [expr {$yt - 0.06}]
-            jx::R metal5 $x0 [expr {$yt - 2.0}] [expr {$s*($xin + 0.3)}] $yt
+            jx::CARRY [list tank $branch $share($branch) +x] R metal5 $x0 [expr {$yt - 2.0}] [expr {$s*($xin + 0.3)}] $yt
             # bias drop
             set n $node($u,$s)
             lassign $land($n) lx ly
@@ -1294,10 +1568,11 @@ proc draw_junex_core {gds} {
     # TopMetal2 over the tp/tn buses, joined all along: a third of the
     # TopMetal1 bus's resistance
     foreach sx {-1 1} {
-        jx::STACK 6 7 [expr {$sx * $xbi}] [expr {$ybv + $ybus}] [expr {$sx * $xbo}] $ytop
+        jx::OVERLAY 6 7 [expr {$sx * $xbi}] [expr {$ybv + $ybus}] [expr {$sx * $xbo}] $ytop
     }
 
-    # ports: tp ap an tn on the top edge, the rest on metal of this cell
+    # ports: tp ap an tn on the top edge (ap and an on the feed's straps),
+    # the rest on metal of this cell
     jx::LBL tp metal6 -$xbo [expr {$ytop - 1.0}] -$xbi $ytop 1
     jx::LBL tn metal6 $xbi [expr {$ytop - 1.0}] $xbo $ytop 1
     foreach {net x0 x1} {ap -9.5 -5.5 an 5.5 9.5} {
@@ -1325,6 +1600,7 @@ proc draw_junex_core {gds} {
     puts "junex_core bbox (um): [box values]"
     file mkdir [file dirname $gds]
     gds write $gds
+    jx::WRITE_LINES [file rootname $gds].lines
 }
 
 # ---------------------------------------------------------------------------
