@@ -22,14 +22,16 @@ $(BIN)/activate: requirements.txt
 
 setup: $(BIN)/activate
 
-# the drawn core: npn cells from the kit's PCell, then Magic
+# the drawn core: npn cells from the kit's PCell, then Magic, then the R and
+# L of its tank wiring from the table of lines that Magic wrote
 gds:
 	mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/junex_core.gds $(LAYOUT)/junex_core.spice
+	rm -f $(LAYOUT)/junex_core.gds $(LAYOUT)/junex_core.spice $(LAYOUT)/junex_core.lines $(LAYOUT)/wires_drawn.sp
 	$(PYTHON_EXE) layout/npn_cells.py $(LAYOUT)/npn 4 8
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/junex_core.tcl > $(LAYOUT)/magic.log 2>&1
-	@if grep -q "^Error\|error:\|invalid command\|can't read" $(LAYOUT)/magic.log || [ ! -s $(LAYOUT)/junex_core.gds ]; then \
+	@if grep -q "^Error\|error:\|invalid command\|can't read" $(LAYOUT)/magic.log || [ ! -s $(LAYOUT)/junex_core.gds ] || [ ! -s $(LAYOUT)/junex_core.lines ]; then \
 		cat $(LAYOUT)/magic.log; echo "error: Magic did not draw junex_core" >&2; exit 1; fi
+	$(PYTHON) -m junex.wiring $(LAYOUT)/junex_core.lines $(LAYOUT)/wires_drawn.sp
 
 # the simulated netlist: signoff's extraction with the MOS fingers merged
 layout: setup gds

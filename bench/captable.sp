@@ -3,8 +3,8 @@
 * Each half is driven on its own with a 1 V differential port at 54 GHz;
 * C a side = Im(Y a side)/w. The core's active half (pair and tail) is
 * driven at ap/an with its tp/tn held at vdd, its tank half (bank and
-* varactor) at tp/tn with ap/an held at vdd, each through the wiring
-* estimate of wires_drawn.sp. Top band: band 0, vtune 1.2 V; bottom band:
+* varactor) at tp/tn with ap/an held at vdd, each through the counted
+* wiring of wires_drawn.sp. Top band: band 0, vtune 1.2 V; bottom band:
 * band 3, vtune 0. The routes' capacitors are fixed and are read from
 * wires_route.sp. Then the tank half in every band at both tuning ends,
 * with its conductance: a bank unit's step is the difference of two bands.
@@ -12,7 +12,7 @@
 
 .include ../ip/junex_core.sp
 .include ../ip/wires_route.sp
-.include ../ip/wires_drawn.sp
+.include ../build/layout/wires_drawn.sp
 
 .param bit=0 vtn=1.2 b0bit=0 b1bit=0
 

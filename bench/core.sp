@@ -14,7 +14,7 @@
 .include ../ip/junex_core.sp
 .include ../ip/junex_coil.sp
 .include ../ip/wires_route.sp
-.include ../ip/wires_drawn.sp
+.include ../build/layout/wires_drawn.sp
 
 .param bit0=0 bit1=0 vtn=0 mc=0 mt=0 iref=100u
 

@@ -9,7 +9,7 @@
 .include ../ip/junex_core.sp
 .include ../ip/junex_coil.sp
 .include ../ip/wires_route.sp
-.include ../ip/wires_drawn.sp
+.include ../build/layout/wires_drawn.sp
 
 * supplies
 vdd   vdd   0  {vdd}
