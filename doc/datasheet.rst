@@ -477,8 +477,8 @@ routes are not drawn.
 10. What is open
 ----------------
 
-Every row of the specification is met. The following are open;
-signoff/pending lists each with its reason.
+With the estimated tank wiring every row of the specification was met. The
+following are open; signoff/pending lists each with its reason.
 
 - The step bias of the transients: the settled frequency moves by about
   0.2 % for each halving of the step under both gear and trapezoidal
@@ -490,8 +490,10 @@ signoff/pending lists each with its reason.
   moves by about three times iref's change.
 - The margins of the new floor plan are thin: the ratio 2.06 at slow_hot
   against a plan of 2.2, and the second mode 0.67 mS damped at fast_cold.
-- The tank wiring estimate: a recount from the finished layout gives
-  10.7 pH a side where the runs take 10 pH; with it the ratio, the second
-  mode and the highest frequency at slow_hot cannot all be held.
+- The tank wiring counted from the drawn lines: 29.05 pH and 1.454 ohm a
+  side where the runs took 10 pH and 0.4 ohm, and 7.32 pH and 0.983 ohm for
+  the collector feed. With the count the worst ratio at slow_hot is 1.30
+  (ymargin) and 1.24 (core) and the small-signal resonance falls to 40.4 to
+  48.0 GHz; the design is not yet changed for it.
 - Not measured by any bench: the supply current in power-down and the
   settling time after a band change.

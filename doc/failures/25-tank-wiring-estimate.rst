@@ -22,3 +22,6 @@ the highest frequency at slow_hot trade with no margin left.
 difference stands on the pending list. The next step is more ratio that
 costs no capacitance: shorter lines (the switches beside their caps), a
 tail that follows iref at fast_cold, and less of the varactor gate's wiring.
+
+The count of the drawn lines now replaces the estimate (the note on the
+count).

@@ -78,7 +78,8 @@ The table below gives each row of the specification as the last runs of
 measured it. Every figure is from the extracted core (signoff's Magic
 extraction, capacitance only, with the MOS fingers and rppd segments merged)
 with the followers as schematic, the estimated R and L of the core's drawn
-tank wiring (ip/wires_drawn.sp) and of the routes (ip/wires_route.sp). The
+tank wiring (10 pH and 0.4 ohm a side, before the count of section 4) and of
+the routes (ip/wires_route.sp). The
 phase noise is the model's (an estimate: ngspice has no periodic noise
 analysis), and the model's agreement compares the model with the extracted
 transients. signoff words these rows 'on the schematic' because the
@@ -152,9 +153,12 @@ On a fresh machine these two commands do all set-up and work:
     make test    # the layout, pytest, then signoff run on junex_core and junex, then the pending list
 
 `.ci/run` runs `make test`. `make layout` draws the core
-(build/layout/junex_core.gds), extracts it with signoff and merges the
-parallel MOS fingers and series rppd segments into build/layout/
-junex_core.spice, the netlist that both configurations simulate. While
+(build/layout/junex_core.gds) with a table of the lines that carry the tank
+current (build/layout/junex_core.lines), from which junex/wiring.py counts
+the R and L of the core's tank wiring into build/layout/wires_drawn.sp; it
+then extracts the core with signoff and merges the parallel MOS fingers and
+series rppd segments into build/layout/junex_core.spice, the netlist that
+both configurations simulate. While
 designing, one bench at one corner runs with `signoff sim signoff/junex.toml
 BENCH --corner tt --samples 0`. Records made outside CI: `make crossings`,
 `make mismatch` (slow_hot), `make switch`, `make captable`, `make halfstep`.
@@ -166,17 +170,21 @@ junex/raw.py is a short reader of the project's own and spicelib is not used.
 ## 4. Open items
 
 signoff/pending holds every row that is not met or not built, and every part
-not built yet, each with its reason; CI prints it. Every row of the
-specification is met; open are the step bias of the transients, whose cause
+not built yet, each with its reason; CI prints it. With the estimated tank
+wiring every row of the specification was met; open are the step bias of the transients, whose cause
 is not found, and cases run outside CI: the reference's 10 % tolerance (the
 ratio falls to 1.88 at slow_hot and 1.70 at fast_cold with iref low, and the
 second mode grows at fast_cold with iref high, since the corner steal takes
 a current that does not follow iref), and three slow_hot mismatch samples
 of osc that do not settle within the record. The ratio at slow_hot (2.06)
-stays under the plan's margin of 2.2. A recount of the tank wiring from the
-finished layout gives 10.7 pH a side where the runs take 10 pH; with it the
-core bench's ratio, the second mode at fast_cold and the highest frequency
-at slow_hot cannot all be held (design failure note on the estimate).
+stays under the plan's margin of 2.2. The R and L of the tank wiring are
+now counted from the drawn lines in every layout build: 29.05 pH and
+1.454 ohm a side where the figures above took 10 pH and 0.4 ohm, and
+7.32 pH and 0.983 ohm for the collector feed against 6 pH and 0.37 ohm.
+With the count the worst ratio at slow_hot is 1.30 (ymargin) and 1.24
+(core), and the small-signal resonance falls to 40.4 to 48.0 GHz (ymargin,
+slow_hot, extracted); the design is not yet changed for it (design failure
+note on the count).
 
 ## 5. Documents
 
