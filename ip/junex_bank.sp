@@ -16,10 +16,10 @@ xr1b g1   vss  vss  rppd  w=0.5u  l=90u
 
 * channel bias, inverted bit
 xi0  s0   g0   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the channel bias to about 30 mV against 35 k
-xu0  vddd s0   vss  rppd  w=0.5u  l=67u  $ 35 k over 25 k: 0.42 vddd when off
+xu0  vddd s0   vss  rppd  w=0.5u  l=67.5u $ 35 k over 25 k: 0.42 vddd when off
 xd0  s0   vss  vss  rppd  w=0.5u  l=48u
 xi1  s1   g1   vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu1  vddd s1   vss  rppd  w=0.5u  l=67u
+xu1  vddd s1   vss  rppd  w=0.5u  l=67.5u
 xd1  s1   vss  vss  rppd  w=0.5u  l=48u
 
 * units

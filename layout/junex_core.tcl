@@ -375,6 +375,33 @@ proc jx::CHAIN {name w ls xs ybot first} {
     return [list $xx(1) $y1 $xx($n) $yn]
 }
 
+# rppd segments in series laid across, one row each at ys, all l long:
+# inner pads at xin, outer pads dir * (l + 0.48) beyond; joints alternate
+# outer and inner on Metal2, so an even count ends at xin again. Returns
+# {x_first y_first x_last y_last}.
+proc jx::HCHAIN {name w l xin ys dir} {
+    variable extb
+    set c [DEV rppd w $w l $l bar 0 guard 0]
+    set xout [expr {$xin + $dir * ($l + 0.48)}]
+    set xc [expr {($xin + $xout) / 2.0}]
+    set n [llength $ys]
+    for {set i 0} {$i < $n} {incr i} {
+        PLACE $c ${name}_[expr {$i + 1}] $xc [lindex $ys $i] 90
+    }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set xe [expr {$i % 2 == 0 ? $xout : $xin}]
+        set y0 [lindex $ys $i]
+        set y1 [lindex $ys [expr {$i + 1}]]
+        R metal2 [expr {$xe - 0.185}] [expr {min($y0, $y1) - 0.18}] [expr {$xe + 0.185}] [expr {max($y0, $y1) + 0.18}]
+    }
+    set ylo [tcl::mathfunc::min {*}$ys]
+    set yhi [tcl::mathfunc::max {*}$ys]
+    lappend extb [list [expr {min($xin, $xout) - 0.37}] [expr {$ylo - $w / 2.0 - 0.18}] \
+                       [expr {max($xin, $xout) + 0.37}] [expr {$yhi + $w / 2.0 + 0.18}]]
+    set xlast [expr {$n % 2 == 0 ? $xin : $xout}]
+    return [list $xin [lindex $ys 0] $xlast [lindex $ys end]]
+}
+
 # EXTBlock (GDS 111/0) over every rppd recorded by RSEG and CHAIN in the
 # current cell, as the cell's MASKHINTS; Magic does not write it itself
 proc jx::EXTBLOCK {} {
@@ -394,7 +421,9 @@ proc jx::EXTBLOCK {} {
 # origin at its centre. Drain fingers (even) go up on Metal2 over the gate
 # bar to a bar above, source fingers (odd) down to a bar below. The gate: a
 # via1 on the top gate bar above the first source, Metal2 up past the ring,
-# via2, and a Metal3 line at top + 0.95 to xg. dc is the PCell's contact
+# via2, and a Metal3 line at top + 0.95 to xg; with gate "right", above the
+# last source, and the Metal3 line down to the centre and out at yc to xg.
+# dc is the PCell's contact
 # coverage (%); dy moves each via1 from the finger's centre, drains up and
 # sources down, so that their Metal2 never runs side by side: 23 fingers of
 # 1.96 um couple 7.8 fF drain to source at dc 100 and dy 0, 2.5 fF at dc 30
@@ -402,7 +431,7 @@ proc jx::EXTBLOCK {} {
 # fingers as a tank current that runs from drain to source, each finger
 # taking its part: an end finger one half-channel, the others two. Returns a
 # dict of the bars.
-proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0} {key {}}} {
+proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0} {key {}} {gate up}} {
     set pars [list w $w l $l nf $nf guard 1 conn_gates 1]
     if {$dc != 100} {
         lappend pars diffcov $dc
@@ -446,7 +475,7 @@ proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0} {key {}}} {
     set sx1 [expr {max([lindex $sxs end] + 0.1, $xm + 0.85)}]
     R metal2 $sx0 [expr {$bot - 0.65}] $sx1 [expr {$bot - 0.25}]
     # gate
-    set xs [lindex $sxs 0]
+    set xs [lindex $sxs [expr {$gate eq "right" ? "end" : 0}]]
     set gb [expr {$yc + $w / 2.0 + 0.22}]
     R metal1 [expr {$xs - 0.15}] [expr {$gb - 0.105}] [expr {$xs + 0.15}] [expr {$gb + 0.105}]
     CUT 1 $xs $gb
@@ -457,9 +486,20 @@ proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0} {key {}}} {
     set gbb [expr {$yc - $w / 2.0 - 0.22}]
     R metal1 [expr {$xm - $gx}] [expr {$gbb - 0.105}] [expr {$xm + $gx}] [expr {$gbb + 0.105}]
     CUT 2 $xs [expr {$top - 0.11}]
-    set gy [expr {$top + 0.95}]
-    R metal3 [expr {$xs - 0.1}] [expr {$top - 0.26}] [expr {$xs + 0.1}] [expr {$gy + 0.15}]
-    R metal3 [expr {$xg - 0.15}] [expr {$gy - 0.15}] [expr {$xs + 0.1}] [expr {$gy + 0.15}]
+    if {$gate eq "up"} {
+        set gy [expr {$top + 0.95}]
+        R metal3 [expr {$xs - 0.1}] [expr {$top - 0.26}] [expr {$xs + 0.1}] [expr {$gy + 0.15}]
+    } else {
+        # down over the fingers and out sideways at the centre, between
+        # the drain and source bars
+        set gy $yc
+        R metal3 [expr {$xs - 0.1}] [expr {$gy - 0.15}] [expr {$xs + 0.1}] [expr {$top + 0.04}]
+    }
+    if {$xg < $xs} {
+        R metal3 [expr {$xg - 0.15}] [expr {$gy - 0.15}] [expr {$xs + 0.1}] [expr {$gy + 0.15}]
+    } else {
+        R metal3 [expr {$xs - 0.1}] [expr {$gy - 0.15}] [expr {$xg + 0.15}] [expr {$gy + 0.15}]
+    }
     return [dict create top $top bot $bot gy $gy dx0 $dx0 dx1 $dx1 sx0 $sx0 sx1 $sx1 \
                 dbar [list [expr {$top + 0.25}] [expr {$top + 0.55}]] \
                 sbar [list [expr {$bot - 0.65}] [expr {$bot - 0.25}]] \
@@ -528,6 +568,8 @@ proc draw_junex_pair_tail {} {
     set l_rr    9.5      ;# xrr rppd w 0.5
     set l_rb    7.7      ;# xrb1, xrb2 rppd w 0.5
     set cc_wl   12.0     ;# xcc1, xcc2 cap_cmim w = l
+    set w_rf    4.4      ;# xrf1, xrf2 rsil (collector damping), laid across
+    set l_rf    0.64
     set w_rc    1.0      ;# xrc1, xrc2 rsil
     set l_rc    1.4
     set cvb_wl  18.0     ;# xcvb cap_cmim w = l
@@ -580,23 +622,69 @@ proc draw_junex_pair_tail {} {
         # the feed: into ap's collector, out of an's, all of the current
         set feed [list active feed 1.0 [expr {$s < 0 ? "-y" : "+y"}]]
         set turn [list active feed 1.0 [expr {$s < 0 ? "down" : "up"}]]
-        # collector: Metal1 up from the C strip, full stack to TopMetal1
-        jx::CARRY $feed R metal1 [expr {$x - $hc}] $cy0 [expr {$x + $hc}] 3.9
-        jx::CARRY $turn STACK 1 6 [expr {$x - $hc}] 3.9 [expr {$x + $hc}] 5.7
+        # collector: Metal1 up from the C strip, full stack to TopMetal1,
+        # its inner edge 0.6 from the base lines
+        set xs0 [expr {$s < 0 ? $x - $hc : max($x - $hc, 3.2)}]
+        set xs1 [expr {$s < 0 ? min($x + $hc, -3.2) : $x + $hc}]
+        jx::CARRY $feed R metal1 [expr {$x - $hc}] $cy0 [expr {$x + $hc}] 2.0
+        jx::CARRY $turn STACK 1 6 $xs0 2.0 $xs1 5.7
         # TopMetal1 filled between the stack and the cap's top plate (TM1.b
         # notch), then a strap 4 um wide through the cap's top plate to the
-        # top edge, its foot drawn inside the fill
+        # top edge, its foot drawn inside the fill.
         set xs  [expr {$s * $xc}]
         set htm [expr {$cc_wl / 2.0 - 0.2}]
         set yf  [expr {$yc - $htm + 0.5}]
         jx::CARRY $feed R metal6 [expr {max($x - $hc, $xs - $htm)}] 3.9 [expr {min($x + $hc, $xs + $htm)}] $yf
-        jx::R metal6 [expr {$xs - 2.0}] 3.9 [expr {$xs + 2.0}] $yf
-        jx::CARRY $feed R metal6 [expr {$xs - 2.0}] $yf [expr {$xs + 2.0}] $ytop
-        jx::LBL $net metal6 [expr {$xs - 2.0}] [expr {$ytop - 0.5}] [expr {$xs + 2.0}] $ytop 1
+        jx::R metal6 [expr {$xs - 2.0}] 3.9 [expr {$xs + 2.0}] [expr {$yc + $htm}]
+        # the feed's current runs down the cap's top plate (the kit's), the
+        # strap lying inside it, then a narrower strap up to the damping
+        # stack, 1.64 um clear of the feed's stack beside it
+        jx::CARRY $feed KIT metal6 [expr {$xs - $htm}] $yf [expr {$xs + $htm}] [expr {$yc + $htm}]
+        jx::CARRY $feed R metal6 [expr {$xs - $s * 1.0}] [expr {$yc + $htm}] [expr {$xs + $s * 2.0}] 21.0
         # tail: Metal3 from the E strap down to the tail bar
         jx::R via2 [expr {$x - 1.44}] -0.725 [expr {$x + 1.44}] 0.71
         jx::R metal3 [expr {$x - 1.5}] -6.9 [expr {$x + 1.5}] 0.77
     }
+    # Collector damping, a designed element: the feed reaches each collector
+    # and its coupling cap (cq) through xrf1/xrf2 and two stacks over the
+    # caps, about 3.9 ohm a side with the stacks' cuts. It damps the pair's
+    # series resonance with its feed (120 to 160 GHz), whose current is many
+    # times the fundamental's there. The rsil lies across, between a stack
+    # up from the cq strap to TopMetal1 and a stack down from the feed's
+    # TopMetal2 (ap, an), 1.64 um apart on TopMetal1.
+    set rfc [jx::DEV rsil w $w_rf l $l_rf bar 0 guard 0]
+    set hf  [expr {$l_rf / 2.0 + 0.2}]          ;# head pad centres from the body's
+    set yq0 19.7                                 ;# cq stacks: 0.3 over the caps' Metal5
+    set yq1 22.2
+    set ya0 20.3                                 ;# ap stacks: 1.64 from the caps' TopMetal1,
+    set ya1 24.16                                ;# 2 x 2 TopVia2 cuts
+    set yr  [expr {($yq0 + $yq1) / 2.0}]
+    foreach s {-1 1} {
+        set xs  [expr {$s * $xc}]
+        set xq0 [expr {$s * ($xc - 1.0)}]              ;# cq stack from here out to the strap's edge
+        set xa0 [expr {$s * 1.0}]
+        set xa1 [expr {$s * ($xc - 1.0 - 1.64)}]
+        set xr  [expr {($xq0 + $xa1) / 2.0}]
+        set up   [expr {$s < 0 ? "up" : "down"}]
+        set down [expr {$s < 0 ? "down" : "up"}]
+        jx::CARRY [list active feed 1.0 $up] STACK 2 6 $xq0 $yq0 [expr {$xs + $s * 2.0}] $yq1
+        jx::PLACE $rfc xrf[expr {$s < 0 ? 1 : 2}] $xr $yr 90
+        foreach sx {-1 1} {
+            set xh [expr {$xr + $sx * $hf}]
+            jx::R metal2 [expr {$xh - 0.145}] [expr {$yr - $w_rf / 2.0 + 0.07}] [expr {$xh + 0.145}] [expr {$yr + $w_rf / 2.0 - 0.07}]
+        }
+        # heads to the stacks on Metal2
+        set xo [expr {$xr + $s * $hf}]
+        set xi [expr {$xr - $s * $hf}]
+        jx::R metal2 $xo $yq0 $xq0 $yq1
+        jx::R metal2 $xi $ya0 $xa1 [expr {$yr + $w_rf / 2.0 - 0.07}]
+        jx::CARRY [list active feed 1.0 $down] STACK 2 7 $xa0 $ya0 $xa1 $ya1
+    }
+    jx::LBL ap metal7 -3.0 [expr {$ya1 - 0.5}] -1.0 $ya1 1
+    jx::LBL an metal7 1.0 [expr {$ya1 - 0.5}] 3.0 $ya1 1
+    jx::LBL xpair_cq1 metal2 [expr {-$xc}] $yr [expr {-$xc}] $yr
+    jx::LBL xpair_cq2 metal2 $xc $yr $xc $yr
+
     # xrc1, xrc2 (rsil) under the caps' inner bottom corners: the top head
     # stacked up to the bottom plate, the bottom head down to the base wire
     set xi0 [expr {$xc - $hcap}]
@@ -938,57 +1026,7 @@ proc draw_junex_pair_tail {} {
     jx::R metal2 $xrr $h0 [expr {$xrr + 0.3}] $k1
     jx::LBL iref metal2 [expr {$xe1 - 0.5}] $k0 $xe1 $k1 1
 
-    # ===================== xcvb over the array =====================
-    set vcell [jx::DEV cap_cmim w $cvb_wl l $cvb_wl]
-    set hv  [expr {$cvb_wl / 2.0 + 0.6}]
-    set xcv [expr {$xl + $hv}]
-    set ycv [expr {$yvs0 + $hv}]
-    jx::PLACE $vcell xcvb $xcv $ycv
-    # bottom plate (vss) to the vss bus
-    jx::STACK 4 5 [expr {$xcv - $hv + 0.3}] $yvs0 [expr {$xcv + $hv - 0.3}] [expr {$yvs0 + 0.6}]
-    # the rail to the vss bus: Metal3 down the left of xrt, via3 at the bus
-    jx::R metal3 [expr {$xl + 2.5}] [expr {$yvs0 + 0.1}] [expr {$xl + 3.3}] $yr1
-    jx::R via3 [expr {$xl + 2.6}] [expr {$yvs0 + 0.2}] [expr {$xl + 3.2}] [expr {$yvs1 - 0.1}]
-    # top plate (vbb): TopMetal1 up past the Metal5 plate, stack to the vbb Metal4
-    set yvt [expr {$ycv + $hv}]
-    set ytp [expr {$ycv + $cvb_wl / 2.0 - 0.2}]
-    set xv0 [expr {$xcv - $cvb_wl / 2.0 + 0.2}]
-    jx::R metal6 $xv0 [expr {$ytp - 0.6}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
-    jx::STACK 4 6 $xv0 [expr {$yvt + 0.3}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
-    # vbb Metal4 on the left edge: RB pads, xcvb, xrv1's top, xrv2's first top
-    lassign [dict get $ends xrv1] - - x1 y1
-    lassign [dict get $ends xrv2] x2 y2
-    jx::STACK 2 4 [expr {$x1 - 0.43}] [expr {$y1 - 0.25}] [expr {$x1 + 0.43}] [expr {$y1 + 0.25}]
-    jx::R metal2 $xl [expr {$y2 - 0.185}] [expr {$x2 + 0.43}] [expr {$y2 + 0.185}]
-    jx::STACK 2 4 $xl [expr {$y2 - 0.25}] [expr {$xl + 0.8}] [expr {$y2 + 0.25}]
-    jx::R metal4 $xl [expr {$y1 - 0.25}] [expr {$xl + 0.8}] -4.0
-    jx::R metal4 $xl [expr {$yvt + 0.3}] $xv0 [expr {$yvt + 2.1}]
-
-    # vbb pad up to its TopMetal2 line
-    jx::R metal4 $xl -4.4 -8.4 -4.0
-    jx::STACK 4 7 -10.6 -6.9 -8.4 -4.0
-    jx::LBL vbb metal4 -10.6 -4.4 -8.4 -4.0
-
-    jx::EXTBLOCK
-    select clear
-}
-
-# ===========================================================================
-# junex_bank: bank and varactors
-# ===========================================================================
-# Axis x = 0 is the tank axis: tp side at x < 0, tn side at x > 0; the
-# bottom edge is y = 0.
-#
-#   top    tank caps in a column a side, from the top edge down: units c,
-#          b, a and the varactor coupling cap, beside the pair; the tp/tn
-#          TopMetal1 buses outside them, ports at the top corners
-#   middle varactor row and switch rows a, b, c on the axis, under the pair
-#   bottom rppd band (jx::CHAIN columns, tops aligned) under the xcvg and
-#          xcvt MIMs, five Metal3 bias tracks (s0 s1 g0|g1 vg vss) across
-#          its top; b0 b1 vdd vddd vtune vss on the bottom edge
-# No TopMetal2 or TopVia2: the core runs its tail and vbb lines over the cell.
-
-# x of every rppd segment and inverter of a band group (segs: kind -> segment
+    # x of every rppd segment and inverter of a band group (segs: kind -> segment
 # lengths), left to right from
 # x0: pitch p between segments whose bodies span the same y (pSD, SalBlock
 # and EXTBlock merge), pq where they do not (Sal.d: SalBlock 0.2 from the
@@ -1025,31 +1063,72 @@ proc bank_cols {cols segs x0 p pq} {
     return [list $out $x]
 }
 
-# ---------------------------------------------------------------------------
-proc draw_junex_bank {hpair} {
+# ===================== xcvb over the array =====================
+    set vcell [jx::DEV cap_cmim w $cvb_wl l $cvb_wl]
+    set hv  [expr {$cvb_wl / 2.0 + 0.6}]
+    set xcv [expr {$xl + $hv}]
+    set ycv [expr {$yvs0 + $hv}]
+    jx::PLACE $vcell xcvb $xcv $ycv
+    # bottom plate (vss) to the vss bus
+    jx::STACK 4 5 [expr {$xcv - $hv + 0.3}] $yvs0 [expr {$xcv + $hv - 0.3}] [expr {$yvs0 + 0.6}]
+    # the rail to the vss bus: Metal3 down the left of xrt, via3 at the bus
+    jx::R metal3 [expr {$xl + 2.5}] [expr {$yvs0 + 0.1}] [expr {$xl + 3.3}] $yr1
+    jx::R via3 [expr {$xl + 2.6}] [expr {$yvs0 + 0.2}] [expr {$xl + 3.2}] [expr {$yvs1 - 0.1}]
+    # top plate (vbb): TopMetal1 up past the Metal5 plate, stack to the vbb Metal4
+    set yvt [expr {$ycv + $hv}]
+    set ytp [expr {$ycv + $cvb_wl / 2.0 - 0.2}]
+    set xv0 [expr {$xcv - $cvb_wl / 2.0 + 0.2}]
+    jx::R metal6 $xv0 [expr {$ytp - 0.6}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
+    jx::STACK 4 6 $xv0 [expr {$yvt + 0.3}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
+    # vbb Metal4 on the left edge: RB pads, xcvb, xrv1's top, xrv2's first top
+    lassign [dict get $ends xrv1] - - x1 y1
+    lassign [dict get $ends xrv2] x2 y2
+    jx::STACK 2 4 [expr {$x1 - 0.43}] [expr {$y1 - 0.25}] [expr {$x1 + 0.43}] [expr {$y1 + 0.25}]
+    jx::R metal2 $xl [expr {$y2 - 0.185}] [expr {$x2 + 0.43}] [expr {$y2 + 0.185}]
+    jx::STACK 2 4 $xl [expr {$y2 - 0.25}] [expr {$xl + 0.8}] [expr {$y2 + 0.25}]
+    jx::R metal4 $xl [expr {$y1 - 0.25}] [expr {$xl + 0.8}] -4.0
+    jx::R metal4 $xl [expr {$yvt + 0.3}] $xv0 [expr {$yvt + 2.1}]
+
+    # vbb pad up to its TopMetal2 line
+    jx::R metal4 $xl -4.4 -8.4 -4.0
+    jx::STACK 4 7 -10.6 -6.9 -8.4 -4.0
+    jx::LBL vbb metal4 -10.6 -4.4 -8.4 -4.0
+
+    jx::EXTBLOCK
+    select clear
+}
+
+# junex_bank: bank and varactors
+# ===========================================================================
+# Drawn in the pair's frame: x = 0 is the tank axis (tp side at x < 0),
+# y = 0 the pair's origin, so that junex_core places both cells at the
+# same point.
+#
+#   ladder   above the pair, at the edge that faces the coil: the tp and
+#            tn rails (TopMetal1 under TopMetal2) run down from the edge,
+#            and between them the rungs, from the top the varactors and
+#            units a, b, c, each rung's two caps standing over its own
+#            switch or varactor; the pair's feed passes up the middle on
+#            TopMetal2 (junex_core)
+#   blocks   each rung's bias resistors in rows beside it: the varactor
+#            gate's on the left, the units' d, gg and e ones and the
+#            other gate's on the right, their far ends on vertical tracks
+#            between the rails and the rows; xcvt and xcvg on the left
+#   band     beside the pair, right: the bit dividers and channel-bias
+#            inverters; left: the vg divider
+# vg and vss cross from the left band to the right side under the pair,
+# in the channel that junex_core leaves between the pair and the tail.
+
+proc draw_junex_bank {} {
     # ------------------------------------------------------------ sizes
-    # The tank's current in the bottom band (band 3, vtune 0), where the
-    # start-up margin is least, divides among the branches as their
-    # capacitance: a bank unit's cap, or the varactor's coupling cap in
-    # series with the varactor. The four add to one; a bus carries the
-    # branches below its tap.
-    set share(unit_a) 0.228
-    set share(unit_b) 0.228
-    set share(unit_c) 0.228
-    set share(var)    0.316
-    # a bar fed evenly along its length (switch fingers, gate contacts, the
-    # varactors' strips) carries 1/sqrt(3) of its end current, rms
-    set spread [expr {sqrt(1.0 / 3.0)}]
-    set cu(a)  5.0     ;# unit a cap (b0), junex_bank xua
-    set cu(b)  5.0     ;# unit b cap (b1)
-    set cu(c)  5.0     ;# unit c cap (b1)
+    set cu     5.0     ;# unit caps, every unit (junex_bank cu)
     set sw_w   3.92    ;# switch finger: 90.16u / 23, on the 10 nm grid
     set sw_nf  23      ;# odd: d and e fingers alike
     set sw_l   0.13
     set sw_dc  30      ;# S/D contacts over 30 % of the finger: Metal1 d to e 1.9 fF, not 6
     set sw_dy  0.13    ;# via1 at the strip ends (half length 0.275 - 0.145)
-    set va_w   1.0     ;# varactor finger: w=10u ng=10
-    set va_nf  14
+    set va_w   2.0     ;# varactor finger: w=14u ng=7
+    set va_nf  7
     set va_l   0.5
     set cc     9.7     ;# varactor coupling cap
     set cvg    6.0     ;# vg decoupling cap
@@ -1057,500 +1136,490 @@ proc draw_junex_bank {hpair} {
     set in_w   1.0     ;# channel-bias inverters xi0 xi1
     set in_l   0.13
     set rw     0.5     ;# every rppd
-    # rppd segments in series (um); their sum is the schematic's l
-    array set bank_seg {
-        unit {20 20}
-        rb   {22.5 22.5 22.5 22.5}
-        ra   {4.7}
-        u    {22.35 22.35 22.3}
-        d    {24 24}
-        rv1  {20 20 20}
-        rv2  {20 20}
-    }
-    # unit: xrg xrd xre of each unit, xrgp xrgn 40u; rb: xr0b xr1b 90u;
-    # ra: xr0a xr1a 10u; u: xu0 xu1 67u; d: xd0 xd1 48u; rv1 60u; rv2 40u
+    # The tank's current in the bottom band (band 3, vtune 0), where the
+    # start-up margin is least, divides among the branches as their
+    # capacitance: a bank unit's cap, or the varactor's coupling cap in
+    # series with the varactor. The four add to one; a rail carries the
+    # branches below its tap.
+    set share(unit_a) 0.228
+    set share(unit_b) 0.228
+    set share(unit_c) 0.228
+    set share(var)    0.316
+    # a bar fed evenly along its length (the switch bars, the varactors'
+    # strap) carries 1/sqrt(3) of its end current, rms
+    set spread [expr {sqrt(1.0 / 3.0)}]
 
-    # ------------------------------------------------------------ floor plan
-    # The switches and varactors sit in rows over the band; their caps sit
-    # in a column a side at the top, beside the pair, which junex_core puts
-    # between the columns. Each cap's bottom plate reaches its device down a
-    # line between pair and column (Metal3 to Metal5, 1.4 um), so that the
-    # tp/tn buses stay short and the pair stays at the edge that faces the coil.
-    set p      0.8       ;# rppd pitch: pSD, SalBlock and EXTBlock merge (jx::CHAIN's)
-    set pq     0.98      ;# rppd pitch where the bodies differ in extent (the PCell's own)
-    set Yt     25.5      ;# top of every rppd body
-    set yv     [expr {$Yt + 6.2}]       ;# varactor row
-    set sw_by  [expr {$sw_w/2.0 + 0.77}]   ;# switch ring's half height
-    set ya     [expr {$yv + 3.1 + $sw_by}]   ;# switch rows 0.7 apart
-    set yb     [expr {$ya + 2*$sw_by + 2.8}]
-    set yc     [expr {$yb + 2*$sw_by + 2.8}]
-    set yrow   [expr {$yc + $sw_by + 1.1}]   ;# top of the rows
-    set ytop   [expr {$yrow + 1.0 + $hpair}]   ;# the edge that faces the coil
-    set sw_hw  [expr {$sw_nf*($sw_l + 0.38)/2.0 + 0.97}]
-    set va_hw  [expr {$va_nf*($va_l + 0.38)/2.0 + 0.97}]
-    set xva    [expr {$va_hw + 0.43}]   ;# varactor centres (5.8): rings 1.6 apart
-    # lines: outer to inner gp, a, b, c, so none crosses another
-    set xln(c)  15.8
-    set xln(b)  17.7
-    set xln(a)  19.6
-    set xln(gp) 21.5
-    set wln     1.4
-    # column: every cap centred at xcol, its plate 0.6 past the outer line
-    set xcol   [expr {$xln(gp) + $wln/2.0 + 0.6 + $cc/2.0 + 0.6}]
-    set ycap(c) [expr {$ytop - 0.6 - $cu(c)/2.0 - 0.6}]
-    set ycap(b) [expr {$ycap(c) - ($cu(c) + $cu(b))/2.0 - 2.1}]
-    set ycap(a) [expr {$ycap(b) - ($cu(b) + $cu(a))/2.0 - 2.1}]
-    set ycap(gp) [expr {$ycap(a) - ($cu(a) + $cc)/2.0 - 2.1}]
-    # buses: TopMetal1 from xbi to xbo, 1.64 um (TM1.b) from the widest top plate
-    set xbi    [expr {ceil(($xcol + $cc/2.0 + 1.64)*100)/100.0}]
-    set xbo    [expr {$xbi + 4.0}]
-    # bias tracks (Metal3) over the rppd bodies, under the inverters
-    set trk(s0) 0; set trk(s1) 1; set trk(g0) 2; set trk(g1) 2; set trk(vg) 3; set trk(vss) 4
-    foreach n {s0 s1 g0 g1 vg vss} { set ty($n) [expr {$Yt - 5.9 + 0.8*$trk($n)}] }
-    set ylo    [expr {$Yt + 2.5}]       ;# Metal4 jogs of the gate spines
-    set yj     [expr {$Yt + 1.0}]       ;# vtune Metal5 jog, 4 um under the varactors
-    # Metal3 jogs of the lines' bias drops, between the band and the varactors
-    array set yjog [list c [expr {$Yt + 1.2}] b [expr {$Yt + 2.0}] a [expr {$Yt + 2.8}] gp [expr {$Yt + 3.6}]]
-    set xvt    8.0                      ;# vtune: xcvt, its TopMetal1 riser and its pin
-    # gate spines (Metal4) of units a b c, clear of the vtune stack at x = 0
-    array set xsp {a -0.75 b 0.75 c 1.5}
+    # ------------------------------------------------------------ ladder
+    set xri    12.6    ;# rails: TopMetal1 and TopMetal2, xri to xro a side;
+    set xro    16.6    ;# TopMetal2 alone beside the pair, 2 um from its vbb line
+    set yu(c)  28.2    ;# unit rung centres, 8.3 apart, above the pair's damping
+    set yu(b)  36.5
+    set yu(a)  44.8
+    set ytop   [expr {$yu(a) + 3.78 + 0.6}]
+    set yv     -13.5   ;# varactor rung, under the pair
+    set xcu    3.4     ;# unit caps' centres, plates 0.6 apart over the switch
+    set xcv    5.75    ;# varactor caps' and varactors' centres
+    # right block: tracks between the rail and the rows, rows from xin; vg
+    # only from the channel up to the varactor rung
+    array set xt {vg 20.2 g1 20.2 s1 21.0 g0 21.8 s0 22.6}
+    set xin    23.4
+    set xvr    21.4    ;# vss riser from the channel to the band
+    # left block
+    set xtl(vss) -21.0
+    set xtl(vg)  -20.2
+    set xinl   -22.0
 
     jx::CELL junex_bank
 
-    # ============================================================ band
-    # {name kind {net at the first end, net at the last end}}; first end at
-    # the top of segment 1; T:net lands a Metal4 drop, B:net goes to the edge
-    set left {
-        {rd_c unit {s1 T:d_c}} {rd_b unit {T:d_b s1}} {rd_a unit {T:d_a s0}} {rgp unit {T:gp vg}}
-        {xi0 mos} {r0b rb {vss g0}} {r0a ra {g0 B:b0}} {u0 u {s0 B:vddd}} {d0 d {s0 vss}}
-        {rv1 rv1 {vg B:vdd}}
+    # ============================================================ unit rungs
+    # The switch's d fingers rise to a bar above it and its e fingers fall
+    # to a bar below (Metal2 to Metal4, 0.8 um). The d cap stands over the
+    # switch's left half and the e cap over its right half: the d bar
+    # rises to its plate through via4 under the left plate only, the e bar
+    # under the right plate only, so each cap meets its own bar through a
+    # via stack. The gate leaves right at the switch's centre.
+    set bits {a 0 b 1 c 1}
+    foreach {u bit} $bits {
+        set y $yu($u)
+        set su $share(unit_$u)
+        set m [jx::MOS xm_$u $sw_w $sw_l $sw_nf 0 $y 7.4 $sw_dc $sw_dy [list tank unit_$u $su] right]
+        set top [dict get $m top]
+        set bot [dict get $m bot]
+        set dx0 [dict get $m dx0]
+        set dx1 [dict get $m dx1]
+        set sx0 [dict get $m sx0]
+        set sx1 [dict get $m sx1]
+        jx::PLACE [jx::DEV cap_cmim w $cu l $cu] xcp_$u [expr {-$xcu}] $y
+        jx::PLACE [jx::DEV cap_cmim w $cu l $cu] xcn_$u $xcu $y
+        # d bar, and its stack to the left plate
+        set d0 [expr {$top + 0.25}]
+        set d1 [expr {$top + 1.05}]
+        jx::R metal2 $dx0 $d0 $dx1 $d1
+        jx::CARRY [list tank unit_$u [expr {$su * $spread}] +x] CUTS 2 4 [expr {$dx0 + 0.06}] [expr {$d0 + 0.06}] [expr {$dx1 - 0.06}] [expr {$d1 - 0.06}]
+        jx::CARRY [list tank unit_$u $su down] CUTS 4 5 [expr {$dx0 + 0.06}] [expr {$d0 + 0.06}] -0.9 [expr {$d1 - 0.06}]
+        jx::CARRY [list tank unit_$u $su +y] R metal5 [expr {-$xcu - 3.1}] [expr {$y + 3.0}] -0.3 $d1
+        # e bar, and its stack to the right plate
+        set e0 [expr {$bot - 1.05}]
+        set e1 [expr {$bot - 0.25}]
+        jx::R metal2 $sx0 $e0 $sx1 $e1
+        jx::CARRY [list tank unit_$u [expr {$su * $spread}] +x] CUTS 2 4 [expr {$sx0 + 0.06}] [expr {$e0 + 0.06}] [expr {$sx1 - 0.06}] [expr {$e1 - 0.06}]
+        jx::CARRY [list tank unit_$u $su up] CUTS 4 5 0.9 [expr {$e0 + 0.06}] [expr {$sx1 - 0.06}] [expr {$e1 - 0.06}]
+        jx::CARRY [list tank unit_$u $su +y] R metal5 0.3 $e0 [expr {$xcu + 3.1}] [expr {$y - 3.0}]
+        # straps from the top plates to the rails
+        foreach s {-1 1} {
+            jx::CARRY [list tank unit_$u $su +x] R metal6 [expr {$s * $xri}] [expr {$y - 2.3}] [expr {$s * $xcu}] [expr {$y + 2.3}]
+        }
+        # bias lines to the right block, Metal4: d from the d bar, gg from
+        # the gate's end, e from the e bar; each drops onto its row's pad
+        set yd [expr {($d0 + $d1) / 2.0}]
+        set ye [expr {($e0 + $e1) / 2.0}]
+        jx::VIA 3 4 7.4 $y 0.2 0.1
+        jx::R metal4 $dx1 [expr {$yd - 0.2}] [expr {$xin + 0.2}] [expr {$yd + 0.2}]
+        jx::R metal4 7.3 [expr {$y - 0.15}] [expr {$xin + 0.2}] [expr {$y + 0.15}]
+        jx::R metal4 $sx1 [expr {$ye - 0.2}] [expr {$xin + 0.2}] [expr {$ye + 0.2}]
+        # rows: xrd (d, s), xrg (gg, g), xre (s, e), every one 2 x 20 um
+        set rows [list xrd_$u [expr {$y + 2.0}] [expr {$y + 1.2}] d \
+                       xrg_$u [expr {$y + 0.4}] [expr {$y - 0.4}] gg \
+                       xre_$u [expr {$y - 2.0}] [expr {$y - 1.2}] e]
+        foreach {name ynode ytrack node} $rows {
+            jx::HCHAIN $name $rw 20.0 $xin [list $ynode $ytrack] 1
+            jx::VIA 2 4 $xin $ynode 0.2 0.1
+            set track [expr {$node eq "gg" ? "g$bit" : "s$bit"}]
+            jx::R metal2 [expr {$xt($track) - 0.16}] [expr {$ytrack - 0.18}] [expr {$xin + 0.185}] [expr {$ytrack + 0.18}]
+            jx::VIA 2 3 $xt($track) $ytrack 0.2 0.06
+        }
+        jx::R metal4 [expr {$xin - 0.2}] [expr {$y + 2.0}] [expr {$xin + 0.2}] [expr {$yd + 0.2}]
+        jx::R metal4 [expr {$xin - 0.2}] [expr {$y - 0.15}] [expr {$xin + 0.2}] [expr {$y + 0.4}]
+        jx::R metal4 [expr {$xin - 0.2}] [expr {$ye - 0.2}] [expr {$xin + 0.2}] [expr {$y - 2.0}]
+        # ring: Metal1 to the vss track on the left, and to the ring below
+        jx::R metal1 $xtl(vss) [expr {$y - 0.3}] [expr {-$sw_nf * ($sw_l + 0.38) / 2.0 - 0.4}] [expr {$y + 0.3}]
+        jx::VIA 1 3 $xtl(vss) $y 0.2 0.1
+        if {$u ne "c"} {
+            set ynext $yu([expr {$u eq "a" ? "b" : "c"}])
+            foreach s {-1 1} {
+                jx::R metal1 [expr {$s * 6.355 - 0.1}] $ynext [expr {$s * 6.355 + 0.1}] $y
+            }
+        }
+        lappend nets [list xbank_xu${u}_d metal4 [expr {$xin - 1.0}] $yd]
+        lappend nets [list xbank_xu${u}_e metal4 [expr {$xin - 1.0}] $ye]
+        lappend nets [list xbank_xu${u}_gg metal4 [expr {$xin - 1.0}] $y]
     }
-    set mid {
-        {rg_a unit {g0 T:gg_a}} {rg_b unit {g1 T:gg_b}} {rg_c unit {g1 T:gg_c}}
-    }
-    set right {
-        {rv2 rv2 {vg vss}} {d1 d {vss s1}} {u1 u {s1 B:vddd}} {r1a ra {g1 B:b1}} {r1b rb {g1 vss}}
-        {xi1 mos} {rgn unit {vg T:gn}} {re_a unit {s0 T:e_a}} {re_b unit {s1 T:e_b}} {re_c unit {T:e_c s1}}
-    }
-    # left group from the left edge, right group ending on its mirror, the
-    # gate resistors in the middle under the spines
-    set x0 -25.6
-    lassign [bank_cols $left [array get bank_seg] $x0 $p $pq] lxs -
-    lassign [bank_cols $right [array get bank_seg] 0 $p $pq] - rw_end
-    lassign [bank_cols $right [array get bank_seg] [expr {-$x0 - $rw_end + $p}] $p $pq] rxs -
-    lassign [bank_cols $mid [array get bank_seg] 0 $p $pq] - mw_end
-    lassign [bank_cols $mid [array get bank_seg] [expr {-($mw_end - $p)/2.0}] $p $pq] mxs -
-    set cols [concat $left $mid $right]
-    set cxs  [concat $lxs $mxs $rxs]
 
-    set vddd_x {}
+    # ============================================================ varactor rung
+    # Two varactors side by side under their coupling caps, vtune on every
+    # S/D strip and joined between them on Metal3; each gate's two bars
+    # reach a stack at its outer end, whose Metal5 is the cap's plate.
+    # Ring metal on the sides only (gtc gbc full_metal 0): no vss beside
+    # the gate bars.
+    set vac [jx::DEV sg13_lv_nmos w $va_w l $va_l nf $va_nf guard 1 conn_gates 1 diffcov 30 \
+                 gtc 0 gbc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0]
+    set ccc [jx::DEV cap_cmim w $cc l $cc]
+    set pv  [expr {$va_l + 0.38}]
+    set hgv [expr {$va_nf * $pv / 2.0}]
+    set va_hw [expr {$hgv + 0.97}]
+    set xgs [expr {$xcv + $va_hw + 0.6}]      ;# gate stacks, 2 um wide, under the plates
+    set sv   $share(var)
+    set half [expr {$sv / 2.0}]
+    foreach s {-1 1} inst {xmp xmn} cap {xcp xcn} {
+        set xm [expr {$s * $xcv}]
+        jx::PLACE $vac $inst $xm $yv
+        jx::PLACE $ccc $cap $xm $yv
+        # vtune: two via1 and two via2 cuts on every strip, up to the
+        # strap. The tank's current leaves xmp's channel up through its
+        # strips and enters xmn's, an end strip taking one half-channel.
+        set way [expr {$s < 0 ? "up" : "down"}]
+        for {set k 0} {$k <= $va_nf} {incr k} {
+            set xk [expr {$xm - $hgv + $k * $pv}]
+            set strip [list tank var [expr {$sv * ($k == 0 || $k == $va_nf ? 1 : 2) / (2.0 * $va_nf)}] $way]
+            jx::CARRY $strip CUTS 1 3 [expr {$xk - 0.1}] [expr {$yv - 0.31}] [expr {$xk + 0.1}] [expr {$yv + 0.31}]
+        }
+        # gate bars: a via1 at the outer end of each and one above every
+        # gate finger, a Metal2 strap along the bar out over the ring to the
+        # stack, which joins the two bars
+        set way [expr {$s < 0 ? "down" : "up"}]
+        set xv [expr {$xm + $s * ($hgv + 0.095)}]
+        set cut [expr {$half / ($va_nf + 1)}]
+        foreach sy {-1 1} {
+            set yg [expr {$yv + $sy * ($va_w / 2.0 + 0.22)}]
+            jx::R metal1 [expr {$xv - $s * 0.145}] [expr {$yg - 0.105}] [expr {$xm + $s * ($hgv + 0.25)}] [expr {$yg + 0.105}]
+            jx::CARRY [list tank var $cut $way] CUT 1 $xv $yg
+            for {set k 0} {$k < $va_nf} {incr k} {
+                set xk [expr {$xm - $hgv + ($k + 0.5) * $pv}]
+                jx::R metal1 [expr {$xk - 0.145}] [expr {$yg - 0.105}] [expr {$xk + 0.145}] [expr {$yg + 0.105}]
+                jx::CARRY [list tank var $cut $way] CUT 1 $xk $yg
+            }
+            jx::CARRY [list tank var [expr {$half * $spread}] +x] R metal2 [expr {$xm - $hgv - 0.145}] [expr {$yg - 0.105}] [expr {$xm + $hgv + 0.145}] [expr {$yg + 0.105}]
+            jx::CARRY [list tank var $half +x] R metal2 [expr {$xm + $s * ($hgv + 0.145)}] [expr {$yg - 0.105}] [expr {$s * $xgs}] [expr {$yg + 0.105}]
+        }
+        set yg1 [expr {$va_w / 2.0 + 0.325}]
+        jx::CARRY [list tank var $sv $way] CUTS 2 5 [expr {$s * $xgs - 0.94}] [expr {$yv - $yg1 + 0.06}] [expr {$s * $xgs + 0.94}] [expr {$yv + $yg1 - 0.06}]
+        # strap from the top plate to the rail
+        jx::CARRY [list tank var $sv +x] R metal6 [expr {$s * $xri}] [expr {$yv - $cc / 2.0 + 0.2}] $xm [expr {$yv + $cc / 2.0 - 0.2}]
+    }
+    # the strap carries the tank's current from xmp to xmn, gathered and
+    # shed along each varactor
+    set xve [expr {$xcv + $hgv + 0.15}]
+    set xvi [expr {$xcv - $hgv}]
+    jx::CARRY [list tank var [expr {$sv * $spread}] +x] R metal3 [expr {-$xve}] [expr {$yv - 0.4}] [expr {-$xvi}] [expr {$yv + 0.4}]
+    jx::CARRY [list tank var $sv +x] R metal3 [expr {-$xvi}] [expr {$yv - 0.4}] $xvi [expr {$yv + 0.4}]
+    jx::CARRY [list tank var [expr {$sv * $spread}] +x] R metal3 $xvi [expr {$yv - 0.4}] $xve [expr {$yv + 0.4}]
+    # vtune leaves at the axis on Metal4, 2 um above the strips, to the left
+    set yvt [expr {$yv + 2.0}]
+    jx::VIA 3 4 0 $yv 0.2 0.1
+    jx::R metal4 -0.15 $yv 0.15 $yvt
+    # the two varactor rings joined across the axis on Metal1, under the strips
+    set xr [expr {$xcv - $va_hw + 0.54}]
+    jx::R metal1 [expr {-$xr}] [expr {$yv - 1.3}] $xr [expr {$yv - 1.0}]
+
+    # gate bias rows: xrgp (4 x 10 um) on the left, xrgn (2 x 20 um) on the right
+    set ygn [expr {$yv + 0.4}]
+    jx::R metal2 [expr {$xgs + 0.94}] [expr {$ygn - 0.15}] [expr {$xin + 0.185}] [expr {$ygn + 0.15}]
+    jx::HCHAIN xrgn $rw 20.0 $xin [list $ygn [expr {$yv - 0.4}]] 1
+    jx::R metal2 [expr {$xt(vg) - 0.16}] [expr {$yv - 0.58}] [expr {$xin + 0.185}] [expr {$yv - 0.22}]
+    jx::VIA 2 3 $xt(vg) [expr {$yv - 0.4}] 0.2 0.06
+    set ygp [expr {$yv + 1.2}]
+    jx::R metal4 $xinl [expr {$ygp - 0.15}] [expr {-$xgs}] [expr {$ygp + 0.15}]
+    jx::VIA 2 4 $xinl $ygp 0.2 0.1
+    jx::HCHAIN xrgp $rw 10.0 $xinl [list $ygp [expr {$yv + 0.4}] [expr {$yv - 0.4}] [expr {$yv - 1.2}]] -1
+    jx::R metal2 [expr {$xinl - 0.185}] [expr {$yv - 1.38}] [expr {$xtl(vg) + 0.16}] [expr {$yv - 1.02}]
+    jx::VIA 2 3 $xtl(vg) [expr {$yv - 1.2}] 0.2 0.06
+    # left varactor's ring to the vss track (Metal1 at the ring's centre)
+    jx::R metal1 $xtl(vss) [expr {$yv - 0.2}] [expr {-$xcv - $va_hw + 0.54}] [expr {$yv + 0.2}]
+    jx::VIA 1 3 $xtl(vss) $yv 0.2 0.1
+    lappend nets [list xvar_gp metal2 [expr {$xinl + 1.0}] $ygp]
+    lappend nets [list xvar_gn metal2 [expr {$xin - 1.0}] $ygn]
+
+    # ============================================================ rails
+    # tp and tn from the edge that faces the coil down past the units and
+    # the pair to the varactor rung: TopMetal1 under TopMetal2 at the
+    # rungs, TopMetal2 alone beside the pair, whose caps' top plates are
+    # TopMetal1
+    set yrb [expr {$yu(c) - 2.3}]
+    set ytaps [list $ytop $yu(a) $yu(b) $yu(c)]
+    set below [list 1.0 [expr {1.0 - $share(unit_a)}] [expr {$share(unit_c) + $share(var)}]]
+    set yvb [expr {$yv - $cc / 2.0 + 0.2}]
+    set yvt1 [expr {$yv + $cc / 2.0 - 0.2}]
+    foreach s {-1 1} {
+        set way [expr {$s < 0 ? "-y" : "+y"}]
+        for {set i 0} {$i < 3} {incr i} {
+            set y0 [lindex $ytaps $i]
+            set y1 [lindex $ytaps [expr {$i + 1}]]
+            jx::CARRY [list tank rail [lindex $below $i] $way] R metal6 [expr {$s * $xri}] $y1 [expr {$s * $xro}] $y0
+        }
+        jx::R metal6 [expr {$s * $xri}] $yrb [expr {$s * $xro}] $yu(c)
+        jx::OVERLAY 6 7 [expr {$s * $xri}] $yu(c) [expr {$s * $xro}] $ytop
+        jx::CARRY [list tank rail $share(var) $way] R metal7 [expr {$s * $xri}] $yv [expr {$s * $xro}] $yu(c)
+        jx::STACK 6 7 [expr {$s * $xri}] $yvb [expr {$s * $xro}] $yvt1
+    }
+
+    # ============================================================ left block
+    # vtune: the line from the varactors to the pin on the left edge, and
+    # up to xcvt beside the pair, whose top plate comes down past its
+    # bottom plate to a TopVia1
+    set xl   -34.0
+    set xdc  -27.6
+    set ydc  8.0
+    jx::R metal4 $xl [expr {$yvt - 0.15}] 0.15 [expr {$yvt + 0.15}]
+    set pin(vtune) [list metal4 $xl [expr {$yvt - 0.15}] [expr {$xl + 0.5}] [expr {$yvt + 0.15}]]
+    jx::PLACE [jx::DEV cap_cmim w $cvt l $cvt] xcvt $xdc $ydc
+    set hdt  [expr {$cvt / 2.0 + 0.6}]
+    set yvt5 [expr {$ydc - $hdt - 0.8}]
+    jx::R metal6 [expr {$xdc - 0.82}] [expr {$yvt5 - 0.82}] [expr {$xdc + 0.82}] $ydc
+    jx::R metal5 [expr {$xdc - 0.41}] [expr {$yvt5 - 0.41}] [expr {$xdc + 0.41}] [expr {$yvt5 + 0.41}]
+    jx::R via5 [expr {$xdc - 0.31}] [expr {$yvt5 - 0.31}] [expr {$xdc + 0.31}] [expr {$yvt5 + 0.31}]
+    jx::VIA 4 5 $xdc $yvt5 0.2 0.1
+    jx::R metal4 [expr {$xdc - 0.15}] [expr {$yvt - 0.15}] [expr {$xdc + 0.15}] $yvt5
+    # xcvg beside the units, its top plate (vg) down to a TopVia1 and over
+    # to the vg track on Metal4
+    set xgc  -25.0
+    set ygc  25.5
+    jx::PLACE [jx::DEV cap_cmim w $cvg l $cvg] xcvg $xgc $ygc
+    set hdg  [expr {$cvg / 2.0 + 0.6}]
+    set ygc5 [expr {$ygc - $hdg - 0.8}]
+    jx::R metal6 [expr {$xgc - 0.82}] [expr {$ygc5 - 0.82}] [expr {$xgc + 0.82}] $ygc
+    jx::R metal5 [expr {$xgc - 0.41}] [expr {$ygc5 - 0.41}] [expr {$xgc + 0.41}] [expr {$ygc5 + 0.41}]
+    jx::R via5 [expr {$xgc - 0.31}] [expr {$ygc5 - 0.31}] [expr {$xgc + 0.31}] [expr {$ygc5 + 0.31}]
+    jx::VIA 4 5 $xgc $ygc5 0.2 0.1
+    jx::R metal4 $xgc [expr {$ygc5 - 0.15}] $xtl(vg) [expr {$ygc5 + 0.15}]
+    jx::VIA 3 4 $xtl(vg) $ygc5 0.2 0.1
+    # bottom plates to the vss track (Metal5 tabs, a stack at the track)
+    foreach yc [list $ydc $ygc] hh [list $hdt $hdg] xc [list $xdc $xgc] {
+        jx::R metal5 [expr {$xc + $hh - 0.5}] [expr {$yc - 0.3}] [expr {$xtl(vss) + 0.3}] [expr {$yc + 0.3}]
+        jx::STACK 3 5 [expr {$xtl(vss) - 0.3}] [expr {$yc - 0.3}] [expr {$xtl(vss) + 0.3}] [expr {$yc + 0.3}]
+    }
+
+    # ============================================================ band
+    # bit dividers and inverters beside the pair on the right, columns with
+    # their bottom pads at ybb: xrNa (b to g), xrNb (g to vss), xuN (vddd to
+    # s), xdN (s to vss), xiN (g, s, vss)
+    array set band_seg {
+        ra {4.7}
+        rb {18 18 18 18 18}
+        u  {13.5 13.5 13.5 13.5 13.5}
+        d  {16 16 16}
+    }
+    set ybb   -4.0
+    set p     0.8
+    set pq    0.98
+    set cols {
+        {xr0a ra {b0 g0}} {xr0b rb {g0 vss}} {xu0 u {vddd s0}} {xd0 d {s0 vss}} {xi0 mos}
+        {xr1a ra {b1 g1}} {xr1b rb {g1 vss}} {xu1 u {vddd s1}} {xd1 d {s1 vss}} {xi1 mos}
+    }
+    lassign [bank_cols $cols [array get band_seg] 24.5 $p $pq] cxs xband
+    set ytt [expr {$ybb + 18.48 + 0.9}]   ;# top tracks, Metal4, 0.8 apart
+    array set yt4 [list g0 $ytt s0 [expr {$ytt + 0.8}] g1 [expr {$ytt + 1.6}] s1 [expr {$ytt + 2.4}]]
+    set ybt [expr {$ybb - 0.9}]           ;# bottom tracks, Metal3, 0.8 apart
+    array set yb3 [list vss $ybt vddd [expr {$ybt - 0.8}] b0 [expr {$ybt - 1.6}] b1 [expr {$ybt - 2.4}]]
+    set xbr [expr {$xband + 1.0}]         ;# the band's right edge
     set runs {}
-    set run {}
     foreach col $cols xs $cxs {
         lassign $col name kind ends
         if {$kind eq "mos"} {
             set mx($name) $xs
             continue
         }
-        set ls $bank_seg($kind)
-        set ybot [expr {$Yt - [tcl::mathfunc::max {*}$ls] - 0.24}]
-        # runs of columns closer than 1 um: one EXTBlock over each (EXTB.b)
-        if {$run ne {} && [lindex $xs 0] - [lindex $run 1] > 1.0} {
-            lappend runs $run
-            set run {}
-        }
-        if {$run eq {}} {
-            set run [list [lindex $xs 0] [lindex $xs end] $ybot]
-        } else {
-            set run [list [lindex $run 0] [lindex $xs end] [expr {min([lindex $run 2], $ybot)}]]
-        }
-        lassign [jx::CHAIN $name $rw $ls $xs $ybot top] xf yf xl yl
-        foreach net $ends ex [list $xf $xl] ey [list $yf $yl] {
-            if {[string match T:* $net]} {
-                set n [string range $net 2 end]
-                jx::VIA 2 4 $ex $ey 0.2 0.1
-                set land($n) [list $ex $ey]
-            } elseif {[string match B:* $net]} {
-                set n [string range $net 2 end]
-                if {$n eq "vddd"} {
-                    jx::R metal2 [expr {$ex-0.15}] 0.35 [expr {$ex+0.15}] $ey
-                    jx::VIA 2 3 $ex 0.5 0.2 0.1
-                    lappend vddd_x $ex
-                } else {
-                    jx::R metal2 [expr {$ex-0.15}] 0 [expr {$ex+0.15}] $ey
-                    set botpin($n) $ex
-                }
+        set ls $band_seg($kind)
+        set n [llength $ls]
+        set first [expr {[lindex $ends 0] in {b0 b1 vddd} ? "bot" : "top"}]
+        lassign [jx::CHAIN $name $rw $ls $xs $ybb $first] xf yf xla yla
+        lappend runs [list [lindex $xs 0] [lindex $xs end] [tcl::mathfunc::max {*}$ls]]
+        foreach net $ends ex [list $xf $xla] ey [list $yf $yla] {
+            if {$ey > $ybb + 0.1} {
+                # top: Metal2 up to the net's Metal4 track
+                jx::R metal2 [expr {$ex - 0.15}] [expr {$ey - 0.185}] [expr {$ex + 0.15}] $yt4($net)
+                jx::VIA 2 4 $ex $yt4($net) 0.2 0.1
+                lappend t4($net) $ex
             } else {
-                set yt $ty($net)
-                jx::R metal2 [expr {$ex-0.15}] [expr {$yt-0.16}] [expr {$ex+0.15}] $ey
-                jx::VIA 2 3 $ex $yt 0.2 0.06
-                lappend tx($net) $ex
+                jx::R metal2 [expr {$ex - 0.15}] $yb3($net) [expr {$ex + 0.15}] [expr {$ey + 0.185}]
+                jx::VIA 2 3 $ex $yb3($net) 0.2 0.06
+                lappend b3($net) $ex
             }
         }
     }
-
-    lappend runs $run
+    # one EXTBlock over each run of columns closer than 1 um (EXTB.b)
+    set merged {}
     foreach r $runs {
-        lassign $r x1 x2 yr0
-        lappend ::jx::extb [list [expr {$x1 - $rw/2.0 - 0.18}] [expr {$yr0 + 0.24 - 0.61}] \
-                                 [expr {$x2 + $rw/2.0 + 0.18}] [expr {$Yt + 0.61}]]
+        lassign $r x1 x2 lmax
+        if {$merged ne {} && $x1 - [lindex $merged end 1] < 1.0} {
+            lassign [lindex $merged end] m1 m2 ml
+            lset merged end [list $m1 $x2 [expr {max($ml, $lmax)}]]
+        } else {
+            lappend merged $r
+        }
     }
-
-    # channel-bias inverters xi0 (g0, s0) and xi1 (g1, s1); source and ring at vss
-    set yi [expr {$Yt - 1.6}]
-    set ygi [expr {$in_w/2.0 + 0.22}]
+    foreach r $merged {
+        lassign $r x1 x2 lmax
+        lappend ::jx::extb [list [expr {$x1 - $rw / 2.0 - 0.18}] [expr {$ybb - 0.37}] \
+                                 [expr {$x2 + $rw / 2.0 + 0.18}] [expr {$ybb + $lmax + 0.48 + 0.37}]]
+    }
+    # inverters near the top of the band: source and ring at vss
+    set yi [expr {$ybb + 12.0}]
+    set ygi [expr {$in_w / 2.0 + 0.22}]
     set invc [jx::DEV sg13_lv_nmos w $in_w l $in_l nf 1 guard 1 conn_gates 1]
     foreach {name g s} {xi0 g0 s0 xi1 g1 s1} {
         set xm $mx($name)
         jx::PLACE $invc $name $xm $yi
-        # drain (left strip) and source (right strip) to Metal3 jumpers, down again on Metal2
-        foreach {sx tnet} [list -1 $s 1 vss] {
-            set xsd [expr {$xm + $sx*0.255}]
-            jx::R via2 [expr {$xsd-0.1}] [expr {$yi-0.1}] [expr {$xsd+0.1}] [expr {$yi+0.1}]
-            jx::R metal3 [expr {$xm + $sx*0.11}] [expr {$yi-0.2}] [expr {$xm + $sx*0.95}] [expr {$yi+0.2}]
-            set xo [expr {$xm + $sx*0.75}]
-            jx::R via2 [expr {$xo-0.1}] [expr {$yi-0.1}] [expr {$xo+0.1}] [expr {$yi+0.1}]
-            set yt $ty($tnet)
-            jx::R metal2 [expr {$xo-0.15}] [expr {$yt-0.16}] [expr {$xo+0.15}] [expr {$yi+0.16}]
-            jx::VIA 2 3 $xo $yt 0.2 0.06
-            lappend tx($tnet) $xo
+        # drain (left strip) and source (right strip) on Metal3 jumpers out
+        # of the device, then Metal2 up to the drain's track and down to vss
+        foreach {sx yend} [list -1 $yt4($s) 1 $yb3(vss)] {
+            set xsd [expr {$xm + $sx * 0.255}]
+            set xo  [expr {$xm + $sx * 0.75}]
+            jx::R via2 [expr {$xsd - 0.1}] [expr {$yi - 0.1}] [expr {$xsd + 0.1}] [expr {$yi + 0.1}]
+            jx::R metal3 [expr {$xm + $sx * 0.11}] [expr {$yi - 0.2}] [expr {$xm + $sx * 0.95}] [expr {$yi + 0.2}]
+            jx::R via2 [expr {$xo - 0.1}] [expr {$yi - 0.1}] [expr {$xo + 0.1}] [expr {$yi + 0.1}]
+            jx::R metal2 [expr {$xo - 0.15}] [expr {min($yi, $yend) - 0.16}] [expr {$xo + 0.15}] [expr {max($yi, $yend) + 0.16}]
         }
-        # the lone top gate pad grows to the Metal2 minimum area
-        jx::R metal2 [expr {$xm-0.255}] [expr {$yi+$ygi-0.145}] [expr {$xm+0.255}] [expr {$yi+$ygi+0.38}]
+        jx::VIA 2 4 [expr {$xm - 0.75}] $yt4($s) 0.2 0.1
+        lappend t4($s) [expr {$xm - 0.75}]
+        jx::VIA 2 3 [expr {$xm + 0.75}] $yb3(vss) 0.2 0.06
+        lappend b3(vss) [expr {$xm + 0.75}]
         # source tied to the guard ring on Metal1
-        jx::R metal1 [expr {$xm+0.3}] [expr {$yi-0.2}] [expr {$xm+0.8}] [expr {$yi+0.2}]
-        # gate down on Metal2 from the bottom gate pad
-        set yt $ty($g)
-        jx::R metal2 [expr {$xm-0.15}] [expr {$yt-0.16}] [expr {$xm+0.15}] [expr {$yi-$ygi+0.145}]
-        jx::VIA 2 3 $xm $yt 0.2 0.06
-        lappend tx($g) $xm
+        jx::R metal1 [expr {$xm + 0.3}] [expr {$yi - 0.2}] [expr {$xm + 0.8}] [expr {$yi + 0.2}]
+        # gate up from the top gate pad on Metal2 to its Metal4 track; the
+        # bottom gate pad grown to the Metal2 minimum area
+        jx::R metal2 [expr {$xm - 0.255}] [expr {$yi - $ygi - 0.38}] [expr {$xm + 0.255}] [expr {$yi - $ygi + 0.145}]
+        jx::R metal2 [expr {$xm - 0.255}] [expr {$yi + $ygi - 0.145}] [expr {$xm + 0.255}] [expr {$yi + $ygi + 0.38}]
+        jx::R metal2 [expr {$xm - 0.15}] [expr {$yi + $ygi}] [expr {$xm + 0.15}] $yt4($g)
+        jx::VIA 2 4 $xm $yt4($g) 0.2 0.1
+        lappend t4($g) $xm
     }
+    # top tracks over to the vertical tracks, bottom tracks to the right edge
+    foreach net {g0 s0 g1 s1} {
+        set yy $yt4($net)
+        jx::R metal4 [expr {$xt($net) - 0.15}] [expr {$yy - 0.15}] [expr {[tcl::mathfunc::max {*}$t4($net)] + 0.2}] [expr {$yy + 0.15}]
+        jx::VIA 3 4 $xt($net) $yy 0.2 0.06
+    }
+    lappend b3(vss) $xvr
+    foreach net {vss vddd b0 b1} {
+        set yy $yb3($net)
+        jx::R metal3 [expr {[tcl::mathfunc::min {*}$b3($net)] - 0.2}] [expr {$yy - 0.2}] $xbr [expr {$yy + 0.2}]
+    }
+    set pin(b0) [list metal3 [expr {$xbr - 0.5}] [expr {$yb3(b0) - 0.2}] $xbr [expr {$yb3(b0) + 0.2}]]
+    set pin(b1) [list metal3 [expr {$xbr - 0.5}] [expr {$yb3(b1) - 0.2}] $xbr [expr {$yb3(b1) + 0.2}]]
+    set pin(vddd) [list metal3 [expr {$xbr - 0.5}] [expr {$yb3(vddd) - 0.2}] $xbr [expr {$yb3(vddd) + 0.2}]]
+    lappend nets [list xbank_g0 metal4 [expr {$xt(s0) + 1.0}] $yt4(g0)]
+    lappend nets [list xbank_s0 metal4 [expr {$xt(s0) + 1.0}] $yt4(s0)]
+    lappend nets [list xbank_g1 metal4 [expr {$xt(s0) + 1.0}] $yt4(g1)]
+    lappend nets [list xbank_s1 metal4 [expr {$xt(s0) + 1.0}] $yt4(s1)]
 
-    # ============================================================ decoupling MIMs over the band
-    set xgc -9.0
-    set ygc [expr {$Yt - 0.5 - ($cvg/2.0 + 0.6)}]
-    jx::PLACE [jx::DEV cap_cmim w $cvg l $cvg] xcvg $xgc $ygc
-    set ytc [expr {$Yt - 0.5 - ($cvt/2.0 + 0.6)}]
-    jx::PLACE [jx::DEV cap_cmim w $cvt l $cvt] xcvt $xvt $ytc
-    # xcvg top plate (vg): TopMetal1 up past its bottom plate to a TopVia1,
-    # Metal4 down to the vg track under the plate
-    set yvg $ty(vg)
-    set y5 [expr {$Yt + 0.4}]
-    jx::R metal6 [expr {$xgc-0.82}] $ygc [expr {$xgc+0.82}] [expr {$y5+0.82}]
-    jx::R metal5 [expr {$xgc-0.41}] [expr {$y5-0.41}] [expr {$xgc+0.41}] [expr {$y5+0.41}]
-    jx::R via5 [expr {$xgc-0.31}] [expr {$y5-0.31}] [expr {$xgc+0.31}] [expr {$y5+0.31}]
-    jx::VIA 4 5 $xgc $y5 0.2 0.1
-    jx::R metal4 [expr {$xgc-0.15}] $yvg [expr {$xgc+0.15}] $y5
-    jx::VIA 3 4 $xgc $yvg 0.2 0.1
-    lappend tx(vg) $xgc
-    # bottom plates (vss): a stack down to the vss track under each
-    set yss $ty(vss)
-    foreach xq [list [expr {$xgc + 2.0}] 5.0] {
-        jx::CUTS 3 5 [expr {$xq-0.3}] [expr {$yss-0.1}] [expr {$xq+0.3}] [expr {$yss+0.1}] 0.1
-        lappend tx(vss) $xq
+    # vertical tracks of the right block (Metal3), from the band's top
+    # tracks up to the rows; vg from the channel, under the varactor rung
+    set ych [expr {$yv - $cc / 2.0 - 0.6 - 1.5}]   ;# the channel's vg track (junex_core)
+    jx::R metal4 [expr {$xvr - 0.2}] [expr {$ych - 0.8}] [expr {$xvr + 0.2}] $yb3(vss)
+    jx::VIA 3 4 $xvr $yb3(vss) 0.2 0.1
+    jx::VIA 3 4 $xvr [expr {$ych - 0.8}] 0.2 0.1
+    foreach net {g0 s0 g1 s1} {
+        jx::R metal3 [expr {$xt($net) - 0.2}] [expr {$yt4($net) - 0.2}] [expr {$xt($net) + 0.2}] [expr {$yu(a) + 2.0}]
     }
+    jx::R metal3 [expr {$xt(vg) - 0.2}] $ych [expr {$xt(vg) + 0.2}] [expr {$yv - 0.2}]
 
-    # ============================================================ varactor row
-    # ring metal on the sides only (gtc gbc full_metal 0): no vss beside the
-    # gate bars; S/D contacts over 30 %: the vtune strips end 0.5 from them
-    set vac [jx::DEV sg13_lv_nmos w $va_w l $va_l nf $va_nf guard 1 conn_gates 1 diffcov 30 \
-                 gtc 0 gbc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0]
-    set ccc [jx::DEV cap_cmim w $cc l $cc]
-    jx::PLACE $vac xmp [expr {-$xva}] $yv
-    jx::PLACE $vac xmn $xva $yv
-    jx::PLACE $ccc xcp [expr {-$xcol}] $ycap(gp)
-    jx::PLACE $ccc xcn $xcol $ycap(gp)
-    set pv  [expr {$va_l + 0.38}]
-    set hgv [expr {$va_nf*$pv/2.0}]          ;# gate bars' half length (6.16)
-    set sv $share(var)
-    foreach s {-1 1} {
-        set xm [expr {$s*$xva}]
-        # vtune: via1, a Metal2 pad at the M2 minimum area, via2 on every
-        # strip. The tank's current leaves xmp's channel up through its
-        # strips and enters xmn's, an end strip taking one half-channel.
-        set way [expr {$s < 0 ? "up" : "down"}]
-        for {set k 0} {$k <= $va_nf} {incr k} {
-            set xk [expr {$xm - $hgv + $k*$pv}]
-            set strip [list tank var [expr {$sv * ($k == 0 || $k == $va_nf ? 1 : 2) / (2.0*$va_nf)}] $way]
-            jx::R metal1 [expr {$xk-0.13}] [expr {$yv-0.175}] [expr {$xk+0.13}] [expr {$yv+0.175}]   ;# M1.d: 0.091 um2, no wider than the strip
-            jx::CARRY $strip CUT 1 $xk $yv
-            jx::R metal2 [expr {$xk-0.195}] [expr {$yv-0.185}] [expr {$xk+0.195}] [expr {$yv+0.185}]   ;# M2.d: 0.144 um2, low
-            jx::CARRY $strip CUT 2 $xk $yv
-        }
-        # gate (gp, gn), the RF node: the PCell's two gate bars (Metal1 along
-        # the whole width, every finger contacted), a via1 at the outer end
-        # of each, Metal2 out over the ring to the foot of its line.
-        # Metal1 alone is about 1 ohm a varactor; a Metal2 strap along the
-        # bars measured 1.7 fF to vtune, a bar widened to 0.34 um 8.0 fF in all.
-        # The kit's bars (0.16 um) are recorded, not drawn; each strap ends
-        # where the pad below covers it.
-        set xo [expr {$xm + $s*($hgv + 0.25)}]     ;# pad's outer end, 0.18 from the ring's side
-        set xv [expr {$xm + $s*($hgv + 0.095)}]    ;# via1 centre
-        set half [expr {$sv / 2.0}]
-        foreach sy {-1 1} {
-            set yg [expr {$yv + $sy*0.72}]         ;# gate bar centre
-            jx::CARRY [list tank var [expr {$half*$spread}] +x] KIT metal1 [expr {$xm - $hgv}] [expr {$yg-0.08}] [expr {$xm + $hgv}] [expr {$yg+0.08}]
-            jx::R metal1 [expr {$xv - $s*0.145}] [expr {$yg-0.105}] $xo [expr {$yg+0.105}]
-            jx::CARRY [list tank var $half [expr {$s < 0 ? "down" : "up"}]] CUT 1 $xv $yg
-            jx::CARRY [list tank var $half +x] R metal2 [expr {$xv - $s*0.145}] [expr {$yg-0.105}] [expr {$xm + $s*($hgv + 0.57)}] [expr {$yg+0.105}]
-        }
-        # a Metal2 + Metal3 pad 1.66 um high from past the last vtune pad to
-        # the line: 0.35 ohm where two 0.21 um straps would give 2.7. The
-        # Metal3 + Metal4 at the line's foot lies inside the line.
-        jx::CARRY [list tank var $sv +x] CUTS 2 3 [expr {$xm + $s*($hgv + 0.51)}] [expr {$yv-0.765}] [expr {$s*($xln(gp) + 0.5)}] [expr {$yv+0.765}]
-        jx::CUTS 3 4 [expr {$s*$xln(gp) - 0.5}] [expr {$yv-0.765}] [expr {$s*$xln(gp) + 0.5}] [expr {$yv+0.765}]
-        set foot(gp,$s) [expr {$yv - 0.825}]
-        # ring tie: the outer side of the ring down to the vss track (Metal4)
-        set xr [expr {$xm + $s*($hgv + 0.51)}]
-        set yr4 [expr {$yv - 1.5}]
-        jx::R metal1 [expr {$xr-0.08}] $yr4 [expr {$xr+0.08}] [expr {$yv-0.6}]
-        jx::VIA 1 4 $xr $yr4 0.2 0.1
-        jx::R metal4 [expr {$xr-0.15}] $yss [expr {$xr+0.15}] $yr4
-        jx::VIA 3 4 $xr $yss 0.2 0.1
-        lappend tx(vss) $xr
-    }
-    # vtune strap across both varactors on Metal3, through the gap between
-    # them to a stack at x = 0, down on Metal5 and over to xvt at yj
-    # The strap also carries the tank's current from xmp to xmn, gathered
-    # and shed along each varactor.
-    set xve [expr {$xva + $hgv + 0.15}]   ;# via2 endcap 0.055
-    set xvi [expr {$xva - $hgv}]
-    jx::CARRY [list tank var [expr {$sv*$spread}] +x] R metal3 [expr {-$xve}] [expr {$yv-0.1}] [expr {-$xvi}] [expr {$yv+0.1}]
-    jx::CARRY [list tank var $sv +x] R metal3 [expr {-$xvi}] [expr {$yv-0.1}] $xvi [expr {$yv+0.1}]
-    jx::CARRY [list tank var [expr {$sv*$spread}] +x] R metal3 $xvi [expr {$yv-0.1}] $xve [expr {$yv+0.1}]
-    jx::VIA 3 5 0 $yv 0.2 0.1
-    jx::R metal5 -0.3 [expr {$yj-0.15}] 0.3 $yv
-    jx::R metal5 -0.3 [expr {$yj-0.15}] [expr {$xvt+0.3}] [expr {$yj+0.15}]
-    # at xvt: TopVia1 up to the TopMetal1 riser from xcvt's top plate, via4
-    # down to the Metal4 pin drop
-    jx::R metal5 [expr {$xvt-0.41}] [expr {$yj-0.41}] [expr {$xvt+0.41}] [expr {$yj+0.41}]
-    jx::R via5 [expr {$xvt-0.31}] [expr {$yj-0.31}] [expr {$xvt+0.31}] [expr {$yj+0.31}]
-    jx::R metal6 [expr {$xvt-0.82}] $ytc [expr {$xvt+0.82}] [expr {$yj+0.82}]
-    jx::VIA 4 5 $xvt $yj 0.2 0.1
-    jx::R metal4 [expr {$xvt-0.15}] 0 [expr {$xvt+0.15}] $yj
-    set botpin(vtune) $xvt
-
-    # ============================================================ bank units
-    # switches in rows on the axis, caps in the columns; d and e leave the
-    # drain and source bars on Metal2 + Metal3 pads 3.9 um high beside the
-    # switch (0.1 ohm) to the foot of their lines
-    foreach u {a b c} yr [list $ya $yb $yc] {
-        set c $cu($u)
-        set h [expr {$c/2.0}]
-        set xg $xsp($u)
-        set su $share(unit_$u)
-        set unit    [list tank unit_$u $su +x]
-        set fingers [list tank unit_$u [expr {$su*$spread}] +x]
-        set m [jx::MOS xm_$u $sw_w $sw_l $sw_nf 0 $yr $xg $sw_dc $sw_dy [list tank unit_$u $su]]
-        jx::PLACE [jx::DEV cap_cmim w $c l $c] xcp_$u [expr {-$xcol}] $ycap($u)
-        jx::PLACE [jx::DEV cap_cmim w $c l $c] xcn_$u $xcol $ycap($u)
-        set top [dict get $m top]
-        set bot [dict get $m bot]
-        # d: the drain bar 0.8 high (Metal3 over it stops 0.21 short of the
-        # gate riser), then the pad out left to the line; the bar's Metal2
-        # left of xr3 lies under the Metal3, the joiners fill the gap
-        set xr3 [expr {[lindex [dict get $m sxs] 0] - 0.1 - 0.21}]
-        jx::R metal2 [dict get $m dx0] [expr {$top+0.25}] $xr3 [expr {$top+1.05}]
-        jx::CARRY $fingers R metal2 $xr3 [expr {$top+0.25}] [dict get $m dx1] [expr {$top+1.05}]
-        jx::CARRY $unit CUTS 2 3 [expr {-$sw_hw - 0.1}] [expr {$top+0.31}] [expr {$xr3-0.06}] [expr {$top+0.99}]
-        jx::CARRY $unit CUTS 2 3 [expr {-$xln($u) - 0.5}] [expr {$yr-1.14}] [expr {-$sw_hw - 0.6}] [expr {$top+0.99}]
-        foreach layer {metal2 metal3} {
-            jx::CARRY $unit R $layer [expr {-$sw_hw - 0.54}] [expr {$top+0.25}] [expr {-$sw_hw - 0.16}] [expr {$top+1.05}]
-        }
-        # e: the source bar 0.8 high, Metal2 + Metal3 out right, the pad to the line
-        set sx1 [dict get $m sx1]
-        jx::CARRY $fingers CUTS 2 3 [expr {[dict get $m sx0]+0.06}] [expr {$bot-0.99}] $sx1 [expr {$bot-0.31}]
-        jx::CARRY $unit CUTS 2 3 $sx1 [expr {$bot-0.99}] [expr {$sw_hw + 0.1}] [expr {$bot-0.31}]
-        jx::CARRY $unit CUTS 2 3 [expr {$sw_hw + 0.6}] [expr {$bot-0.99}] [expr {$xln($u) + 0.5}] [expr {$yr+1.14}]
-        foreach layer {metal2 metal3} {
-            jx::CARRY $unit R $layer [expr {$sw_hw + 0.16}] [expr {$bot-1.05}] [expr {$sw_hw + 0.54}] [expr {$bot-0.25}]
-        }
-        # pads to lines: Metal3 + Metal4 inside the line's foot
-        foreach s {-1 1} {
-            jx::CUTS 3 4 [expr {$s*$xln($u) - 0.5}] [expr {$yr-1.14}] [expr {$s*$xln($u) + 0.5}] [expr {$yr+1.14}]
-            set foot($u,$s) [expr {$yr - 1.2}]
-        }
-        # gate: via3 at the spine
-        jx::VIA 3 4 $xg [dict get $m gy] 0.2 0.05
-        set spine($u) [list $xg [dict get $m gy]]
-        # switch rings tied to the ring above on Metal1
-        if {$u ne "c"} {
-            set ynext [expr {$u eq "a" ? $yb : $yc}]
-            foreach s {-1 1} {
-                jx::R metal1 [expr {$s*($sw_hw-0.48)-0.1}] $yr [expr {$s*($sw_hw-0.48)+0.1}] $ynext
-            }
-        }
-        # tp / tn straps on TopMetal1
-        set ht [expr {$h - 0.2}]
-        jx::CARRY $unit R metal6 [expr {-$xbi}] [expr {$ycap($u)-$ht}] [expr {-$xcol}] [expr {$ycap($u)+$ht}]
-        jx::CARRY $unit R metal6 $xcol [expr {$ycap($u)-$ht}] $xbi [expr {$ycap($u)+$ht}]
-        lappend nets [list xbank_xu${u}_d metal2 -8.0 [expr {$top+0.5}]]
-        lappend nets [list xbank_xu${u}_e metal2 8.0 [expr {$bot-0.5}]]
-        lappend nets [list xbank_xu${u}_gg metal3 $xg [dict get $m gy]]
-    }
-    set htv [expr {$cc/2.0 - 0.2}]
-    jx::CARRY [list tank var $sv +x] R metal6 [expr {-$xbi}] [expr {$ycap(gp)-$htv}] [expr {-$xcol}] [expr {$ycap(gp)+$htv}]
-    jx::CARRY [list tank var $sv +x] R metal6 $xcol [expr {$ycap(gp)-$htv}] $xbi [expr {$ycap(gp)+$htv}]
-    # buses (TopMetal1), in pieces from tap to tap
-    set ybb [expr {$ycap(gp) - $htv}]
-    set below 0.0
-    foreach y0 [list $ybb $ycap(gp) $ycap(a) $ycap(b) $ycap(c)] \
-            y1 [list $ycap(gp) $ycap(a) $ycap(b) $ycap(c) $ytop] \
-            tap {{} var unit_a unit_b unit_c} {
-        if {$tap ne {}} {
-            set below [expr {$below + $share($tap)}]
-        }
-        jx::CARRY [list tank bus $below -y] R metal6 [expr {-$xbo}] $y0 [expr {-$xbi}] $y1
-        jx::CARRY [list tank bus $below +y] R metal6 $xbi $y0 $xbo $y1
-    }
-
-    # ============================================================ lines
-    # each cap's bottom plate down to its device: Metal3 to Metal5, 1.4 um,
-    # from its foot to the plate's height, and a Metal5 tab into the plate;
-    # below the foot a Metal4 drop to a Metal3 jog over to its rppd (bias)
-    array set node {a,-1 d_a a,1 e_a b,-1 d_b b,1 e_b c,-1 d_c c,1 e_c gp,-1 gp gp,1 gn}
-    foreach u {gp a b c} {
-        set cw [expr {$u eq "gp" ? $cc : $cu($u)}]
-        set xin [expr {$xcol - $cw/2.0 - 0.6}]    ;# the plate's inner edge
-        set branch [expr {$u eq "gp" ? "var" : "unit_$u"}]
-        foreach s {-1 1} {
-            set x0 [expr {$s*$xln($u)}]
-            set yt [expr {$ycap($u) + 1.0}]
-            jx::CARRY [list tank $branch $share($branch) [expr {$s < 0 ? "-y" : "+y"}]] \
-                CUTS 3 5 [expr {$x0 - $wln/2.0 + 0.06}] [expr {$foot($u,$s) + 0.06}] \
-                         [expr {$x0 + $wln/2.0 - 0.06}] [expr {$yt - 0.06}]
-            jx::CARRY [list tank $branch $share($branch) +x] R metal5 $x0 [expr {$yt - 2.0}] [expr {$s*($xin + 0.3)}] $yt
-            # bias drop
-            set n $node($u,$s)
-            lassign $land($n) lx ly
-            set yg $yjog($u)
-            jx::R metal4 [expr {$x0-0.2}] [expr {$yg-0.2}] [expr {$x0+0.2}] [expr {$foot($u,$s)+0.1}]
-            jx::VIA 3 4 $x0 $yg 0.2 0.1
-            jx::R metal3 $x0 [expr {$yg-0.2}] $lx [expr {$yg+0.2}]
-            jx::VIA 3 4 $lx $yg 0.2 0.1
-            jx::R metal4 [expr {$lx-0.2}] $ly [expr {$lx+0.2}] $yg
-        }
-    }
-    # gate spines: Metal4 down to ylo, over to the column, down onto it
-    foreach u {a b c} {
-        lassign $spine($u) sx sy
-        lassign $land(gg_$u) lx ly
-        jx::R metal4 [expr {$sx-0.15}] [expr {$ylo-0.15}] [expr {$sx+0.15}] $sy
-        jx::R metal4 $sx [expr {$ylo-0.15}] $lx [expr {$ylo+0.15}]
-        jx::R metal4 [expr {$lx-0.15}] $ly [expr {$lx+0.15}] [expr {$ylo+0.15}]
-    }
-
-    # ============================================================ tracks
-    array set tlab {s0 xbank_s0 s1 xbank_s1 g0 xbank_g0 g1 xbank_g1 vg xvar_vg vss {}}
-    foreach net {s0 s1 g0 g1 vg vss} {
-        set yt $ty($net)
-        set xl [tcl::mathfunc::min {*}$tx($net)]
-        set xr [tcl::mathfunc::max {*}$tx($net)]
-        jx::R metal3 [expr {$xl-0.2}] [expr {$yt-0.2}] [expr {$xr+0.2}] [expr {$yt+0.2}]
-        if {$tlab($net) ne {}} { lappend nets [list $tlab($net) metal3 [expr {($xl+$xr)/2.0}] $yt] }
-    }
-    # vddd along the bottom
-    set xl [tcl::mathfunc::min {*}$vddd_x]
-    set xr [tcl::mathfunc::max {*}$vddd_x]
-    jx::R metal3 [expr {$xl-0.2}] 0.3 [expr {$xr+0.2}] 0.7
-    set botpin(vddd) 1.5
-    jx::R metal3 1.2 0 1.8 0.7
-    # vss down to its port on Metal4
-    set botpin(vss) -3.0
-    jx::R metal4 -3.15 0 -2.85 [expr {$yss+0.15}]
-    jx::VIA 3 4 -3.0 $yss 0.2 0.1
+    # ============================================================ left band
+    # vg divider beside the pair: xrv1 (vdd to vg, 3 x 20 um), xrv2 (vg to
+    # vss, 2 x 20 um, both ends at the top)
+    set xv0 -22.2
+    lassign [jx::CHAIN xrv1 $rw {20 20 20} [list $xv0 [expr {$xv0 - $p}] [expr {$xv0 - 2 * $p}]] $ybb bot] a1x a1y a2x a2y
+    lassign [jx::CHAIN xrv2 $rw {20 20} [list [expr {$xv0 - 3 * $p}] [expr {$xv0 - 4 * $p}]] $ybb top] b1x b1y b2x b2y
+    lappend ::jx::extb [list [expr {$xv0 - 4 * $p - $rw / 2.0 - 0.18}] [expr {$ybb - 0.37}] \
+                             [expr {$xv0 + $rw / 2.0 + 0.18}] [expr {$ybb + 20.48 + 0.37}]]
+    # vg: xrv1's top end and xrv2's first top end, up to the vg track
+    set yvg [expr {$ybb + 20.48 + 0.9}]
+    jx::R metal2 [expr {$b1x - 0.15}] [expr {$a2y - 0.185}] [expr {$a2x + 0.15}] [expr {$yvg + 0.15}]
+    jx::VIA 2 3 $xtl(vg) $yvg 0.2 0.06
+    jx::R metal2 $a2x [expr {$yvg - 0.15}] $xtl(vg) [expr {$yvg + 0.15}]
+    jx::R metal3 [expr {$xtl(vg) - 0.2}] $ych [expr {$xtl(vg) + 0.2}] [expr {$ygc5 + 0.3}]
+    # vss: xrv2's last top end to the vss track
+    set yvs [expr {$yvg + 0.8}]
+    jx::R metal2 [expr {$b2x - 0.15}] $b2y [expr {$b2x + 0.15}] $yvs
+    jx::R metal2 [expr {$b2x - 0.15}] [expr {$yvs - 0.15}] $xtl(vss) [expr {$yvs + 0.15}]
+    jx::VIA 2 3 $xtl(vss) $yvs 0.2 0.06
+    jx::R metal3 [expr {$xtl(vss) - 0.2}] [expr {$ych - 0.8}] [expr {$xtl(vss) + 0.2}] [expr {$yu(a) + 0.3}]
+    # vdd: xrv1's bottom end over to junex_core's vdd spine at -19.2
+    jx::R metal2 -19.2 [expr {$a1y - 0.185}] [expr {$a1x + 0.15}] [expr {$a1y + 0.185}]
+    lappend nets [list xvar_vg metal3 $xtl(vg) [expr {$yvg + 3.0}]]
 
     # ============================================================ labels and ports
     select clear
     jx::EXTBLOCK
-    jx::LBL tp metal6 [expr {-$xbo}] [expr {$ytop-1.0}] [expr {-$xbi}] $ytop 1
-    jx::LBL tn metal6 $xbi [expr {$ytop-1.0}] $xbo $ytop 1
-    array set plyr {b0 metal2 b1 metal2 vtune metal4 vdd metal2 vddd metal3 vss metal4}
-    array set pw {b0 0.15 b1 0.15 vtune 0.15 vdd 0.15 vddd 0.3 vss 0.15}
-    foreach n {b0 b1 vtune vdd vddd vss} {
-        set px $botpin($n)
-        jx::LBL $n $plyr($n) [expr {$px-$pw($n)}] 0 [expr {$px+$pw($n)}] 0.3 1
+    foreach s {-1 1} net {tp tn} {
+        jx::LBL $net metal7 [expr {$s * $xri}] [expr {$ytop - 1.0}] [expr {$s * $xro}] $ytop 1
+    }
+    foreach n {vtune b0 b1 vddd} {
+        lassign $pin($n) layer x1 y1 x2 y2
+        jx::LBL $n $layer $x1 $y1 $x2 $y2 1
     }
     foreach l $nets {
         lassign $l name layer x y
         jx::LBL $name $layer $x $y $x $y
     }
-    jx::LBL xvar_gp metal2 [expr {-$xln(gp)}] $yv [expr {-$xln(gp)}] $yv
-    jx::LBL xvar_gn metal2 $xln(gp) $yv $xln(gp) $yv
     select clear
-    return [list [expr {-$xbo}] 0 $xbo $ytop [expr {$yrow + 1.0}] $ybb]
+    return [dict create ytop $ytop yvt $yvt xl $xl xr $xbr ych $ych xvss $xtl(vss) xvg $xtl(vg) \
+                xvgr $xt(vg) xvr $xvr yvdd $a1y ybt $ybt yvss $yb3(vss) xband $xband]
 }
 
 # ===========================================================================
-# junex_core: pair over bank over tail, on one tank axis
+# junex_core: the ladder over the pair over the tail, on one tank axis
 # ===========================================================================
-# junex_pair sits on top, at the edge that faces the coil, between the cap
-# columns of junex_bank; junex_tail is below junex_bank. The bank's bias
-# pins leave through a channel between junex_bank and junex_tail; side
-# spines join the supplies of both.
+# junex_bank's ladder holds the edge that faces the coil and the pair sits
+# right under it, in the same frame, so the pair's feed is a close pair of
+# TopMetal2 straps up the middle of the ladder. junex_tail is below. vg,
+# vss and vdd cross under the pair in a channel above the tail.
 
 proc draw_junex_core {gds} {
     draw_junex_pair_tail
-    lassign [draw_junex_bank 26.9] - - xbo bvtop ybase ybus
-    set xbi [expr {$xbo - 4.0}]
+    set b [draw_junex_bank]
 
     # placement
-    set ybv   19.0      ;# bank bottom; the tail's top edge is at 11.85
-    set ypair [expr {$ybv + $ybase + 6.9}]   ;# the pair's tail bar on the rows' top
-    set xl   [expr {-$xbo}]   ;# core left edge (the bank's)
-    set xr   [expr {max(30.0, $xbo)}]   ;# core right edge, past the tail's 26.8
-    set ytop  [expr {$ybv + $bvtop}]
-    set t1    [expr {$ybv - 1.6}]   ;# channel tracks, Metal3
-    set t2    [expr {$ybv - 3.2}]
-    set t3    [expr {$ybv - 4.8}]
+    set ypair [expr {12.35 - ([dict get $b ych] - 1.0)}]   ;# the channel 0.5 over the tail's top edge (11.85)
+    set ytop  [expr {$ypair + [dict get $b ytop]}]
+    set xl    [dict get $b xl]
+    set xr    [dict get $b xr]
+    set ych   [expr {$ypair + [dict get $b ych]}]
 
     jx::CELL junex_core
     jx::PLACE junex_tail xtl 0 0
-    jx::PLACE junex_bank xbv 0 $ybv
+    jx::PLACE junex_bank xbk 0 $ypair
     jx::PLACE junex_pair xpr 0 $ypair
 
-    # bank pins into the channel: {net layer x half-width track}
-    set pins {
-        {b0    2 -12.62 0.15 t1 left}
-        {vss   4  -3.00 0.15 t2 left}
-        {vdd   2  -5.50 0.15 t3 left}
-        {vddd  3   1.50 0.30 t3 right}
-        {vtune 4   8.00 0.15 t2 right}
-        {b1    2  12.62 0.15 t1 right}
-    }
-    set width(b0) 0.5; set width(b1) 0.5; set width(vtune) 0.5
-    set width(vss) 1.0; set width(vdd) 1.0; set width(vddd) 1.0
-    set end(b0) $xl; set end(vss) -17.75; set end(vdd) -19.75
-    set end(vddd) 29.0; set end(vtune) $xr; set end(b1) $xr
-    foreach pin $pins {
-        lassign $pin net layer x hw track side
-        set y [set $track]
-        set h [expr {$width($net) / 2.0}]
-        jx::R metal$layer [expr {$x - $hw}] $y [expr {$x + $hw}] [expr {$ybv + 0.3}]
-        if {$layer == 2} {
-            jx::STACK 2 3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-        } elseif {$layer == 4} {
-            jx::STACK 3 4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-        }
-        if {$side eq "left"} {
-            jx::R metal3 $end($net) [expr {$y - $h}] [expr {$x + $hw}] [expr {$y + $h}]
-        } else {
-            jx::R metal3 [expr {$x - $hw}] [expr {$y - $h}] $end($net) [expr {$y + $h}]
-        }
+    # ============================================================ feed
+    # The collector feed, a designed element: from the pair's damping
+    # stacks at its top (ap, an) a TopMetal2 strap 4 um wide and 2 um from
+    # its twin up the middle of the unit rungs to ap/an on the edge that
+    # faces the coil. The close return keeps it near 0.25 pH/um a side; the
+    # varactor rung sits under the pair, so the strap is only the units'
+    # height.
+    set yf0 [expr {$ypair + 20.3}]
+    set yf1 [expr {$ypair + 22.2}]
+    foreach s {-1 1} {
+        set way  [expr {$s < 0 ? "-y" : "+y"}]
+        jx::R metal7 [expr {$s * 1.0}] $yf0 [expr {$s * 5.0}] $yf1
+        jx::CARRY [list active feed 1.0 $way] R metal7 [expr {$s * 1.0}] $yf1 [expr {$s * 5.0}] $ytop
     }
 
-    # left spines: vss on Metal4, vdd on Metal2, down to the tail's bottom buses
-    jx::R metal4 -18.25 -38.2 -17.25 [expr {$t2 + 0.5}]
-    jx::STACK 3 4 -18.25 [expr {$t2 - 0.5}] -17.25 [expr {$t2 + 0.5}]
+    # ============================================================ channel
+    # vg (the left block's track to the right block's) and vss (the left
+    # spine to the right band's riser), Metal3 under the varactor rung
+    set xvss [dict get $b xvss]
+    set xvg  [dict get $b xvg]
+    set xvgr [dict get $b xvgr]
+    set xvr  [dict get $b xvr]
+    jx::R metal3 [expr {$xvg - 0.2}] [expr {$ych - 0.2}] [expr {$xvgr + 0.2}] [expr {$ych + 0.2}]
+    set yc2 [expr {$ych - 0.8}]
+    jx::R metal3 [expr {$xvss - 0.2}] [expr {$yc2 - 0.2}] [expr {$xvr + 0.2}] [expr {$yc2 + 0.2}]
+
+    # left spines: vss on Metal4 from the tail's bottom bus to the channel,
+    # vdd on Metal2 from the tail's bottom bus up to the vg divider
+    set yvdd [expr {$ypair + [dict get $b yvdd]}]
+    jx::R metal4 -18.25 -38.2 -17.25 [expr {$yc2 + 0.2}]
+    jx::STACK 3 4 -18.25 [expr {$yc2 - 0.2}] -17.25 [expr {$yc2 + 0.2}]
     jx::R metal4 -18.25 -38.2 -12.35 -37.5
-    jx::R metal2 -20.25 -39.4 -19.25 [expr {$t3 + 0.5}]
-    jx::STACK 2 3 -20.25 [expr {$t3 - 0.5}] -19.25 [expr {$t3 + 0.5}]
-    jx::STACK 2 3 -20.25 -39.4 -19.25 -38.4
-    jx::R metal3 -20.25 -38.9 -12.35 -38.4
+    jx::R metal2 -19.6 -39.4 -18.8 [expr {$yvdd + 0.185}]
+    jx::STACK 2 3 -19.6 -39.4 -18.8 -38.4
+    jx::R metal3 -19.6 -38.9 -12.35 -38.4
 
-    # right spine: vddd on Metal5, from the channel to the tail's vddd pin below it
-    jx::R metal5 28.5 -40.6 29.5 [expr {$t3 + 0.5}]
-    jx::STACK 3 5 28.5 [expr {$t3 - 0.5}] 29.5 [expr {$t3 + 0.5}]
+    # right spine: vddd on Metal5, from the tail's vddd pin to the band's
+    set yvddd [expr {$ypair + [dict get $b yvss] - 0.8}]
+    jx::R metal5 28.5 -40.6 29.5 [expr {$yvddd + 0.5}]
+    jx::STACK 3 5 28.5 [expr {$yvddd - 0.3}] 29.5 [expr {$yvddd + 0.3}]
     jx::R metal2 11.02 -40.6 11.38 -38.5
     jx::STACK 2 3 10.95 -40.6 11.45 -40.0
     jx::R metal3 10.95 -40.6 29.5 -40.0
@@ -1560,33 +1629,30 @@ proc draw_junex_core {gds} {
     jx::R metal2 26.3 7.31 $xr 7.61
     jx::R metal4 26.4 -25.0 $xr -24.4
 
-    # tail and vbb: TopMetal2 lines from the tail cell's pads across the bank
-    # to the pair's (3.0 and 2.2 um wide, 0.3 and 0.4 ohm)
+    # tail and vbb: TopMetal2 lines from the tail cell's pads to the pair's
+    # (3.0 and 2.2 um wide)
     jx::R metal7 -1.5 -6.9 1.5 [expr {$ypair - 4.65}]
     jx::R metal7 -10.6 -6.9 -8.4 [expr {$ypair - 4.0}]
 
-    # TopMetal2 over the tp/tn buses, joined all along: a third of the
-    # TopMetal1 bus's resistance
-    foreach sx {-1 1} {
-        jx::OVERLAY 6 7 [expr {$sx * $xbi}] [expr {$ybv + $ybus}] [expr {$sx * $xbo}] $ytop
+    # ports: ap an tp tn on the top edge, the rest on metal of this cell
+    foreach {net x0 x1} {ap -5.0 -1.0 an 1.0 5.0} {
+        jx::LBL $net metal7 $x0 [expr {$ytop - 1.0}] $x1 $ytop 1
     }
-
-    # ports: tp ap an tn on the top edge (ap and an on the feed's straps),
-    # the rest on metal of this cell
-    jx::LBL tp metal6 -$xbo [expr {$ytop - 1.0}] -$xbi $ytop 1
-    jx::LBL tn metal6 $xbi [expr {$ytop - 1.0}] $xbo $ytop 1
-    foreach {net x0 x1} {ap -9.5 -5.5 an 5.5 9.5} {
-        jx::R metal6 $x0 [expr {$ytop - 1.0}] $x1 $ytop
-        jx::LBL $net metal6 $x0 [expr {$ytop - 1.0}] $x1 $ytop 1
+    foreach {net x0 x1} {tp -16.6 -12.6 tn 12.6 16.6} {
+        jx::LBL $net metal7 $x0 [expr {$ytop - 1.0}] $x1 $ytop 1
     }
-    jx::LBL vtune metal3 [expr {$xr - 0.5}] [expr {$t2 - 0.25}] $xr [expr {$t2 + 0.25}] 1
-    jx::LBL b0 metal3 $xl [expr {$t1 - 0.25}] [expr {$xl + 0.5}] [expr {$t1 + 0.25}] 1
-    jx::LBL b1 metal3 [expr {$xr - 0.5}] [expr {$t1 - 0.25}] $xr [expr {$t1 + 0.25}] 1
+    set yvss [expr {$ypair + [dict get $b yvss]}]
+    set yb0 [expr {$yvss - 1.6}]
+    set yb1 [expr {$yvss - 2.4}]
+    set yvt [expr {$ypair + [dict get $b yvt]}]
+    jx::LBL vtune metal4 $xl [expr {$yvt - 0.15}] [expr {$xl + 0.5}] [expr {$yvt + 0.15}] 1
+    jx::LBL b0 metal3 [expr {$xr - 0.5}] [expr {$yb0 - 0.2}] $xr [expr {$yb0 + 0.2}] 1
+    jx::LBL b1 metal3 [expr {$xr - 0.5}] [expr {$yb1 - 0.2}] $xr [expr {$yb1 + 0.2}] 1
     jx::R metal2 11.97 -38.9 12.33 -38.5
     jx::LBL en metal2 11.97 -38.9 12.33 -38.5 1
     jx::LBL iref metal2 [expr {$xr - 0.5}] 7.31 $xr 7.61 1
     jx::LBL vbn metal4 [expr {$xr - 0.5}] -25.0 $xr -24.4 1
-    jx::LBL vdd metal2 -20.25 -30.0 -19.25 -29.0 1
+    jx::LBL vdd metal2 -19.6 -30.0 -18.8 -29.0 1
     jx::LBL vddd metal5 28.5 -30.0 29.5 -29.0 1
     jx::LBL vss metal4 -18.25 -30.0 -17.25 -29.0 1
 
@@ -1596,13 +1662,14 @@ proc draw_junex_core {gds} {
     jx::LBL et metal2 -1.0 -13.8 1.0 -13.3
     select clear
 
+    jx::WRITE_LINES [file rootname $gds].lines
     select top cell
     puts "junex_core bbox (um): [box values]"
     file mkdir [file dirname $gds]
     gds write $gds
-    jx::WRITE_LINES [file rootname $gds].lines
 }
 
+# ---------------------------------------------------------------------------
 # ---------------------------------------------------------------------------
 # run: magic -dnull -noconsole -rcfile <kit magicrc> layout/junex_core.tcl
 # ---------------------------------------------------------------------------
