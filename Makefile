@@ -12,7 +12,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: setup gds layout run test datasheet switch captable halfstep crossings mismatch
+.PHONY: setup gds layout run test datasheet switch captable halfstep crossings mismatch nokick
 
 # python environment
 $(BIN)/activate: requirements.txt
@@ -62,6 +62,11 @@ switch: setup
 captable: setup
 	for corner in tt slow_cold slow_hot fast_cold; do \
 		signoff sim $(CONFIG) captable --corner $$corner --samples 0 || exit 1; \
+	done
+
+nokick: layout
+	for corner in tt slow_cold slow_hot fast_cold; do \
+		signoff sim $(CONFIG) nokick --corner $$corner --samples 0 || exit 1; \
 	done
 
 halfstep: setup

@@ -4,7 +4,7 @@
 * at both tuning ends (enable at 0.3 ns, 4.5 ns long: the peaks settle with
 * the bias nodes, about 0.65 ns), and one run in band 0 at vtune 0.6 V that
 * changes to band 1 at 2.0 ns, powers down at 3.0 ns and enables again at
-* 3.8 ns. A kick follows each enable by 1.15 ns. vtune is static in every run, as a
+* 3.8 ns. A kick comes at each enable. vtune is static in every run, as a
 * tuning loop moves it far slower than these runs. bench/stress.py writes
 * the control blocks and runs the decks, one band a deck.
 * ---------------------------------------------------------------------------
@@ -23,6 +23,6 @@ rb1   b1_s  b1 100
 vvt   vt_s  0  {vtn}
 rvt   vt_s  vtune 100
 
-* kick after each enable
-ikick xdut.cp kick pwl(0 0 1.45n 0 1.452n 3u 1.457n 3u 1.459n 0 4.95n 0 4.952n {change*3u} 4.957n {change*3u} 4.959n 0)
+* kick at each enable
+ikick xdut.cp kick pwl(0 0 0.3115n 0 0.3135n 15u 0.3185n 15u 0.3205n 0 3.8115n 0 3.8135n {change*15u} 3.8185n {change*15u} 3.8205n 0)
 vkick kick  xdut.cn 0

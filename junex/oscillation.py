@@ -19,6 +19,7 @@ from junex.wave import (crossing_time, frequency, settled_amplitude,
 
 WINDOW = 1e-9
 KICK_SPAN = 10e-12
+KICK_AT = 20e-12
 SMOOTH = 40e-12
 QUIET_MV = 0.05
 RISE = 1e-3
@@ -65,9 +66,9 @@ def analyse(plot, window=WINDOW):
     if kick.max() <= 0:
         raise MeasureError("no kick in the record")
     t_kick = crossing_time(t, kick, 0.5 * kick.max())
-    if t_kick < t_tail:
-        raise MeasureError(f"kick at {t_kick * 1e9:.3f} ns comes before the "
-                           f"tail reaches 90 % at {t_tail * 1e9:.3f} ns")
+    if abs(t_kick - t_enable) > KICK_AT:
+        raise MeasureError(f"kick at {t_kick * 1e9:.3f} ns is not at the "
+                           f"enable's 50 % point, {t_enable * 1e9:.3f} ns")
     t_rise = _first_rise(t, kick)
     prekick_mv = _before(t, plot["vtank"], t_rise) * 1e3
     kick_mv = _kick_step(t, plot["vtank"], t_rise) * 1e3

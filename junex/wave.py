@@ -65,6 +65,22 @@ def startup_time(t, v, t_enable, **settle):
     return crossing - t_enable
 
 
+def rise_time(t, v, level, t_enable):
+    """First rise of the envelope through level after t_enable, from
+    t_enable; None where the record ends first."""
+    t, v = _checked(t, v)
+    times, peaks = envelope(t, v)
+    after = times > t_enable
+    times, peaks = times[after], peaks[after]
+    rising = np.flatnonzero((peaks[:-1] < level) & (peaks[1:] >= level))
+    if rising.size == 0:
+        return None
+    i = rising[0]
+    crossing = times[i] + (level - peaks[i]) * (times[i + 1] - times[i]) \
+        / (peaks[i + 1] - peaks[i])
+    return crossing - t_enable
+
+
 def frequency(t, v, window=None):
     """Mean frequency of the settled cycles, from rising zero crossings."""
     t, v = _checked(t, v)

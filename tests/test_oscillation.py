@@ -16,9 +16,10 @@ T = np.arange(0, STOP, STEP)
 
 ENABLE = 0.3e-9
 RAMP = 30e-12
+HALF = ENABLE + RAMP / 2
 TAU = 40e-12
 TAIL = 0.3
-KICK = 0.6e-9
+KICK = HALF     # the kick at the enable's 50 % point
 KICK_WIDTH = 5e-12
 AMPLITUDE = 0.35
 SIGMA = 2e10
@@ -43,10 +44,12 @@ def ninety(final=AMPLITUDE, first=FIRST):
     return np.log(k / (1 / 0.81 - 1)) / (2 * SIGMA)
 
 
-def vectors(enable=ENABLE, kick=KICK, step=0.4e-3, seed=0.0, tail=TAIL,
+def vectors(enable=ENABLE, kick=None, step=0.4e-3, seed=0.0, tail=TAIL,
             rise=0.0):
-    """One record: tail follows en, the kick steps the tank, vout grows."""
+    """One record: tail follows en, the kick steps the tank, vout grows.
+    The kick comes at the enable's 50 % point unless kick says when."""
     half = enable + RAMP / 2
+    kick = half if kick is None else kick
     en = 1.2 * np.clip((T - enable) / RAMP, 0, 1)
 
     # tail, ripple at 2f
@@ -98,8 +101,10 @@ def test_times_count_from_the_enable():
     base = analyse(plot(vectors()))
     later = analyse(plot(vectors(enable=ENABLE + 0.1e-9)))
     assert later.tail90_ns == pytest.approx(base.tail90_ns, abs=1e-3)
-    assert later.kick_ns == pytest.approx(base.kick_ns - 0.1, abs=1e-4)
-    assert later.startup_ns == pytest.approx(base.startup_ns - 0.1, abs=1e-3)
+    assert later.kick_ns == pytest.approx(base.kick_ns, abs=1e-4)
+    assert later.startup_ns == pytest.approx(base.startup_ns, abs=1e-3)
+    kicked_late = analyse(plot(vectors(kick=HALF + 15e-12)))
+    assert kicked_late.startup_ns == pytest.approx(base.startup_ns + 0.015, abs=1e-3)
 
 
 def test_swing_sink_and_power_over_the_last_window():
@@ -124,12 +129,15 @@ def test_sink_is_the_lower_output(lower):
 
 # kick
 
-def test_kick_before_tail_ninety_fails():
-    half = ENABLE + RAMP / 2
-    with pytest.raises(MeasureError, match="before the tail"):
-        analyse(plot(vectors(kick=half + 80e-12)))
-    result = analyse(plot(vectors(kick=half + 100e-12)))
-    assert result.kick_ns == pytest.approx(0.1 - STEP / 2 * 1e9, abs=1e-4)
+@pytest.mark.parametrize("offset", [30e-12, -30e-12, 0.5e-9])
+def test_kick_away_from_the_enable_fails(offset):
+    with pytest.raises(MeasureError, match="not at the enable"):
+        analyse(plot(vectors(kick=HALF + offset)))
+
+
+def test_kick_within_the_enables_edge_passes():
+    result = analyse(plot(vectors(kick=HALF + 15e-12)))
+    assert result.kick_ns == pytest.approx(0.015 - STEP / 2 * 1e9, abs=1e-4)
 
 
 @pytest.mark.parametrize("step", [1.2e-3, -1.2e-3])
@@ -145,7 +153,7 @@ def test_quiet_tank_kick_under_one_millivolt_passes(step):
 
 
 def test_seeded_tank_reports_prekick_not_kick():
-    result = analyse(plot(vectors(step=3e-3, seed=2e-3)))
+    result = analyse(plot(vectors(kick=HALF + 15e-12, step=3e-3, seed=2e-3)))
     assert result.prekick_mv == pytest.approx(2.0, rel=1e-2)
     assert result.kick_mv > 1.0
 
@@ -166,7 +174,7 @@ def test_kick_flowing_from_the_start_fails():
 
 def test_tank_below_quiet_level_still_checks_kick():
     with pytest.raises(MeasureError, match="over 1 mV"):
-        analyse(plot(vectors(step=1.5e-3, seed=0.03e-3)))
+        analyse(plot(vectors(kick=HALF + 15e-12, step=1.5e-3, seed=0.03e-3)))
 
 
 def test_no_kick_fails():

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from junex.errors import MeasureError
-from junex.wave import (crossing_time, frequency, settled_amplitude,
-                        startup_time, swing_pp)
+from junex.wave import (crossing_time, frequency, rise_time,
+                        settled_amplitude, startup_time, swing_pp)
 
 F = 54.321e9
 STEP = 0.2e-12
@@ -71,6 +71,32 @@ def test_startup_time_of_known_growth():
 def test_frequency_skips_the_growing_cycles():
     t, v, _ = start_up()
     assert frequency(t, v) == pytest.approx(F, rel=5e-4)
+
+
+def test_rise_time_of_known_growth():
+    # amplitude A(t) = final / sqrt(1 + k exp(-2 sigma t)): 10 mV at a known t
+    t, v, _ = start_up(first=1e-4)
+    k = (0.4 / 1e-4) ** 2 - 1
+    known = np.log(k / ((0.4 / 0.01) ** 2 - 1)) / (2 * 2e10)
+    assert rise_time(t, v, 0.01, 0.2e-9) == pytest.approx(known, abs=3e-12)
+
+
+def test_rise_time_counts_from_the_enable_and_takes_the_first_rise():
+    t, v, _ = start_up(first=1e-4)
+    early = rise_time(t, v, 0.01, 0.2e-9)
+    assert rise_time(t, v, 0.01, 0.1e-9) == pytest.approx(early + 0.1e-9, abs=1e-15)
+    assert rise_time(t, v, 0.2, 0.2e-9) > early
+
+
+def test_rise_time_never_reached_is_none():
+    t, v, _ = start_up(first=1e-9, sigma=2e9)
+    assert rise_time(t, v, 0.01, 0.2e-9) is None
+
+
+def test_rise_time_of_garbled_input_fails():
+    t, v, _ = start_up()
+    with pytest.raises(MeasureError):
+        rise_time(t, v[:-1], 0.01, 0.2e-9)
 
 
 def test_startup_takes_the_last_rise():
