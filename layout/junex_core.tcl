@@ -1220,14 +1220,14 @@ proc draw_junex_bank {} {
         set xm [expr {$s * $xcv}]
         jx::PLACE $vac $inst $xm $yv
         jx::PLACE $ccc $cap $xm $yv
-        # vtune: two via1 and two via2 cuts on every strip, up to the
+        # vtune: three via1 and three via2 cuts on every strip, up to the
         # strap. The tank's current leaves xmp's channel up through its
         # strips and enters xmn's, an end strip taking one half-channel.
         set way [expr {$s < 0 ? "up" : "down"}]
         for {set k 0} {$k <= $va_nf} {incr k} {
             set xk [expr {$xm - $hgv + $k * $pv}]
             set strip [list tank var [expr {$sv * ($k == 0 || $k == $va_nf ? 1 : 2) / (2.0 * $va_nf)}] $way]
-            jx::CARRY $strip CUTS 1 3 [expr {$xk - 0.1}] [expr {$yv - 0.31}] [expr {$xk + 0.1}] [expr {$yv + 0.31}]
+            jx::CARRY $strip CUTS 1 3 [expr {$xk - 0.1}] [expr {$yv - 0.52}] [expr {$xk + 0.1}] [expr {$yv + 0.52}]
         }
         # gate bars: a via1 at the outer end of each and one above every
         # gate finger, a Metal2 strap along the bar out over the ring to the
@@ -1247,7 +1247,7 @@ proc draw_junex_bank {} {
             jx::CARRY [list tank var [expr {$half * $spread}] +x] R metal2 [expr {$xm - $hgv - 0.145}] [expr {$yg - 0.105}] [expr {$xm + $hgv + 0.145}] [expr {$yg + 0.105}]
             jx::CARRY [list tank var $half +x] R metal2 [expr {$xm + $s * ($hgv + 0.145)}] [expr {$yg - 0.105}] [expr {$s * $xgs}] [expr {$yg + 0.105}]
         }
-        set yg1 [expr {$va_w / 2.0 + 0.325}]
+        set yg1 [expr {$va_w / 2.0 + 0.8}]
         jx::CARRY [list tank var $sv $way] CUTS 2 5 [expr {$s * $xgs - 0.94}] [expr {$yv - $yg1 + 0.06}] [expr {$s * $xgs + 0.94}] [expr {$yv + $yg1 - 0.06}]
         # strap from the top plate to the rail
         jx::CARRY [list tank var $sv +x] R metal6 [expr {$s * $xri}] [expr {$yv - $cc / 2.0 + 0.2}] $xm [expr {$yv + $cc / 2.0 - 0.2}]
@@ -1256,11 +1256,12 @@ proc draw_junex_bank {} {
     # shed along each varactor
     set xve [expr {$xcv + $hgv + 0.15}]
     set xvi [expr {$xcv - $hgv}]
-    jx::CARRY [list tank var [expr {$sv * $spread}] +x] R metal3 [expr {-$xve}] [expr {$yv - 0.4}] [expr {-$xvi}] [expr {$yv + 0.4}]
-    jx::CARRY [list tank var $sv +x] R metal3 [expr {-$xvi}] [expr {$yv - 0.4}] $xvi [expr {$yv + 0.4}]
-    jx::CARRY [list tank var [expr {$sv * $spread}] +x] R metal3 $xvi [expr {$yv - 0.4}] $xve [expr {$yv + 0.4}]
-    # vtune leaves at the axis on Metal4, 2 um above the strips, to the left
-    set yvt [expr {$yv + 2.0}]
+    jx::CARRY [list tank var [expr {$sv * $spread}] +x] R metal3 [expr {-$xve}] [expr {$yv - 0.6}] [expr {-$xvi}] [expr {$yv + 0.6}]
+    jx::CARRY [list tank var $sv +x] R metal3 [expr {-$xvi}] [expr {$yv - 0.6}] $xvi [expr {$yv + 0.6}]
+    jx::CARRY [list tank var [expr {$sv * $spread}] +x] R metal3 $xvi [expr {$yv - 0.6}] $xve [expr {$yv + 0.6}]
+    # vtune leaves at the axis on Metal4, 2.3 um above the strips (clear of
+    # the gate stacks), to the left
+    set yvt [expr {$yv + 2.3}]
     jx::VIA 3 4 0 $yv 0.2 0.1
     jx::R metal4 -0.15 $yv 0.15 $yvt
     # the two varactor rings joined across the axis on Metal1, under the strips
