@@ -8,12 +8,16 @@
 .subckt junex_pair ap an tail vbb vss
 
 * devices
-xq1  ap  b1  tail  vss  npn13G2  Nx=4    $ 4.0 mA at tt: ratio 2.06 at slow_hot, Vce 1.38 V at fast_cold (extracted); ikf 9 mA
-xq2  an  b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
+xq1  cq1 b1  tail  vss  npn13G2  Nx=4    $ 4.0 mA at tt: ratio 2.06 at slow_hot, Vce 1.38 V at fast_cold (extracted); ikf 9 mA
+xq2  cq2 b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
+
+* collector damping
+xrf1 cq1 ap  vss  rsil  w=4.4u  l=0.64u  $ 2 ohm, 3.9 with the stacks: damps the pair's series resonance with its feed near 120 GHz
+xrf2 cq2 an  vss  rsil  w=4.4u  l=0.64u  $ same as xrf1
 
 * cross coupling
-xcc1 an  c1  cap_cmim  w=12u  l=12u      $ 215 fF against 38 fF at the base: k about 0.85
-xcc2 ap  c2  cap_cmim  w=12u  l=12u      $ same as xcc1
+xcc1 cq2 c1  cap_cmim  w=12u  l=12u      $ 215 fF against 38 fF at the base: k about 0.85
+xcc2 cq1 c2  cap_cmim  w=12u  l=12u      $ same as xcc1
 xrc1 c1  b1  vss  rsil  w=1u  l=1.4u     $ 17.5 ohm: damps the pair's gain near 140 GHz, where the pair and its feed form a second mode (0.67 mS to spare at fast_cold, ymargin); 20 ohm left the core bench's ratio under 2 at slow_hot
 xrc2 c2  b2  vss  rsil  w=1u  l=1.4u     $ same as xrc1
 

@@ -568,6 +568,8 @@ proc draw_junex_pair_tail {} {
     set l_rr    9.5      ;# xrr rppd w 0.5
     set l_rb    7.7      ;# xrb1, xrb2 rppd w 0.5
     set cc_wl   12.0     ;# xcc1, xcc2 cap_cmim w = l
+    set w_rf    4.4      ;# xrf1, xrf2 rsil (collector damping), laid across
+    set l_rf    0.64
     set w_rc    1.0      ;# xrc1, xrc2 rsil
     set l_rc    1.4
     set cvb_wl  18.0     ;# xcvb cap_cmim w = l
@@ -628,19 +630,61 @@ proc draw_junex_pair_tail {} {
         jx::CARRY $turn STACK 1 6 $xs0 2.0 $xs1 5.7
         # TopMetal1 filled between the stack and the cap's top plate (TM1.b
         # notch), then a strap 4 um wide through the cap's top plate to the
-        # top edge, its foot drawn inside the fill. junex_core's feed comes
-        # down on TopMetal2 and meets the stack through a TopVia2 array over
-        # it, so this TopMetal1 carries the pair's own current only.
+        # top edge, its foot drawn inside the fill.
         set xs  [expr {$s * $xc}]
         set htm [expr {$cc_wl / 2.0 - 0.2}]
         set yf  [expr {$yc - $htm + 0.5}]
-        jx::R metal6 [expr {max($x - $hc, $xs - $htm)}] 3.9 [expr {min($x + $hc, $xs + $htm)}] $yf
-        jx::R metal6 [expr {$xs - 2.0}] 3.9 [expr {$xs + 2.0}] $ytop
-        jx::LBL $net metal6 [expr {$xs - 2.0}] [expr {$ytop - 0.5}] [expr {$xs + 2.0}] $ytop 1
+        jx::CARRY $feed R metal6 [expr {max($x - $hc, $xs - $htm)}] 3.9 [expr {min($x + $hc, $xs + $htm)}] $yf
+        jx::R metal6 [expr {$xs - 2.0}] 3.9 [expr {$xs + 2.0}] [expr {$yc + $htm}]
+        # the feed's current runs down the cap's top plate (the kit's), the
+        # strap lying inside it, then a narrower strap up to the damping
+        # stack, 1.64 um clear of the feed's stack beside it
+        jx::CARRY $feed KIT metal6 [expr {$xs - $htm}] $yf [expr {$xs + $htm}] [expr {$yc + $htm}]
+        jx::CARRY $feed R metal6 [expr {$xs - $s * 1.0}] [expr {$yc + $htm}] [expr {$xs + $s * 2.0}] 21.0
         # tail: Metal3 from the E strap down to the tail bar
         jx::R via2 [expr {$x - 1.44}] -0.725 [expr {$x + 1.44}] 0.71
         jx::R metal3 [expr {$x - 1.5}] -6.9 [expr {$x + 1.5}] 0.77
     }
+    # Collector damping, a designed element: the feed reaches each collector
+    # and its coupling cap (cq) through xrf1/xrf2 and two stacks over the
+    # caps, about 3.9 ohm a side with the stacks' cuts. It damps the pair's
+    # series resonance with its feed (120 to 160 GHz), whose current is many
+    # times the fundamental's there. The rsil lies across, between a stack
+    # up from the cq strap to TopMetal1 and a stack down from the feed's
+    # TopMetal2 (ap, an), 1.64 um apart on TopMetal1.
+    set rfc [jx::DEV rsil w $w_rf l $l_rf bar 0 guard 0]
+    set hf  [expr {$l_rf / 2.0 + 0.2}]          ;# head pad centres from the body's
+    set yq0 19.7                                 ;# cq stacks: 0.3 over the caps' Metal5
+    set yq1 22.2
+    set ya0 20.3                                 ;# ap stacks: 1.64 from the caps' TopMetal1,
+    set ya1 24.16                                ;# 2 x 2 TopVia2 cuts
+    set yr  [expr {($yq0 + $yq1) / 2.0}]
+    foreach s {-1 1} {
+        set xs  [expr {$s * $xc}]
+        set xq0 [expr {$s * ($xc - 1.0)}]              ;# cq stack from here out to the strap's edge
+        set xa0 [expr {$s * 1.0}]
+        set xa1 [expr {$s * ($xc - 1.0 - 1.64)}]
+        set xr  [expr {($xq0 + $xa1) / 2.0}]
+        set up   [expr {$s < 0 ? "up" : "down"}]
+        set down [expr {$s < 0 ? "down" : "up"}]
+        jx::CARRY [list active feed 1.0 $up] STACK 2 6 $xq0 $yq0 [expr {$xs + $s * 2.0}] $yq1
+        jx::PLACE $rfc xrf[expr {$s < 0 ? 1 : 2}] $xr $yr 90
+        foreach sx {-1 1} {
+            set xh [expr {$xr + $sx * $hf}]
+            jx::R metal2 [expr {$xh - 0.145}] [expr {$yr - $w_rf / 2.0 + 0.07}] [expr {$xh + 0.145}] [expr {$yr + $w_rf / 2.0 - 0.07}]
+        }
+        # heads to the stacks on Metal2
+        set xo [expr {$xr + $s * $hf}]
+        set xi [expr {$xr - $s * $hf}]
+        jx::R metal2 $xo $yq0 $xq0 $yq1
+        jx::R metal2 $xi $ya0 $xa1 [expr {$yr + $w_rf / 2.0 - 0.07}]
+        jx::CARRY [list active feed 1.0 $down] STACK 2 7 $xa0 $ya0 $xa1 $ya1
+    }
+    jx::LBL ap metal7 -3.0 [expr {$ya1 - 0.5}] -1.0 $ya1 1
+    jx::LBL an metal7 1.0 [expr {$ya1 - 0.5}] 3.0 $ya1 1
+    jx::LBL xpair_cq1 metal2 [expr {-$xc}] $yr [expr {-$xc}] $yr
+    jx::LBL xpair_cq2 metal2 $xc $yr $xc $yr
+
     # xrc1, xrc2 (rsil) under the caps' inner bottom corners: the top head
     # stacked up to the bottom plate, the bottom head down to the base wire
     set xi0 [expr {$xc - $hcap}]
@@ -1108,9 +1152,9 @@ proc draw_junex_bank {} {
     # ------------------------------------------------------------ ladder
     set xri    12.6    ;# rails: TopMetal1 and TopMetal2, xri to xro a side;
     set xro    16.6    ;# TopMetal2 alone beside the pair, 2 um from its vbb line
-    set yu(c)  24.5    ;# unit rung centres, 8.3 apart, above the pair
-    set yu(b)  32.8
-    set yu(a)  41.1
+    set yu(c)  28.2    ;# unit rung centres, 8.3 apart, above the pair's damping
+    set yu(b)  36.5
+    set yu(a)  44.8
     set ytop   [expr {$yu(a) + 3.78 + 0.6}]
     set yv     -13.5   ;# varactor rung, under the pair
     set xcu    3.4     ;# unit caps' centres, plates 0.6 apart over the switch
@@ -1538,23 +1582,18 @@ proc draw_junex_core {gds} {
     jx::PLACE junex_pair xpr 0 $ypair
 
     # ============================================================ feed
-    # The collector feed, a designed element: from each collector's stack
-    # through a TopVia2 array over its lower part to TopMetal2, 8.5 um wide
-    # over the pair, then a strap 4 um wide and 2 um from its twin up the
-    # middle of the unit rungs to ap/an on the edge that faces the coil.
-    # The close return keeps it near 0.25 pH/um a side; the varactor rung
-    # sits under the pair, so the strap is only the units' height.
-    set yf0 [expr {$ypair + 2.0}]
-    set yf1 [expr {$ypair + 12.0}]
-    set yf2 [expr {$ypair + 20.0}]
-    set yfm [expr {($yf0 + $yf1) / 2.0}]
+    # The collector feed, a designed element: from the pair's damping
+    # stacks at its top (ap, an) a TopMetal2 strap 4 um wide and 2 um from
+    # its twin up the middle of the unit rungs to ap/an on the edge that
+    # faces the coil. The close return keeps it near 0.25 pH/um a side; the
+    # varactor rung sits under the pair, so the strap is only the units'
+    # height.
+    set yf0 [expr {$ypair + 20.3}]
+    set yf1 [expr {$ypair + 22.2}]
     foreach s {-1 1} {
         set way  [expr {$s < 0 ? "-y" : "+y"}]
-        set turn [expr {$s < 0 ? "down" : "up"}]
-        jx::CARRY [list active feed 1.0 $turn] STACK 6 7 [expr {$s * 3.2}] $yf0 [expr {$s * 9.5}] $yf1
-        jx::R metal7 [expr {$s * 1.0}] $yf0 [expr {$s * 9.5}] $yfm
-        jx::CARRY [list active feed 1.0 $way] R metal7 [expr {$s * 1.0}] $yfm [expr {$s * 9.5}] $yf2
-        jx::CARRY [list active feed 1.0 $way] R metal7 [expr {$s * 1.0}] $yf2 [expr {$s * 5.0}] $ytop
+        jx::R metal7 [expr {$s * 1.0}] $yf0 [expr {$s * 5.0}] $yf1
+        jx::CARRY [list active feed 1.0 $way] R metal7 [expr {$s * 1.0}] $yf1 [expr {$s * 5.0}] $ytop
     }
 
     # ============================================================ channel
