@@ -12,8 +12,8 @@ xq1  cq1 b1  tail  vss  npn13G2  Nx=4    $ 4.0 mA at tt: ratio 2.06 at slow_hot,
 xq2  cq2 b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * collector damping
-xrf1 cq1 ap  vss  rsil  w=4.4u  l=0.64u  $ 2 ohm, 3.9 with the stacks: damps the pair's series resonance with its feed near 120 GHz
-xrf2 cq2 an  vss  rsil  w=4.4u  l=0.64u  $ same as xrf1
+xrf1 cq1 ap  vss  rsil  w=4.4u  l=0.5u   $ 1.8 ohm, 3.8 with the stacks' cuts: damps the pair's series resonance with its feed near 120 GHz
+xrf2 cq2 an  vss  rsil  w=4.4u  l=0.5u   $ same as xrf1
 
 * cross coupling
 xcc1 cq2 c1  cap_cmim  w=12u  l=12u      $ 215 fF against 38 fF at the base: k about 0.85

@@ -569,7 +569,7 @@ proc draw_junex_pair_tail {} {
     set l_rb    7.7      ;# xrb1, xrb2 rppd w 0.5
     set cc_wl   12.0     ;# xcc1, xcc2 cap_cmim w = l
     set w_rf    4.4      ;# xrf1, xrf2 rsil (collector damping), laid across
-    set l_rf    0.64
+    set l_rf    0.5
     set w_rc    1.0      ;# xrc1, xrc2 rsil
     set l_rc    1.4
     set cvb_wl  18.0     ;# xcvb cap_cmim w = l
@@ -647,7 +647,7 @@ proc draw_junex_pair_tail {} {
     }
     # Collector damping, a designed element: the feed reaches each collector
     # and its coupling cap (cq) through xrf1/xrf2 and two stacks over the
-    # caps, about 3.9 ohm a side with the stacks' cuts. It damps the pair's
+    # caps, about 3.8 ohm a side with the stacks' cuts. It damps the pair's
     # series resonance with its feed (120 to 160 GHz), whose current is many
     # times the fundamental's there. The rsil lies across, between a stack
     # up from the cq strap to TopMetal1 and a stack down from the feed's
@@ -655,7 +655,7 @@ proc draw_junex_pair_tail {} {
     set rfc [jx::DEV rsil w $w_rf l $l_rf bar 0 guard 0]
     set hf  [expr {$l_rf / 2.0 + 0.2}]          ;# head pad centres from the body's
     set yq0 19.7                                 ;# cq stacks: 0.3 over the caps' Metal5
-    set yq1 22.2
+    set yq1 24.16
     set ya0 20.3                                 ;# ap stacks: 1.64 from the caps' TopMetal1,
     set ya1 24.16                                ;# 2 x 2 TopVia2 cuts
     set yr  [expr {($yq0 + $yq1) / 2.0}]
