@@ -80,7 +80,7 @@ def output(folder, name, file=None):
 
 def run(decks, folder, jobs=JOBS):
     """Run {name: deck text}, each in its own folder folder/name, jobs at a
-    time, one thread each.
+    time, one thread each; returns {name: CPU seconds, user and system}.
 
     Fails on a non-zero exit, an error line in a log or a missing log.
     """
@@ -91,15 +91,20 @@ def run(decks, folder, jobs=JOBS):
     for name, text in decks.items():
         (folder / name).mkdir(parents=True, exist_ok=True)
         output(folder, name, f"{name}.sp").write_text(text)
+    spent = {}
 
     def one(name):
         where = folder / name
         with open(where / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where,
-                                  stdout=log, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=where,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            # wait4 reaps the run and gives its own CPU time
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        spent[name] = usage.ru_utime + usage.ru_stime
         text = (where / f"{name}.log").read_text()
-        if done.returncode:
-            return f"{name}: ngspice exited {done.returncode}"
+        if process.returncode:
+            return f"{name}: ngspice exited {process.returncode}"
         found = FAILURE.search(text)
         if found:
             return f"{name}: {found.group(0).strip()}"
@@ -109,3 +114,4 @@ def run(decks, folder, jobs=JOBS):
         problems = [p for p in pool.map(one, sorted(decks)) if p]
     if problems:
         raise MeasureError("; ".join(problems))
+    return spent
