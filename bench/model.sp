@@ -8,9 +8,9 @@
 *   vsa   the pair's route (core and followers), vsb the followers' route
 *   vst   the bank's and varactor's route, vsl the coil
 * The drive is v(cp) - v(cn) = v(amp) sin(v(ph)); junex/drive.py writes amp
-* and ph as piecewise-linear stairs of amplitude and frequency (phase
-* continuous), or holds both at zero and reads the small-signal admittance
-* through vac in an .ac run; bench/pn.py holds them at the frozen points.
+* and ph as a drive that locks onto the oscillation from the current in
+* vac, or holds both at zero and reads the small-signal admittance through
+* vac in an .ac run; bench/pn.py holds them at the frozen points.
 * en is high from the operating point on. tests/test_model_deck.py checks
 * that these nets are those of junex.sp.
 * ---------------------------------------------------------------------------

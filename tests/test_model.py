@@ -2,12 +2,18 @@
 # tests/test_model.py  the describing-function model on known circuits
 # ---------------------------------------------------------------------------
 import math
+import os
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from junex import drive, model
 from junex.errors import MeasureError
+from junex.raw import read_raw, select
+
+CASES = Path(__file__).parent / "cases" / "model"
 
 # a parallel tank and a cubic negative conductance: i = -g1 v + g3 v^3, whose
 # describing function is -g1 + (3/4) g3 A^2, so the oscillation sits at
@@ -20,12 +26,25 @@ A0 = math.sqrt(4 * (G1 - G - GF) / (3 * G3))
 STEP = 0.05e-12
 
 
+def waves(plan, ramp=20e-12):
+    """Amplitude and phase of a drive through plan's stairs, the phase
+    continuous and each new amplitude ramped in."""
+    ta, va, tp, vp = [0.0], [0.0], [0.0], [0.0]
+    t = phase = 0.0
+    for stair in plan:
+        ta += [t + ramp, t + stair.hold]
+        va += [stair.amplitude, stair.amplitude]
+        t += stair.hold
+        phase += 2 * np.pi * stair.frequency * stair.hold
+        tp.append(t)
+        vp.append(phase)
+    time = np.arange(0, t + STEP / 2, STEP)
+    return time, np.interp(time, ta, va), np.interp(time, tp, vp)
+
+
 def synthetic(plan, core_sign=1.0):
     """A plot as bench/model.sp writes it, for a known circuit."""
-    circuit, stop = model.drive_sources(plan)
-    t = np.arange(0, stop + STEP / 2, STEP)
-    amp = np.interp(t, *_pwl(circuit, "vamp"))
-    phase = np.interp(t, *_pwl(circuit, "vph"))
+    t, amp, phase = waves(plan)
     v = amp * np.sin(phase)
     dv = np.gradient(v, t)
     i_coil = np.concatenate([[0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))]) / L
@@ -40,35 +59,74 @@ def synthetic(plan, core_sign=1.0):
     return plot
 
 
-def _pwl(circuit, source):
-    line = next(l for l in circuit.splitlines() if l.startswith(source))
-    numbers = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
-    return np.array(numbers[0::2]), np.array(numbers[1::2])
+def locked(f, a, held=1.0e-9):
+    """Stairs of a drive held at (a, f), turned in f and then in A."""
+    start = drive.Start(f=f, amplitude=a, loss=G + GF, slope=1.0)
+    return drive.lock_plan(start, held)
 
 
-def plan_about(f, a):
-    return model.stairs([a * k for k in (0.7, 1.0, 1.3)], [f * 0.98, f * 1.02])
+def point_from(plan, **kw):
+    return model.newton(*model.readings(synthetic(plan, **kw), plan))
 
 
 def test_known_tank_gives_its_frequency_and_amplitude():
-    plan = plan_about(F0 * 1.01, A0 * 1.1)
-    point = model.solve(model.fit(plan, model.fundamentals(synthetic(plan), plan)))
-    assert point.f == pytest.approx(F0, rel=5e-4)
+    point = point_from(locked(F0 * 1.002, A0 * 1.02))
+    assert point.f == pytest.approx(F0, rel=2e-4)
     assert point.amplitude == pytest.approx(A0, rel=5e-3)
     assert point.loss == pytest.approx(G + GF, rel=5e-3)
     # Q = (f / 2G) dB/df = w C / G for a parallel tank
     assert point.q == pytest.approx(2 * math.pi * F0 * C / (G + GF), rel=1e-2)
 
 
-def test_flipped_sign_of_re_y_fails():
-    plan = plan_about(F0, A0)
-    values = model.fundamentals(synthetic(plan, core_sign=-1.0), plan)
+def test_tank_q_of_a_known_rlc_from_its_admittance():
+    point = point_from(locked(F0 * 1.002, A0 * 1.02))
+    assert point.q_tank == pytest.approx(2 * math.pi * F0 * C / G, rel=1e-2)
+    assert point.q_tank > point.q
+
+
+def test_tank_q_from_ngspice_admittance(tmp_path):
+    (tmp_path / "rlc_tank.cir").write_text((CASES / "rlc_tank.cir").read_text())
+    done = subprocess.run(["ngspice", "-b", "rlc_tank.cir"], cwd=tmp_path,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)),
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    ac = select(read_raw(tmp_path / "rlc_tank.raw"), "ac")
+    f = np.real(ac["frequency"])
+    y = -ac["i(vport)"]
+    f0, g = model.resonance(f, y)
+    # two readings 1.5 % apart, as the drive's turn gives them
+    f1 = f0 * 1.015
+    b0, b1 = np.interp(f0, f, y.imag), np.interp(f1, f, y.imag)
+    q = f0 * model.slope_at(f0, f0, b0, f1, b1) / (2 * g)
+    assert f0 == pytest.approx(F0, rel=1e-4)
+    assert q == pytest.approx(2 * math.pi * F0 * 150e-15 * 500, rel=1e-2)
+
+
+def test_slope_through_an_lc_susceptance_is_exact():
+    def b(f):
+        w = 2 * math.pi * f
+        return w * C - 1 / (w * L)
+
+    exact = 2 * math.pi * (C + 1 / ((2 * math.pi * F0) ** 2 * L))
+    assert model.slope_at(F0, F0, b(F0), F0 * 1.015, b(F0 * 1.015)) == \
+        pytest.approx(exact, rel=1e-9)
     with pytest.raises(MeasureError):
-        model.solve(model.fit(plan, values))
+        model.slope_at(F0, F0, b(F0), F0, b(F0))
+
+
+def test_drive_far_from_the_oscillation_fails():
+    with pytest.raises(MeasureError, match="far"):
+        point_from(locked(F0 * 1.05, A0))
+
+
+def test_flipped_sign_of_re_y_fails():
+    # Re Ytotal then falls with A: the only root lies far above the drive
+    with pytest.raises(MeasureError):
+        point_from(locked(F0, A0), core_sign=-1.0)
 
 
 def test_unsettled_stair_fails():
-    plan = plan_about(F0, A0)
+    plan = locked(F0, A0)
     plot = synthetic(plan)
     # a capacitance that creeps through the record
     t = plot["time"]
@@ -80,22 +138,20 @@ def test_unsettled_stair_fails():
 
 
 def test_missing_run_fails(tmp_path):
-    plan = plan_about(F0, A0)
     with pytest.raises(MeasureError, match="no such raw file"):
-        drive.read_describing(tmp_path, "df_b0_lo", plan)
+        drive.read_lock(tmp_path, "lock1_b0_lo", locked(F0, A0))
 
 
 def test_garbled_raw_fails(tmp_path):
-    plan = plan_about(F0, A0)
-    (tmp_path / "df_b0_lo").mkdir()
-    (tmp_path / "df_b0_lo" / "df_b0_lo.raw").write_bytes(
+    (tmp_path / "lock1_b0_lo").mkdir()
+    (tmp_path / "lock1_b0_lo" / "lock1_b0_lo.raw").write_bytes(
         b"Title: x\nPlotname: Transient Analysis\n\x00\xff garbage")
-    with pytest.raises(MeasureError, match="df_b0_lo.raw: plot 1"):
-        drive.read_describing(tmp_path, "df_b0_lo", plan)
+    with pytest.raises(MeasureError, match="lock1_b0_lo.raw: plot 1"):
+        drive.read_lock(tmp_path, "lock1_b0_lo", locked(F0, A0))
 
 
 def test_short_record_fails():
-    plan = plan_about(F0, A0)
+    plan = locked(F0, A0)
     plot = synthetic(plan)
     keep = plot["time"] < 0.8 * plot["time"][-1]
     with pytest.raises(MeasureError, match="ends"):
@@ -125,28 +181,7 @@ def test_tuning_curve_meets_its_ends():
                                (0, 1.2), (1.02, 1.04))
     assert curve[0] == pytest.approx(51e9) and curve[-1] == pytest.approx(54.08e9)
     assert curve[1] == pytest.approx(51e9 * 1.03)
-
-
-def test_hold_and_newton_step_reach_the_point():
-    plan = plan_about(F0 * 1.01, A0 * 1.1)
-    surfaces = model.fit(plan, model.fundamentals(synthetic(plan), plan))
-    # a located point 1 % and 10 % off, as lagging stairs leave it
-    off = model.Point(f=F0 * 1.01, amplitude=A0 * 1.1, loss=G + GF,
-                      slope=1.0, branches={})
-    hold = model.hold_plan(off)
-    point = model.refine(off, surfaces, model.fundamentals(synthetic(hold), hold))
-    assert point.f == pytest.approx(F0, rel=2e-4)
-    assert point.amplitude == pytest.approx(A0, rel=2e-2)
-    assert point.q == pytest.approx(2 * math.pi * F0 * C / (G + GF), rel=2e-2)
-
-
-def test_far_hold_fails():
-    plan = plan_about(F0, A0)
-    surfaces = model.fit(plan, model.fundamentals(synthetic(plan), plan))
-    off = model.Point(f=F0 * 1.05, amplitude=A0, loss=G, slope=1.0, branches={})
-    hold = model.hold_plan(off)
-    with pytest.raises(MeasureError, match="far"):
-        model.refine(off, surfaces, model.fundamentals(synthetic(hold), hold))
+    assert model.ratio_at(51e9, (50e9, 52e9), (1.02, 1.04)) == pytest.approx(1.03)
 
 
 def test_tuning_curve_follows_the_small_signal_shape():
@@ -155,3 +190,37 @@ def test_tuning_curve_follows_the_small_signal_shape():
                                (0, 1.2), (1.02, 1.04))
     assert curve[1] == pytest.approx(52e9 * 1.04)
     assert curve[2] == pytest.approx(52e9 * 1.04)
+
+
+def test_largest_slope_over_mean_of_a_known_curve():
+    v, f = np.loadtxt(CASES / "kvco_curve.txt", unpack=True)
+    largest, mean, spread = model.slope_spread(v, f * 1e9)
+    assert largest == pytest.approx(12e9)
+    assert mean == pytest.approx(3.2e9 / 1.2)
+    assert spread == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("v, f", [
+    ([0.0, 0.1], [50e9, float("nan")]),          # a point not measured
+    ([0.0, 0.1, 0.1], [50e9, 51e9, 52e9]),       # voltages that do not rise
+    ([0.0], [50e9]),                             # one point
+    ([0.0, 0.1], [51e9, 50e9]),                  # falling with vtune
+])
+def test_garbled_tuning_curve_fails(v, f):
+    with pytest.raises(MeasureError):
+        model.slope_spread(v, f)
+
+
+def test_pushing_of_a_known_linear_f():
+    vdd, f = np.loadtxt(CASES / "pushing.txt", unpack=True)
+    assert model.pushing(vdd, f * 1e9) == pytest.approx(0.8e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("vdd, f", [
+    ([1.5], [55.3e9]),
+    ([1.5, 1.5], [55.3e9, 55.4e9]),
+    ([1.475, 1.525], [55.3e9, float("inf")]),
+])
+def test_garbled_pushing_fails(vdd, f):
+    with pytest.raises(MeasureError):
+        model.pushing(vdd, f)

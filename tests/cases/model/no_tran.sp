@@ -1,0 +1,5 @@
+* a deck whose control block runs no transient
+.control
+op
+.endc
+.end
