@@ -1,22 +1,27 @@
 # ---------------------------------------------------------------------------
 # bench/model.py  the frequency model against the transients, one corner
 # ---------------------------------------------------------------------------
-"""Model bench: describing functions, the fit, and the transients.
+"""Model bench: describing functions, the tuning curves, and the transients.
 
 At the corner signoff sets, with its models in $SIGNOFF_HEADER and the
 cells (the extracted core, the followers' schematic) in $SIGNOFF_NETLIST:
-  1. one small-signal deck (op and .ac at every band and tuning point);
-  2. one describing-function deck a band and tuning end: six stairs of the
-     drive at the tank plane about the expected oscillation, which locate it;
-  3. hold decks: the drive held at the located point for 1.4 ns, then
-     turned 1.5 % in frequency, and a Newton step from there; again from
-     the new point until the step is small (junex.drive.refine);
-  and the free-running transients of bench/tuning.sp at the same eight
-  cases, read over their last 1 ns as the tuning bench reads them.
-The model's f and A come from Ycore + Ytank + Yfollower = 0 (junex.model);
-ferr is the model's frequency against the transient's. Its tuning curves
-are the small-signal resonance scaled by the describing functions' ratio at
-the two ends, taken linear in the small-signal resonance between them. Every ngspice run is one thread, JOBS at a time.
+  1. one small-signal deck (op and .ac at every band and tuning point, and
+     band 1 at vtune 0.6 V with vdd 25 mV either side), beside the
+     free-running transients of bench/tuning.sp at the eight cases, read
+     over their last 1 ns as the tuning bench reads them;
+  2. one locking deck a band and tuning end: the drive at the tank plane
+     locks onto Ycore + Ytank + Yfollower = 0 from the operating point,
+     for as long as that case's transient has oscillated (from 90 % of its
+     swing) when its window opens, so its record length is read from its
+     deck; then it turns 1.5 % in frequency and 5 % in amplitude, and a
+     Newton step from the three readings gives the point (junex.drive).
+ferr is the model's frequency against the transient's. The tuning curves
+are the small-signal resonance scaled by the describing functions' ratio
+at the two ends, taken linear in the small-signal resonance between them;
+Kvco's largest slope over its mean comes from them, and the pushing from
+the small-signal resonance at vdd -+25 mV under the same ratio. cpu_s is
+the CPU time of every ngspice run, and the cpu_*_s figures split it. Every
+ngspice run is one thread, JOBS at a time.
 """
 
 import os
@@ -36,9 +41,10 @@ from junex.errors import MeasureError
 from junex.oscillation import analyse
 from junex.raw import read_raw, select
 from junex.report import emit, fail
+from junex.wave import crossing_time
 from tuning import control as tuning_control
 
-JOBS = 4
+JOBS = 2
 
 
 def tank_amplitude(plot, f, window=1e-9):
@@ -50,15 +56,23 @@ def tank_amplitude(plot, f, window=1e-9):
     return 2 * abs(np.mean(np.interp(grid, t, v) * np.exp(-2j * np.pi * f * grid)))
 
 
+def onset(plot, result):
+    """Time at which the transient reaches 90 % of its swing (s)."""
+    en = plot["v(en)"]
+    return crossing_time(plot["time"], en, 0.5 * en[-1]) + result.startup_ns * 1e-9
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     cases = [(band, end) for band in drive.BANDS for end in drive.ENDS]
     try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+
         # 1. small signal, and the transients alongside it
         decks = {"ss": drive.small_signal_deck(f"model: small signal, {corner}",
-                                               header, netlist)}
+                                               header, netlist, vdd=vdd)}
         for band, end in cases:
             bit0, bit1 = drive.BANDS[band]
             name = f"tran_{drive.case(band, end)}"
@@ -66,24 +80,29 @@ def main():
                 f"model: transient, band {band}, vtune {end} V",
                 ROOT / "bench" / "tuning.sp", header, netlist,
                 tuning_control(name, bit0, bit1, f"{end:g}"))
-        run(decks, folder, jobs=JOBS)
+        spent = run(decks, folder, jobs=JOBS)
         small = {(band, v): drive.read_small_signal(folder, band, v)
                  for band in drive.BANDS for v in drive.TUNE_POINTS}
 
-        # 2. describing-function stairs at each band and tuning end
-        located = drive.locate(folder, header, netlist,
-                               {c: small[c] for c in cases}, JOBS)
-        # 3. settled holds and Newton steps from each
-        points, _ = drive.refine(folder, header, netlist, located, JOBS)
-
-        transients, errors = {}, {}
+        transients, ages = {}, {}
         for band, end in cases:
             label = drive.case(band, end)
             plot = select(read_raw(output(folder, f"tran_{label}")), "tran")
-            f_tran = analyse(plot).f_ghz * 1e9
+            try:
+                result = analyse(plot)
+                record = drive.record_length(decks[f"tran_{label}"])
+                ages[band, end] = drive.age(record, onset(plot, result))
+            except MeasureError as error:
+                raise MeasureError(f"transient, band {band}, vtune {end} V: {error}")
+            f_tran = result.f_ghz * 1e9
             transients[band, end] = (f_tran, tank_amplitude(plot, f_tran))
-            errors[band, end] = 100 * (points[band, end].f / transients[band, end][0] - 1)
 
+        # 2. locking runs at each band and tuning end
+        points, _ = drive.settle(folder, header, netlist,
+                                 {c: small[c] for c in cases}, ages, JOBS,
+                                 spent=spent)
+
+        errors = {c: 100 * (points[c].f / transients[c][0] - 1) for c in cases}
         worst_case, worst_error = model.worst(errors)
         emit("ferr_pct_max", abs(worst_error))
         emit("ferr_worst_band", worst_case[0])
@@ -98,23 +117,46 @@ def main():
             emit(f"a_tran_{label}_v", a_tran)
             emit(f"f_small_{label}_ghz", small[band, end].f / 1e9)
             emit(f"q_{label}", point.q)
+            emit(f"lock_{label}_ns", ages[band, end] * 1e9)
 
         # tuning curves and Kvco of the model
+        ratios, spreads = {}, {}
         for band in drive.BANDS:
-            ratios = [points[band, end].f / small[band, end].f for end in drive.ENDS]
+            ratios[band] = [points[band, end].f / small[band, end].f
+                            for end in drive.ENDS]
             f_small = [small[band, v].f for v in drive.TUNE_POINTS]
             curve = model.tuning_curve(drive.TUNE_POINTS, f_small,
-                                       drive.ENDS, ratios)
+                                       drive.ENDS, ratios[band])
             for v, f in zip(drive.TUNE_POINTS, curve):
                 emit(f"f_b{band}_v{v:.1f}_ghz", f / 1e9)
-            slopes = np.diff(curve) / np.diff(drive.TUNE_POINTS)
-            emit(f"kvco_b{band}_mean_ghz_per_v",
-                 (curve[-1] - curve[0]) / (drive.TUNE_POINTS[-1] - drive.TUNE_POINTS[0]) / 1e9)
-            emit(f"kvco_b{band}_max_ghz_per_v", slopes.max() / 1e9)
-            emit(f"kvco_b{band}_min_ghz_per_v", slopes.min() / 1e9)
+            largest, mean, spreads[band] = model.slope_spread(drive.TUNE_POINTS,
+                                                              curve)
+            emit(f"kvco_b{band}_mean_ghz_per_v", mean / 1e9)
+            emit(f"kvco_b{band}_max_ghz_per_v", largest / 1e9)
+            emit(f"kvco_b{band}_min_ghz_per_v",
+                 (np.diff(curve) / np.diff(drive.TUNE_POINTS)).min() / 1e9)
+            emit(f"kvco_b{band}_max_over_mean", spreads[band])
+        band, spread = model.worst(spreads, key=lambda x: x)
+        emit("kvco_max_over_mean", spread)
+        emit("kvco_max_over_mean_band", band)
+
+        # supply pushing at band 1, vtune 0.6 V
+        band, v = drive.PUSH_CASE
+        ratio = model.ratio_at(small[band, v].f,
+                               [small[band, end].f for end in drive.ENDS],
+                               ratios[band])
+        supplies = [vdd - drive.PUSH_STEP, vdd + drive.PUSH_STEP]
+        pushed = [ratio * drive.read_small_signal(folder, band, v, s).f
+                  for s in supplies]
+        emit("pushing_ghz_per_v", model.pushing(supplies, pushed) / 1e9)
+        emit("pushing_ratio", ratio)
 
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         emit("cpu_s", usage.ru_utime + usage.ru_stime)
+        emit("cpu_small_s", spent["ss"])
+        for kind in ("tran", "lock"):
+            emit(f"cpu_{kind}_s", sum(seconds for name, seconds in spent.items()
+                                      if name.startswith(kind)))
     except (MeasureError, OSError, KeyError) as error:
         fail(f"model: {error}")
 

@@ -5,18 +5,19 @@
 
 With the corner's models in $SIGNOFF_HEADER and the cells (the extracted
 core, the followers' schematic) in $SIGNOFF_NETLIST:
-  1. the model's small-signal deck, describing-function stairs and holds
-     (as the model bench runs them) give each case's f0, A, loss G and
-     loaded Q;
-  2. the model's hold runs drive the tank plane at each located point until
-     the bias has settled, and keep the last cycles of every net;
-  3. one .noise deck a case (the default solver: KLU breaks .noise) holds
+  1. the model's small-signal deck and locking runs (as the model bench
+     runs them, each locking for as long as a tuning transient of the
+     record in bench/tuning.py has oscillated at tt when its window opens)
+     give each case's f0, A, loss G and loaded Q, and keep the last cycles
+     of every net before the drive's turns;
+  2. one .noise deck a case (the default solver: KLU breaks .noise) holds
      every net of the core and the followers at its value at POINTS phases
-     of the cycle, reads the short-circuit differential noise current at
-     the tank plane, and weights the points by the impulse sensitivity
-     (junex.noise).
+     of the last locked cycle, reads the short-circuit differential noise
+     current at the tank plane, and weights the points by the impulse
+     sensitivity (junex.noise).
 Leeson's L at 100 kHz, 1 MHz and 10 MHz, for the worst case, named by band
-and tuning end, with F, Q, Ps, the flicker corner and the figure of merit.
+and tuning end, with F, Q, Ps, the flicker corner and the figure of merit;
+for every case the loaded Q beside the tank's own Q from Ytank alone.
 """
 
 import math
@@ -29,6 +30,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
 from junex import drive, model, noise
 from junex.deck import compose, output, run
@@ -36,10 +38,11 @@ from junex.errors import MeasureError
 from junex.flatten import devices
 from junex.raw import read_raw, select
 from junex.report import emit, fail
+from tuning import control as tuning_control
 
-JOBS = 4
+JOBS = 2
 POINTS = 16                     # frozen points a cycle
-KEEP = 8                        # cycles kept at the end of the hold
+KEEP = 8                        # cycles kept before the drive turns
 FEED = "1e4"                    # H: a short at DC, open from 1 kHz up
 SWEEP = "dec 10 1k 200g"
 OFFSETS = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
@@ -117,21 +120,19 @@ def main():
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     cases = [(band, end) for band in drive.BANDS for end in drive.ENDS]
     try:
-        # 1. the model's oscillation points
-        run({"ss": drive.small_signal_deck("pn: small signal", header, netlist,
-                                           points=drive.ENDS)},
-            folder, jobs=1)
+        # 1. the model's oscillation points, every net kept before the turns
+        spent = run({"ss": drive.small_signal_deck("pn: small signal", header,
+                                                   netlist, points=drive.ENDS)},
+                    folder, jobs=1)
         small = {c: drive.read_small_signal(folder, *c) for c in cases}
-
-        located = drive.locate(folder, header, netlist, small, JOBS)
         power = float(np.real(select(read_raw(output(folder, "ss", "ss_b0_v0.0.raw")),
                                      "op")["i(vdd)"][0]))
+        held = drive.age(drive.record_length(tuning_control("pn", 0, 0, "0")))
+        points, holds = drive.settle(folder, header, netlist, small,
+                                     {c: held for c in cases}, JOBS,
+                                     saves="all", keep=KEEP, spent=spent)
 
-        # 2. hold runs at each located point, every net kept at the end
-        points, holds = drive.refine(folder, header, netlist, located, JOBS,
-                                     saves="all", keep=KEEP)
-
-        # 3. frozen points of the hold's last whole cycle
+        # 2. frozen points of the last whole locked cycle
         decks, frozen = {}, {}
         for c in cases:
             name, plan = holds[c]
@@ -140,7 +141,7 @@ def main():
             phases, vd, values = phases_of(plot, nets, plan[0].hold)
             frozen[c] = phases
             noise_name, decks[noise_name] = noise_deck(header, netlist, c, vd, values)
-        run(decks, folder, jobs=JOBS)
+        spent.update(run(decks, folder, jobs=JOBS))
 
         results = {}
         for c in cases:
@@ -165,19 +166,28 @@ def main():
         emit("pn_f0_ghz", point.f / 1e9)
         emit("pn_noise_factor", noise_f)
         emit("pn_q", point.q)
+        emit("pn_q_tank", point.q_tank)
         emit("pn_ps_dbm", 10 * math.log10(point.power / 1e-3))
         emit("pn_amplitude_v", point.amplitude)
         emit("pn_flicker_corner_khz", fc / 1e3)
         emit("pn_power_mw", -power * float(os.environ["SIGNOFF_VDD"]) * 1e3)
         emit("pn_fom_db", noise.fom(pn["1mhz"], point.f, 1e6,
                                      -power * float(os.environ["SIGNOFF_VDD"])))
+        # the loaded Q's slope also holds the susceptance of the pair, its
+        # feed and the followers, which store energy of their own, and its
+        # G the followers' and the mixer's loss; q_tank is Ytank's alone
         for c, (pn_c, f_c, fc_c) in sorted(results.items()):
             label = drive.case(*c)
             emit(f"pn_1mhz_{label}_dbc", pn_c["1mhz"])
             emit(f"noise_factor_{label}", f_c)
             emit(f"q_{label}", points[c].q)
+            emit(f"q_tank_{label}", points[c].q_tank)
+        emit("lock_ns", held * 1e9)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         emit("cpu_s", usage.ru_utime + usage.ru_stime)
+        for kind in ("lock", "noise"):
+            emit(f"cpu_{kind}_s", sum(seconds for name, seconds in spent.items()
+                                      if name.startswith(kind)))
     except (MeasureError, OSError, KeyError, ValueError) as error:
         fail(f"pn: {error}")
 
