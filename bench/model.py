@@ -12,16 +12,18 @@ cells (the extracted core, the followers' schematic) in $SIGNOFF_NETLIST:
   2. one locking deck a band and tuning end: the drive at the tank plane
      locks onto Ycore + Ytank + Yfollower = 0 from the operating point,
      for as long as that case's transient has oscillated (from 90 % of its
-     swing) when its window opens, so its record length is read from its
-     deck; then it turns 1.5 % in frequency and 5 % in amplitude, and a
-     Newton step from the three readings gives the point (junex.drive).
+     swing) when its last 1 ns opens, the record length read from the
+     transient's deck; it then turns 1.5 % in frequency and 5 % in
+     amplitude, and a Newton step from the three readings gives the point
+     (junex.drive).
 ferr is the model's frequency against the transient's. The tuning curves
 are the small-signal resonance scaled by the describing functions' ratio
 at the two ends, taken linear in the small-signal resonance between them;
-Kvco's largest slope over its mean comes from them, and the pushing from
-the small-signal resonance at vdd -+25 mV under the same ratio. cpu_s is
-the CPU time of every ngspice run, and the cpu_*_s figures split it. Every
-ngspice run is one thread, JOBS at a time.
+Kvco's largest slope over its mean (over 0.1 V steps) comes from them, and
+the supply pushing from the small-signal resonance at vdd -+25 mV under
+the same ratio. cpu_s is the CPU time of every ngspice run, and the
+cpu_*_s figures split it by kind. Every ngspice run is one thread, JOBS
+at a time.
 """
 
 import os

@@ -6,10 +6,10 @@
 With the corner's models in $SIGNOFF_HEADER and the cells (the extracted
 core, the followers' schematic) in $SIGNOFF_NETLIST:
   1. the model's small-signal deck and locking runs (as the model bench
-     runs them, each locking for as long as a tuning transient of the
-     record in bench/tuning.py has oscillated at tt when its window opens)
-     give each case's f0, A, loss G and loaded Q, and keep the last cycles
-     of every net before the drive's turns;
+     runs them, each locking for the record length of bench/tuning.py's
+     transients less their 1 ns window and the 1.4 ns they take at tt to
+     reach 90 % of their swing) give each case's f0, A, loss G and loaded
+     Q, and keep the last cycles of every net before the drive's turns;
   2. one .noise deck a case (the default solver: KLU breaks .noise) holds
      every net of the core and the followers at its value at POINTS phases
      of the last locked cycle, reads the short-circuit differential noise

@@ -196,18 +196,22 @@ run that covers it. Unless named, runs are on the extracted core.
      - The model drives the coil nodes with a sine of set amplitude and
        frequency and reads each branch's fundamental (junex/model.py), so
        the core, the tank with its varactors and the followers are all at
-       amplitude; six stairs locate the point, a 1.4 ns hold and a Newton
-       step settle it, since the pair's base bias lags the stairs (the
-       design failure note on the model). It agrees with the extracted
-       transients, read over their last 1 ns, within 0.08 to 0.26 % at the
-       four corners. Both run under gear at 0.1 ps, so the agreement holds
+       amplitude. The drive locks onto Ytotal = 0 by itself for as long as
+       each case's transient has oscillated when its window opens, since
+       the pair's base bias settles over nanoseconds, and a Newton step
+       from a turn in f and one in A gives the point (the design failure
+       notes on the model and on its CPU time). It agrees with the
+       extracted transients, read over their last 1 ns, within 0.08 to
+       0.25 % at the four corners (model bench, run alone). Both run under gear at 0.1 ps, so the agreement holds
        no part of the step bias, which moves the settled frequency 0.20 to
        0.23 % for each halving under both methods and whose cause is not
        found (pending).
      - model_agreement at every corner (model bench); tests/test_model.py
        (a known tank and nonlinearity, a flipped Re Y, a missing and a
-       garbled run, the worst band in either order, the hold's Newton
-       step); tests/test_model_deck.py (the model's deck holds the nets of
+       garbled run, the worst band in either order, the Newton step);
+       tests/test_drive.py (the locking drive on a known oscillator in
+       ngspice, the record length read from a deck);
+       tests/test_model_deck.py (the model's deck holds the nets of
        junex.sp); the halfstep record.
    * - D4
      - The Leeson estimate as planned could land near -84 dBc/Hz.
@@ -230,9 +234,9 @@ run that covers it. Unless named, runs are on the extracted core.
        transient and AC deck, and tuning and stress run their decks
        several at a time, stress one band a deck with only the nets it
        reads saved. The model bench's transients repeat the tuning bench's
-       at every corner (1229 to 1386 CPU seconds a corner with its
-       describing-function runs); the model fault is aimed at pn, which
-       runs at tt only.
+       at every corner and are two thirds of its 627 to 679 CPU seconds a
+       corner (run alone, with one locking run a case); the model fault is
+       aimed at pn, which runs at tt only.
      - run records, sections 1 and 2; tests/test_merge.py.
    * - D6
      - signoff read an overlap over 1000 MHz as misprinted.

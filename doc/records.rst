@@ -49,42 +49,74 @@ The wider sweep of ymargin and core (10 to 300 GHz in 0.1 GHz steps,
 against 30 to 90 GHz before) costs them about twice their time.
 
 The model and pn benches print the CPU time of their own ngspice runs
-(cpu_s, the children's user and system time) in the sign-off run; the
-table below gives it from the last full run of `make test` on a clean
-clone, where the corners' benches shared the 8 cores with the crossing and
-mismatch records of section 4 and 5 (the times move by up to a fifth with
-the load). Each runs its decks four at a time, one thread each, every deck
-in its own folder.
+(cpu_s, the children's user and system time) and split it by kind
+(cpu_small_s, cpu_tran_s and cpu_lock_s; pn gives cpu_lock_s and
+cpu_noise_s). The table below gives each bench run alone with `signoff sim
+signoff/junex.toml BENCH --corner CORNER --samples 0` on the extracted core,
+two decks at a time (JOBS = 2), one thread each, while the other runs on
+the machine kept its 8 cores busy (load average about 8; the times move by
+up to a fifth with the load). Before is the bench with six stairs and a
+1.4 ns hold a case (JOBS = 1 at the three outer corners), after is the
+locking drive.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corner
-     - Runs
-     - CPU (s)
+     - Before (s)
+     - After (s)
+     - Small signal (s)
+     - Transients (s)
+     - Locking runs (s)
    * - model
      - tt
-     - 1 small-signal deck (4 bands x 13 tuning points), 8 transients
-       (3.5 ns), its stair runs and holds
-     - 1386
+     - 1321
+     - 627
+     - 17
+     - 400
+     - 209
    * - model
      - slow_cold
-     - the same
-     - 1364
+     - 1318
+     - 673
+     - 19
+     - 473
+     - 181
    * - model
      - slow_hot
-     - the same
-     - 1316
+     - 1259
+     - 640
+     - 20
+     - 444
+     - 175
    * - model
      - fast_cold
-     - the same
-     - 1229
+     - 1008
+     - 679
+     - 22
+     - 416
+     - 241
    * - pn
      - tt
-     - small-signal deck (8 cases), stair runs, holds keeping every net,
-       8 .noise decks of 16 frozen points
-     - 906
+     - 826
+     - 256
+     - 3
+     - none
+     - 232
+
+The model bench's decks are one small-signal deck (4 bands x 13 tuning
+points and band 1 at vtune 0.6 V with vdd 25 mV either side, 201 points
+from 35 to 75 GHz), the eight transients of the tuning bench (3.5 ns) and
+one locking run a case (0.72 to 1.53 ns, then two turns of 0.15 ns). A
+transient takes 50 to 59 CPU-s and a locking run 22 to 30 s, on average over
+a corner; before, each stair run (2.95 ns) took 42 to 47 s and each hold
+(1.65 ns) 30 to 33 s, rerun alone at tt. pn's other 20 s are its eight .noise decks of 16
+frozen points. The transients the model bench must run are now two thirds
+of it. The last full run of `make test` before the locking drive, on a
+clean clone and with the crossing and mismatch records of sections 4 and 5
+sharing the cores, gave the model bench 1229 to 1386 CPU-s a corner and pn
+906 s, four decks at a time.
 
 In that run the whole sign-off of signoff/junex_core.toml took under a
 minute (DRC, LVS, extraction, the core bench at four corners and its
@@ -286,3 +318,87 @@ The schematic holds no wiring. On the extracted core each switch holds
 4.8 fF between its drain and source nets, and the units' steps and loss
 are read band against band from the drawn bank (the capacitance table,
 section 3).
+
+7. Locking drive against the stairs
+-----------------------------------
+
+The model bench was run alone at every corner on the extracted core, with
+the stairs and holds before and with the locking drive after (section 1).
+The table below gives its worst frequency error against the transients,
+the case where it lies, and its figures from the model's tuning curves:
+Kvco's largest slope over a 0.1 V step over its mean over 0 to 1.2 V (the
+worst band), and the supply pushing at band 1, vtune 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error before (%)
+     - Error after (%)
+     - Worst case after
+     - Largest over mean slope
+     - Pushing (GHz/V)
+   * - tt
+     - 0.135
+     - 0.188
+     - band 0, vtune 0 V
+     - 5.51
+     - 5.08
+   * - slow_cold
+     - 0.263
+     - 0.135
+     - band 1, vtune 0 V
+     - 6.39
+     - 1.57
+   * - slow_hot
+     - 0.077
+     - 0.080
+     - band 3, vtune 0 V
+     - 5.87
+     - 2.23
+   * - fast_cold
+     - 0.251
+     - 0.249
+     - band 3, vtune 0 V
+     - 6.61
+     - 14.04
+
+The steepest step lies where the varactors leave inversion: from 0.2 to
+0.3 V at tt and slow_hot, 0.1 to 0.2 V at slow_cold and 0.3 to 0.4 V at
+fast_cold. The ratio is the same in all four bands within 0.3 %. The pushing is the small-signal resonance at vdd 25 mV either side
+scaled by the model's large-signal ratio at vtune 0.6 V. At tt the osc bench
+(band 1, vtune 0.6 V) read 55.181 GHz at vdd 1.475 V and 55.445 GHz at
+1.525 V (`signoff sim signoff/junex.toml osc --corner tt --samples 0 --at
+vdd=1.475,1.525`, extracted), 5.28 GHz/V, against the model's 5.08 GHz/V.
+
+The locking drive's Newton step stayed under 0.10 % in f and 0.9 % in A in
+every case, and every case settled in its first locking run. The table
+below gives the loaded Q that the pn bench uses beside the tank half's own
+Q, (f / 2 G_tank) dB_tank/df from Ytank alone at the oscillation (pn, tt,
+extracted). The loaded Q is the higher in every case: its slope also holds
+the susceptance of the pair, its feed and the followers, whose stored
+energy outweighs the followers' and the mixer's share of the loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Loaded Q, vtune 0 / 1.2 V
+     - Tank's own Q, vtune 0 / 1.2 V
+   * - 0
+     - 12.7 / 14.5
+     - 9.8 / 11.1
+   * - 1
+     - 10.7 / 11.4
+     - 8.3 / 8.7
+   * - 2
+     - 10.0 / 10.7
+     - 7.8 / 8.2
+   * - 3
+     - 9.2 / 9.6
+     - 7.3 / 7.4
+
+With the locking drive the pn bench gives -95.5 dBc/Hz at 1 MHz (band 3,
+vtune 0 V; -95.4 before), and on the fault tail_degeneration_narrow, whose
+tail starves so that the drive locks at 0.150 V, -85.1 dBc/Hz (band 3,
+vtune 0 V, Ps -11.4 dBm), which fails the -86 dBc/Hz row.

@@ -73,7 +73,7 @@ def case(band, end):
 
 
 def record_length(text):
-    """Stop time of the one tran line in a deck's control text (s)."""
+    """Stop time of the one tran line in a deck (s)."""
     found = STOP.findall(text)
     if len(found) != 1:
         raise MeasureError(f"{len(found)} tran lines in the deck, one expected")
