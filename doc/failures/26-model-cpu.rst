@@ -19,13 +19,13 @@ own current demodulated against its phase, with a frequency and an amplitude
 loop (junex/drive.py). It starts below the oscillation, at the small-signal
 resonance and at 0.45 of a switched pair's amplitude, as an oscillator
 starts, and locks for as long as the case's transient has oscillated from
-90 % of its swing when its last 1 ns opens (0.72 to 1.53 ns over the
-corners); a turn of 1.5 % in f and one of 5 % in A then give the Newton
-step, which stays under 0.02 % in f. Two first tries failed: started above
+90 % of its swing when its last 1 ns opens (0.72 to 1.53 ns over the corners);
+a turn of 1.5 % in f and one of 5 % in A then give the Newton step, which
+stays under 0.1 % in f and 0.9 % in A. Two first tries failed: started above
 the oscillation (0.85 of that amplitude) the lock aged the base bias faster
-than a start does and read band 0 at vtune 1.2 V 0.16 % high at tt, and
-with its amplitude loop at 0.3 ns it lagged the settling bias at fast_cold,
-where the pair limits least, by 3 to 5 % in A, so two locking runs did not
-settle band 1 at vtune 0 V. The drive's part of the model bench fell from
-about 900 to 140 to 240 CPU-s a corner; the eight transients, which the
-bench must run, are now two thirds of it.
+than a start does and read band 0 at vtune 1.2 V 0.16 % high at tt, and with
+its amplitude loop at 0.3 ns it lagged the settling bias at fast_cold, where
+the pair limits least, by 3 to 5 % in A, so two locking runs did not settle
+band 1 at vtune 0 V. The drive's part of the model bench fell from about 900
+CPU-s a corner to 175 to 241 s; the eight transients, which the bench must
+run, are now two thirds of it.
