@@ -401,4 +401,5 @@ energy outweighs the followers' and the mixer's share of the loss.
 With the locking drive the pn bench gives -95.5 dBc/Hz at 1 MHz (band 3,
 vtune 0 V; -95.4 before), and on the fault tail_degeneration_narrow, whose
 tail starves so that the drive locks at 0.150 V, -85.1 dBc/Hz (band 3,
-vtune 0 V, Ps -11.4 dBm), which fails the -86 dBc/Hz row.
+vtune 0 V, Ps -11.4 dBm; -85.0 before), which fails the -86 dBc/Hz row.
+pn took 217 CPU-s on the fault and 958 s before.
