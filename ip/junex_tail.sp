@@ -1,44 +1,51 @@
 * ---------------------------------------------------------------------------
 * junex_tail.sp  tail mirror, vbb and vbn bias, enable
 * ---------------------------------------------------------------------------
-* iref enters a degenerated npn diode. In power-down iref is dumped through an
-* nmos diode, which holds the mirror node near its threshold: the tail and the sink
-* bias are off and iref keeps flowing. Enable then charges only the last 0.4 V.
+* The reference emitter is degenerated mostly by the thick-oxide nmos xmr,
+* whose gate sits one low-density Vbe above its drain. That Vbe falls toward
+* hot, and xmr is strongest when fast, so the tail is a corner-shaped ratio
+* of iref with no path from vdd. In power-down iref goes to the clamp xqd and
+* xmc, which holds the mirror node just below its running level: the tail
+* trickles, and the enable only lifts the node by 0.11 to 0.22 V.
 
 .subckt junex_tail iref en tail vbb vbn vdd vddd vss et
 
 * reference and tail
-xqr  iref iref er   vss  npn13G2  Nx=1   $ carries the part of iref that the steal leaves
-xrr  er   vss  vss  rppd  w=0.5u  l=9.5u $ 5.1 k: sets the ratio with xrt, high for the tail the ratio needs at slow_hot
-xqt  tail iref et   vss  npn13G2  Nx=8   $ 8.0 mA tail at tt; ikf 18 mA
-xrt  et   vss  vss  rppd  w=48u   l=1.6u $ 10 ohm: 80 mV of degeneration; 8.0 mA at tt, 7.6 at slow_hot, 3.7 at fast_cold, 9.1 at slow_cold (DC, tail node at 0.55 V)
+xqr  iref iref er   vss  npn13G2  Nx=1    $ all of iref but the 8 uA of xqg, for the least Vbe difference to the tail
+xrr  er   vss  vss  rppd  w=0.5u  l=35u   $ 18 k: 16 % of the reference current at slow_hot, 4 % at fast_cold; more of it costs slow_hot's tail
+xqt  tail iref et   vss  npn13G2  Nx=10   $ Nx 10: 8.3 mA at slow_hot for 3.1 mA at fast_cold, where Nx 8 gave 7.9 for 3.0
+xrt  et   vss  vss  rppd  w=48u   l=1.6u  $ 10 ohm: leaves the tail 0.30 V of Vce at slow_hot; 12.5 ohm saturated it there
 
-* corner steal: takes more of iref where the nmos is fast, vdd high or the
-* die cold, so the tail holds up toward slow_hot and falls toward fast_cold
-xrs1 vdd  gs   vss  rppd  w=0.5u  l=30u  $ 0.7 vdd
-xrs2 gs   vss  vss  rppd  w=0.5u  l=70u
-xms  iref gs   vss  vss  sg13_lv_nmos  w=0.65u l=1.4u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u $ keeps the tail at fast_cold (3.7 mA) under half of slow_hot's, for Vce and the oxide there
-xmgs gs   enb  vss  vss  sg13_lv_nmos  w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the steal off in power-down: after enable the whole of iref charges the mirror node until the steal's gate has charged (about 0.3 ns)
+* corner shaping
+xmr  er   g    vss  vss  sg13_hv_nmos w=23u l=0.45u ng=4 as=6.1p ad=4.37p ps=36.6u pd=24.5u $ thick oxide, its threshold near the 0.59 to 0.73 V of gate drive: tail 8.3 mA at slow_hot, 3.1 mA at fast_cold
+xqg  g    g    er   vss  npn13G2  Nx=8    $ Nx 8 at 8 uA: a low-density Vbe, so xmr runs near its threshold
+xrg  iref g    vss  rppd  w=0.5u  l=30u   $ 15 k: 8 uA, so g settles within the enable; at 0.7 uA the tail drifted for nanoseconds
+xcg  iref g    cap_cmim  w=7u    l=7u     $ 75 fF: g follows the mirror node at enable; with 30 fF the tail peaked at 1.21 times settled
+
+* power-down clamp
+xqd  iref iref dmp  vss  npn13G2  Nx=4    $ Nx 4: holds the mirror node where the tail trickles 3.8 to 4.8 % of its settled value
+xmc  iref iref dmp  vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes more of iref when fast; without it the trickle was 9.7 % at fast_cold
+xmd  dmp  enb  vss  vss  sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ clamp switch
+xrp  en   dmp  vss  rppd  w=0.5u  l=10u   $ 5 k over 16 k: lifts dmp to 0.75 en, so the mirror node does not charge it through xqd
+xrq  dmp  vss  vss  rppd  w=0.5u  l=30u
 
 * vbb: a fixed share of vdd, in power-down too, so no npn is left with its
 * collector at vdd and its emitter at vss
-xrv1 vdd  vbb  vss  rppd  w=1u    l=3.6u $ 1 k over 19 k: vbb 0.95 vdd, 75 uA
+xrv1 vdd  vbb  vss  rppd  w=1u    l=3.6u  $ 1 k over 19 k: vbb 0.95 vdd, 75 uA
 xrv2 vbb  vss  vss  rppd  w=1u    l=73u
-xcvb vbb  vss  cap_cmim  w=18u  l=18u    $ 490 fF: holds vbb at the second harmonic
+xcvb vbb  vss  cap_cmim  w=18u  l=18u     $ 490 fF: holds vbb at the second harmonic
 
 * vbn for the follower sinks
-xrn  vdd  vbn  vss  rppd  w=0.5u  l=16u  $ 8.5 k: about 95 uA into the replica at tt
-xmn  vbn  vbn  vss  vss  sg13_lv_nmos  w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one finger of the sink
-xmnd vbn  enb  vss  vss  sg13_lv_nmos  w=2u   l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ sinks off in power-down
+xrn  vdd  vbn  vss  rppd  w=0.5u  l=16u   $ 8.5 k: about 95 uA into the replica at tt
+xmn  vbn  vbn  vss  vss  sg13_lv_nmos w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one finger of the sink
+xmnd vbn  enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ sinks off in power-down
 
 * enable
-xre1 en   eni  vss  rppd  w=0.5u  l=10u  $ 5 k over 47 k: 0.9 en, so no gate sees the full vddd
-xre2 eni  vss  vss  rppd  w=0.5u  l=90u
-xmi  enb  eni  vss  vss  sg13_lv_nmos  w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter pull-down
-xru  vddd enb  vss  rppd  w=0.5u  l=38u  $ 20 k pull-up; with xrd the high level is 0.86 vddd
+xre1 en   eni  vss  rppd  w=0.5u  l=2u    $ 1.2 k over 9.3 k: 0.9 en, so no gate sees the full vddd
+xre2 eni  vss  vss  rppd  w=0.5u  l=18u
+xmi  enb  eni  vss  vss  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.1u pd=11.5u $ inverter pull-down: enb crosses its half 45 ps after en at slow_hot
+xru  vddd enb  vss  rppd  w=0.5u  l=38u   $ 20 k pull-up; with xrd the high level is 0.86 vddd
 xrd  enb  vss  vss  rppd  w=0.5u  l=230u
-xmdd iref iref dmp  vss  sg13_lv_nmos  w=3.99u l=0.13u ng=3 as=0.958p ad=0.958p ps=6.75u pd=6.75u $ clamp diode: holds the mirror node near Vth, under the npn turn-on
-xmd  dmp  enb  vss  vss  sg13_lv_nmos  w=2.01u l=0.13u ng=3 as=0.482p ad=0.482p ps=4.13u pd=4.13u $ dumps iref in power-down
 
 * et is a port so that benches reach the tail emitter as a net of the core
 .ends junex_tail
