@@ -12,7 +12,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: setup gds layout run test datasheet switch captable halfstep crossings mismatch
+.PHONY: setup gds layout run test datasheet switch captable halfstep tail crossings mismatch
 
 # python environment
 $(BIN)/activate: requirements.txt
@@ -65,6 +65,17 @@ captable: setup
 halfstep: setup
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 	signoff sim $(CONFIG) halfstep --corner tt --samples 0
+
+# the tail against iref and vdd, its trickle and its enable at the four
+# corners; TAIL_VIEW= runs the extracted core once it is drawn with this tail
+TAIL_VIEW ?= --schematic
+tail: setup
+	rm -f build/tail.log
+	for corner in tt slow_cold slow_hot fast_cold; do \
+		signoff sim $(CONFIG) tail --corner $$corner --samples 0 $(TAIL_VIEW) \
+			--out build/tail/$$corner | tee -a build/tail.log; \
+	done
+	@! grep -i "not measured\|error" build/tail.log
 
 # the crossings of the ranges, and iref 10 % off at the hot and cold ends; a
 # missed row is a record here, a run that gives no value fails the target

@@ -157,7 +157,8 @@ parallel MOS fingers and series rppd segments into build/layout/
 junex_core.spice, the netlist that both configurations simulate. While
 designing, one bench at one corner runs with `signoff sim signoff/junex.toml
 BENCH --corner tt --samples 0`. Records made outside CI: `make crossings`,
-`make mismatch` (slow_hot), `make switch`, `make captable`, `make halfstep`.
+`make mismatch` (slow_hot), `make switch`, `make captable`, `make halfstep`,
+`make tail`.
 
 spicelib, which the plan names for raw files, reads ngspice's files, but it
 drops a truncated last plot and reads a number cut short without an error, so
