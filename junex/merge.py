@@ -27,7 +27,7 @@ from pathlib import Path
 
 from junex.errors import MeasureError
 
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
 RESISTOR = "rppd"
 SUMMED = ("w", "as", "ad", "ps", "pd")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

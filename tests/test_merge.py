@@ -46,6 +46,18 @@ def test_source_first_finger_adds_its_areas_to_the_right_side():
     assert value(switch["ps"]) == close(4.6e-6 + 2.3e-6 + 2.3e-6)
 
 
+def test_thick_oxide_fingers_merge_apart_from_thin_ones():
+    text = ("X0 er g vss vss sg13_hv_nmos ad=1p pd=6u as=2p ps=12u w=5.75u l=0.45u\n"
+            "X1 vss g er vss sg13_hv_nmos ad=1p pd=6u as=1p ps=6u w=5.75u l=0.45u\n"
+            "X2 er g vss vss sg13_lv_nmos ad=1p pd=6u as=1p ps=6u w=5.75u l=0.45u\n")
+    merged, fingers, count = merge_fingers(text)
+    found = devices(merged)
+    assert (fingers, count) == (3, 2)
+    assert found["X0"][5] == "sg13_hv_nmos"
+    assert value(params(found["X0"])["w"]) == close(11.5e-6)
+    assert params(found["X2"])["ng"] == "1"
+
+
 def test_other_gate_or_length_is_not_merged():
     found = devices(merge_fingers(CASE)[0])
     assert params(found["X4"])["ng"] == "1"
