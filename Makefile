@@ -27,7 +27,7 @@ setup: $(BIN)/activate
 gds:
 	mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/junex_core.gds $(LAYOUT)/junex_core.spice $(LAYOUT)/junex_core.lines $(LAYOUT)/wires_drawn.sp
-	$(PYTHON_EXE) layout/npn_cells.py $(LAYOUT)/npn 4 8
+	$(PYTHON_EXE) layout/npn_cells.py $(LAYOUT)/npn 4 8 10
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/junex_core.tcl > $(LAYOUT)/magic.log 2>&1
 	@if grep -q "^Error\|error:\|invalid command\|can't read" $(LAYOUT)/magic.log || [ ! -s $(LAYOUT)/junex_core.gds ] || [ ! -s $(LAYOUT)/junex_core.lines ]; then \
 		cat $(LAYOUT)/magic.log; echo "error: Magic did not draw junex_core" >&2; exit 1; fi

@@ -375,6 +375,38 @@ proc jx::CHAIN {name w ls xs ybot first} {
     return [list $xx(1) $y1 $xx($n) $yn]
 }
 
+# n segment lengths that add up to l on the 10 nm grid, some 10 nm longer
+proc jx::SEGS {l n} {
+    set base [expr {floor(double($l) / $n * 100.0 + 1e-6) / 100.0}]
+    set extra [expr {round(($l - $base * $n) * 100.0)}]
+    set ls {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend ls [format %.2f [expr {$k < $extra ? $base + 0.01 : $base}]]
+    }
+    return $ls
+}
+
+# EXTBlock over each gap under 0.31 (EXTB.b) between neighbours among the
+# recorded rppd areas that lie inside x0 y0 x1 y1
+proc jx::EXTB_GAPS {x0 y0 x1 y1} {
+    variable extb
+    set arr {}
+    foreach r $extb {
+        lassign $r rx0 ry0 rx1 ry1
+        if {$rx0 >= $x0 && $ry0 >= $y0 && $rx1 <= $x1 && $ry1 <= $y1} {
+            lappend arr $r
+        }
+    }
+    set arr [lsort -real -index 0 $arr]
+    for {set i 0} {$i < [llength $arr] - 1} {incr i} {
+        lassign [lindex $arr $i] ax0 ay0 ax1 ay1
+        lassign [lindex $arr [expr {$i + 1}]] bx0 by0 bx1 by1
+        if {$bx0 > $ax1 && $bx0 - $ax1 < 0.31} {
+            lappend extb [list $ax1 [expr {max($ay0, $by0)}] $bx0 [expr {min($ay1, $by1)}]]
+        }
+    }
+}
+
 # rppd segments in series laid across, one row each at ys, all l long:
 # inner pads at xin, outer pads dir * (l + 0.48) beyond; joints alternate
 # outer and inner on Metal2, so an even count ends at xin again. Returns
@@ -429,14 +461,15 @@ proc jx::EXTBLOCK {} {
 # 1.96 um couple 7.8 fF drain to source at dc 100 and dy 0, 2.5 fF at dc 30
 # and dy 0.13 (Magic extraction). key (element branch share) records the
 # fingers as a tank current that runs from drain to source, each finger
-# taking its part: an end finger one half-channel, the others two. Returns a
-# dict of the bars.
-proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0} {key {}} {gate up}} {
+# taking its part: an end finger one half-channel, the others two. dev is
+# the kit's device (sg13_hv_nmos draws the same geometry in thick oxide).
+# Returns a dict of the bars.
+proc jx::MOS {inst w l nf xm yc xg {dc 100} {dy 0} {key {}} {gate up} {dev sg13_lv_nmos}} {
     set pars [list w $w l $l nf $nf guard 1 conn_gates 1]
     if {$dc != 100} {
         lappend pars diffcov $dc
     }
-    set c [DEV sg13_lv_nmos {*}$pars viasrc 0 viadrn 0 viagate 0]
+    set c [DEV $dev {*}$pars viasrc 0 viadrn 0 viagate 0]
     PLACE $c $inst $xm $yc
     set p   [expr {$l + 0.38}]
     set bx  [expr {$nf * $p / 2.0 + 0.69}]
@@ -515,6 +548,16 @@ proc jx::gate_to_drain {d n xg} {
     CUT 2 $xg $gy
 }
 
+# from a rppd pad at xa ya: Metal4 up to y, Metal3 across to xb, via3 at
+# both ends
+proc jx::CHANNEL {xa ya xb y} {
+    STACK 2 4 [expr {$xa - 0.2}] [expr {$ya - 0.185}] [expr {$xa + 0.2}] [expr {$ya + 0.185}]
+    R metal4 [expr {$xa - 0.15}] $ya [expr {$xa + 0.15}] [expr {$y + 0.15}]
+    CUT 3 $xa $y
+    R metal3 [expr {min($xa, $xb) - 0.15}] [expr {$y - 0.15}] [expr {max($xa, $xb) + 0.15}] [expr {$y + 0.15}]
+    CUT 3 $xb $y
+}
+
 proc jx::npnname {nx} {
     return [expr {$nx == 1 ? "npn13G2" : "npn13G2_x$nx"}]
 }
@@ -561,44 +604,54 @@ proc jx::CELL {name} {
 proc draw_junex_pair_tail {} {
     # ---- sizes (schematic values; change here) ----
     set nx_pair 4        ;# xq1, xq2 npn13G2 Nx
-    set nx_tail 8        ;# xqt npn13G2 Nx (xqr stays Nx = 1)
+    set nx_tail 10       ;# xqt npn13G2 Nx (xqr stays Nx = 1)
+    set nx_gate 8        ;# xqg
+    set nx_dump 4        ;# xqd
     set w_rt    48.0     ;# xrt rppd w (degeneration) ...
     set l_rt    1.6
     set n_rt    2        ;# ... drawn as n_rt (1 or 2) equal pieces in parallel
-    set l_rr    9.5      ;# xrr rppd w 0.5
     set l_rb    7.7      ;# xrb1, xrb2 rppd w 0.5
     set cc_wl   12.0     ;# xcc1, xcc2 cap_cmim w = l
     set w_rc    1.0      ;# xrc1, xrc2 rsil
     set l_rc    1.4
+    set cg_wl   7.0      ;# xcg cap_cmim w = l
     set cvb_wl  18.0     ;# xcvb cap_cmim w = l
-    # rppd chains, left to right: name w l(schematic) segments
+    set mr_w    5.75     ;# xmr sg13_hv_nmos w(finger) l nf
+    set mr_l    0.45
+    set mr_nf   4
+    # rppd array at the bottom, left to right: name w l(schematic) segments
     set chains {
         xrv1 1.0 3.6  1
         xrv2 1.0 73.0 5
         xrd  0.5 230  16
         xru  0.5 38   4
-        xre1 0.5 10   2
-        xre2 0.5 90   6
-        xrs2 0.5 70   5
-        xrs1 0.5 30   3
+        xrr  0.5 35   3
         xrn  0.5 16   2
     }
+    # enable and clamp resistors right of the MOS column, top pads in line:
+    # name l(schematic) segments first-end
+    set block {
+        xrq  30   3 bot
+        xrp  10   2 top
+        xre1 2    2 top
+        xre2 18   2 top
+    }
+    set l_rg    30       ;# xrg rppd w 0.5, five rows across
     # MOS column, bottom to top: name w(finger) l nf
     set mos {
         xmn  1.2  0.2  1
         xmnd 1.0  0.13 2
-        xmi  1.0  0.13 1
-        xmd  0.67 0.13 3
-        xmdd 1.33 0.13 3
-        xms  0.65 1.4  1
-        xmgs 0.5  0.13 1
+        xmi  2.5  0.13 4
+        xmd  2.0  0.13 2
+        xmc  1.0  1.0  1
     }
     # ---- placement constants ----
     set yqt    -10.78   ;# tail npn row (centre)
+    set yrow   -1.9     ;# xqg and xqd row (centre)
     set yab    -37.0    ;# bottom pad centre of the rppd array
     set xl     -12.85   ;# left edge of the array and of xcvb
 
-    jx::npn_cells $nx_pair $nx_tail
+    jx::npn_cells $nx_pair $nx_tail $nx_gate $nx_dump
     jx::CELL junex_pair
 
     # ===================== pair =====================
@@ -714,15 +767,18 @@ proc draw_junex_pair_tail {} {
     jx::STACK 3 7 -1.5 -6.9 1.5 -4.65
     jx::LBL tail metal3 -1.0 -6.9 1.0 -5.3
 
-    # ===================== tail =====================
+    # ===================== reference =====================
     set xr [expr {3.35 + $offt + 0.6 + 3.35}]   ;# xqr centre, bboxes 0.6 apart
     jx::PLACE npn13G2 xqr $xr $yqt
     jx::R metal1 [expr {$xr - 0.925}] [expr {$yqt - 1.26}] [expr {$xr - 0.6}] [expr {$yqt + 1.25}]
     jx::R metal1 [expr {$hbt - 0.05}] [expr {$yqt - 1.26}] [expr {$xr - 0.8}] [expr {$yqt - 1.02}]
-    jx::R metal1 [expr {$xr + 0.8}] [expr {$yqt + 1.01}] [expr {$xr + 2.75}] [expr {$yqt + 1.25}]
-    set xip0 [expr {$xr + 2.05}]
-    set xip1 [expr {$xr + 2.75}]
-    jx::STACK 1 3 $xip0 [expr {$yqt + 0.75}] $xip1 [expr {$yqt + 1.45}]
+    # iref trunk (Metal4) right of xqr, up to the iref line at the top;
+    # xqr's collector and xqd's pad sit on it
+    set xi0 [expr {$xr + 2.825}]
+    set xi1 [expr {$xi0 + 0.7}]
+    set xit [expr {($xi0 + $xi1) / 2.0}]
+    jx::R metal1 [expr {$xr + 0.8}] [expr {$yqt + 1.01}] $xi1 [expr {$yqt + 1.25}]
+    jx::STACK 1 4 $xi0 [expr {$yqt + 0.75}] $xi1 [expr {$yqt + 1.45}]
 
     # xrt: n_rt pieces under xqt, rows 0.5 apart; row 1 et on top, row 2 et at the bottom
     set wp  [expr {$w_rt / $n_rt}]
@@ -752,41 +808,198 @@ proc draw_junex_pair_tail {} {
         set ypv [expr {($yrt1 + $yrt2) / 2.0}]
         set yrtb [expr {$yrt2 - $hr}]
     }
-    # xrr under xqr, two segments in series (er at the first's top pad, vss
-    # at the second's), joined at the bottom: er on Metal2
-    set lseg [expr {$l_rr / 2.0}]
-    set ybrr [expr {$yqt - 3.64 - 0.61 - $lseg - 0.24}]
-    lassign [jx::CHAIN xrr 0.5 [list $lseg $lseg] [list $xr [expr {$xr + 0.8}]] $ybrr top] - ytrr xrrv -
-    jx::R metal2 [expr {$xr - 0.3}] [expr {$ytrr - 0.185}] [expr {$xr + 0.3}] [expr {$yqt - 0.7}]
-    jx::LBL xtail_er metal2 [expr {$xr - 0.3}] [expr {$yqt - 3.0}] [expr {$xr + 0.3}] [expr {$yqt - 2.5}]
+    set yen [expr {$yrtb + 0.3}]                   ;# enb across under xrt
 
-    # ---- MOS column right of xqr ----
-    set xm [expr {$xr + 6.275}]
+    # ===================== rppd array =====================
+    set first {xrv2 top}
+    set pitch(0.5) 0.8
+    set pitch(1.0) 1.3
+    set x [expr {$xl + 0.7}]
+    set ends [dict create]
+    set pw ""
+    set pl ""
+    foreach {name w ltot n} $chains {
+        set xs {}
+        set ls [jx::SEGS $ltot $n]
+        foreach lk $ls {
+            if {$pw ne ""} {
+                if {$pw == $w && abs($pl - $lk) < 1e-6} {
+                    set x [expr {$x + $pitch($w)}]
+                } else {
+                    # unequal neighbours: each SalBlock 0.2 clear of the other's head (Sal.d, Sal.e)
+                    set x [expr {$x + $pw / 2.0 + $w / 2.0 + 0.45}]
+                }
+            }
+            lappend xs $x
+            set pw $w
+            set pl $lk
+        }
+        set f [expr {[dict exists $first $name] ? [dict get $first $name] : "bot"}]
+        dict set ends $name [jx::CHAIN $name $w $ls $xs $yab $f]
+        set cw($name) $w
+    }
+    jx::EXTB_GAPS $xl [expr {$yab - 1.0}] [expr {$x + 1.0}] [expr {$yrtb - 0.5}]
+    # joints between chains on the bottom pads
+    foreach {a b} {xrv2 xrd xrd xru} {
+        lassign [dict get $ends $a] ax0 ay0 ax1 ay1
+        lassign [dict get $ends $b] bx0 by0 bx1 by1
+        jx::R metal2 [expr {$ax1 - $cw($a) / 2.0 + 0.07}] [expr {$yab - 0.185}] \
+                      [expr {$bx0 + $cw($b) / 2.0 - 0.07}] [expr {$yab + 0.185}]
+        set mid($a) [expr {($ax1 + $bx0) / 2.0}]
+    }
+    # buses on the bottom edge: vss Metal4, vdd Metal3
+    set yvs1 [expr {$yab - 0.5}]
+    set yvs0 [expr {$yab - 1.2}]
+    set ybot [expr {$yab - 1.9}]
+    set yvd1 [expr {$ybot + 0.5}]
+    set xrrs [lindex [dict get $ends xrr] 0]
+    set xrns [lindex [dict get $ends xrn] 0]
+    jx::R metal4 $xl $yvs0 [expr {$xrrs + 0.5}] $yvs1
+    jx::R metal3 $xl $ybot [expr {$xrns + 0.3}] $yvd1
+    # vss: xrv2/xrd joint, xrr's start
+    foreach xv [list $mid(xrv2) $xrrs] {
+        jx::STACK 2 4 [expr {$xv - 0.2}] [expr {$yab - 0.185}] [expr {$xv + 0.2}] [expr {$yab + 0.185}]
+        jx::R metal4 [expr {$xv - 0.2}] $yvs0 [expr {$xv + 0.2}] $yab
+    }
+    jx::R metal4 $xl $ybot [expr {$xl + 1.0}] $yvs0
+    jx::LBL vss metal4 $xl $ybot [expr {$xl + 1.0}] [expr {$ybot + 0.4}] 1
+    # vdd: xrv1's start, xrn's start
+    foreach xv [list [lindex [dict get $ends xrv1] 0] $xrns] {
+        jx::R metal2 [expr {$xv - 0.18}] $ybot [expr {$xv + 0.18}] $yab
+        jx::R via2 [expr {$xv - 0.1}] [expr {$ybot + 0.1}] [expr {$xv + 0.1}] [expr {$yvd1 - 0.1}]
+    }
+    jx::LBL vdd metal3 [expr {$xl + 2.0}] $ybot [expr {$xl + 3.0}] $yvd1 1
+    # vddd (xru's end): Metal2 to the bottom edge
+    set xvddd [lindex [dict get $ends xru] 2]
+    jx::R metal2 [expr {$xvddd - 0.18}] $ybot [expr {$xvddd + 0.18}] $yab
+    jx::LBL vddd metal2 [expr {$xvddd - 0.18}] $ybot [expr {$xvddd + 0.18}] [expr {$ybot + 0.4}] 1
+
+    # vss rail (Metal3) over xrt's vss pads; it runs on to the right block
+    set yr1 [expr {$ypv + 0.65}]
+    set yr0 [expr {$ypv - 0.65}]
+    set xrl [expr {min(-$hp - 0.6, $xl + 3.3)}]
+    jx::R via2 [expr {-$hp + 0.06}] [expr {$ypv - 0.125}] [expr {$hp - 0.06}] [expr {$ypv + 0.125}]
+    jx::LBL vss metal3 -1.0 $yr0 1.0 $yr1
+
+    # ===================== xqg and xqd row over xqt =====================
+    # Both diodes close base to collector at the right end, by a pad that
+    # stacks up to Metal4. xqd's strips run on 1 um past its emitter and
+    # close there: its emitter (dmp) steps at enable, and each fF from it to
+    # the mirror node raised the tail's peak at fast_cold by about 0.04.
+    set xg0 [expr {-$offt}]
+    set lg  [expr {$xg0 + ($nx_gate - 1) * 1.85}]           ;# xqg's last emitter
+    set xd0 [expr {$lg + 6.7}]                              ;# rings abut
+    set ld  [expr {$xd0 + ($nx_dump - 1) * 1.85}]           ;# xqd's last emitter
+    jx::PLACE [jx::npnname $nx_gate] xqg $xg0 $yrow
+    jx::PLACE [jx::npnname $nx_dump] xqd $xd0 $yrow
+    set yp0 [expr {$yrow + 1.1}]
+    set yp1 [expr {$yrow + 1.8}]
+    jx::R metal1 [expr {$lg + 0.6}] [expr {$yrow - 1.26}] [expr {$lg + 0.925}] [expr {$yrow + 1.46}]
+    jx::R metal1 [expr {$lg + 0.6}] $yp0 [expr {$lg + 1.925}] $yp1
+    jx::STACK 1 4 [expr {$lg + 1.225}] $yp0 [expr {$lg + 1.925}] $yp1
+    jx::R metal1 [expr {$ld + 0.9}] [expr {$yrow - 1.26}] $xi1 [expr {$yrow - 1.02}]
+    jx::R metal1 [expr {$ld + 0.9}] [expr {$yrow + 1.02}] $xi1 [expr {$yrow + 1.46}]
+    jx::R metal1 [expr {$xi1 - 0.3}] [expr {$yrow - 1.26}] $xi1 $yp1
+    jx::STACK 1 4 $xi0 $yp0 $xi1 $yp1
+    set xgp [expr {$lg + 1.575}]                            ;# g riser from xqg's pad
+
+    # xcg over xqg's right end, 2.5 um clear of the tail line: bottom plate
+    # g, top plate iref out to the right
+    set ccg [jx::DEV cap_cmim w $cg_wl l $cg_wl]
+    set hg  [expr {$cg_wl / 2.0 + 0.6}]
+    set xcg [expr {$lg + 3.5}]
+    set yc5 [expr {$yrow + 3.9}]                            ;# bottom edge of its Metal5
+    set ycg [expr {$yc5 + $hg}]
+    jx::PLACE $ccg xcg $xcg $ycg
+    jx::STACK 4 5 [expr {$xcg - $hg + 0.3}] $yc5 [expr {$xcg + $hg - 0.3}] [expr {$yc5 + 0.6}]
+    set xct [expr {$xcg + $hg + 0.3}]
+    jx::R metal6 [expr {$xcg + $cg_wl / 2.0 - 0.2}] [expr {$ycg - 0.9}] [expr {$xct + 1.8}] [expr {$ycg + 0.9}]
+    jx::STACK 3 6 $xct [expr {$ycg - 0.9}] [expr {$xct + 1.8}] [expr {$ycg + 0.9}]
+
+    # xrg beside xcg, five rows across: iref at the inner end, g at the
+    # outer, where the g riser comes up
+    set lrs [expr {$l_rg / 5.0}]
+    set yg0 [expr {$ycg - 0.7}]
+    set ys {}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend ys [expr {$yg0 + 0.8 * $k}]
+    }
+    lassign [jx::HCHAIN xrg 0.5 $lrs [expr {$xct + 2.8}] $ys 1] xrgi yrgi xrgo yrgo
+    set xgv $xrgo
+
+    # ===================== xmr right of xqr =====================
+    # Its end fingers (the helper's drain bar, on top) are the source, as in
+    # the schematic's as and ad; the inner two (bottom bar) are er.
+    set bxr [expr {$mr_nf * ($mr_l + 0.38) / 2.0 + 0.69}]
+    set xmx [expr {$xr + 3.35 + 1.0 + $bxr}]      ;# its ring 1 um from xqr's
+    set dm [jx::MOS xmr $mr_w $mr_l $mr_nf $xmx $yqt $xgv 100 0 {} up sg13_hv_nmos]
+    lassign [dict get $dm dbar] t0 t1
+    lassign [dict get $dm sbar] r0 r1
+    set yrc [expr {($r0 + $r1) / 2.0}]
+    jx::R metal1 [expr {$xmx + 0.5}] [expr {[dict get $dm top] - 0.26}] [expr {$xmx + 0.8}] $t1
+    jx::CUT 1 [expr {$xmx + 0.65}] [expr {($t0 + $t1) / 2.0}]
+    # its ring down to the rail
+    set xsv [expr {$xmx - 0.7}]
+    jx::R metal1 [expr {$xsv - 0.3}] [expr {$ypv - 0.3}] [expr {$xsv + 0.3}] [expr {[dict get $dm bot] + 0.26}]
+    jx::STACK 1 3 [expr {$xsv - 0.3}] [expr {$ypv - 0.3}] [expr {$xsv + 0.3}] [expr {$ypv + 0.3}]
+
+    # ===================== MOS column =====================
+    # the enb track (Metal4) on its left; xmc's drain bar lies on the core's
+    # iref line (y 7.31 to 7.61); xmi's gate goes right, to the block
+    set xg  [expr {$xmx + $bxr + 1.4}]     ;# gate pads, enb track
     set bxmax 0
+    set hcol -1.5
     foreach {name w l nf} $mos {
         set bxmax [expr {max($bxmax, $nf * ($l + 0.38) / 2.0 + 0.69)}]
+        set hcol [expr {$hcol + $w + 1.54 + 1.5}]
     }
-    set xg [expr {$xm - $bxmax - 0.4}]     ;# gate pads
-    set y0 [expr {$yqt - 4.6}]
+    set xm  [expr {$xg + $bxmax + 0.4}]
+    set xrc [expr {$xm + $bxmax + 0.3}]    ;# Metal2 on the column's right
+    set xe0 [expr {$xrc + 0.3}]            ;# vbn Metal4 on the right
+    set xe1 [expr {$xe0 + 0.4}]
+
+    # the block right of the column: x of its segments, and of the joints
+    # on their top pads (dmp, en, eni)
+    set x [expr {$xe1 - 0.1}]
+    set pl ""
+    foreach {name ltot n f} $block {
+        set bl($name) [jx::SEGS $ltot $n]
+        set bx($name) {}
+        foreach lk $bl($name) {
+            set x [expr {$x + ($pl eq "" || abs($pl - $lk) < 1e-6 ? 0.8 : 0.95)}]
+            lappend bx($name) $x
+            set pl $lk
+        }
+    }
+    foreach {a b} {xrq xrp xrp xre1 xre1 xre2} {
+        set mid($a) [expr {([lindex $bx($a) end] + [lindex $bx($b) 0]) / 2.0}]
+    }
+
+    set y0 [expr {7.06 - $hcol}]
     set d [dict create]
     foreach {name w l nf} $mos {
         set by [expr {$w / 2.0 + 0.77}]
         set ycm [expr {$y0 + $by}]
-        dict set d $name [jx::MOS $name $w $l $nf $xm $ycm $xg]
+        set xgate [expr {$name eq "xmi" ? $mid(xre1) : $xg}]
+        dict set d $name [jx::MOS $name $w $l $nf $xm $ycm $xgate]
         set y0 [expr {$ycm + $by + 1.5}]
     }
-    # vss rail (Metal3): over xrt's vss pads, xrr's bottom pad, under the column
-    set yr1 [expr {$ypv + 0.65}]
-    set yr0 [expr {$ypv - 0.65}]
-    set xrl [expr {min(-$hp - 0.6, $xl + 3.3)}]
-    jx::R metal3 $xrl $yr0 [expr {$xm + 0.85}] $yr1
-    jx::R via2 [expr {-$hp + 0.06}] [expr {$ypv - 0.125}] [expr {$hp - 0.06}] [expr {$ypv + 0.125}]
-    jx::R metal2 [expr {$xrrv - 0.18}] $yr0 [expr {$xrrv + 0.18}] [expr {$ytrr + 0.185}]
-    jx::R via2 [expr {$xrrv - 0.1}] [expr {$yr0 + 0.1}] [expr {$xrrv + 0.1}] [expr {$yr1 - 0.1}]
-    jx::LBL vss metal3 -1.0 $yr0 1.0 $yr1
+
+    # the block's top pads at xmd's drain bar
+    lassign [dict get $d xmd dbar] e0 e1
+    set ytb [expr {($e0 + $e1) / 2.0}]
+    foreach {name ltot n f} $block {
+        set lmax [tcl::mathfunc::max {*}$bl($name)]
+        dict set ends $name [jx::CHAIN $name 0.5 $bl($name) $bx($name) [expr {$ytb - $lmax - 0.48}] $f]
+    }
+    jx::EXTB_GAPS [expr {$xe1 + 0.2}] [expr {$ytb - 12.0}] [expr {$x + 1.0}] [expr {$ytb + 1.0}]
+    foreach {a b} {xrq xrp xrp xre1 xre1 xre2} {
+        jx::R metal2 [expr {[lindex $bx($a) end] - 0.18}] [expr {$ytb - 0.185}] \
+                      [expr {[lindex $bx($b) 0] + 0.18}] [expr {$ytb + 0.185}]
+    }
     # rings chained on Metal1; each vss source bar stacked down to its ring
     set names [dict keys $d]
-    set srcnet {xmn vss xmnd vss xmi vss xmd vss xmdd dmp xms vss xmgs vss}
+    set srcnet {xmn vss xmnd vss xmi vss xmd vss xmc dmp}
     for {set i 0} {$i < [llength $names]} {incr i} {
         set n [lindex $names $i]
         set bot [dict get $d $n bot]
@@ -805,106 +1018,23 @@ proc draw_junex_pair_tail {} {
     jx::R metal2 [expr {$xm + 0.45}] [expr {$yr1 - 0.4}] [expr {$xm + 0.85}] $s1
     jx::R via2 [expr {$xm + 0.55}] [expr {$yr1 - 0.3}] [expr {$xm + 0.75}] [expr {$yr1 - 0.1}]
 
-    # ===================== rppd array =====================
-    set first {xrv2 top xrs1 top}
-    set pitch(0.5) 0.8
-    set pitch(1.0) 1.3
-    set x [expr {$xl + 0.7}]
-    set ends [dict create]
-    set pw ""
-    set pl ""
-    foreach {name w ltot n} $chains {
-        # lengths on the 10 nm grid: some segments 10 nm longer
-        set base [expr {floor(double($ltot) / $n * 100.0 + 1e-6) / 100.0}]
-        set extra [expr {round(($ltot - $base * $n) * 100.0)}]
-        set xs {}
-        set ls {}
-        for {set k 0} {$k < $n} {incr k} {
-            set lk [format %.2f [expr {$k < $extra ? $base + 0.01 : $base}]]
-            if {$pw ne ""} {
-                if {$pw == $w && abs($pl - $lk) < 1e-6} {
-                    set x [expr {$x + $pitch($w)}]
-                } else {
-                    # unequal neighbours: each SalBlock 0.2 clear of the other's head (Sal.d, Sal.e)
-                    set x [expr {$x + $pw / 2.0 + $w / 2.0 + 0.45}]
-                }
-            }
-            lappend xs $x
-            lappend ls $lk
-            set pw $w
-            set pl $lk
-        }
-        set f [expr {[dict exists $first $name] ? [dict get $first $name] : "bot"}]
-        dict set ends $name [jx::CHAIN $name $w $ls $xs $yab $f]
-        set cw($name) $w
+    # the rail, and the block's vss ends down to it (Metal3)
+    set xq1 [lindex [dict get $ends xrq] 0]
+    lassign [dict get $ends xre2] - - xv2 yv2
+    jx::R metal3 $xrl $yr0 [expr {$xv2 + 0.2}] $yr1
+    foreach {xv yv} [list $xq1 [lindex [dict get $ends xrq] 1] $xv2 $yv2] {
+        jx::STACK 2 3 [expr {$xv - 0.2}] [expr {$yv - 0.185}] [expr {$xv + 0.2}] [expr {$yv + 0.185}]
+        jx::R metal3 [expr {$xv - 0.2}] $yr0 [expr {$xv + 0.2}] $yv
     }
-    set xar [expr {$x + $pw / 2.0}]         ;# right edge of the array
-    # EXTBlock: fill gaps under 0.31 between neighbouring segments (EXTB.b)
-    set arr {}
-    foreach r $::jx::extb {
-        lassign $r rx0 ry0 rx1 ry1
-        if {$ry0 < $yab} {lappend arr $r}
-    }
-    set arr [lsort -real -index 0 $arr]
-    for {set i 0} {$i < [llength $arr] - 1} {incr i} {
-        lassign [lindex $arr $i] ax0 ay0 ax1 ay1
-        lassign [lindex $arr [expr {$i + 1}]] bx0 by0 bx1 by1
-        if {$bx0 > $ax1 && $bx0 - $ax1 < 0.31} {
-            lappend ::jx::extb [list $ax1 [expr {max($ay0, $by0)}] $bx0 [expr {min($ay1, $by1)}]]
-        }
-    }
-    # joints between chains on the bottom pads
-    foreach {a b} {xrv2 xrd xrd xru xre1 xre2 xre2 xrs2 xrs1 xrn} {
-        lassign [dict get $ends $a] ax0 ay0 ax1 ay1
-        lassign [dict get $ends $b] bx0 by0 bx1 by1
-        jx::R metal2 [expr {$ax1 - $cw($a) / 2.0 + 0.07}] [expr {$yab - 0.185}] \
-                      [expr {$bx0 + $cw($b) / 2.0 - 0.07}] [expr {$yab + 0.185}]
-        set mid($a) [expr {($ax1 + $bx0) / 2.0}]
-    }
-    # gs: xrs2's top end to xrs1's top start (Metal2)
-    lassign [dict get $ends xrs2] - - gx1 gy1
-    lassign [dict get $ends xrs1] gx2 gy2
-    jx::R metal2 [expr {$gx1 - 0.18}] [expr {$gy2 - 0.185}] [expr {$gx1 + 0.18}] $gy1
-    jx::R metal2 [expr {$gx1 - 0.18}] [expr {$gy2 - 0.185}] [expr {$gx2 + 0.18}] [expr {$gy2 + 0.185}]
-    # buses on the bottom edge: vss Metal4, vdd Metal3
-    set yvs1 [expr {$yab - 0.5}]
-    set yvs0 [expr {$yab - 1.2}]
-    set ybot [expr {$yab - 1.9}]
-    set yvd1 [expr {$ybot + 0.5}]
-    jx::R metal4 $xl $yvs0 [expr {$mid(xre2) + 0.5}] $yvs1
-    jx::R metal3 $xl $ybot [expr {$mid(xrs1) + 0.3}] $yvd1
-    # vss: xrv2/xrd joint, xre2/xrs2 joint
-    foreach xv [list $mid(xrv2) $mid(xre2)] {
-        jx::STACK 2 4 [expr {$xv - 0.2}] [expr {$yab - 0.185}] [expr {$xv + 0.2}] [expr {$yab + 0.185}]
-        jx::R metal4 [expr {$xv - 0.2}] $yvs0 [expr {$xv + 0.2}] $yab
-    }
-    jx::R metal4 $xl $ybot [expr {$xl + 1.0}] $yvs0
-    jx::LBL vss metal4 $xl $ybot [expr {$xl + 1.0}] [expr {$ybot + 0.4}] 1
-    # vdd: xrv1's start and the xrs1/xrn joint
-    foreach xv [list [lindex [dict get $ends xrv1] 0] $mid(xrs1)] {
-        jx::R metal2 [expr {$xv - 0.18}] $ybot [expr {$xv + 0.18}] $yab
-        jx::R via2 [expr {$xv - 0.1}] [expr {$ybot + 0.1}] [expr {$xv + 0.1}] [expr {$yvd1 - 0.1}]
-    }
-    jx::LBL vdd metal3 [expr {$xl + 2.0}] $ybot [expr {$xl + 3.0}] $yvd1 1
-    # vddd (xru's end), en (xre1's start): Metal2 to the bottom edge
-    lassign [dict get $ends xru] - - x1 y1
-    jx::R metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] $yab
-    jx::LBL vddd metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] [expr {$ybot + 0.4}] 1
-    lassign [dict get $ends xre1] x1 y1
-    jx::R metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] $yab
-    jx::LBL en metal2 [expr {$x1 - 0.18}] $ybot [expr {$x1 + 0.18}] [expr {$ybot + 0.4}] 1
 
-    # ---- column nets ----
-    set xe0 [expr {$xar - 0.2}]             ;# vbn Metal4 on the right edge
-    set xe1 [expr {$xar + 0.2}]
-    set xrr [expr {$xm + $bxmax + 0.3}]     ;# Metal2 on the column's right
+    # ===================== nets =====================
     # vbn: xmn D and G, xmnd D; Metal2 on the right; to xrn's end on Metal4
     jx::gate_to_drain $d xmn $xg
     lassign [dict get $d xmn dbar] a0 a1
     lassign [dict get $d xmnd dbar] b0 b1
     jx::R metal2 [dict get $d xmn dx1] $a0 $xe1 $a1
-    jx::R metal2 [dict get $d xmnd dx1] $b0 [expr {$xrr + 0.3}] $b1
-    jx::R metal2 $xrr $a0 [expr {$xrr + 0.3}] $b1
+    jx::R metal2 [dict get $d xmnd dx1] $b0 [expr {$xrc + 0.3}] $b1
+    jx::R metal2 $xrc $a0 [expr {$xrc + 0.3}] $b1
     jx::CUT 2 [expr {$xe1 - 0.2}] [expr {($a0 + $a1) / 2.0}]
     jx::CUT 3 [expr {$xe1 - 0.2}] [expr {($a0 + $a1) / 2.0}]
     jx::R metal3 [expr {$xe1 - 0.4}] [expr {$a0 - 0.05}] $xe1 [expr {$a1 + 0.05}]
@@ -913,7 +1043,7 @@ proc draw_junex_pair_tail {} {
     jx::R metal4 [expr {$x1 - 0.2}] [expr {$yab - 0.2}] $xe1 [expr {$yab + 0.2}]
     jx::R metal4 $xe0 [expr {$yab - 0.2}] $xe1 $a1
     jx::LBL vbn metal4 $xe0 [expr {$yab + 3.0}] $xe1 [expr {$yab + 3.5}] 1
-    # enb: xmd G, xmnd G, xmgs G, xmi D on Metal4 at xg; Metal3 to the xrd/xru joint
+    # enb: xmd G, xmnd G, xmi D on Metal4 at xg; across under xrt to the xrd/xru joint
     set gmd  [dict get $d xmd gy]
     set gmnd [dict get $d xmnd gy]
     lassign [dict get $d xmi dbar] c0 c1
@@ -923,66 +1053,122 @@ proc draw_junex_pair_tail {} {
     jx::CUT 3 $xg [expr {($c0 + $c1) / 2.0}]
     jx::CUT 3 $xg $gmd
     jx::CUT 3 $xg $gmnd
-    set yen [expr {$yrtb - 0.1}]
-    set gmgs [dict get $d xmgs gy]
-    jx::CUT 3 $xg $gmgs
-    jx::R metal4 [expr {$xg - 0.15}] [expr {$yen - 0.2}] [expr {$xg + 0.15}] [expr {$gmgs + 0.15}]
-    jx::CUT 3 $xg $yen
-    set xj $mid(xrd)
-    jx::R metal3 [expr {$xj - 0.2}] [expr {$yen - 0.2}] [expr {$xg + 0.15}] [expr {$yen + 0.2}]
-    jx::R metal3 [expr {$xj - 0.2}] [expr {$yab - 0.15}] [expr {$xj + 0.2}] [expr {$yen + 0.2}]
-    jx::CUT 2 $xj $yab
-    jx::LBL xtail_enb metal3 [expr {$xj - 0.2}] [expr {$yab + 8.0}] [expr {$xj + 0.2}] [expr {$yab + 8.5}]
-    # eni: xmi's gate line on to xg - 0.8, Metal4 down, Metal3 across, Metal4 to the xre1/xre2 joint
+    jx::R metal4 [expr {$xg - 0.15}] [expr {$yen - 0.15}] [expr {$xg + 0.15}] [expr {$gmd + 0.15}]
+    jx::CHANNEL $mid(xrd) $yab $xg $yen
+    jx::LBL xtail_enb metal4 [expr {$xg - 0.15}] [expr {$yen + 1.0}] [expr {$xg + 0.15}] [expr {$yen + 1.5}]
+    # eni: xmi's gate line, up to the xre1/xre2 joint
     set gmi [dict get $d xmi gy]
-    set xni [expr {$xg - 0.8}]
-    set yni [expr {$yen + 0.6}]
-    jx::R metal3 [expr {$xni - 0.15}] [expr {$gmi - 0.15}] $xg [expr {$gmi + 0.15}]
-    jx::CUT 3 $xni $gmi
-    jx::R metal4 [expr {$xni - 0.15}] [expr {$yni - 0.15}] [expr {$xni + 0.15}] [expr {$gmi + 0.15}]
-    jx::CUT 3 $xni $yni
-    set xj $mid(xre1)
-    jx::R metal3 [expr {$xj - 0.15}] [expr {$yni - 0.15}] [expr {$xni + 0.15}] [expr {$yni + 0.15}]
-    jx::CUT 3 $xj $yni
-    jx::R metal4 [expr {$xj - 0.15}] [expr {$yab - 0.2}] [expr {$xj + 0.15}] [expr {$yni + 0.15}]
-    jx::STACK 2 4 [expr {$xj - 0.2}] [expr {$yab - 0.185}] [expr {$xj + 0.2}] [expr {$yab + 0.185}]
-    jx::LBL xtail_eni metal4 [expr {$xj - 0.15}] [expr {$yab + 8.0}] [expr {$xj + 0.15}] [expr {$yab + 8.5}]
-    # gs: xms's gate line on to xg - 1.6, Metal4 down below the rows, across to xrs2's top end
-    set gms [dict get $d xms gy]
-    set xgs [expr {$xg - 1.6}]
-    set ygs [expr {$yen - 0.6}]
-    jx::R metal3 [expr {$xgs - 0.15}] [expr {$gms - 0.15}] $xg [expr {$gms + 0.15}]
-    jx::CUT 3 $xgs $gms
-    # xmgs's drain bar on to xgs, the gs Metal4 up to it
-    lassign [dict get $d xmgs dbar] q0 q1
-    set yq [expr {($q0 + $q1) / 2.0}]
-    jx::R metal2 [expr {$xgs - 0.15}] $q0 [dict get $d xmgs dx0] $q1
-    jx::VIA 2 4 $xgs $yq 0.2 0.1
-    jx::R metal4 [expr {$xgs - 0.15}] [expr {$ygs - 0.15}] [expr {$xgs + 0.15}] [expr {$yq + 0.15}]
-    jx::R metal4 [expr {$xgs - 0.15}] [expr {$ygs - 0.15}] [expr {$gx1 + 0.2}] [expr {$ygs + 0.15}]
-    jx::R metal4 [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}] [expr {$gx1 + 0.2}] [expr {$ygs + 0.15}]
-    jx::STACK 2 4 [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}] [expr {$gx1 + 0.2}] [expr {$gy1 + 0.2}]
-    jx::LBL xtail_gs metal4 [expr {$gx1 - 0.2}] [expr {$gy1 + 0.3}] [expr {$gx1 + 0.2}] [expr {$gy1 + 0.6}]
-    # dmp: xmdd's S bar to xmd's D bar (both Metal2, in the same gap)
-    lassign [dict get $d xmd dbar] e0 e1
-    lassign [dict get $d xmdd sbar] f0 f1
-    set xdm [lindex [dict get $d xmdd sxs] 0]
+    jx::STACK 2 3 [expr {$mid(xre1) - 0.2}] [expr {$ytb - 0.185}] [expr {$mid(xre1) + 0.2}] [expr {$ytb + 0.185}]
+    jx::R metal3 [expr {$mid(xre1) - 0.15}] [expr {$gmi - 0.15}] [expr {$mid(xre1) + 0.15}] $ytb
+    jx::LBL xtail_eni metal3 [expr {$mid(xre1) - 0.15}] [expr {$gmi + 1.0}] [expr {$mid(xre1) + 0.15}] [expr {$gmi + 1.5}]
+    # en: the xrp/xre1 joint down to the bottom edge, on Metal2 where it
+    # passes the core's vbn line
+    set xen $mid(xrp)
+    set yjog [expr {$yen - 2.5}]
+    jx::STACK 2 4 [expr {$xen - 0.2}] [expr {$ytb - 0.185}] [expr {$xen + 0.2}] [expr {$ytb + 0.185}]
+    jx::R metal4 [expr {$xen - 0.15}] [expr {$yjog - 0.2}] [expr {$xen + 0.15}] $ytb
+    jx::STACK 2 4 [expr {$xen - 0.2}] [expr {$yjog - 0.2}] [expr {$xen + 0.2}] [expr {$yjog + 0.2}]
+    jx::R metal2 [expr {$xen - 0.18}] $ybot [expr {$xen + 0.18}] $yjog
+    jx::LBL en metal2 [expr {$xen - 0.18}] $ybot [expr {$xen + 0.18}] [expr {$ybot + 0.4}] 1
+    # dmp: xmc's S bar to xmd's D bar (same gap); xmc's bar on right to the
+    # xrq/xrp joint; xmd's bar left and down to xqd's emitter
+    lassign [dict get $d xmc sbar] f0 f1
+    set xdm [lindex [dict get $d xmc sxs] 0]
     jx::R metal2 [expr {$xdm - 0.1}] $e0 [expr {$xdm + 0.1}] $f1
     jx::R metal2 [dict get $d xmd dx0] $e0 [expr {$xdm + 0.1}] $e1
-    jx::LBL xtail_dmp metal2 [expr {$xdm - 0.1}] $e1 [expr {$xdm + 0.1}] $f0
-    # iref: xqr's pad up to xmdd's gate line; xmdd D to its gate; xmdd D to xms D on the right
-    jx::gate_to_drain $d xmdd $xg
-    set gdd [dict get $d xmdd gy]
-    jx::R metal3 $xip0 [expr {$yqt + 0.75}] $xip1 [expr {$gdd + 0.15}]
-    jx::R metal3 $xip0 [expr {$gdd - 0.15}] $xg [expr {$gdd + 0.15}]
-    lassign [dict get $d xmdd dbar] h0 h1
-    lassign [dict get $d xms dbar] k0 k1
-    jx::R metal2 [dict get $d xmdd dx1] $h0 [expr {$xrr + 0.3}] $h1
-    jx::R metal2 [dict get $d xms dx1] $k0 $xe1 $k1
-    jx::R metal2 $xrr $h0 [expr {$xrr + 0.3}] $k1
-    jx::LBL iref metal2 [expr {$xe1 - 0.5}] $k0 $xe1 $k1 1
+    jx::R metal2 [expr {$xdm - 0.1}] $f0 [expr {$mid(xrq) + 0.18}] $f1
+    jx::R metal2 [expr {$mid(xrq) - 0.18}] [expr {$ytb - 0.185}] [expr {$mid(xrq) + 0.18}] $f1
+    set xdl [expr {$xg + 0.5}]
+    set ydl [expr {$yrow + 3.45}]
+    jx::R metal2 [expr {$xdl - 0.15}] $e0 [dict get $d xmd dx0] $e1
+    jx::R metal2 [expr {$xdl - 0.15}] [expr {$ydl - 0.15}] [expr {$xdl + 0.15}] $e1
+    jx::R metal2 [expr {$xd0 - 0.15}] [expr {$ydl - 0.15}] [expr {$xdl + 0.15}] [expr {$ydl + 0.15}]
+    jx::R metal2 [expr {$xd0 - 0.15}] [expr {$yrow}] [expr {$xd0 + 0.15}] [expr {$ydl + 0.15}]
+    jx::LBL xtail_dmp metal2 [expr {$xd0 + 1.0}] [expr {$ydl - 0.15}] [expr {$xd0 + 1.5}] [expr {$ydl + 0.15}]
+    # g: xqg's pad up to xcg's bottom plate; across to the riser, which
+    # meets xmr's gate line and xrg's outer end
+    set yg [expr {$yrow + 2.5}]
+    jx::R metal4 [expr {$xgp - 0.15}] $yp0 [expr {$xgp + 0.15}] [expr {$yc5 + 0.6}]
+    jx::CUT 3 $xgp $yg
+    jx::R metal3 [expr {$xgp - 0.15}] [expr {$yg - 0.15}] [expr {$xgv + 0.15}] [expr {$yg + 0.15}]
+    jx::CUT 3 $xgv $yg
+    jx::CUT 3 $xgv [dict get $dm gy]
+    jx::STACK 2 4 [expr {$xgv - 0.2}] [expr {$yrgo - 0.2}] [expr {$xgv + 0.2}] [expr {$yrgo + 0.2}]
+    jx::R metal4 [expr {$xgv - 0.15}] [expr {[dict get $dm gy] - 0.15}] [expr {$xgv + 0.15}] $yrgo
+    jx::LBL xtail_g metal3 [expr {$xgp + 1.0}] [expr {$yg - 0.15}] [expr {$xgp + 1.5}] [expr {$yg + 0.15}]
+    # er: xqr's emitter down to xmr's inner fingers, xrr's end up to them;
+    # xqg's emitter across past xqt's collector, down and across to xqr's
+    set yer [expr {$yqt + 2.3}]
+    set xeg [expr {$lg + 0.2}]
+    set xev [expr {($hct + $xd0 - 0.925) / 2.0}]
+    lassign [dict get $ends xrr] - - xrre yrre
+    jx::R metal2 [expr {$xr - 0.3}] $r0 [expr {$xr + 0.3}] [expr {$yqt - 0.7}]
+    jx::R metal2 [expr {$xrre - 0.2}] $r0 [dict get $dm sx0] $r1
+    jx::STACK 2 4 [expr {$xrre - 0.2}] [expr {$yrre - 0.185}] [expr {$xrre + 0.2}] [expr {$yrre + 0.185}]
+    jx::R metal4 [expr {$xrre - 0.15}] $yrre [expr {$xrre + 0.15}] $yrc
+    jx::VIA 2 4 $xrre $yrc 0.2 0.1
+    set ydq [expr {$yrow - 0.4}]
+    jx::VIA 2 3 $xeg $ydq
+    jx::R metal3 [expr {$xeg - 0.21}] [expr {$ydq - 0.15}] [expr {$xev + 0.15}] [expr {$ydq + 0.15}]
+    jx::CUT 3 $xev $ydq
+    jx::R metal4 [expr {$xev - 0.15}] [expr {$yer - 0.15}] [expr {$xev + 0.15}] [expr {$ydq + 0.15}]
+    jx::CUT 3 $xev $yer
+    jx::R metal3 [expr {$xev - 0.15}] [expr {$yer - 0.15}] [expr {$xr + 0.15}] [expr {$yer + 0.15}]
+    jx::R metal3 [expr {$xr - 0.15}] [expr {$yqt - 0.2}] [expr {$xr + 0.15}] [expr {$yer + 0.15}]
+    jx::CUT 2 $xr $yqt
+    jx::LBL xtail_er metal2 [expr {$xr - 0.3}] [expr {$yqt - 3.0}] [expr {$xr + 0.3}] [expr {$yqt - 2.5}]
+    # iref: xmc D and G, its drain bar out to the right edge; the iref line
+    # (Metal3 at xmc's gate) left over the trunk to xcg's top plate; xrg's
+    # inner end to the plate's stack
+    jx::gate_to_drain $d xmc $xg
+    set gmc [dict get $d xmc gy]
+    lassign [dict get $d xmc dbar] h0 h1
+    jx::R metal2 [dict get $d xmc dx1] $h0 $xe1 $h1
+    jx::LBL iref metal2 [expr {$xe1 - 0.5}] $h0 $xe1 $h1 1
+    jx::R metal3 $xct [expr {$gmc - 0.15}] $xg [expr {$gmc + 0.15}]
+    jx::R metal3 $xct [expr {$ycg - 0.9}] [expr {$xct + 1.8}] [expr {$gmc + 0.15}]
+    jx::CUT 3 $xit $gmc
+    jx::R metal4 [expr {$xit - 0.15}] [expr {$yqt + 0.75}] [expr {$xit + 0.15}] [expr {$gmc + 0.15}]
+    jx::STACK 2 3 [expr {$xrgi - 0.2}] [expr {$yrgi - 0.2}] [expr {$xrgi + 0.2}] [expr {$yrgi + 0.2}]
+    jx::R metal3 [expr {$xct + 1.8}] [expr {$yrgi - 0.15}] [expr {$xrgi + 0.2}] [expr {$yrgi + 0.15}]
 
-    # x of every rppd segment and inverter of a band group (segs: kind -> segment
+    # ===================== xcvb over the array =====================
+    set vcell [jx::DEV cap_cmim w $cvb_wl l $cvb_wl]
+    set hv  [expr {$cvb_wl / 2.0 + 0.6}]
+    set xcv [expr {$xl + $hv}]
+    set ycv [expr {$yvs0 + $hv}]
+    jx::PLACE $vcell xcvb $xcv $ycv
+    # bottom plate (vss) to the vss bus
+    jx::STACK 4 5 [expr {$xcv - $hv + 0.3}] $yvs0 [expr {$xcv + $hv - 0.3}] [expr {$yvs0 + 0.6}]
+    # the rail to the vss bus: Metal3 down the left of xrt, via3 at the bus
+    jx::R metal3 [expr {$xl + 2.5}] [expr {$yvs0 + 0.1}] [expr {$xl + 3.3}] $yr1
+    jx::R via3 [expr {$xl + 2.6}] [expr {$yvs0 + 0.2}] [expr {$xl + 3.2}] [expr {$yvs1 - 0.1}]
+    # top plate (vbb): TopMetal1 up past the Metal5 plate, stack to the vbb Metal4
+    set yvt [expr {$ycv + $hv}]
+    set ytp [expr {$ycv + $cvb_wl / 2.0 - 0.2}]
+    set xv0 [expr {$xcv - $cvb_wl / 2.0 + 0.2}]
+    jx::R metal6 $xv0 [expr {$ytp - 0.6}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
+    jx::STACK 4 6 $xv0 [expr {$yvt + 0.3}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
+    # vbb Metal4 on the left edge: RB pads, xcvb, xrv1's top, xrv2's first top
+    lassign [dict get $ends xrv1] - - x1 y1
+    lassign [dict get $ends xrv2] x2 y2
+    jx::STACK 2 4 [expr {$x1 - 0.43}] [expr {$y1 - 0.25}] [expr {$x1 + 0.43}] [expr {$y1 + 0.25}]
+    jx::R metal2 $xl [expr {$y2 - 0.185}] [expr {$x2 + 0.43}] [expr {$y2 + 0.185}]
+    jx::STACK 2 4 $xl [expr {$y2 - 0.25}] [expr {$xl + 0.8}] [expr {$y2 + 0.25}]
+    jx::R metal4 $xl [expr {$y1 - 0.25}] [expr {$xl + 0.8}] -4.0
+    jx::R metal4 $xl [expr {$yvt + 0.3}] $xv0 [expr {$yvt + 2.1}]
+
+    # vbb pad up to its TopMetal2 line
+    jx::R metal4 $xl -4.4 -8.4 -4.0
+    jx::STACK 4 7 -10.6 -6.9 -8.4 -4.0
+    jx::LBL vbb metal4 -10.6 -4.4 -8.4 -4.0
+
+    jx::EXTBLOCK
+    select clear
+    return [dict create xen $xen xvddd $xvddd]
+}
+
+# x of every rppd segment and inverter of a band group (segs: kind -> segment
 # lengths), left to right from
 # x0: pitch p between segments whose bodies span the same y (pSD, SalBlock
 # and EXTBlock merge), pq where they do not (Sal.d: SalBlock 0.2 from the
@@ -1019,41 +1205,7 @@ proc bank_cols {cols segs x0 p pq} {
     return [list $out $x]
 }
 
-# ===================== xcvb over the array =====================
-    set vcell [jx::DEV cap_cmim w $cvb_wl l $cvb_wl]
-    set hv  [expr {$cvb_wl / 2.0 + 0.6}]
-    set xcv [expr {$xl + $hv}]
-    set ycv [expr {$yvs0 + $hv}]
-    jx::PLACE $vcell xcvb $xcv $ycv
-    # bottom plate (vss) to the vss bus
-    jx::STACK 4 5 [expr {$xcv - $hv + 0.3}] $yvs0 [expr {$xcv + $hv - 0.3}] [expr {$yvs0 + 0.6}]
-    # the rail to the vss bus: Metal3 down the left of xrt, via3 at the bus
-    jx::R metal3 [expr {$xl + 2.5}] [expr {$yvs0 + 0.1}] [expr {$xl + 3.3}] $yr1
-    jx::R via3 [expr {$xl + 2.6}] [expr {$yvs0 + 0.2}] [expr {$xl + 3.2}] [expr {$yvs1 - 0.1}]
-    # top plate (vbb): TopMetal1 up past the Metal5 plate, stack to the vbb Metal4
-    set yvt [expr {$ycv + $hv}]
-    set ytp [expr {$ycv + $cvb_wl / 2.0 - 0.2}]
-    set xv0 [expr {$xcv - $cvb_wl / 2.0 + 0.2}]
-    jx::R metal6 $xv0 [expr {$ytp - 0.6}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
-    jx::STACK 4 6 $xv0 [expr {$yvt + 0.3}] [expr {$xv0 + 1.8}] [expr {$yvt + 2.1}]
-    # vbb Metal4 on the left edge: RB pads, xcvb, xrv1's top, xrv2's first top
-    lassign [dict get $ends xrv1] - - x1 y1
-    lassign [dict get $ends xrv2] x2 y2
-    jx::STACK 2 4 [expr {$x1 - 0.43}] [expr {$y1 - 0.25}] [expr {$x1 + 0.43}] [expr {$y1 + 0.25}]
-    jx::R metal2 $xl [expr {$y2 - 0.185}] [expr {$x2 + 0.43}] [expr {$y2 + 0.185}]
-    jx::STACK 2 4 $xl [expr {$y2 - 0.25}] [expr {$xl + 0.8}] [expr {$y2 + 0.25}]
-    jx::R metal4 $xl [expr {$y1 - 0.25}] [expr {$xl + 0.8}] -4.0
-    jx::R metal4 $xl [expr {$yvt + 0.3}] $xv0 [expr {$yvt + 2.1}]
-
-    # vbb pad up to its TopMetal2 line
-    jx::R metal4 $xl -4.4 -8.4 -4.0
-    jx::STACK 4 7 -10.6 -6.9 -8.4 -4.0
-    jx::LBL vbb metal4 -10.6 -4.4 -8.4 -4.0
-
-    jx::EXTBLOCK
-    select clear
-}
-
+# ===========================================================================
 # junex_bank: bank and varactors
 # ===========================================================================
 # Drawn in the pair's frame: x = 0 is the tank axis (tp side at x < 0),
@@ -1522,7 +1674,7 @@ proc draw_junex_bank {} {
 # vss and vdd cross under the pair in a channel above the tail.
 
 proc draw_junex_core {gds} {
-    draw_junex_pair_tail
+    set t [draw_junex_pair_tail]
     set b [draw_junex_bank]
 
     # placement
@@ -1580,11 +1732,12 @@ proc draw_junex_core {gds} {
 
     # right spine: vddd on Metal5, from the tail's vddd pin to the band's
     set yvddd [expr {$ypair + [dict get $b yvss] - 0.8}]
+    set xvd [dict get $t xvddd]
     jx::R metal5 28.5 -40.6 29.5 [expr {$yvddd + 0.5}]
     jx::STACK 3 5 28.5 [expr {$yvddd - 0.3}] 29.5 [expr {$yvddd + 0.3}]
-    jx::R metal2 11.02 -40.6 11.38 -38.5
-    jx::STACK 2 3 10.95 -40.6 11.45 -40.0
-    jx::R metal3 10.95 -40.6 29.5 -40.0
+    jx::R metal2 [expr {$xvd - 0.18}] -40.6 [expr {$xvd + 0.18}] -38.5
+    jx::STACK 2 3 [expr {$xvd - 0.25}] -40.6 [expr {$xvd + 0.25}] -40.0
+    jx::R metal3 [expr {$xvd - 0.25}] -40.6 29.5 -40.0
     jx::STACK 3 5 28.5 -40.6 29.5 -39.6
 
     # iref and vbn out to the right edge
@@ -1610,8 +1763,9 @@ proc draw_junex_core {gds} {
     jx::LBL vtune metal4 $xl [expr {$yvt - 0.15}] [expr {$xl + 0.5}] [expr {$yvt + 0.15}] 1
     jx::LBL b0 metal3 [expr {$xr - 0.5}] [expr {$yb0 - 0.2}] $xr [expr {$yb0 + 0.2}] 1
     jx::LBL b1 metal3 [expr {$xr - 0.5}] [expr {$yb1 - 0.2}] $xr [expr {$yb1 + 0.2}] 1
-    jx::R metal2 11.97 -38.9 12.33 -38.5
-    jx::LBL en metal2 11.97 -38.9 12.33 -38.5 1
+    set xen [dict get $t xen]
+    jx::R metal2 [expr {$xen - 0.18}] -38.9 [expr {$xen + 0.18}] -38.5
+    jx::LBL en metal2 [expr {$xen - 0.18}] -38.9 [expr {$xen + 0.18}] -38.5 1
     jx::LBL iref metal2 [expr {$xr - 0.5}] 7.31 $xr 7.61 1
     jx::LBL vbn metal4 [expr {$xr - 0.5}] -25.0 $xr -24.4 1
     jx::LBL vdd metal2 -19.6 -30.0 -18.8 -29.0 1
