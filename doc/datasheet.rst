@@ -464,13 +464,16 @@ caps stands each side of it, with the tp/tn buses outside; the switches
 and varactors sit in rows under the pair, each joined to its caps by a
 Metal3 to Metal5 line down the gap between pair and column; under them
 the bank's bias resistors, and at the bottom the tail mirror with its bias,
-whose tail and vbb reach the pair on TopMetal2. Its pins, labelled in the
-top cell, are ap, an (the pair's collectors), tp, tn (the bank and
-varactors), vtune, b0, b1, en, iref, vbn (the follower sinks' bias), vdd,
-vddd and vss; the tail emitter et is labelled too, as an inner net that the
-benches probe. It passes the kit's KLayout DRC and LVS with Magic and netgen
-(``signoff run signoff/junex_core.toml``). The coil, the followers and the
-routes are not drawn.
+whose tail and vbb reach the pair on TopMetal2. In the tail cell the tail,
+the reference and the thick-oxide xmr stand in one row, the diodes xqg and
+xqd in a row above it beside xcg, and the clamp and enable resistors in a
+block next to the MOS column, so that the clamp node dmp stays short. The
+core's pins, labelled in the top cell, are ap, an (the pair's collectors),
+tp, tn (the bank and varactors), vtune, b0, b1, en, iref, vbn (the follower
+sinks' bias), vdd, vddd and vss; the tail emitter et is labelled too, as an
+inner net that the benches probe. It passes the kit's KLayout DRC and LVS
+with Magic and netgen (``signoff run signoff/junex_core.toml``). The coil,
+the followers and the routes are not drawn.
 
 .. image:: layout.png
 
