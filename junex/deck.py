@@ -20,6 +20,7 @@ from junex.errors import MeasureError
 from junex.flatten import subcircuits
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
+PARAM = re.compile(r"^\s*\.param\s", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
                      r"|interrupted due to error|unable to open|undefined parameter"
                      r"|too (few|many) parameters for subcircuit"
@@ -68,7 +69,14 @@ def compose(title, body_path, header, netlist, control, circuit=""):
     twice = cells & set(subcircuits(body))
     if twice:
         raise MeasureError(f"cells defined twice: {', '.join(sorted(twice))}")
+    # the header's parameters (the corner's supplies, a --at value) stated
+    # again below the body, as signoff does for a plain deck: ngspice keeps
+    # the last .param of a name, so a bench's default (iref=100u) would
+    # otherwise win over the value the run asks for
+    restated = "\n".join(line for line in header_text.splitlines()
+                          if PARAM.match(line))
     return (f"* {title}\n{header_text}\n{netlist_text}\n{body}\n{circuit}\n"
+            f"* the header's parameters, stated again\n{restated}\n"
             f".control\n{control}\n.endc\n.end\n")
 
 
