@@ -84,8 +84,9 @@ tail: setup
 	done
 	@! grep -i "not measured\|error" build/tail.log
 
-# the crossings of the ranges, and iref 10 % off at the hot and cold ends; a
-# missed row is a record here, a run that gives no value fails the target
+# the crossings of the ranges, and iref 10 % off at the four corners, with
+# stress at fast_cold and iref 10 % high; a missed row is a record here, a
+# run that gives no value fails the target
 CROSSINGS := ss_bcs_hot ff_wcs_cold ff_low_hot vdd_high_vddd_low vdd_low_vddd_high
 crossings: layout
 	rm -f build/crossings.log
@@ -94,11 +95,15 @@ crossings: layout
 			signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 | tee -a build/crossings.log; \
 		done; \
 	done
-	for corner in slow_hot fast_cold; do \
+	for corner in tt slow_cold slow_hot fast_cold; do \
 		for bench in ymargin osc; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at iref=90u,110u | tee -a build/crossings.log; \
 		done; \
 	done
+	signoff sim $(CONFIG) stress --corner fast_cold --samples 0 --at iref=110u | tee -a build/crossings.log
+	# the tail 15 % over nominal at fast_cold (iref 111.5 uA; the tail moves
+	# 1.33 times iref there, make tail): no further growing mode
+	signoff sim $(CONFIG) ymargin --corner fast_cold --samples 0 --at iref=111.5u | tee -a build/crossings.log
 	@! grep -i "not measured\|error" build/crossings.log
 
 # mismatch at the hot corner, where the ratio is least

@@ -23,9 +23,9 @@ xu1  vddd s1   vss  rppd  w=0.5u  l=67.5u
 xd1  s1   vss  vss  rppd  w=0.5u  l=48u
 
 * units
-xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.0u   $ 37.5 fF a side; equal units, so every band step is one unit
-xub  tp tn g1 s1 vddd vss junex_bank_unit cu=5.0u   $ b1 switches two units
-xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=5.0u
+xua  tp tn g0 s0 vddd vss junex_bank_unit cu=5.3u   $ 42 fF a side: wider bands for the coverage, 5.4 left the ratio at 2.25 and 5.6 at 2.04 (slow_hot); equal units, so every band step is one unit
+xub  tp tn g1 s1 vddd vss junex_bank_unit cu=5.3u   $ b1 switches two units
+xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=5.3u
 
 .ends junex_bank
 

@@ -5,8 +5,8 @@
 * Q 13.9 at 50 GHz and 16.1 at 58 GHz.
 
 .subckt junex_coil cp cn ct
-.param ls=32.04p
-l1   cp   m1   {ls}                      $ 32.04 pH a side: the highest frequency at slow_hot over 56.3 GHz and the lowest at fast_cold under 51.7 (tuning, extracted), 0.5 % beyond the coverage for the step bias
+.param ls=26.9p
+l1   cp   m1   {ls}                      $ 26.9 pH a side: the lowest frequency at fast_cold under 51.7 GHz (tuning, extracted); the highest at slow_hot then falls short of 56 (signoff/pending, cover_high)
 r1   m1   ct   {6.2831853*54e9*ls/15}
 l2   cn   m2   {ls}
 r2   m2   ct   {6.2831853*54e9*ls/15}

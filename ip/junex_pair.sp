@@ -12,17 +12,17 @@ xq1  cq1 b1  tail  vss  npn13G2  Nx=4    $ 4.0 mA at tt: ratio 2.06 at slow_hot,
 xq2  cq2 b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * collector damping
-xrf1 cq1 ap  vss  rsil  w=4.4u  l=0.5u   $ 1.8 ohm, 3.8 with the stacks' cuts: damps the pair's series resonance with its feed near 120 GHz
-xrf2 cq2 an  vss  rsil  w=4.4u  l=0.5u   $ same as xrf1
+xrf1 cq1 ap  vss  rsil  w=4.4u  l=0.7u   $ damps the pair's series resonance with its feed near 105 GHz; at l 0.5 it grew at fast_cold with the tail 15 % high (ymargin)
+xrf2 cq2 an  vss  rsil  w=4.4u  l=0.7u   $ same as xrf1
 
 * cross coupling
 xcc1 cq2 c1  cap_cmim  w=12u  l=12u      $ 215 fF against 38 fF at the base: k about 0.85
 xcc2 cq1 c2  cap_cmim  w=12u  l=12u      $ same as xcc1
-xrc1 c1  b1  vss  rsil  w=1u  l=1.4u     $ 17.5 ohm: damps the pair's gain near 140 GHz, where the pair and its feed form a second mode (0.67 mS to spare at fast_cold, ymargin); 20 ohm left the core bench's ratio under 2 at slow_hot
-xrc2 c2  b2  vss  rsil  w=1u  l=1.4u     $ same as xrc1
+xrc1 c1  b1  vss  rsil  w=2u  l=1.4u     $ about 9 ohm: the collector damping holds the second mode, so the base needs little; at 17.5 ohm the ratio at slow_hot was 2.06, at 6 ohm the second mode grew at fast_cold
+xrc2 c2  b2  vss  rsil  w=2u  l=1.4u     $ same as xrc1
 
 * base bias
-xrb1 vbb b1  vss  rppd  w=0.5u  l=7.7u   $ 4 k: loss k^2/(2 rb) under 0.1 mS, 20 mV drop at 5 uA base current
-xrb2 vbb b2  vss  rppd  w=0.5u  l=7.7u   $ same as xrb1
+xrb1 vbb b1  vss  rppd  w=0.5u  l=3.8u   $ 2 k: loss k^2/(2 rb) about 0.2 mS; at 4 k the bases sank with the pair's self-heating and the swing crept 2 % in the last ns at slow_hot
+xrb2 vbb b2  vss  rppd  w=0.5u  l=3.8u   $ same as xrb1
 
 .ends junex_pair

@@ -20,7 +20,7 @@ xrt  et   vss  vss  rppd  w=48u   l=1.6u  $ 10 ohm: leaves the tail 0.30 V of Vc
 xmr  er   g    vss  vss  sg13_hv_nmos w=23u l=0.45u ng=4 as=6.1p ad=4.37p ps=36.6u pd=24.5u $ thick oxide, its threshold near the 0.59 to 0.73 V of gate drive: tail 8.3 mA at slow_hot, 3.1 mA at fast_cold
 xqg  g    g    er   vss  npn13G2  Nx=8    $ Nx 8 at 8 uA: a low-density Vbe, so xmr runs near its threshold
 xrg  iref g    vss  rppd  w=0.5u  l=30u   $ 15 k: 8 uA, so g settles within the enable; at 0.7 uA the tail drifted for nanoseconds
-xcg  iref g    cap_cmim  w=7u    l=7u     $ 75 fF: g follows the mirror node at enable; with 30 fF the tail peaked at 1.21 times settled
+xcg  iref g    cap_cmim  w=9u    l=9u     $ 124 fF: g follows the mirror node at enable; with 75 fF the drawn core peaked at 1.23 times settled at fast_cold
 
 * power-down clamp
 xqd  iref iref dmp  vss  npn13G2  Nx=4    $ Nx 4: holds the mirror node where the tail trickles 3.8 to 4.8 % of its settled value
@@ -31,8 +31,8 @@ xrq  dmp  vss  vss  rppd  w=0.5u  l=30u
 
 * vbb: a fixed share of vdd, in power-down too, so no npn is left with its
 * collector at vdd and its emitter at vss
-xrv1 vdd  vbb  vss  rppd  w=1u    l=3.6u  $ 1 k over 19 k: vbb 0.95 vdd, 75 uA
-xrv2 vbb  vss  vss  rppd  w=1u    l=73u
+xrv1 vdd  vbb  vss  rppd  w=1u    l=1.8u  $ 0.5 k over 9.5 k: vbb 0.95 vdd, 150 uA; stiff against the pair's base current as it heats
+xrv2 vbb  vss  vss  rppd  w=1u    l=36.5u
 xcvb vbb  vss  cap_cmim  w=18u  l=18u     $ 490 fF: holds vbb at the second harmonic
 
 * vbn for the follower sinks

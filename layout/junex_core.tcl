@@ -610,21 +610,21 @@ proc draw_junex_pair_tail {} {
     set w_rt    48.0     ;# xrt rppd w (degeneration) ...
     set l_rt    1.6
     set n_rt    2        ;# ... drawn as n_rt (1 or 2) equal pieces in parallel
-    set l_rb    7.7      ;# xrb1, xrb2 rppd w 0.5
+    set l_rb    3.8      ;# xrb1, xrb2 rppd w 0.5
     set cc_wl   12.0     ;# xcc1, xcc2 cap_cmim w = l
     set w_rf    4.4      ;# xrf1, xrf2 rsil (collector damping), laid across
-    set l_rf    0.5
-    set w_rc    1.0      ;# xrc1, xrc2 rsil
+    set l_rf    0.7
+    set w_rc    2.0      ;# xrc1, xrc2 rsil
     set l_rc    1.4
-    set cg_wl   7.0      ;# xcg cap_cmim w = l
+    set cg_wl   9.0      ;# xcg cap_cmim w = l
     set cvb_wl  18.0     ;# xcvb cap_cmim w = l
     set mr_w    5.75     ;# xmr sg13_hv_nmos w(finger) l nf
     set mr_l    0.45
     set mr_nf   4
     # rppd array at the bottom, left to right: name w l(schematic) segments
     set chains {
-        xrv1 1.0 3.6  1
-        xrv2 1.0 73.0 5
+        xrv1 1.0 1.8  1
+        xrv2 1.0 36.5 5
         xrd  0.5 230  16
         xru  0.5 38   4
         xrr  0.5 35   3
@@ -774,7 +774,7 @@ proc draw_junex_pair_tail {} {
     # RB1, RB2 horizontal under the pair: inner pad b, outer pad vbb
     set yrb -4.2
     set rbc [jx::DEV rppd w 0.5 l $l_rb bar 0 guard 0]
-    set xrb [expr {3.24 + $l_rb / 2.0 + 0.61}]
+    set xrb [expr {11.55 - $l_rb / 2.0}]           ;# vbb pads at x 11.8, clear of the tail's Metal3 at x 5 to 8
     jx::PLACE $rbc xrb1 [expr {-$xrb}] $yrb 90
     jx::PLACE $rbc xrb2 $xrb $yrb 90
     set pin  [expr {$xrb - $l_rb / 2.0 - 0.24}]
@@ -786,7 +786,8 @@ proc draw_junex_pair_tail {} {
         jx::R metal2 [expr {$s * ($pin + 0.185)}] -4.385 [expr {$s * 1.9}] -4.015
         jx::STACK 2 4 [expr {$s * ($pout - 0.3)}] [expr {$yrb - 0.3}] [expr {$s * ($pout + 0.3)}] [expr {$yrb + 0.3}]
     }
-    jx::R metal4 [expr {-$pout - 0.3}] -4.4 [expr {$pout + 0.3}] -4.0
+    set xbus [expr {max($pout + 0.3, 10.6)}]      ;# on to the vbb pad at x -10.6
+    jx::R metal4 [expr {-$xbus}] -4.4 $xbus -4.0
     # vbb pad up to its TopMetal2 line
     jx::STACK 4 7 -10.6 -6.9 -8.4 -4.0
     jx::LBL vbb metal4 -1.0 -4.4 1.0 -4.0
@@ -1273,7 +1274,7 @@ proc bank_cols {cols segs x0 p pq} {
 
 proc draw_junex_bank {} {
     # ------------------------------------------------------------ sizes
-    set cu     5.0     ;# unit caps, every unit (junex_bank cu)
+    set cu     5.3     ;# unit caps, every unit (junex_bank cu)
     set sw_w   3.92    ;# switch finger: 90.16u / 23, on the 10 nm grid
     set sw_nf  23      ;# odd: d and e fingers alike
     set sw_l   0.13
@@ -1293,10 +1294,10 @@ proc draw_junex_bank {} {
     # capacitance: a bank unit's cap, or the varactor's coupling cap in
     # series with the varactor. The four add to one; a rail carries the
     # branches below its tap.
-    set share(unit_a) 0.228
-    set share(unit_b) 0.228
-    set share(unit_c) 0.228
-    set share(var)    0.316
+    set share(unit_a) 0.236
+    set share(unit_b) 0.236
+    set share(unit_c) 0.236
+    set share(var)    0.292
     # a bar fed evenly along its length (the switch bars, the varactors'
     # strap) carries 1/sqrt(3) of its end current, rms
     set spread [expr {sqrt(1.0 / 3.0)}]
@@ -1304,12 +1305,14 @@ proc draw_junex_bank {} {
     # ------------------------------------------------------------ ladder
     set xri    12.6    ;# rails: TopMetal1 and TopMetal2, xri to xro a side;
     set xro    16.6    ;# TopMetal2 alone beside the pair, 2 um from its vbb line
-    set yu(c)  28.2    ;# unit rung centres, 8.3 apart, above the pair's damping
-    set yu(b)  36.5
-    set yu(a)  44.8
+    set yu(c)  28.4    ;# unit rung centres, 8.3 apart, above the pair's damping
+    set yu(b)  36.7
+    set yu(a)  45.0
     set ytop   [expr {$yu(a) + 3.78 + 0.6}]
     set yv     -13.5   ;# varactor rung, under the pair
-    set xcu    3.4     ;# unit caps' centres, plates 0.6 apart over the switch
+    set xcu    [expr {$cu / 2.0 + 0.9}]   ;# unit caps' centres, bottom plates 0.6 apart over the switch
+    set hpx    [expr {$cu / 2.0 + 0.6}]   ;# bottom plate's half width, and half height less 0.1
+    set hst    [expr {$cu / 2.0 - 0.2}]   ;# strap's half height on the top plate
     set xcv    5.75    ;# varactor caps' and varactors' centres
     # right block: tracks between the rail and the rows, rows from xin; vg
     # only from the channel up to the varactor rung
@@ -1349,17 +1352,17 @@ proc draw_junex_bank {} {
         jx::R metal2 $dx0 $d0 $dx1 $d1
         jx::CARRY [list tank unit_$u [expr {$su * $spread}] +x] CUTS 2 4 [expr {$dx0 + 0.06}] [expr {$d0 + 0.06}] [expr {$dx1 - 0.06}] [expr {$d1 - 0.06}]
         jx::CARRY [list tank unit_$u $su down] CUTS 4 5 [expr {$dx0 + 0.06}] [expr {$d0 + 0.06}] -0.9 [expr {$d1 - 0.06}]
-        jx::CARRY [list tank unit_$u $su +y] R metal5 [expr {-$xcu - 3.1}] [expr {$y + 3.0}] -0.3 $d1
+        jx::CARRY [list tank unit_$u $su +y] R metal5 [expr {-$xcu - $hpx}] [expr {$y + $hpx - 0.1}] -0.3 $d1
         # e bar, and its stack to the right plate
         set e0 [expr {$bot - 1.05}]
         set e1 [expr {$bot - 0.25}]
         jx::R metal2 $sx0 $e0 $sx1 $e1
         jx::CARRY [list tank unit_$u [expr {$su * $spread}] +x] CUTS 2 4 [expr {$sx0 + 0.06}] [expr {$e0 + 0.06}] [expr {$sx1 - 0.06}] [expr {$e1 - 0.06}]
         jx::CARRY [list tank unit_$u $su up] CUTS 4 5 0.9 [expr {$e0 + 0.06}] [expr {$sx1 - 0.06}] [expr {$e1 - 0.06}]
-        jx::CARRY [list tank unit_$u $su +y] R metal5 0.3 $e0 [expr {$xcu + 3.1}] [expr {$y - 3.0}]
+        jx::CARRY [list tank unit_$u $su +y] R metal5 0.3 $e0 [expr {$xcu + $hpx}] [expr {$y - $hpx + 0.1}]
         # straps from the top plates to the rails
         foreach s {-1 1} {
-            jx::CARRY [list tank unit_$u $su +x] R metal6 [expr {$s * $xri}] [expr {$y - 2.3}] [expr {$s * $xcu}] [expr {$y + 2.3}]
+            jx::CARRY [list tank unit_$u $su +x] R metal6 [expr {$s * $xri}] [expr {$y - $hst}] [expr {$s * $xcu}] [expr {$y + $hst}]
         }
         # bias lines to the right block, Metal4: d from the d bar, gg from
         # the gate's end, e from the e bar; each drops onto its row's pad
