@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -51,11 +53,13 @@ def main():
         mos_nets = devices(probe, "xdut", [NMOS])
         nets = {net for _, _, ns in npn_nets + mos_nets for net in ns} | set(TOP)
         saves = [f"v({net})" for net in sorted(nets - {"0"})]
+        # the clamp switch: gate enb, dmp on either side (an extraction
+        # may name its drain and source the other way round)
         dump = [path for path, _, ns in mos_nets
-                if leaf(ns[1]) == "enb" and leaf(ns[0]) == "dmp"]
+                if leaf(ns[1]) == "enb" and "dmp" in (leaf(ns[0]), leaf(ns[2]))]
         if len(dump) != 1:
             raise MeasureError(f"{len(dump)} iref dump devices (gate enb, "
-                               f"drain dmp) found, one expected")
+                               f"dmp on drain or source) found, one expected")
 
         # one deck a band, and the band change with the enable toggle
         decks, deck_of = {}, {"change": "stress_change"}
@@ -93,8 +97,8 @@ def main():
             peaks["vce"].append(peak_vce(t, npn) + (case,))
             peaks["vox"].append(peak_vox(t, mos) + (case,))
             peaks["iref"].append(plot["v(iref)"].max())
-            gate, _, source, _ = mos[dump[0]]
-            peaks["dump"].append((gate - source).max())
+            gate, drain, source, _ = mos[dump[0]]
+            peaks["dump"].append((gate - np.minimum(drain, source)).max())
 
         vce, vce_device, vce_time, vce_case = max(peaks["vce"])
         vox, vox_device, vox_time, vox_case = max(peaks["vox"])

@@ -1,14 +1,14 @@
 * ---------------------------------------------------------------------------
 * junex_var.sp  sg13_lv_nmos inversion varactors for fine tuning
 * ---------------------------------------------------------------------------
-* Gate at 0.4 vdd through rg, channel at vtune: frequency rises with vtune.
+* Gate at 0.5 vdd through rg, channel at vtune: frequency rises with vtune.
 * The low gate bias leaves room for the gate swing under the oxide limit.
 
 .subckt junex_var tp tn vtune vdd vss
 
 * gate bias
-xrv1 vdd  vg   vss  rppd  w=0.5u  l=60u  $ 0.4 vdd: gate peak against the substrate under 1.32 V at fast_cold
-xrv2 vg   vss  vss  rppd  w=0.5u  l=40u
+xrv1 vdd  vg   vss  rppd  w=0.5u  l=42u  $ 0.5 vdd: band 1 at vtune 0.6 V 0.3 GHz lower than at 0.4 vdd (osc, tt), the gate's peak still under 1.32 V at fast_cold (stress)
+xrv2 vg   vss  vss  rppd  w=0.5u  l=42u
 xcvg vg   vss  cap_cmim  w=6u  l=6u      $ 55 fF: holds vg at the second harmonic
 
 * coupling and varactors

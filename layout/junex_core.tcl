@@ -1670,15 +1670,18 @@ proc draw_junex_bank {} {
     jx::R metal3 [expr {$xt(vg) - 0.2}] $ych [expr {$xt(vg) + 0.2}] [expr {$yv - 0.2}]
 
     # ============================================================ left band
-    # vg divider beside the pair: xrv1 (vdd to vg, 3 x 20 um), xrv2 (vg to
-    # vss, 2 x 20 um, both ends at the top)
+    # vg divider beside the pair: xrv1 (vdd to vg, 3 x 14 um), xrv2 (vg to
+    # vss, 2 x 21 um, both ends at the top), 0.5 um further apart than the
+    # pitch, since their heads are at different heights (Sal.d)
     set xv0 -22.2
-    lassign [jx::CHAIN xrv1 $rw {20 20 20} [list $xv0 [expr {$xv0 - $p}] [expr {$xv0 - 2 * $p}]] $ybb bot] a1x a1y a2x a2y
-    lassign [jx::CHAIN xrv2 $rw {20 20} [list [expr {$xv0 - 3 * $p}] [expr {$xv0 - 4 * $p}]] $ybb top] b1x b1y b2x b2y
-    lappend ::jx::extb [list [expr {$xv0 - 4 * $p - $rw / 2.0 - 0.18}] [expr {$ybb - 0.37}] \
-                             [expr {$xv0 + $rw / 2.0 + 0.18}] [expr {$ybb + 20.48 + 0.37}]]
+    set lv2 21.0
+    set xv2 [expr {$xv0 - 3 * $p - 0.5}]
+    lassign [jx::CHAIN xrv1 $rw {14 14 14} [list $xv0 [expr {$xv0 - $p}] [expr {$xv0 - 2 * $p}]] $ybb bot] a1x a1y a2x a2y
+    lassign [jx::CHAIN xrv2 $rw [list $lv2 $lv2] [list $xv2 [expr {$xv2 - $p}]] $ybb top] b1x b1y b2x b2y
+    lappend ::jx::extb [list [expr {$xv2 - $p - $rw / 2.0 - 0.18}] [expr {$ybb - 0.37}] \
+                             [expr {$xv0 + $rw / 2.0 + 0.18}] [expr {$ybb + $lv2 + 0.48 + 0.37}]]
     # vg: xrv1's top end and xrv2's first top end, up to the vg track
-    set yvg [expr {$ybb + 20.48 + 0.9}]
+    set yvg [expr {$ybb + $lv2 + 0.48 + 0.9}]
     jx::R metal2 [expr {$b1x - 0.15}] [expr {$a2y - 0.185}] [expr {$a2x + 0.15}] [expr {$yvg + 0.15}]
     jx::VIA 2 3 $xtl(vg) $yvg 0.2 0.06
     jx::R metal2 $a2x [expr {$yvg - 0.15}] $xtl(vg) [expr {$yvg + 0.15}]

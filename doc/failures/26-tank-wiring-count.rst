@@ -1,5 +1,5 @@
-Tank wiring counted from the drawn lines (open)
-===============================================
+Tank wiring counted from the drawn lines
+=======================================
 
 **Failed.** With the R and L of the core's tank wiring counted from the
 drawn lines (junex/wiring.py) in place of the estimate, the tank wiring
@@ -21,7 +21,10 @@ side at the varactor's share), the varactors' channel current crosses the
 the collector stacks have 60 cuts a level and 8 TopVia1 cuts (0.88 ohm of
 the feed's 0.98).
 
-**Fix (not yet made).** The ratio and the band need the branches' loop
-made small: each switch and varactor beside its cap, or the lines run as a
-close pair with their return. The varactor gate wants more cuts and a
-wider vtune strap, and the collector stack a full TopVia1 array.
+**Fix.** The ladder floor plan: each unit's caps stand over its own
+switch and the varactors under their coupling caps, hung off TopMetal1 and
+TopMetal2 rails (doc/attempts, attempt 1); three cuts a level on every
+varactor strip, taller gate stacks and a wider vtune strap. The count of
+the built core is 10.29 pH and 0.564 ohm a side for the tank wiring, and
+14.41 pH and 2.07 ohm for the collector feed with its damping stacks
+(build/layout/wires_drawn.sp, written by make gds).

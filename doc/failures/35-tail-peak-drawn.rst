@@ -13,6 +13,7 @@ On the schematic 2 fF from dmp to iref raised the fast_cold peak from 1.197
 to 1.276. With that one capacitor taken out of the extracted netlist the
 peak is 1.179 (tail, fast_cold).
 
-**Fix.** None in the layout. xqd's strips close 1 um past its last emitter,
-which took 0.25 fF off, and what is left belongs to the kit's cell. The
-schematic, whose margin at fast_cold is 0.003, is not changed here.
+**Fix.** xcg from 75 to 124 fF (9 um a side): g follows the mirror node
+harder at the enable, and the peak at fast_cold is 1.137 (tail, extracted;
+1.055, 1.059 and 0.999 at tt, slow_cold and slow_hot). The time to 90 % at
+slow_hot grew from 406 to 476 ps after the enable.
