@@ -74,9 +74,9 @@ halfstep: setup
 	signoff sim $(CONFIG) halfstep --corner tt --samples 0
 
 # the tail against iref and vdd, its trickle and its enable at the four
-# corners; TAIL_VIEW= runs the extracted core once it is drawn with this tail
-TAIL_VIEW ?= --schematic
-tail: setup
+# corners, on the extracted core; TAIL_VIEW=--schematic runs the schematic
+TAIL_VIEW ?=
+tail: layout
 	rm -f build/tail.log
 	for corner in tt slow_cold slow_hot fast_cold; do \
 		signoff sim $(CONFIG) tail --corner $$corner --samples 0 $(TAIL_VIEW) \

@@ -5,20 +5,22 @@ Junex tank capacitance
 ---------------------
 
 The table below gives the small-signal capacitance a side of each half of
-the tank at 54 GHz, from the captable bench. The top band is band 0 at vtune
+the tank at 54 GHz, from the captable bench (``make captable``, and
+``signoff sim signoff/junex.toml captable --corner tt --samples 0
+--schematic`` for the schematic column). The top band is band 0 at vtune
 1.2 V; the bottom band is band 3 at vtune 0. The active half is the core's
-pair and tail driven at ap/an through the collector feed's estimate
-(drawn_active, 6 pH and 0.37 ohm a side). The tank half is the core's bank
-and varactors driven at tp/tn through drawn_tank (10 pH and 0.4 ohm: the
-buses, and the lines from the caps to their switches and varactors taken at
-the tank plane). The followers' entry holds their route, their base
-resistors and the mixer load. The routes' fixed capacitors of
-wires_route.sp (1.0 fF on each core pin, 1.5 fF on each coil node) come on
-top. The extracted columns are the final floor plan at each corner; the
-schematic column is the same circuit without the layout's wiring; the old
-floor plan column is the first drawn core (the pair below the bank with a
-28 pH feed, Ls 36 pH) at tt, extracted; the budget column is the plan's
-starting point for the new floor plan (tt, 54 GHz).
+pair and tail driven at ap/an through the collector feed as counted from
+the drawing (drawn_active, 14.41 pH and 2.07 ohm a side); the tank half is
+the core's bank and varactors driven at tp/tn through the tank wiring as
+counted (drawn_tank, 10.29 pH and 0.56 ohm a side: the rails and the rungs'
+via stacks, each weighted by its branch's share of the current). Both
+counts come from the lines that layout/junex_core.tcl draws (junex/wiring.py,
+section 5 of the datasheet), so the schematic column holds them too and
+differs from the extracted ones only by the layout's capacitance. The
+followers' entry holds their route, their base resistors and the mixer
+load. The routes' fixed capacitors of wires_route.sp (1.0 fF on each core
+pin, 1.5 fF on each coil node) come on top. Every column is the ladder
+floor plan as built (units of 5.3 um, coil 27.1 pH, vg at 0.5 vdd).
 
 .. list-table::
    :header-rows: 1
@@ -29,71 +31,63 @@ starting point for the new floor plan (tt, 54 GHz).
      - slow_hot
      - fast_cold
      - tt, schematic
-     - old floor plan, tt
-     - budget
    * - active half (pair, tail, feed)
-     - 132.2
-     - 136.7
-     - 138.2
-     - 95.5
-     - 115.0
-     - 115.6
-     - 77
+     - 209.6
+     - 216.9
+     - 254.0
+     - 139.5
+     - 141.6
    * - tank half, top band
-     - 119.2
-     - 125.5
-     - 125.8
-     - 112.5
-     - 94.3
-     - 112.1
-     - 66
+     - 145.4
+     - 152.6
+     - 152.9
+     - 137.7
+     - 100.4
    * - tank half, bottom band
-     - 226.3
-     - 242.7
-     - 240.9
-     - 208.9
-     - 204.8
-     - 189.9
-     - 144
+     - 268.7
+     - 289.0
+     - 286.2
+     - 247.8
+     - 229.2
    * - followers and mixer load
      - 17.2
      - 18.7
-     - 21.9
+     - 22.0
      - 13.7
      - 17.2
-     - 15.7
-     - 16
 
-Against the old floor plan the tank half keeps its top band (119 against
-112 fF) while its bottom band grows by 36 fF, so the tank's span (bottom over
-top) rises from 1.69 to 1.90; against the budget every half is larger,
-because the ratio needed more of the pair (an 8.0 mA tail at tt where the
-budget took 4.8) and of the switches (90 um, for half their loss), and Ls
-came down to 32 pH where the budget had 46.
+The active half moves most over the corners: 139.5 fF at fast_cold and
+254.0 fF at slow_hot. Its npn's diffusion capacitance follows the tail
+current, which the corner shaping sets to 3.1 mA at fast_cold and 8.4 mA
+at slow_hot (tail bench) for the ratio at slow_hot, and the feed's
+14.41 pH raises what ap/an see by 1/(1 - w^2 L C), about 1.35 at tt. This
+spread is the larger part of the 1.11 to 1.14 between the same band and
+tuning end at fast_cold and at slow_hot (section 4).
 
 2. What the layout adds
 -----------------------
 
-The extraction adds 25 fF to the tank half in the top band and 22 fF in the
-bottom band at tt. Each switch now holds 4.8 fF between its drain and
-source nets (15 fF on the old floor plan, for twice the switch width now),
-its fingers leaving at opposite ends. Each varactor gate node holds 21.6 fF
-of wiring (22 fF before): 9.7 fF to vss, 8.3 fF to unit a's line beside its
-own on the way up to the coupling cap at the coil's edge, and 1.3 fF to
-vtune (7 fF before). The tp/tn buses are short, beside the caps at the
-coil's edge. The active half gains 17 fF:
-the pair's collectors, coupling caps and base wiring, with no strap over
-the bank.
+The extraction adds 45 fF to the tank half in the top band and 39 fF in
+the bottom band at tt, and 68 fF to the active half as seen through the
+feed (about 41 fF before the feed's rise). The extracted netlist
+(build/layout/junex_core.spice, read net by net) holds 10.7 fF on ap,
+15.6 fF on a collector, 6.9 fF on a coupling cap's base side and 4.7 fF on
+a base, each a side; 2.3 fF of it joins ap to an and 2.5 fF ap to tp. The
+tp/tn rails hold 21 fF each (8.5 fF of it to vss). Each switch holds 7.2 fF
+between its drain and source nets, and each varactor gate 14.1 fF (gp) and
+12.2 fF (gn), against the plan's 8 fF: 5.9 and 6.0 fF to vss, 4.6 and
+2.6 fF to vtune, 1.4 and 1.3 fF to tp and tn and 0.9 fF between the gates
+(signoff/pending, varactor_gate_wiring).
 
 3. The tank half by band
 ------------------------
 
 The table below gives the tank half's capacitance and conductance a side in
 every band at both tuning ends (captable, tt, extracted). A bank unit's step
-is the difference of two bands: 26 fF from band 0 to band 1 and 17 to 25 fF
-for the others at vtune 0, each with 1.2 to 1.9 mS more loss a side. The
-varactors move each band by 39 to 43 fF from vtune 0 to 1.2 V, more than a
-unit's step, so adjacent bands overlap at every corner.
+is the difference of two bands: 25.2, 25.5 and 28.0 fF from band 0 to band
+3 at vtune 0, each with 2.0 to 2.6 mS more loss a side. The varactors move
+each band by 44.7 to 51.1 fF from vtune 0 to 1.2 V, about twice a unit's
+step, so adjacent bands overlap at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -104,32 +98,35 @@ unit's step, so adjacent bands overlap at every corner.
      - C, vtune 1.2 V (fF)
      - G, vtune 1.2 V (mS)
    * - 0
-     - 158.6
-     - 1.91
-     - 119.2
-     - 0.83
+     - 190.0
+     - 3.21
+     - 145.4
+     - 1.57
    * - 1
-     - 184.8
-     - 3.79
-     - 145.3
-     - 2.60
+     - 215.2
+     - 5.21
+     - 168.5
+     - 3.23
    * - 2
-     - 202.0
-     - 4.93
-     - 159.7
-     - 3.45
-   * - 3
-     - 226.3
-     - 6.69
-     - 184.0
+     - 240.7
+     - 7.45
+     - 191.9
      - 5.10
+   * - 3
+     - 268.7
+     - 10.06
+     - 217.6
+     - 7.27
+
+At slow_hot, band 3 at vtune 0 (the least ratio) the tank half holds
+286.2 fF and 13.99 mS a side; at fast_cold 247.8 fF and 7.71 mS.
 
 4. Shift over the corners
 -------------------------
 
-On the extracted core the highest frequency reached falls by 3.5 % from tt
-to slow_hot (58.37 to 56.34 GHz) and the lowest rises by 5.1 % from tt to
-fast_cold (49.17 to 51.68 GHz) (tuning, extracted, the sign-off run).
-Coverage at every corner with 0.5 % to spare at each end then needs a
-span of 1.089 x 1.035 x 1.051 = 1.185 at tt; the tt bands span 1.187
-(49.17 to 58.37 GHz).
+On the extracted core the highest frequency reached falls by 6.4 % from tt
+to slow_hot (58.10 to 54.38 GHz) and the lowest rises by 4.9 % from tt to
+fast_cold (48.96 to 51.38 GHz) (tuning, extracted, the sign-off run).
+Coverage at every corner with the plan's margins (56.3 GHz at slow_hot,
+51.7 GHz at fast_cold) then needs a span of 1.221 at tt, where the tt
+bands span 1.187 (48.96 to 58.10 GHz); signoff/pending, cover_high.

@@ -2,11 +2,12 @@ Junex: 52 to 56 GHz LO VCO on IHP SG13G2, datasheet
 =====================================================
 
 Every figure below comes from the last runs of ``signoff run
-signoff/junex.toml`` and ``signoff run signoff/junex_core.toml`` and names
-its bench and corner. Unless a line says otherwise the netlist is the
-extracted core (Magic's extraction, capacitance only, with its MOS fingers
-and rppd segments merged) with the followers as schematic and the estimated
-R and L of the core's drawn tank wiring and of the routes; figures marked
+signoff/junex.toml`` and ``signoff run signoff/junex_core.toml``, or from a
+record named beside it, and names its bench and corner. Unless a line says
+otherwise the netlist is the extracted core (Magic's extraction,
+capacitance only, with its MOS fingers and rppd segments merged) with the
+followers as schematic, the R and L of the core's tank wiring counted from
+the drawn lines (section 9) and the routes' estimates; figures marked
 *model* come from the describing-function model, and the phase noise is an
 estimate (section 7). The plots are made from the same run by ``make
 datasheet`` (bench/plot_datasheet.py).
@@ -26,15 +27,16 @@ mixer's LO input, 40 fF a side across 500 ohm differential.
 
                         vdd (coil centre tap)
                           |
-                +---- junex_coil ----+          32 pH + R a side, Q 15 at 54 GHz
+                +---- junex_coil ----+          27.1 pH + R a side, Q 15 at 54 GHz
                 |                    |
          ap,tp -+--------------------+- an,tn   the tank plane (coil nodes)
    +---------------------- junex_core (drawn) -----------------------+
-   | junex_pair  npn13G2 Nx 4, 215 fF cross coupling, 17.5 ohm rsil  |
-   | junex_tail  iref mirror, 8.0 mA at tt, corner steal held off    |
-   |             until the enable                                    |
-   | junex_bank  three equal units, 37.5 fF a side, 90 um switches   |
-   | junex_var   nmos varactors, 14 fingers, gate at 0.4 vdd         |
+   | junex_pair  npn13G2 Nx 4, 215 fF cross coupling, 9 ohm rsil to  |
+   |             each base, rsil damping in each collector           |
+   | junex_tail  iref mirror shaped by a thick-oxide nmos, 6.0 mA at |
+   |             tt, pre-biased in power-down                        |
+   | junex_bank  three equal units, 42 fF a side, 90 um switches     |
+   | junex_var   nmos varactors, 14 fingers, gate at 0.5 vdd         |
    +-----------------------------------------------------------------+
        ap, an --> junex_buf: 20 ohm, npn followers, nmos sinks --> outp, outn
 
@@ -115,7 +117,9 @@ the specification sets them.
 
 The table below gives every row of the specification over the four corners
 (least, at tt, greatest), its limit and its status. Mismatch rows are over
-eight fixed-seed samples at tt.
+eight fixed-seed samples at tt; the records add eight at slow_hot (section
+6). The highest frequency at slow_hot is the one row not met; it is open
+(section 10).
 
 .. list-table::
    :header-rows: 1
@@ -129,121 +133,128 @@ eight fixed-seed samples at tt.
      - Status
      - Netlist
    * - Negative conductance over tank loss, worst band and end (ymargin)
-     - 2.06 (slow_hot)
-     - 3.42
-     - 3.42 (tt)
+     - 2.36 (slow_hot)
+     - 3.35
+     - 3.35 (tt)
      - at least 2
      - met
      - extracted
-   * - The same under mismatch (ymargin)
-     - 3.33
+   * - The same under mismatch, eight samples at tt (ymargin)
+     - 3.00
      -
-     - 3.57
+     - 3.62
+     - at least 2
+     - met
+     - extracted
+   * - The core alone, worst band and end (core, analog configuration)
+     - 2.33 (slow_hot)
+     - 3.35
+     - 3.35 (tt)
      - at least 2
      - met
      - extracted
    * - Start-up to 90 % after enable, worst case (tuning), ns
-     - 0.90 (fast_cold)
-     - 1.16
-     - 1.46 (slow_hot)
+     - 0.43 (fast_cold)
+     - 0.49
+     - 0.70 (slow_hot)
      - at most 2
      - met
      - extracted
    * - Lowest frequency reached (tuning), GHz
-     - 46.64 (slow_hot)
-     - 49.17
-     - 51.68 (fast_cold)
+     - 45.85 (slow_hot)
+     - 48.96
+     - 51.38 (fast_cold)
      - at most 52
      - met
      - extracted
    * - Highest frequency reached (tuning), GHz
-     - 56.34 (slow_hot)
-     - 58.37
-     - 62.11 (fast_cold)
+     - 54.38 (slow_hot)
+     - 58.10
+     - 61.17 (fast_cold)
      - at least 56
-     - met
+     - not met (pending)
      - extracted
    * - Adjacent bands overlap, worst pair (tuning), MHz
-     - 317 (slow_cold)
-     - 1058
-     - 1876 (fast_cold)
+     - 887 (slow_hot)
+     - 1462
+     - 1961 (fast_cold)
      - at least 1
      - met
      - extracted
-   * - Swing into the mixer load (tuning), mVpp
-     - 700 (slow_hot)
-     - 944
-     - 944 (tt)
+   * - Swing into the mixer load, worst band and end (tuning), mVpp
+     - 502 (fast_cold)
+     - 709
+     - 709 (tt)
      - at least 400
      - met
      - extracted
    * - Peak npn13G2 Vce (stress, fast_cold), V
      -
      -
-     - 1.38
+     - 1.10
      - at most 1.5
      - met
      - extracted
    * - Peak sg13_lv oxide voltage (stress, fast_cold), V
      -
      -
-     - 1.27
+     - 1.26
      - at most 1.32
      - met
      - extracted
    * - Phase noise at 1 MHz, worst band (pn, tt), dBc/Hz
      -
-     - -95.4
+     - -90.1
      -
      - at most -86
      - met (estimate)
      - model, from the extracted core
    * - Power, oscillating (osc, tt), mW
      -
-     - 22.5
+     - 19.5
      -
      - at most 40
      - met
      - extracted
    * - Model against the transients, worst case (model), %
-     - 0.08 (slow_hot)
-     - 0.13
-     - 0.26 (slow_cold)
+     - 0.16 (fast_cold)
+     - 0.31
+     - 0.47 (slow_cold)
      - at most 1
      - met
      - model and extracted
    * - Band 1 at vtune 0.6 V (osc, tt), GHz
      -
-     - 55.31
+     - 55.66
      -
      - 52 to 56
      - met
      - extracted
    * - Settled swing, band 1 at vtune 0.6 V (osc), mVpp
-     - 753 (slow_hot)
-     - 959
-     - 1013 (fast_cold)
+     - 673 (slow_hot)
+     - 793
+     - 793 (tt)
      - at least 400
      - met
      - extracted
-   * - Start-up under mismatch (osc), ns
-     - 1.14
+   * - Start-up under mismatch, eight samples at tt (osc), ns
+     - 0.47
      -
-     - 1.18
+     - 0.51
      - at most 2
      - met
      - extracted
    * - Phase noise stretch (pn, tt), dBc/Hz
      -
-     - -95.4
+     - -90.1
      -
      - at most -92
-     - met (stretch, estimate)
+     - missed (stretch)
      - model
    * - Coverage stretch, 50 to 58 GHz (tuning), GHz
-     - 51.68 low end
+     - 51.38 low end
      -
-     - 56.34 high end
+     - 54.38 high end
      - 50 and 58
      - missed (stretch)
      - extracted
@@ -256,7 +267,8 @@ the model (the small-signal resonance at each tuning voltage, scaled by the
 describing functions' large-signal ratio at the two ends, taken linear in
 the small-signal resonance between them), the points the extracted
 transients at the tuning ends (model bench, every corner). Between the ends
-the curves are the model's alone: no transient runs there.
+the curves are the model's alone: no transient runs there. The grey band is
+52 to 56 GHz: at slow_hot band 0 stops at 54.38 GHz.
 
 .. image:: tuning.png
 
@@ -275,73 +287,73 @@ peak at the coil nodes) and the loaded Q, at tt (model bench).
      - Transient A (V)
      - Q
    * - 0, 0 V
-     - 54.413
-     - 54.486
-     - -0.13
-     - 0.894
-     - 0.903
-     - 12.6
+     - 54.264
+     - 54.321
+     - -0.10
+     - 0.578
+     - 0.577
+     - 13.0
    * - 0, 1.2 V
-     - 58.424
-     - 58.372
-     - 0.09
-     - 0.933
-     - 0.944
-     - 14.3
+     - 58.044
+     - 58.097
+     - -0.09
+     - 0.616
+     - 0.616
+     - 16.0
    * - 1, 0 V
-     - 52.133
-     - 52.196
-     - -0.12
-     - 0.821
-     - 0.825
-     - 10.6
+     - 52.435
+     - 52.491
+     - -0.10
+     - 0.516
+     - 0.515
+     - 11.0
    * - 1, 1.2 V
-     - 55.524
-     - 55.544
-     - -0.04
-     - 0.854
-     - 0.863
-     - 11.3
-   * - 2, 0 V
-     - 50.793
-     - 50.850
+     - 56.000
+     - 56.062
      - -0.11
-     - 0.780
-     - 0.783
-     - 9.9
+     - 0.571
+     - 0.571
+     - 12.8
+   * - 2, 0 V
+     - 50.620
+     - 50.694
+     - -0.14
+     - 0.448
+     - 0.449
+     - 9.6
    * - 2, 1.2 V
-     - 54.066
-     - 54.103
-     - -0.07
-     - 0.823
-     - 0.830
-     - 10.6
+     - 54.052
+     - 54.109
+     - -0.10
+     - 0.515
+     - 0.513
+     - 10.8
    * - 3, 0 V
-     - 49.161
-     - 49.172
-     - -0.02
-     - 0.720
-     - 0.720
-     - 9.1
+     - 48.803
+     - 48.956
+     - -0.31
+     - 0.384
+     - 0.392
+     - 8.5
    * - 3, 1.2 V
-     - 52.059
-     - 52.086
-     - -0.05
-     - 0.768
-     - 0.771
-     - 9.5
+     - 52.096
+     - 52.156
+     - -0.11
+     - 0.452
+     - 0.451
+     - 9.4
 
-The worst error at each corner is 0.13 % at tt (band 0), 0.26 % at
-slow_cold (band 0), 0.08 % at slow_hot (band 3) and 0.25 % at fast_cold
-(band 3). The
-model and the transients run under the same integration (gear, 0.1 ps), so
-this agreement holds no part of the step bias that section 9 lists.
+The worst error at each corner is 0.31 % at tt, 0.47 % at slow_cold,
+0.34 % at slow_hot and 0.16 % at fast_cold, each in band 3 at vtune 0.
+The model and the transients run under the same integration (gear,
+0.1 ps), so this agreement holds no part of the step bias that section 10
+lists.
 
 Kvco, from the model's curves, is given in the table below as the mean over
-0 to 1.2 V and the largest slope over a 0.1 V step (model bench). The curves
-are steep between about 0.2 and 0.4 V of vtune and nearly flat above: the
-varactors' gates sit at 0.4 vdd (0.6 V at tt), and their channels leave
-inversion in that range.
+0 to 1.2 V and the largest slope over a 0.1 V step, with the largest slope
+over the mean in the worst band and the supply pushing, df/dvdd at band 1
+and vtune 0.6 V (the small-signal resonance at vdd 25 mV either side,
+scaled by the model's large-signal ratio; model bench).
 
 .. list-table::
    :header-rows: 1
@@ -351,45 +363,137 @@ inversion in that range.
      - Band 1 mean / max (GHz/V)
      - Band 2 mean / max (GHz/V)
      - Band 3 mean / max (GHz/V)
+     - Largest over mean
+     - Pushing (GHz/V)
    * - tt
-     - 3.34 / 18.4
-     - 2.83 / 15.6
-     - 2.73 / 15.0
-     - 2.41 / 13.3
+     - 3.15 / 17.4
+     - 2.97 / 16.5
+     - 2.86 / 15.9
+     - 2.74 / 15.2
+     - 5.56
+     - -0.02
    * - slow_cold
-     - 2.69 / 17.1
-     - 2.32 / 14.8
-     - 2.23 / 14.2
-     - 2.04 / 13.0
-   * - slow_hot
-     - 3.05 / 17.9
-     - 2.63 / 15.4
+     - 3.00 / 17.5
+     - 2.86 / 16.8
+     - 2.74 / 16.1
      - 2.56 / 15.0
-     - 2.21 / 13.0
+     - 5.87
+     - 0.21
+   * - slow_hot
+     - 2.68 / 13.7
+     - 2.49 / 12.7
+     - 2.34 / 11.9
+     - 2.17 / 11.1
+     - 5.12
+     - 0.01
    * - fast_cold
-     - 3.82 / 25.3
-     - 3.58 / 23.6
-     - 3.54 / 23.4
-     - 3.11 / 20.5
+     - 3.69 / 23.2
+     - 3.44 / 21.6
+     - 3.27 / 20.5
+     - 3.12 / 19.6
+     - 6.28
+     - -0.27
 
-The least slope over any 0.1 V step is 0.06 GHz/V (slow_cold): every
-curve rises with vtune over the whole range. The larger varactors (14
-fingers behind 140 fF) steepen the curves against the first drawn core
-(mean 2.0 to 3.8 GHz/V, largest 13 to 25 GHz/V).
+The varactors' gates sit at 0.5 vdd (0.75 V at tt), and their channels
+leave inversion between about 0.3 and 0.5 V of vtune, where the curves are
+steep; above 0.6 V they are nearly flat (0.06 to 0.13 GHz/V at the least).
+Mid tuning, at 0.6 V, lies above the steep part, so the pushing there is
+small; on the steep part vg's share of vdd moves the curve, and no bench
+measures the pushing there (signoff/pending, vg_source). Every curve rises
+with vtune over the whole range.
 
 6. Start-up
 -----------
 
-The tail's corner steal is held off while the oscillator is disabled, so at
-the enable the whole of iref charges the mirror node and the tail reaches
-90 % 0.37 to 0.54 ns after it at every corner (tuning). The oscillation
-then grows from the enable itself, before the defined kick of 3 uA for 7 ps
-into the coil nodes at 1.8 ns (a bench charge standing in for the tank's
-noise), which comes after the tail at every corner. Start-up to 90 % of the
-final swing takes 0.90 to 1.46 ns after the enable over the corners and
-tuning ends (tuning), and 1.14 to 1.18 ns in eight mismatch samples at tt
-(osc). The figure below gives the start-up at tt (osc bench, tt, band 1 at
-vtune 0.6 V, extracted; made by ``make run``).
+In power-down the reference current goes to the clamp xqd (with xmc),
+which holds the mirror node just under its running level: the tail
+trickles 3.8 to 4.8 % of its settled current, so the pair has gain soon
+after the enable and the tail does not overshoot. A differential kick of
+15 uA for 7 ps into the coil nodes at the enable (3.7 to 3.8 ps before its
+50 % point) leaves 0.21 to 0.23 mV across the tank, of the order of its
+kT/C; the enable's edge alone leaves 0.65 to 0.88 uV there (osc, every
+corner). Start-up to 90 % of the final swing takes 0.43 to 0.70 ns after
+the enable over the corners and tuning ends (tuning), 0.47 to 0.51 ns in
+eight mismatch samples at tt and 0.55 to 0.58 ns in eight at slow_hot
+(osc; under mismatch the enable's edge leaves 1.5 to 36 uV before the
+kick at slow_hot). The table below gives the tail (tail bench, each corner, extracted;
+``make tail``): its settled current, its relative change over iref's for
+iref 10 % either way, its change for vdd 5 % either way, the trickle in
+power-down, the time from the enable to 50 % and 90 % of the settled
+current, and its peak after the enable over its settled value (through two
+40 ps poles).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail (mA)
+     - Over iref's change
+     - vdd -5 % / +5 % (%)
+     - Trickle (%)
+     - 50 % / 90 % (ps)
+     - Peak over settled
+   * - tt
+     - 5.98
+     - 1.06
+     - -0.47 / 0.47
+     - 3.80
+     - 137 / 277
+     - 1.063
+   * - slow_cold
+     - 6.44
+     - 0.89
+     - -0.39 / 0.38
+     - 4.82
+     - 141 / 281
+     - 1.066
+   * - slow_hot
+     - 8.35
+     - 0.83
+     - -0.71 / 0.30
+     - 4.41
+     - 190 / 466
+     - 0.997
+   * - fast_cold
+     - 3.09
+     - 1.33
+     - -0.60 / 0.60
+     - 3.85
+     - 92 / 139
+     - 1.155
+
+The fast_cold peak (3.57 mA) is judged by ymargin too: at iref 111.5 uA the
+tail stands 15 % over nominal, within 0.2 % of the peak, and the ratio is
+3.52 with one growing mode and the second mode damped by 12.8 mS (``make
+crossings``).
+
+The record without the kick (``make nokick``) runs the slowest and fastest
+start-up cases, band 3 at vtune 0 and band 0 at 1.2 V, with and without
+it, and gives the time from the enable until the tank's envelope first
+reaches 10 mV. Every case starts without the kick too, from the enable's
+edge, and the kick leads it in every case, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 3, 0 V: kick / none (ns)
+     - Band 0, 1.2 V: kick / none (ns)
+   * - tt
+     - 0.273 / 0.398
+     - 0.207 / 0.309
+   * - slow_cold
+     - 0.284 / 0.449
+     - 0.204 / 0.318
+   * - slow_hot
+     - 0.476 / 0.717
+     - 0.342 / 0.528
+   * - fast_cold
+     - 0.211 / 0.315
+     - 0.159 / 0.246
+
+The figure below gives the start-up at tt (osc bench, tt, band 1 at vtune
+0.6 V, extracted; made by ``make run``).
 
 .. image:: startup.png
 
@@ -416,25 +520,64 @@ The table below gives the figures of the worst case, band 3 at vtune 0 V
    * - Figure
      - Value
    * - f0
-     - 49.16 GHz
+     - 48.80 GHz
    * - L at 100 kHz, 1 MHz, 10 MHz
-     - -68.4, -95.4, -117.7 dBc/Hz
+     - -65.6, -90.1, -110.9 dBc/Hz
    * - Noise factor F
-     - 4.59
+     - 7.40
    * - Loaded Q
-     - 9.1
+     - 8.45
+   * - The tank half's own Q
+     - 6.69
    * - Ps
-     - 2.46 dBm (A = 0.720 V differential peak)
+     - -1.87 dBm (A = 0.384 V differential peak)
    * - Flicker corner fc
-     - 817 kHz
-   * - FoM at 1 MHz, with the 22.1 mW that vdd gives at the operating point
-     - 175.8 dB
+     - 253 kHz
+   * - FoM at 1 MHz, with the 19.1 mW that vdd gives at the operating point
+     - 171.0 dB
 
-Across the eight cases L at 1 MHz lies from -96.1 dBc/Hz (band 0, vtune 0 V;
-F 5.8, Q 12.6) to -95.4 dBc/Hz; F runs from 4.3 in band 3 to 6.4 in band 0,
-where the tank's own loss is least. With the 6 pH feed the loaded Q in band
-0 (12.6 to 14.3) now stays under the coil's own 15. The figure below gives the estimate of
-the worst case against offset (pn bench, tt).
+The table below gives every band at both tuning ends (vtune 0 / 1.2 V):
+L at 1 MHz, F, the loaded Q, and the tank half's own Q, (f / 2 G_tank)
+dB_tank/df from Ytank alone at the oscillation (pn bench, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - L at 1 MHz (dBc/Hz)
+     - F
+     - Loaded Q
+     - Tank's own Q
+   * - 0
+     - -94.8 / -94.6
+     - 6.21 / 7.39
+     - 13.0 / 16.0
+     - 9.1 / 10.4
+   * - 1
+     - -93.8 / -94.3
+     - 5.88 / 6.03
+     - 11.0 / 12.8
+     - 8.0 / 8.7
+   * - 2
+     - -92.1 / -93.5
+     - 6.46 / 5.62
+     - 9.6 / 10.8
+     - 7.3 / 7.6
+   * - 3
+     - -90.1 / -91.9
+     - 7.40 / 6.09
+     - 8.5 / 9.4
+     - 6.7 / 6.9
+
+The loaded Q is the higher in every band, and in band 0 at 1.2 V (16.0)
+it stands above the coil's own 16.1 at 58 GHz only by a little. Its slope
+also holds the susceptance of the pair, its feed and the followers: the
+pair's capacitance seen through the 14.41 pH feed rises with frequency as
+1/(1 - w^2 L C), and that stored energy outweighs the share of the loss
+that the followers and the mixer add; the tank half alone holds the
+bank's and the varactors' loss beside the coil's, so its own Q is lower.
+The figure below gives the estimate of the worst case against offset (pn
+bench, tt).
 
 .. image:: phase_noise.png
 
@@ -443,60 +586,98 @@ the worst case against offset (pn bench, tt).
 
 The stress bench runs, at fast_cold, every band at both tuning ends and a
 deck that changes band and toggles the enable while oscillating; the peak
-npn13G2 Vce over all of them is 1.38 V (the pair, band 0 at vtune 1.2 V) and
-the peak sg13_lv oxide voltage 1.27 V (unit a's bank switch, its gate at
-0.95 of the bit, band 1 at vtune 1.2 V), against 1.5 V and 1.32 V. In
-power-down the tail and the follower sinks are off, vbb stays at 0.95 vdd,
-the corner steal is off and iref is dumped through an nmos diode, so the
-iref pin stays at 1.05 V or below (stress, fast_cold). No bench measures the
-supply current in power-down or the settling time after a band change;
-both are listed as not measured in section 10.
+npn13G2 Vce over all of them is 1.10 V (a follower, xqf1, in the band
+change) and the peak sg13_lv oxide voltage 1.26 V (unit a's bank switch,
+its gate at 0.95 of the bit, band 1 at vtune 1.2 V), against 1.5 V and
+1.32 V. With iref 10 % high they are 1.107 V and 1.261 V (``make
+crossings``). In power-down the tail trickles (section 6), the follower
+sinks are off, vbb stays at 0.95 vdd, and the iref pin stays at 0.93 V or
+below (stress, fast_cold). No bench measures the supply current in
+power-down or the settling time after a band change; both are listed in
+section 10.
 
 9. Layout
 ---------
 
 The core (pair, tail, bank and varactors) is drawn by layout/junex_core.tcl
-in Magic and measures 77.5 um by 145.4 um (11264 um^2, signoff's figure of
-the drawn cell). The pair sits at the edge that faces the coil, its
-collectors reaching ap/an through 15 um of TopMetal1 that crosses nothing
-(the 6 pH feed of drawn_active); a column of the bank's and varactors'
-caps stands each side of it, with the tp/tn buses outside; the switches
-and varactors sit in rows under the pair, each joined to its caps by a
-Metal3 to Metal5 line down the gap between pair and column; under them
-the bank's bias resistors, and at the bottom the tail mirror with its bias,
-whose tail and vbb reach the pair on TopMetal2. In the tail cell the tail,
-the reference and the thick-oxide xmr stand in one row, the diodes xqg and
-xqd in a row above it beside xcg, and the clamp and enable resistors in a
-block next to the MOS column, so that the clamp node dmp stays short. The
-core's pins, labelled in the top cell, are ap, an (the pair's collectors),
-tp, tn (the bank and varactors), vtune, b0, b1, en, iref, vbn (the follower
-sinks' bias), vdd, vddd and vss; the tail emitter et is labelled too, as an
-inner net that the benches probe. It passes the kit's KLayout DRC and LVS
-with Magic and netgen (``signoff run signoff/junex_core.toml``). The coil,
-the followers and the routes are not drawn.
+in Magic and measures 89.4 um by 123.8 um (11063 um^2, signoff's figure of
+the drawn cell). At the edge that faces the coil the bank and varactors
+form a ladder: the tp and tn rails (TopMetal1 under TopMetal2) run down
+from the edge, and between them the rungs, from the top the varactors and
+units a, b and c, each rung's two caps standing over its own switch or
+varactor (cap_cmim lies between Metal5 and TopMetal1), so a rung reaches
+its caps through via stacks. The pair sits under the ladder, its
+collectors reaching ap/an through a feed up the middle on TopMetal2; the
+rungs' bias resistors stand in rows beside the ladder, the bit dividers
+and the vg divider beside the pair, and the tail mirror with its bias at
+the bottom. The core's pins, labelled in the top cell, are ap, an (the
+pair's collectors), tp, tn (the bank and varactors), vtune, b0, b1, en,
+iref, vbn (the follower sinks' bias), vdd, vddd and vss; the tail emitter
+et is labelled too, as an inner net that the benches probe. It passes the
+kit's KLayout DRC and LVS with Magic and netgen (``signoff run
+signoff/junex_core.toml``). The coil, the followers and the routes are not
+drawn.
 
 .. image:: layout.png
+
+The extraction is capacitance only, so the R and L of the tank wiring are
+counted from the drawing. Every piece of metal or cut that carries the
+tank current is drawn through one helper, which paints it and writes it to
+a table (layer, ends, width, the branch it serves and the branch's share
+of the tank current in band 3 at vtune 0, where the ratio is least); ``make
+layout`` turns the table into build/layout/wires_drawn.sp with
+junex/wiring.py: each bar's partial self inductance less its mutual with
+the return on the other side, weighted by the square of its branch's
+share, and each layer's sheet resistance and each cut's resistance from
+the kit's stack. The count as drawn is given in the table below (``make
+layout``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element, branch
+     - L a side (pH)
+     - R a side (ohm)
+   * - drawn_active: the pair's collector feed (38 bars)
+     - 14.41
+     - 2.074
+   * - drawn_tank: unit a
+     - 1.01
+     - 0.081
+   * - drawn_tank: unit b
+     - 1.13
+     - 0.081
+   * - drawn_tank: unit c
+     - 1.03
+     - 0.081
+   * - drawn_tank: varactor
+     - 1.40
+     - 0.293
+   * - drawn_tank: rails
+     - 5.72
+     - 0.030
+   * - drawn_tank, total (277 bars)
+     - 10.29
+     - 0.564
 
 10. What is open
 ----------------
 
-With the estimated tank wiring every row of the specification was met. The
-following are open; signoff/pending lists each with its reason.
+The following are open; signoff/pending lists each with its reason.
 
+- The highest frequency at slow_hot: 54.38 GHz against 56 GHz (tuning,
+  band 0 at vtune 1.2 V). The same band and tuning end sits 1.11 to 1.14
+  times higher at fast_cold than at slow_hot, mostly from the active
+  half's capacitance (the capacitance table); coverage would need a span
+  of 1.21 where each corner's range gives 1.19 to 1.20 at a ratio of 2.36
+  at slow_hot. Four recorded attempts (doc/attempts) trade the one
+  against the other.
+- The varactor gate nets hold 14.1 fF (gp) and 12.2 fF (gn) of extracted
+  wiring against the plan's 8 fF.
+- The varactors' gate bias follows vdd (0.5 vdd), so the steep part of the
+  tuning curve moves with vdd.
 - The step bias of the transients: the settled frequency moves by about
   0.2 % for each halving of the step under both gear and trapezoidal
   integration (halfstep, tt, schematic), and its cause is not found.
-- The crossings run outside CI (run records, section 4): with iref 10 % low
-  the ratio falls to 1.88 at slow_hot and 1.70 at fast_cold, and with iref
-  10 % high the second mode near 145 GHz grows at fast_cold. The corner
-  steal takes a current that does not follow iref, so the tail at fast_cold
-  moves by about three times iref's change.
-- The margins of the new floor plan are thin: the ratio 2.06 at slow_hot
-  against a plan of 2.2, and the second mode 0.67 mS damped at fast_cold.
-- The tank wiring counted from the drawn lines: 29.05 pH and 1.454 ohm a
-  side where the runs took 10 pH and 0.4 ohm, and 7.32 pH and 0.983 ohm for
-  the collector feed. With the count the worst ratio at slow_hot is 1.30
-  (ymargin) and 1.24 (core) and the small-signal resonance falls to 40.4 to
-  48.0 GHz; the design is not yet changed for it.
 - Not measured by any bench: the supply current in power-down and the
   settling time after a band change.

@@ -4,12 +4,14 @@ Junex run records
 1. CPU time
 -----------
 
-Each bench was run alone with `signoff sim signoff/junex.toml BENCH --corner
-CORNER --samples 0` (the core bench from signoff/junex_core.toml) on the
-extracted core, one ngspice thread a run, with the KLU solver, on the 8-core
-machine of this project; the table below gives the wall and user CPU time of
-one corner. tuning and stress are commands that run their decks three or
-four at a time.
+Each bench was run alone on the ladder floor plan with `/usr/bin/time
+signoff sim signoff/junex.toml BENCH --corner CORNER --samples 0` (the core
+bench from signoff/junex_core.toml), on the extracted core with the counted
+wiring, one ngspice thread a run, with the KLU solver, on the 8-core machine
+of this project while other records ran beside it; the table below gives
+the wall time and the CPU time (user and system, the children's included)
+of one corner. tuning, stress, model and pn are commands that run their
+decks several at a time.
 
 .. list-table::
    :header-rows: 1
@@ -22,118 +24,62 @@ four at a time.
    * - ymargin
      - tt
      - 8 cases x 3 AC sweeps of 2901 points (10 to 300 GHz)
-     - 44
-     - 44
+     - 28
+     - 28
    * - core
      - tt
      - 8 cases x 2 AC sweeps of 2901 points
-     - 30
-     - 31
+     - 22
+     - 22
    * - osc
      - tt
      - 1 transient, 3.5 ns at 0.1 ps
-     - 43
-     - 43
+     - 34
+     - 35
    * - tuning
      - tt
      - 8 transients, 3.5 ns at 0.1 ps, 4 at a time
-     - 103
-     - 370
+     - 62
+     - 232
    * - stress
      - fast_cold
      - 9 transients, 4.5 ns (6 ns) at 0.4 ps, 3 at a time
-     - 120
-     - 310
-
-The wider sweep of ymargin and core (10 to 300 GHz in 0.1 GHz steps,
-against 30 to 90 GHz before) costs them about twice their time.
-
-The model and pn benches print the CPU time of their own ngspice runs
-(cpu_s, the children's user and system time) and split it by kind
-(cpu_small_s, cpu_tran_s and cpu_lock_s; pn gives cpu_lock_s and
-cpu_noise_s). The table below gives each bench run alone with `signoff sim
-signoff/junex.toml BENCH --corner CORNER --samples 0` on the extracted core,
-two decks at a time (JOBS = 2), one thread each, while the other runs on
-the machine kept its 8 cores busy (load average about 8; the times move by
-up to a fifth with the load). Before is the bench with six stairs and a
-1.4 ns hold a case (JOBS = 1 at the three outer corners), after is the
-locking drive.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - Before (s)
-     - After (s)
-     - Small signal (s)
-     - Transients (s)
-     - Locking runs (s)
-   * - model
-     - tt
-     - 1321
-     - 627
-     - 17
-     - 400
-     - 209
-   * - model
-     - slow_cold
-     - 1318
-     - 673
-     - 19
-     - 473
-     - 181
-   * - model
-     - slow_hot
-     - 1259
-     - 640
-     - 20
-     - 444
-     - 175
-   * - model
-     - fast_cold
-     - 1008
-     - 679
-     - 22
-     - 416
-     - 241
+     - 49
+     - 119
    * - pn
      - tt
-     - 826
-     - 256
-     - 3
-     - none
-     - 232
+     - 8 locking runs and 8 .noise decks of 16 frozen points
+     - 62
+     - 116
+   * - model
+     - tt
+     - 1 small-signal deck, 8 transients of 3.5 ns and 8 locking runs, 2 at a time
+     - 214
+     - 404
 
-The model bench's decks are one small-signal deck (4 bands x 13 tuning
-points and band 1 at vtune 0.6 V with vdd 25 mV either side, 201 points
-from 35 to 75 GHz), the eight transients of the tuning bench (3.5 ns) and
-one locking run a case (0.72 to 1.53 ns, then two turns of 0.15 ns). A
-transient takes 50 to 59 CPU-s and a locking run 22 to 30 s, on average over
-a corner; before, each stair run (2.95 ns) took 42 to 47 s and each hold
-(1.65 ns) 30 to 33 s, rerun alone at tt. pn's other 20 s are its eight .noise decks of 16
-frozen points. The transients the model bench must run are now two thirds
-of it. The last full run of `make test` before the locking drive, on a
-clean clone and with the crossing and mismatch records of sections 4 and 5
-sharing the cores, gave the model bench 1229 to 1386 CPU-s a corner and pn
-906 s, four decks at a time.
+The model and pn benches also print the CPU time of their own ngspice runs
+(cpu_s, split into cpu_small_s, cpu_tran_s and cpu_lock_s; pn gives
+cpu_lock_s and cpu_noise_s). In the last sign-off run of signoff/junex.toml
+the model bench gave 392, 374, 370 and 370 CPU-s at tt, slow_cold, slow_hot
+and fast_cold, of which 222 to 243 s are its eight transients, 135 to
+138 s its eight locking runs and 8 to 14 s its small-signal deck; pn gave
+134 CPU-s, 123 s of it in its locking runs. On the first drawn core the
+model bench took 1008 to 1321 CPU-s a corner with its stairs and holds, and
+627 to 679 s with the locking drive (section 7).
 
-In that run the whole sign-off of signoff/junex_core.toml took under a
-minute (DRC, LVS, extraction, the core bench at four corners and its
-layout fault), and signoff/junex.toml 1360 s of wall time for the rows
-(ymargin and osc at four corners and eight mismatch samples, tuning and
-model at four corners, stress at fast_cold, pn at tt) and 389 s for the two
-circuit faults on rebuilt layouts. `make test` as a whole took 30 min 25 s
-of wall time and 188 CPU minutes (user and system). `make layout` takes
-about 45 s.
+A sign-off run of signoff/junex.toml holds ymargin and osc at four corners
+and eight mismatch samples, tuning and model at four corners, stress at
+fast_cold and pn at tt, and its two circuit faults (each a layout build and
+its row), which from the table above comes to about 64 CPU-minutes.
 
 2. The simulated netlist
 ------------------------
 
 One osc transient at tt was timed on each netlist of the core, with the
 default solver unless named. The schematic and the first three extracted rows
-are of the first drawn core (45-finger bank switches); the last row is of the
-final one, whose extraction holds 102 MOS fingers.
+are of the first drawn core (45-finger bank switches); the last row is of a
+later one, before the ladder floor plan, whose extraction held 102 MOS
+fingers (the ladder's holds 100).
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +99,7 @@ final one, whose extraction holds 102 MOS fingers.
    * - MOS fingers and rppd segments merged
      - 35 rppd, 13 MOS, about 1000 capacitors
      - 332
-   * - the same, KLU solver, final core
+   * - the same, KLU solver, later core
      - 35 rppd, 13 MOS, about 1000 capacitors
      - 53
 
@@ -164,7 +110,8 @@ KLU stays off any .noise run, which it breaks.
 3. Step of the transients
 -------------------------
 
-The halfstep bench runs the osc deck at tt on the schematic (`make halfstep`
+The halfstep bench ran the osc deck at tt on the schematic of the design of
+that time, before the ladder floor plan (`make halfstep`
 gives the same on the extracted core) under gear integration at 0.1, 0.05
 and 0.025 ps and under trapezoidal integration at 0.1 and 0.05 ps. The table
 below gives the frequency of the last 1 ns of each run, the window that the
@@ -200,85 +147,101 @@ frequency-bearing deck keeps gear at 0.1 ps.
 ------------
 
 `make crossings` runs ymargin and osc on the extracted core at the crossings
-that the specification's ranges allow, once, outside CI. The table below
-gives the least ratio (ymargin) and band 1 at vtune 0.6 V (osc) on the new
-floor plan.
+that the specification's ranges allow, and at iref 10 % low and high at the
+four corners, once, outside CI, with stress at fast_cold and iref 10 % high
+and ymargin at fast_cold with the tail 15 % over nominal (iref 111.5 uA).
+The table below gives the least ratio (ymargin), the least damping of any
+further resonance (ymargin; none where no further resonance lies in the
+sweep), and band 1 at vtune 0.6 V (osc), on the ladder floor plan with the
+counted wiring. Every case counts one growing mode.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
+   * - Case
      - Least ratio
+     - Second mode (mS)
      - Band 1 (GHz)
      - Swing (mVpp)
      - Start-up (ns)
    * - ss transistors, bcs passives, 1.425 V, 85 C
-     - 2.28
-     - 55.60
-     - 822
-     - 1.11
+     - 2.70
+     - none
+     - 54.04
+     - 751
+     - 0.47
    * - ff transistors, wcs passives, 1.575 V, -20 C
-     - 3.30
-     - 56.52
-     - 944
-     - 1.08
+     - 2.60
+     - 19.4
+     - 56.29
+     - 628
+     - 0.44
    * - ff, 1.425 V, 85 C
-     - 4.03
-     - 56.05
-     - 1001
-     - 1.06
+     - 3.51
+     - 109.7
+     - 56.92
+     - 799
+     - 0.42
    * - tt, vdd 1.575 V, vddd 1.08 V
-     - 3.08
-     - 55.78
-     - 988
-     - 1.04
+     - 3.27
+     - 106.3
+     - 55.55
+     - 839
+     - 0.40
    * - tt, vdd 1.425 V, vddd 1.32 V
-     - 3.70
-     - 54.90
-     - 919
-     - 1.21
-   * - slow_hot, iref 90 uA
-     - 1.88
-     - 53.39
-     - 706
-     - 1.29
-   * - slow_hot, iref 110 uA
-     - 2.19
-     - 52.95
-     - 786
-     - 1.30
-   * - fast_cold, iref 90 uA
-     - 1.70
-     - 59.36
-     - 633
-     - 0.62
-   * - fast_cold, iref 110 uA
-     - no figure
-     - 57.84
-     - 1064
-     - 0.98
+     - 3.41
+     - 99.6
+     - 55.75
+     - 744
+     - 0.54
+   * - tt, iref 90 / 110 uA
+     - 3.08 / 3.60
+     - 94.9 / 110.3
+     - 55.86 / 55.39
+     - 767 / 810
+     - 0.48 / 0.49
+   * - slow_cold, iref 90 / 110 uA
+     - 2.77 / 3.08
+     - 99.0 / 108.0
+     - 54.49 / 54.20
+     - 656 / 693
+     - 0.44 / 0.44
+   * - slow_hot, iref 90 / 110 uA
+     - 2.22 / 2.47
+     - none / none
+     - 52.38 / 51.88
+     - 654 / 687
+     - 0.61 / 0.53
+   * - fast_cold, iref 90 / 110 uA
+     - 2.71 / 3.46
+     - 23.6 / 13.5
+     - 58.61 / 58.44
+     - 669 / 812
+     - 0.36 / 0.43
+   * - fast_cold, iref 111.5 uA (tail 15 % high)
+     - 3.52
+     - 12.8
+     -
+     -
+     -
 
-Every crossing of process, supply and temperature holds the ratio, and
-every osc run gives its figures, the fast_cold case with iref 10 % low
-included, which the first drawn core could not settle. The reference's
-tolerance does not hold: with iref 10 % low the ratio falls under 2 at
-slow_hot and fast_cold, and with iref 10 % high ymargin finds the second
-mode growing at fast_cold (-3.0 mS at 144.5 GHz, band 0, vtune 0), so it
-gives no figure. The corner steal takes a current that does not follow
-iref, and the tail at fast_cold moves by about three times iref's change.
-These three stay on the pending list; at ff with wcs passives the second
-mode is damped by only 0.16 mS.
+Every case holds the ratio over 2 with no further growing mode; the least
+is 2.22 at slow_hot with iref 10 % low. Stress at fast_cold with iref 10 %
+high gives a peak Vce of 1.107 V and a peak oxide voltage of 1.261 V,
+against 1.5 and 1.32 V. The tail follows iref (the tail record, section 8),
+so the fast_cold tail moves 1.33 times iref's change, where the first
+drawn core's fixed corner steal moved it about seven times.
 
 5. Mismatch at slow_hot
 -----------------------
 
 `make mismatch` runs ymargin and osc with eight fixed-seed mismatch samples
 at slow_hot, where the ratio is least, on the extracted core. The ratio
-holds 2.01 to 2.14 over the samples (nominal 2.06, band 3 at vtune 0).
-Five osc samples start within 1.34 ns (1.26 to 1.34 ns) and run at 52.75 to
-53.23 GHz; in the other three the envelope still changes by 2.1 to 2.2 %
-over the last 1 ns of the 3.5 ns record, so the measure gives no figure for
-them, and they stay on the pending list.
+holds 2.13 to 2.46 over the samples (nominal 2.36, band 3 at vtune 0), with
+no further resonance in the sweep. Every osc sample gives its figures:
+start-up 0.55 to 0.58 ns, 51.83 to 52.79 GHz, 655 to 690 mVpp, 19.3 to
+20.5 mW. Under mismatch the enable's edge leaves 1.5 to 36 uV across the
+tank before the kick, which leaves 0.21 to 0.22 mV.
 
 6. Bank switch
 --------------
@@ -315,14 +278,17 @@ Q 6.2 and 17.0 fF off at slow_cold.
      - 0.63 ps
 
 The schematic holds no wiring. On the extracted core each switch holds
-4.8 fF between its drain and source nets, and the units' steps and loss
+7.2 fF between its drain and source nets (ladder floor plan), and the units' steps and loss
 are read band against band from the drawn bank (the capacitance table,
 section 3).
 
 7. Locking drive against the stairs
 -----------------------------------
 
-The model bench was run alone at every corner on the extracted core, with
+This record was made on the first drawn core's floor plan, before the
+ladder, the counted wiring and the gate bias at 0.5 vdd; the datasheet
+gives the model bench's present figures (its sections 5 and 7). The model
+bench was run alone at every corner on the extracted core, with
 the stairs and holds before and with the locking drive after (section 1).
 The table below gives its worst frequency error against the transients,
 the case where it lies, and its figures from the model's tuning curves:
@@ -403,3 +369,25 @@ vtune 0 V; -95.4 before), and on the fault tail_degeneration_narrow, whose
 tail starves so that the drive locks at 0.150 V, -85.1 dBc/Hz (band 3,
 vtune 0 V, Ps -11.4 dBm; -85.0 before), which fails the -86 dBc/Hz row.
 pn took 217 CPU-s on the fault and 958 s before.
+
+8. Start-up without the kick, and the tail
+------------------------------------------
+
+`make nokick` runs the tuning decks of the slowest and fastest start-up
+cases (band 3 at vtune 0, band 0 at vtune 1.2 V) with the kick at the
+enable and with kicki = 0, at the four corners on the extracted core, and
+gives the time from the enable's 50 % point until the tank's envelope
+first reaches 10 mV. Every case starts without the kick too, from what the
+enable's edge leaves (0.65 to 0.88 uV, osc), and the kick leads by 0.125
+and 0.102 ns at tt, 0.165 and 0.114 ns at slow_cold, 0.241 and 0.186 ns at
+slow_hot and 0.104 and 0.087 ns at fast_cold (band 3 and band 0): the
+growth is launched by the kick. The datasheet (section 6) gives the times.
+
+`make tail` runs the tail bench at the four corners on the extracted core
+(the tail's current read as its emitter's voltage over a replica of the
+degeneration): its settled current at iref 90, 100 and 110 uA, its change
+for vdd 5 % either way, the trickle in power-down and the enable's timing
+and peak. The table is in the datasheet (section 6); the tail moves 0.83 to
+1.33 times iref's relative change, trickles 3.8 to 4.8 %, and peaks at
+0.997 to 1.155 times its settled value after the enable.
+

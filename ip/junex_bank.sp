@@ -33,7 +33,7 @@ xuc  tp tn g1 s1 vddd vss junex_bank_unit cu=5.3u
 .subckt junex_bank_unit tp tn g s vddd vss cu=4.9u
 xcp  tp   d    cap_cmim  w={cu}  l={cu}
 xcn  tn   e    cap_cmim  w={cu}  l={cu}
-xm   d    gg   e    vss  sg13_lv_nmos  w=90.16u l=0.13u ng=23 as=17.8p ad=17.8p ps=100u pd=100u $ twice the first width: the three units were half the tank loss in band 3 at slow_hot; drain and source fingers leave at opposite ends (4.8 fF across d and e, extracted); odd ng keeps d and s alike
+xm   d    gg   e    vss  sg13_lv_nmos  w=90.16u l=0.13u ng=23 as=17.8p ad=17.8p ps=100u pd=100u $ twice the first width: the three units were half the tank loss in band 3 at slow_hot; drain and source fingers leave at opposite ends (7.2 fF across d and e, extracted, ladder floor plan); odd ng keeps d and s alike
 xrg  g    gg   vss  rppd  w=0.5u  l=40u  $ 20 k: gate floats at RF
 xrd  s    d    vss  rppd  w=0.5u  l=40u  $ 20 k: channel bias, under 0.1 mS of loss a side
 xre  s    e    vss  rppd  w=0.5u  l=40u

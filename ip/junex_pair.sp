@@ -8,7 +8,7 @@
 .subckt junex_pair ap an tail vbb vss
 
 * devices
-xq1  cq1 b1  tail  vss  npn13G2  Nx=4    $ 4.0 mA at tt: ratio 2.06 at slow_hot, Vce 1.38 V at fast_cold (extracted); ikf 9 mA
+xq1  cq1 b1  tail  vss  npn13G2  Nx=4    $ 3.0 mA at tt: ratio 2.36 at slow_hot (ymargin), Vce 1.10 V at fast_cold (stress), extracted; ikf 9 mA
 xq2  cq2 b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * collector damping

@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
 # junex_core.tcl  the Junex core drawn in Magic
 # ---------------------------------------------------------------------------
-# Three cells about the tank axis x = 0: junex_pair (the pair, its coupling
-# and base bias) at the edge that faces the coil, junex_bank (bank and
-# varactors), whose tank caps stand in a column each side of the pair with
-# the tp/tn buses outside them and whose switches and varactors sit under
-# the pair, and junex_tail (tail, mirror, bias and enable) at the bottom.
-# junex_core stacks them and writes build/layout/junex_core.gds. Units are um.
+# Three cells about the tank axis x = 0: junex_bank (bank and varactors), a
+# ladder at the edge that faces the coil whose rungs stand between the tp
+# and tn rails, each rung's two caps over its own switch or varactor;
+# junex_pair (the pair, its coupling and base bias) under the ladder, its
+# feed passing up the middle on TopMetal2; and junex_tail (tail, mirror,
+# bias and enable) at the bottom. junex_core stacks them and writes
+# build/layout/junex_core.gds and the table of the tank current's lines
+# (build/layout/junex_core.lines). Units are um.
 
 # ===========================================================================
 # drawing helpers, one set for the whole core (um, 5 nm grid)

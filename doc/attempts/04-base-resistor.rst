@@ -16,11 +16,13 @@ units (um)    coil    ratio (sh)  f_high (sh)    f_low (fc)     second mode (fc,
 5.0           28.2    2.63        54.35 GHz      51.92 GHz      +9.1 mS
 5.6           24.5    2.04        55.98 GHz      51.68 GHz      +2.5 mS at nominal tail
 5.4           25.9    2.25        55.26 GHz      51.63 GHz      -1.2 mS (grows)
-5.3, xrf 0.7  26.9    see below   see below      see below      see below
+5.3, xrf 0.7  27.1    2.36        54.38 GHz      51.38 GHz      +12.8 mS
 ============  ======  ==========  =============  =============  ==========================
 
-The last row is the design as built; its figures are in signoff/pending
-(cover_high) and in the records.
+The last row is the design as built, with the varactor gate at 0.5 vdd
+(the last sign-off run of signoff/junex.toml; the second mode from ymargin
+at fast_cold with iref 111.5 uA, ``make crossings``); the core bench gives
+2.33 at slow_hot.
 
 **Why it is not enough.** Every step of unit size that widens the range by
 1 % costs about 4 % of the ratio at slow_hot once the coil is shortened to
