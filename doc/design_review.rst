@@ -488,7 +488,8 @@ records are in the run records (sections 4, 5 and 8).
      - moderate
      - The model bench's locking drive (one locking run a case, 370 to
        392 CPU-s a corner) and pn's (134 CPU-s): from the benches' times a sign-off run of
-       signoff/junex.toml comes to about 64 CPU-minutes.
+       signoff/junex.toml comes to about 64 CPU-minutes, and
+       ``.ci/run`` on a clean clone took 61.6 CPU-minutes (584 s wall).
      - the run records, section 1; CI prints its wall and CPU time.
    * - E10
      - The loaded Q in band 0 stood above the coil's own, with no word on

@@ -71,6 +71,12 @@ A sign-off run of signoff/junex.toml holds ymargin and osc at four corners
 and eight mismatch samples, tuning and model at four corners, stress at
 fast_cold and pn at tt, and its two circuit faults (each a layout build and
 its row), which from the table above comes to about 64 CPU-minutes.
+`.ci/run` on a clean clone of the final design with an empty HOME (make
+test: the layout, pytest's 281 tests, both sign-off runs) took 584 s of
+wall time and 61.6 CPU-minutes (user 60 min 31 s, system 1 min 8 s, as
+the script's `times` printed them), on the 8-core machine with nothing
+else running; the 120 CPU-minutes allowed would take about an hour on
+two cores.
 
 2. The simulated netlist
 ------------------------
