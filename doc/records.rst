@@ -75,8 +75,7 @@ its row), which from the table above comes to about 64 CPU-minutes.
 test: the layout, pytest's 281 tests, both sign-off runs) took 584 s of
 wall time and 61.6 CPU-minutes (user 60 min 31 s, system 1 min 8 s, as
 the script's `times` printed them), on the 8-core machine with nothing
-else running; the 120 CPU-minutes allowed would take about an hour on
-two cores.
+else running; on two cores the same work would take about half an hour.
 
 2. The simulated netlist
 ------------------------

@@ -32,14 +32,19 @@ def test_compose_puts_header_netlist_body_and_control(tmp_path):
     assert text.rstrip().endswith(".control\nop\n.endc\n.end")
 
 
+def write_deck_files(folder, header_text, body_text):
+    """The header, netlist and body files of one command-bench deck."""
+    files = folder / "header.spice", folder / "cells.spice", folder / "body.sp"
+    for path, text in zip(files, (header_text, NETLIST, body_text)):
+        path.write_text(text)
+    return files
+
+
 def test_a_header_parameter_wins_over_the_bodys_default(tmp_path):
     # ngspice keeps the last .param of a name: the run's iref (a --at value
     # in the header) must come below the bench's own default
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    body = tmp_path / "body.sp"
-    header.write_text(".temp 27\n.param iref=110u\n")
-    netlist.write_text(NETLIST)
-    body.write_text(".param iref=100u\nxdut a b core\n")
+    header, netlist, body = write_deck_files(
+        tmp_path, ".temp 27\n.param iref=110u\n", ".param iref=100u\nxdut a b core\n")
     text = deck.compose("t", body, header, netlist, "op")
     assert text.rindex(".param iref=110u") > text.index(".param iref=100u")
     assert text.index(".param iref=110u") < text.index("r9 a b 2k")
@@ -47,11 +52,8 @@ def test_a_header_parameter_wins_over_the_bodys_default(tmp_path):
 
 def test_a_cell_defined_twice_fails(tmp_path):
     # the body defines the cell itself, beside the netlist's copy
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    body = tmp_path / "body.sp"
-    header.write_text("")
-    netlist.write_text(NETLIST)
-    body.write_text(".subckt core a b\nr1 a b 1k\n.ends core\nxdut a b core\n")
+    header, netlist, body = write_deck_files(
+        tmp_path, "", ".subckt core a b\nr1 a b 1k\n.ends core\nxdut a b core\n")
     with pytest.raises(MeasureError, match="defined twice"):
         deck.compose("t", body, header, netlist, "op")
 
