@@ -15,7 +15,8 @@ irep  0     rrep  1m
 xrrep rrep  0     0     rppd  w=48u  l=1.6u
 
 * tail emitter through 10 ps for the enable times, and through two 40 ps
-* poles for its peak, since the oscillation grows from the enable itself
+* poles for its peak, since the kick at the enable (pins.sp) starts the
+* oscillation within the record and its second harmonic rides on the tail
 bet   etb   0     v = v(xdut.xcore.et)
 ret   etb   etf   1k
 cet   etf   0     10f
@@ -48,6 +49,7 @@ foreach ir 90 100 110
   end
   set tail_{$ir} = "$&tail"
   set rt = "$&rt"
+  set iref_{$ir} = "$&v(iref)"
 end
 alterparam iref = 100u
 
@@ -78,7 +80,8 @@ set vbb_pd = "$&v(xdut.xcore.vbb)"
 set iref_pd = "$&v(iref)"
 
 * ===========================================================================
-* enable, from the power-down operating point, before the kick
+* enable, from the power-down operating point; the peak is taken against
+* the running operating point's tail at iref 100 uA, with no oscillation
 * ===========================================================================
 reset
 save v(en) v(outp) v(etf) v(ets) v(rrep)
@@ -142,6 +145,7 @@ echo "trickle_pct = $&trickle_pct"
 echo "vbn_pd_mv = $&vbn_pd_mv"
 echo "vbb_pd_v = $vbb_pd"
 echo "iref_pd_v = $iref_pd"
+echo "iref_run_v = $iref_100"
 echo "enable_50_ps = $&enable_50_ps"
 echo "enable_90_ps = $&enable_90_ps"
 echo "enable_peak = $&enable_peak"

@@ -420,8 +420,9 @@ kick at slow_hot). The table below gives the tail (tail bench, each corner, extr
 ``make tail``): its settled current, its relative change over iref's for
 iref 10 % either way, its change for vdd 5 % either way, the trickle in
 power-down, the time from the enable to 50 % and 90 % of the settled
-current, and its peak after the enable over its settled value (through two
-40 ps poles).
+current, and its peak after the enable (through two 40 ps poles) over the
+settled current, which is the running operating point's (DC, iref 100 uA,
+no oscillation).
 
 .. list-table::
    :header-rows: 1
@@ -522,15 +523,15 @@ The table below gives the figures of the worst case, band 3 at vtune 0 V
    * - f0
      - 48.80 GHz
    * - L at 100 kHz, 1 MHz, 10 MHz
-     - -65.6, -90.1, -110.9 dBc/Hz
+     - -65.6, -90.1, -111.0 dBc/Hz
    * - Noise factor F
-     - 7.40
+     - 7.43
    * - Loaded Q
-     - 8.45
+     - 8.47
    * - The tank half's own Q
      - 6.69
    * - Ps
-     - -1.87 dBm (A = 0.384 V differential peak)
+     - -1.85 dBm (A = 0.384 V differential peak)
    * - Flicker corner fc
      - 253 kHz
    * - FoM at 1 MHz, with the 19.1 mW that vdd gives at the operating point
@@ -550,22 +551,22 @@ dB_tank/df from Ytank alone at the oscillation (pn bench, tt).
      - Tank's own Q
    * - 0
      - -94.8 / -94.6
-     - 6.21 / 7.39
+     - 6.22 / 7.40
      - 13.0 / 16.0
      - 9.1 / 10.4
    * - 1
      - -93.8 / -94.3
-     - 5.88 / 6.03
+     - 5.90 / 6.04
      - 11.0 / 12.8
      - 8.0 / 8.7
    * - 2
      - -92.1 / -93.5
-     - 6.46 / 5.62
+     - 6.49 / 5.63
      - 9.6 / 10.8
-     - 7.3 / 7.6
+     - 7.2 / 7.6
    * - 3
      - -90.1 / -91.9
-     - 7.40 / 6.09
+     - 7.43 / 6.12
      - 8.5 / 9.4
      - 6.7 / 6.9
 
@@ -676,8 +677,10 @@ The following are open; signoff/pending lists each with its reason.
   wiring against the plan's 8 fF.
 - The varactors' gate bias follows vdd (0.5 vdd), so the steep part of the
   tuning curve moves with vdd.
-- The step bias of the transients: the settled frequency moves by about
-  0.2 % for each halving of the step under both gear and trapezoidal
-  integration (halfstep, tt, schematic), and its cause is not found.
+- The step bias of the transients: the settled frequency rises by 0.041 %
+  and then 0.018 % for each halving of the step from 0.1 ps under gear,
+  and by 0.020 % under trapezoidal integration (halfstep, tt, extracted);
+  it does not fall with the square of the step, and its cause is not
+  found.
 - Not measured by any bench: the supply current in power-down and the
   settling time after a band change.

@@ -438,8 +438,10 @@ records are in the run records (sections 4, 5 and 8).
      - The kick comes at the enable (3.7 to 3.8 ps before its 50 % point)
        and leaves 0.21 to 0.23 mV differential, like the tank's kT/C; the
        enable's edge alone leaves 0.65 to 0.88 uV (osc, every corner). The
-       follower sinks' bias vbn settles within the record (a 4.3 k feed
-       into a two-finger replica), so the record's last ns is flat.
+       follower sinks' bias vbn now has a 4.3 k feed into a two-finger
+       replica; with it every osc record, the eight slow_hot samples
+       included, passes the measure's test that the envelope has settled
+       over its last 1 ns (vbn itself is not probed).
        Start-up takes 0.43 to 0.70 ns (tuning) and 0.47 to 0.51 ns under
        mismatch at tt; at slow_hot all eight mismatch samples give a
        figure (0.55 to 0.58 ns, 51.83 to 52.79 GHz).
@@ -487,8 +489,9 @@ records are in the run records (sections 4, 5 and 8).
      - CI took 176 CPU-minutes, half of it in the model bench.
      - moderate
      - The model bench's locking drive (one locking run a case, 370 to
-       392 CPU-s a corner) and pn's (134 CPU-s): from the benches' times a sign-off run of
-       signoff/junex.toml comes to about 64 CPU-minutes, and
+       392 CPU-s a corner) and pn's (159 CPU-s, its locking runs 1.7 ns as the model bench's at
+       tt): from the benches' times a sign-off run of
+       signoff/junex.toml comes to about 65 CPU-minutes, and
        ``.ci/run`` on a clean clone took 61.6 CPU-minutes (584 s wall).
      - the run records, section 1; CI prints its wall and CPU time.
    * - E10

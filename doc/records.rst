@@ -48,9 +48,9 @@ decks several at a time.
      - 119
    * - pn
      - tt
-     - 8 locking runs and 8 .noise decks of 16 frozen points
-     - 62
-     - 116
+     - 8 locking runs of 1.7 ns and 8 .noise decks of 16 frozen points
+     - 92
+     - 177
    * - model
      - tt
      - 1 small-signal deck, 8 transients of 3.5 ns and 8 locking runs, 2 at a time
@@ -62,15 +62,18 @@ The model and pn benches also print the CPU time of their own ngspice runs
 cpu_lock_s and cpu_noise_s). In the last sign-off run of signoff/junex.toml
 the model bench gave 392, 374, 370 and 370 CPU-s at tt, slow_cold, slow_hot
 and fast_cold, of which 222 to 243 s are its eight transients, 135 to
-138 s its eight locking runs and 8 to 14 s its small-signal deck; pn gave
-134 CPU-s, 123 s of it in its locking runs. On the first drawn core the
+138 s its eight locking runs and 8 to 14 s its small-signal deck. pn,
+whose locking runs now last 1.7 ns as the model bench's do at tt, gave
+159 CPU-s in its own runs, 146 s of it in its locking runs (1.1 ns
+each before: 134 and 123 s, and -90.07 dBc/Hz where it now gives
+-90.08). On the first drawn core the
 model bench took 1008 to 1321 CPU-s a corner with its stairs and holds, and
 627 to 679 s with the locking drive (section 7).
 
 A sign-off run of signoff/junex.toml holds ymargin and osc at four corners
 and eight mismatch samples, tuning and model at four corners, stress at
 fast_cold and pn at tt, and its two circuit faults (each a layout build and
-its row), which from the table above comes to about 64 CPU-minutes.
+its row), which from the table above comes to about 65 CPU-minutes.
 `.ci/run` on a clean clone of the final design with an empty HOME (make
 test: the layout, pytest's 281 tests, both sign-off runs) took 584 s of
 wall time and 61.6 CPU-minutes (user 60 min 31 s, system 1 min 8 s, as
@@ -115,12 +118,12 @@ KLU stays off any .noise run, which it breaks.
 3. Step of the transients
 -------------------------
 
-The halfstep bench ran the osc deck at tt on the schematic of the design of
-that time, before the ladder floor plan (`make halfstep`
-gives the same on the extracted core) under gear integration at 0.1, 0.05
-and 0.025 ps and under trapezoidal integration at 0.1 and 0.05 ps. The table
-below gives the frequency of the last 1 ns of each run, the window that the
-measures now take.
+The halfstep bench runs the osc deck (band 1 at vtune 0.6 V) at tt under
+gear integration at 0.1, 0.05 and 0.025 ps and under trapezoidal
+integration at 0.1 and 0.05 ps (`signoff sim signoff/junex.toml halfstep
+--corner tt --samples 0`, extracted, the design as built). The table below
+gives the frequency of the last 1 ns of each run, the window that the
+measures take.
 
 .. list-table::
    :header-rows: 1
@@ -129,24 +132,25 @@ measures now take.
      - Gear (GHz)
      - Trapezoidal (GHz)
    * - 0.1 ps
-     - 61.607
-     - 61.668
+     - 55.656
+     - 55.673
    * - 0.05 ps
-     - 61.738
-     - 61.792
+     - 55.679
+     - 55.684
    * - 0.025 ps
-     - 61.883
+     - 55.689
      - not run
 
-The frequency rises by 0.21 % and 0.23 % for each halving under gear and by
-0.20 % under trapezoidal integration, which reads 0.09 to 0.10 % above gear
-at the same step. Neither converges with the square of the step, as an ideal LC
-tank does, so the bias is not the integrator's truncation alone; its cause
-is not found, and it stays on the pending list. In an earlier run of the
-same deck (Ls 42.5 pH) the whole settled record read 0.18 % below its last
-1 ns, as it drifts while the
-bias nodes settle; the measures therefore take the last 1 ns. Every
-frequency-bearing deck keeps gear at 0.1 ps.
+Under gear the frequency rises by 0.041 % and then 0.018 % for each
+halving of the step, and under trapezoidal integration by 0.020 %; at
+0.1 ps gear reads 0.058 % under its value at 0.025 ps. On
+an earlier design, before the ladder floor plan (schematic), the same bench
+read 61.607, 61.738 and 61.883 GHz under gear and 61.668 and 61.792 GHz
+under trapezoidal integration, 0.2 % a halving. The bias now falls by 2.3
+times a halving, between the first and the second order, where an ideal LC
+tank with a tanh conductance falls by four; its cause is still not found,
+and it stays on the pending list. Every frequency-bearing deck keeps gear
+at 0.1 ps, and the measures take the last 1 ns of the record.
 
 4. Crossings
 ------------
@@ -394,5 +398,9 @@ degeneration): its settled current at iref 90, 100 and 110 uA, its change
 for vdd 5 % either way, the trickle in power-down and the enable's timing
 and peak. The table is in the datasheet (section 6); the tail moves 0.83 to
 1.33 times iref's relative change, trickles 3.8 to 4.8 %, and peaks at
-0.997 to 1.155 times its settled value after the enable.
+0.997 to 1.155 times its running operating point's current after the
+enable. The mirror node (the iref pin) stands 0.75, 0.82, 0.71 and
+0.78 V in power-down and 0.91, 0.98, 0.93 and 0.89 V running at tt,
+slow_cold, slow_hot and fast_cold (iref_pd_v and iref_run_v), so the
+enable lifts it by 0.11 to 0.22 V.
 

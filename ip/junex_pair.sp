@@ -8,17 +8,17 @@
 .subckt junex_pair ap an tail vbb vss
 
 * devices
-xq1  cq1 b1  tail  vss  npn13G2  Nx=4    $ 3.0 mA at tt: ratio 2.36 at slow_hot (ymargin), Vce 1.10 V at fast_cold (stress), extracted; ikf 9 mA
+xq1  cq1 b1  tail  vss  npn13G2  Nx=4    $ 3.0 mA at tt: ratio 2.36 at slow_hot (ymargin, extracted); its Vce at most the 1.10 V peak, a follower's, at fast_cold (stress); ikf 9 mA
 xq2  cq2 b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * collector damping
-xrf1 cq1 ap  vss  rsil  w=4.4u  l=0.7u   $ damps the pair's series resonance with its feed near 105 GHz; at l 0.5 it grew at fast_cold with the tail 15 % high (ymargin)
+xrf1 cq1 ap  vss  rsil  w=4.4u  l=0.7u   $ about 2 ohm, damps the pair's series resonance with its feed near 105 GHz: 12.8 mS to spare at fast_cold with the tail 15 % high (ymargin, extracted); without it the mode grew (design failure note on the second mode on the ladder)
 xrf2 cq2 an  vss  rsil  w=4.4u  l=0.7u   $ same as xrf1
 
 * cross coupling
 xcc1 cq2 c1  cap_cmim  w=12u  l=12u      $ 215 fF against 38 fF at the base: k about 0.85
 xcc2 cq1 c2  cap_cmim  w=12u  l=12u      $ same as xcc1
-xrc1 c1  b1  vss  rsil  w=2u  l=1.4u     $ about 9 ohm: the collector damping holds the second mode, so the base needs little; at 17.5 ohm the ratio at slow_hot was 2.06, at 6 ohm the second mode grew at fast_cold
+xrc1 c1  b1  vss  rsil  w=2u  l=1.4u     $ about 9 ohm: the collector damping holds the second mode, so the base needs little; at 17.5 ohm the ratio at slow_hot was 2.06 (doc/attempts, attempt 4)
 xrc2 c2  b2  vss  rsil  w=2u  l=1.4u     $ same as xrc1
 
 * base bias

@@ -6,7 +6,8 @@
 * hot, and xmr is strongest when fast, so the tail is a corner-shaped ratio
 * of iref with no path from vdd. In power-down iref goes to the clamp xqd and
 * xmc, which holds the mirror node just below its running level: the tail
-* trickles, and the enable only lifts the node by 0.11 to 0.22 V.
+* trickles, and the enable only lifts the node by 0.11 to 0.22 V (tail
+* bench, extracted: iref_run_v less iref_pd_v).
 
 .subckt junex_tail iref en tail vbb vbn vdd vddd vss et
 

@@ -59,9 +59,12 @@ STEP_F = 2e-3
 STEP_A = 0.03
 LOCKS = 2
 
-# The transients reach 90 % of their swing 1.37 to 1.46 ns into the record
-# at tt (tuning); the pn bench, which runs no transient, takes this onset.
-ONSET = 1.4e-9
+# The transients reach 90 % of their swing about 0.8 ns into the record at
+# tt: the enable's 50 % point at 0.32 ns and a start-up of 0.43 to 0.49 ns
+# (tuning, extracted); the model bench, which reads each transient, locks
+# 1.69 to 1.70 ns at tt. The pn bench, which runs no transient, takes this
+# onset.
+ONSET = 0.8e-9
 AGE_LEAST = 0.6e-9     # s, the loops need this from a 10 % start
 TRAN = "tran 0.1p {stop:.6e} {start:.6e} 0.1p"
 STOP = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.I | re.M)
