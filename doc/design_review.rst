@@ -492,7 +492,7 @@ records are in the run records (sections 4, 5 and 8).
        392 CPU-s a corner) and pn's (159 CPU-s, its locking runs 1.7 ns as the model bench's at
        tt): from the benches' times a sign-off run of
        signoff/junex.toml comes to about 65 CPU-minutes, and
-       ``.ci/run`` on a clean clone took 61.6 CPU-minutes (584 s wall).
+       ``.ci/run`` on a clean clone took 64.1 CPU-minutes (602 s wall).
      - the run records, section 1; CI prints its wall and CPU time.
    * - E10
      - The loaded Q in band 0 stood above the coil's own, with no word on

@@ -75,8 +75,8 @@ and eight mismatch samples, tuning and model at four corners, stress at
 fast_cold and pn at tt, and its two circuit faults (each a layout build and
 its row), which from the table above comes to about 65 CPU-minutes.
 `.ci/run` on a clean clone of the final design with an empty HOME (make
-test: the layout, pytest's 281 tests, both sign-off runs) took 584 s of
-wall time and 61.6 CPU-minutes (user 60 min 31 s, system 1 min 8 s, as
+test: the layout, pytest's 281 tests, both sign-off runs) took 602 s of
+wall time and 64.1 CPU-minutes (user 62 min 57 s, system 1 min 8 s, as
 the script's `times` printed them), on the 8-core machine with nothing
 else running; on two cores the same work would take about half an hour.
 
