@@ -72,7 +72,11 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def case(band, end):
-    return f"b{band}_{'lo' if end == ENDS[0] else 'hi'}"
+    """Name of a (band, vtune) case: b1_lo and b1_hi at the tuning ends,
+    b1_v0.4 between them."""
+    if end in ENDS:
+        return f"b{band}_{'lo' if end == ENDS[0] else 'hi'}"
+    return f"b{band}_v{end:.1f}"
 
 
 def record_length(text):
