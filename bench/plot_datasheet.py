@@ -7,7 +7,8 @@ Reads the figures that the model, tuning and pn benches printed in the last
 `signoff run signoff/junex.toml` (spec/BENCH/CORNER/command.log) and writes
   doc/tuning.png       f(vtune) of every band at each corner: the model's
                        lines and the extracted transients' points;
-  doc/phase_noise.png  the Leeson estimate of the worst case at tt.
+  doc/phase_noise.png  the phase-noise estimate of the worst case at tt, its
+                       Leeson part and FM terms, and the sensitivities.
 A figure that is missing stops the script: nothing is plotted from part of
 a run.
 """
@@ -18,6 +19,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -25,7 +27,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from junex import noise  # noqa: E402
+from junex import fm, noise  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 TUNE = tuple(round(0.1 * k, 1) for k in range(13))
@@ -90,26 +92,53 @@ def phase_noise_plot(run, out):
     band = int(need(found, "pn_band", where))
     vtune = need(found, "pn_vtune_v", where)
     temp = 300.15
-    offsets = [10 ** (4 + k / 10) for k in range(41)]
-    curve = [noise.leeson(df, f0, q, noise_f, ps, temp, fc) for df in offsets]
-    fig, ax = plt.subplots(figsize=(5.5, 3.5))
-    ax.semilogx(offsets, curve, lw=1.5)
-    ax.plot(1e6, need(found, "pn_1mhz_dbc", where), "o")
-    ax.axhline(-86, color="r", lw=0.8, ls="--")
-    ax.text(1.2e4, -84.5, "-86 dBc/Hz at 1 MHz, the specification's limit",
+    offsets = [10 ** (5 + k / 10) for k in range(21)]
+    leeson = [noise.leeson(df, f0, q, noise_f, ps, temp, fc) for df in offsets]
+
+    # FM terms, straight on log axes between the three offsets printed
+    printed = (1e5, 1e6, 1e7)
+    parts = {"Leeson": leeson}
+    for source, name in (("gate", "varactor gates"), ("iref", "tail (iref)")):
+        at = [need(found, f"pn_fm_{source}_{k}_dbc", where)
+              for k in ("100khz", "1mhz", "10mhz")]
+        parts[name] = list(np.interp(np.log10(offsets), np.log10(printed), at))
+    total = [fm.power_sum(*terms) for terms in zip(*parts.values())]
+
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(10, 3.6))
+    for name, curve in parts.items():
+        ax.semilogx(offsets, curve, lw=1, ls="--", label=name)
+    ax.semilogx(offsets, total, lw=1.8, color="k", label="total")
+    ax.plot(1e6, need(found, "pn_1mhz_dbc", where), "o", color="k")
+    ax.axhline(-86, color="r", lw=0.8, ls=":")
+    ax.text(1.1e5, -84.5, "-86 dBc/Hz at 1 MHz, the specification's limit",
             fontsize=7, color="r")
     ax.set_xlabel("offset (Hz)", fontsize=8)
     ax.set_ylabel("L (dBc/Hz)", fontsize=8)
-    ax.tick_params(labelsize=8)
-    ax.grid(alpha=0.3, which="both")
-    ax.set_title(f"Phase noise, Leeson estimate: band {band}, vtune {vtune:g} V, "
-                 f"{f0 / 1e9:.2f} GHz\n(pn bench, tt; F {noise_f:.1f}, Q "
-                 f"{q:.1f}, flicker corner {fc / 1e3:.0f} kHz; core extracted)",
-                 fontsize=8)
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title(f"Worst case: band {band}, vtune {vtune:g} V, {f0 / 1e9:.2f} GHz "
+                 f"(F {noise_f:.1f}, Q {q:.1f})", fontsize=8)
+
+    # sensitivities over the tuning range
+    for b in range(4):
+        gate = [need(found, f"k_gate_b{b}_v{v:.1f}_ghz_per_v", where) for v in TUNE]
+        iref = [need(found, f"k_iref_b{b}_v{v:.1f}_mhz_per_ua", where) for v in TUNE]
+        (drawn,) = bx.plot(TUNE, gate, lw=1.2, label=f"band {b}: gates (GHz/V)")
+        bx.plot(TUNE, [k / 10 for k in iref], lw=1, ls="--", color=drawn.get_color(),
+                label=f"band {b}: iref (10 MHz/uA)")
+    bx.set_xlabel("vtune (V)", fontsize=8)
+    bx.set_ylabel("df/dx", fontsize=8)
+    bx.legend(fontsize=6, ncol=2)
+    bx.set_title("Sensitivities, extracted transients", fontsize=8)
+    for axis in (ax, bx):
+        axis.tick_params(labelsize=8)
+        axis.grid(alpha=0.3, which="both")
+    fig.suptitle("Phase noise at tt, an estimate: Leeson part and the FM of the "
+                 "slow sources (pn bench; core extracted, followers schematic)",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "phase_noise.png", dpi=80)
     plt.close(fig)
-    if not math.isfinite(curve[0]):
+    if not all(math.isfinite(x) for x in total):
         sys.exit("error: the phase-noise curve is not finite")
 
 

@@ -72,6 +72,10 @@ IREF_STEP = 5e-6                # A, 5 % of iref
 PROBE = 1e-6                    # A into each gate for the sizing point
 FM_TRAN = "tran 0.2p 1.5n 0 0.2p"
 FM_WINDOW = 0.6e-9              # s, the settled cycles read
+# These runs read the frequency alone, so a weak oscillation counts: a
+# starved tail still swings 0.17 V at the tank, and a dead tank falls far
+# below its 35 mV kick within the record.
+FM_LEAST = 0.05                 # V, the tank's settled peak
 RUNS = ("base", "gate", "iref")
 
 
@@ -155,7 +159,7 @@ def read_fm(folder, name):
     t = plot["time"]
     last = t >= t[-1] - FM_WINDOW
     try:
-        f = frequency(t, plot["vtank"], window=FM_WINDOW)
+        f = frequency(t, plot["vtank"], window=FM_WINDOW, minimum=FM_LEAST)
     except MeasureError as error:
         raise MeasureError(f"{name}: {error}")
     return f, float(np.mean(plot["v(gate)"][last]))

@@ -81,14 +81,14 @@ def rise_time(t, v, level, t_enable):
     return crossing - t_enable
 
 
-def frequency(t, v, window=None):
+def frequency(t, v, window=None, minimum=0.2):
     """Mean frequency of the settled cycles, from rising zero crossings."""
     t, v = _checked(t, v)
     if window is None:
-        half = 0.5 * settled_amplitude(t, v)
+        half = 0.5 * settled_amplitude(t, v, minimum=minimum)
         start = t[0]
     else:
-        half = 0.5 * settled_amplitude(t, v, window=window)
+        half = 0.5 * settled_amplitude(t, v, window=window, minimum=minimum)
         start = t[-1] - window
 
     # half-cycle peaks either side of each rising crossing

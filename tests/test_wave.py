@@ -48,6 +48,13 @@ def test_frequency_over_a_window():
     assert frequency(t, v, window=0.5e-9) == pytest.approx(F, rel=5e-4)
 
 
+def test_weak_sine_needs_a_lower_least_amplitude():
+    t, v = sine(amplitude=0.1)
+    with pytest.raises(MeasureError, match="too small"):
+        frequency(t, v, window=0.5e-9)
+    assert frequency(t, v, window=0.5e-9, minimum=0.05) == pytest.approx(F, rel=5e-4)
+
+
 def test_too_few_cycles_fail():
     t, v = sine()
     with pytest.raises(MeasureError, match="cycles"):
