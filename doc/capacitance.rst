@@ -38,17 +38,17 @@ floor plan as built (units of 5.3 um, coil 27.1 pH, vg at 0.5 vdd).
      - 139.5
      - 141.6
    * - tank half, top band
-     - 145.4
-     - 152.6
-     - 152.9
-     - 137.7
-     - 100.4
+     - 142.3
+     - 149.3
+     - 149.7
+     - 134.8
+     - 98.6
    * - tank half, bottom band
-     - 268.7
-     - 289.0
-     - 286.2
-     - 247.8
-     - 229.2
+     - 266.6
+     - 286.5
+     - 283.7
+     - 246.0
+     - 228.0
    * - followers and mixer load
      - 17.2
      - 18.7
@@ -67,27 +67,30 @@ tuning end at fast_cold and at slow_hot (section 4).
 2. What the layout adds
 -----------------------
 
-The extraction adds 45 fF to the tank half in the top band and 39 fF in
+The extraction adds 44 fF to the tank half in the top band and 39 fF in
 the bottom band at tt, and 68 fF to the active half as seen through the
 feed (about 41 fF before the feed's rise). The extracted netlist
 (build/layout/junex_core.spice, read net by net) holds 10.7 fF on ap,
 15.6 fF on a collector, 6.9 fF on a coupling cap's base side and 4.7 fF on
 a base, each a side; 2.3 fF of it joins ap to an and 2.5 fF ap to tp. The
 tp/tn rails hold 21 fF each (8.5 fF of it to vss). Each switch holds 7.2 fF
-between its drain and source nets, and each varactor gate 14.1 fF (gp) and
-12.2 fF (gn), against the plan's 8 fF: 5.9 and 6.0 fF to vss, 4.6 and
-2.6 fF to vtune, 1.4 and 1.3 fF to tp and tn and 0.9 fF between the gates
-(signoff/pending, varactor_gate_wiring).
+between its drain and source nets, and each varactor gate 12.4 fF (gp) and
+10.9 fF (gn), against the plan's 8 fF: 5.3 and 5.1 fF to vss, 3.9 and
+2.6 fF to vtune, 1.3 fF to tp and to tn and 0.9 fF between the gates
+(signoff/pending, varactor_gate_wiring). The gate resistors sit beside the
+gate stacks, so the lines out to the vg tracks are vg's.
 
 3. The tank half by band
 ------------------------
 
 The table below gives the tank half's capacitance and conductance a side in
 every band at both tuning ends (captable, tt, extracted). A bank unit's step
-is the difference of two bands: 25.2, 25.5 and 28.0 fF from band 0 to band
+is the difference of two bands: 25.1, 25.4 and 27.8 fF from band 0 to band
 3 at vtune 0, each with 2.0 to 2.6 mS more loss a side. The varactors move
-each band by 44.7 to 51.1 fF from vtune 0 to 1.2 V, about twice a unit's
-step, so adjacent bands overlap at every corner.
+each band by 46.0 to 52.6 fF from vtune 0 to 1.2 V, about twice a unit's
+step, so adjacent bands overlap at every corner. The varactor gate
+resistors (1 kohm) add 0.5 mS a side at vtune 0 and 0.8 to 0.9 mS at
+1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -98,35 +101,35 @@ step, so adjacent bands overlap at every corner.
      - C, vtune 1.2 V (fF)
      - G, vtune 1.2 V (mS)
    * - 0
-     - 190.0
-     - 3.21
-     - 145.4
-     - 1.57
+     - 188.3
+     - 3.71
+     - 142.3
+     - 2.41
    * - 1
-     - 215.2
-     - 5.21
-     - 168.5
-     - 3.23
+     - 213.4
+     - 5.72
+     - 165.3
+     - 4.09
    * - 2
-     - 240.7
-     - 7.45
-     - 191.9
-     - 5.10
+     - 238.8
+     - 7.98
+     - 188.5
+     - 5.98
    * - 3
-     - 268.7
-     - 10.06
-     - 217.6
-     - 7.27
+     - 266.6
+     - 10.60
+     - 213.9
+     - 8.17
 
 At slow_hot, band 3 at vtune 0 (the least ratio) the tank half holds
-286.2 fF and 13.99 mS a side; at fast_cold 247.8 fF and 7.71 mS.
+283.7 fF and 14.53 mS a side; at fast_cold 246.0 fF and 8.23 mS.
 
 4. Shift over the corners
 -------------------------
 
-On the extracted core the highest frequency reached falls by 6.4 % from tt
-to slow_hot (58.10 to 54.38 GHz) and the lowest rises by 4.9 % from tt to
-fast_cold (48.96 to 51.38 GHz) (tuning, extracted, the sign-off run).
-Coverage at every corner with the plan's margins (56.3 GHz at slow_hot,
-51.7 GHz at fast_cold) then needs a span of 1.221 at tt, where the tt
-bands span 1.187 (48.96 to 58.10 GHz); signoff/pending, cover_high.
+On the extracted core the highest frequency reached falls by 6.6 % from tt
+to slow_hot (58.44 to 54.56 GHz) and the lowest rises by 5.0 % from tt to
+fast_cold (49.01 to 51.45 GHz) (tuning, extracted). Coverage at every
+corner with the plan's margins (56.3 GHz at slow_hot, 51.7 GHz at
+fast_cold) then needs a span of 1.224 at tt, where the tt bands span 1.192
+(49.01 to 58.44 GHz); signoff/pending, cover_high.

@@ -1265,10 +1265,11 @@ proc bank_cols {cols segs x0 p pq} {
 #            units a, b, c, each rung's two caps standing over its own
 #            switch or varactor; the pair's feed passes up the middle on
 #            TopMetal2 (junex_core)
-#   blocks   each rung's bias resistors in rows beside it: the varactor
-#            gate's on the left, the units' d, gg and e ones and the
-#            other gate's on the right, their far ends on vertical tracks
-#            between the rails and the rows; xcvt and xcvg on the left
+#   blocks   each unit rung's bias resistors in rows beside it on the
+#            right (d, gg and e), their far ends on vertical tracks
+#            between the rail and the rows; the varactor gates' short
+#            resistors beside their stacks, under the rails; xcvt and xcvg
+#            on the left
 #   band     beside the pair, right: the bit dividers and channel-bias
 #            inverters; left: the vg divider
 # vg and vss cross from the left band to the right side under the pair,
@@ -1290,7 +1291,10 @@ proc draw_junex_bank {} {
     set cvt    10.0    ;# vtune decoupling cap
     set in_w   1.0     ;# channel-bias inverters xi0 xi1
     set in_l   0.13
-    set rw     0.5     ;# every rppd
+    set rw     0.5     ;# every rppd but the vg divider's
+    set rg_l   1.7     ;# varactor gate resistors xrgp xrgn
+    set rv_w   11.0    ;# vg divider xrv1 xrv2, one segment each
+    set rv_l   12.4
     # The tank's current in the bottom band (band 3, vtune 0), where the
     # start-up margin is least, divides among the branches as their
     # capacitance: a bank unit's cap, or the varactor's coupling cap in
@@ -1324,7 +1328,6 @@ proc draw_junex_bank {} {
     # left block
     set xtl(vss) -21.0
     set xtl(vg)  -20.2
-    set xinl   -22.0
 
     jx::CELL junex_bank
 
@@ -1469,23 +1472,26 @@ proc draw_junex_bank {} {
     set xr [expr {$xcv - $va_hw + 0.54}]
     jx::R metal1 [expr {-$xr}] [expr {$yv - 1.3}] $xr [expr {$yv - 1.0}]
 
-    # gate bias rows: xrgp (4 x 10 um) on the left, xrgn (2 x 20 um) on the right
-    set ygn [expr {$yv + 0.4}]
-    jx::R metal2 [expr {$xgs + 0.94}] [expr {$ygn - 0.15}] [expr {$xin + 0.185}] [expr {$ygn + 0.15}]
-    jx::HCHAIN xrgn $rw 20.0 $xin [list $ygn [expr {$yv - 0.4}]] 1
-    jx::R metal2 [expr {$xt(vg) - 0.16}] [expr {$yv - 0.58}] [expr {$xin + 0.185}] [expr {$yv - 0.22}]
-    jx::VIA 2 3 $xt(vg) [expr {$yv - 0.4}] 0.2 0.06
-    set ygp [expr {$yv + 1.2}]
-    jx::R metal4 $xinl [expr {$ygp - 0.15}] [expr {-$xgs}] [expr {$ygp + 0.15}]
-    jx::VIA 2 4 $xinl $ygp 0.2 0.1
-    jx::HCHAIN xrgp $rw 10.0 $xinl [list $ygp [expr {$yv + 0.4}] [expr {$yv - 0.4}] [expr {$yv - 1.2}]] -1
-    jx::R metal2 [expr {$xinl - 0.185}] [expr {$yv - 1.38}] [expr {$xtl(vg) + 0.16}] [expr {$yv - 1.02}]
-    jx::VIA 2 3 $xtl(vg) [expr {$yv - 1.2}] 0.2 0.06
+    # gate resistors across, their inner pads 1.6 um out from the gate
+    # stacks, so that the lines out to the vg tracks carry vg and the gates
+    # keep short stubs. The left one lies 1.2 um under the rung's centre,
+    # clear of the ring's Metal1 to the vss track. vg runs on Metal3 to
+    # cross junex_core's vdd spine (Metal2 at x -19.2).
+    set xrg [expr {$xgs + 1.6}]
+    set ygp [expr {$yv - 1.2}]
+    set ygn [expr {$yv - 0.4}]
+    foreach s {-1 1} inst {xrgp xrgn} yr [list $ygp $ygn] xtv [list $xtl(vg) $xt(vg)] {
+        jx::R metal2 [expr {$s * ($xgs + 0.5)}] [expr {$yr - 0.15}] [expr {$s * ($xrg + 0.185)}] [expr {$yr + 0.15}]
+        lassign [jx::HCHAIN $inst $rw $rg_l [expr {$s * $xrg}] [list $yr] $s] - - xgo
+        jx::R metal2 [expr {$xgo - 0.3}] [expr {$yr - 0.185}] [expr {$xgo + 0.3}] [expr {$yr + 0.185}]
+        jx::VIA 2 3 $xgo $yr 0.2 0.06
+        jx::R metal3 [expr {$xgo - $s * 0.16}] [expr {$yr - 0.15}] [expr {$xtv + $s * 0.2}] [expr {$yr + 0.15}]
+    }
     # left varactor's ring to the vss track (Metal1 at the ring's centre)
     jx::R metal1 $xtl(vss) [expr {$yv - 0.2}] [expr {-$xcv - $va_hw + 0.54}] [expr {$yv + 0.2}]
     jx::VIA 1 3 $xtl(vss) $yv 0.2 0.1
-    lappend nets [list xvar_gp metal2 [expr {$xinl + 1.0}] $ygp]
-    lappend nets [list xvar_gn metal2 [expr {$xin - 1.0}] $ygn]
+    lappend nets [list xvar_gp metal2 [expr {-$xgs - 1.1}] $ygp]
+    lappend nets [list xvar_gn metal2 [expr {$xgs + 1.1}] $ygn]
 
     # ============================================================ rails
     # tp and tn from the edge that faces the coil down past the units and
@@ -1672,30 +1678,28 @@ proc draw_junex_bank {} {
     jx::R metal3 [expr {$xt(vg) - 0.2}] $ych [expr {$xt(vg) + 0.2}] [expr {$yv - 0.2}]
 
     # ============================================================ left band
-    # vg divider beside the pair: xrv1 (vdd to vg, 3 x 14 um), xrv2 (vg to
-    # vss, 2 x 21 um, both ends at the top), 0.5 um further apart than the
-    # pitch, since their heads are at different heights (Sal.d)
-    set xv0 -22.2
-    set lv2 21.0
-    set xv2 [expr {$xv0 - 3 * $p - 0.5}]
-    lassign [jx::CHAIN xrv1 $rw {14 14 14} [list $xv0 [expr {$xv0 - $p}] [expr {$xv0 - 2 * $p}]] $ybb bot] a1x a1y a2x a2y
-    lassign [jx::CHAIN xrv2 $rw [list $lv2 $lv2] [list $xv2 [expr {$xv2 - $p}]] $ybb top] b1x b1y b2x b2y
-    lappend ::jx::extb [list [expr {$xv2 - $p - $rw / 2.0 - 0.18}] [expr {$ybb - 0.37}] \
-                             [expr {$xv0 + $rw / 2.0 + 0.18}] [expr {$ybb + $lv2 + 0.48 + 0.37}]]
-    # vg: xrv1's top end and xrv2's first top end, up to the vg track
-    set yvg [expr {$ybb + $lv2 + 0.48 + 0.9}]
-    jx::R metal2 [expr {$b1x - 0.15}] [expr {$a2y - 0.185}] [expr {$a2x + 0.15}] [expr {$yvg + 0.15}]
+    # vg divider beside the pair, one wide segment each in a column left of
+    # the tracks: xrv1 (vdd at its bottom pad, vg at its top) under xrv2 (vg
+    # at its bottom, vss at its top), the two vg pads joined on Metal2. One
+    # EXTBlock covers both, since theirs would lie under 0.31 apart (EXTB.b).
+    set xdv [expr {-21.95 - $rv_w / 2.0}]
+    set hdv [expr {$rv_w / 2.0 - 0.07}]
+    lassign [jx::RSEG xrv1 $rv_w $rv_l $xdv -9.0] a2y a1y
+    lassign [jx::RSEG xrv2 $rv_w $rv_l $xdv [expr {$a2y + 1.2}]] b2y b1y
+    lappend ::jx::extb [list [expr {$xdv - $rv_w / 2.0 - 0.18}] [expr {$a1y - 0.37}] \
+                             [expr {$xdv + $rv_w / 2.0 + 0.18}] [expr {$b2y + 0.37}]]
+    # vg: the joint, over to the vg track
+    set yvg [expr {($a2y + $b1y) / 2.0}]
+    jx::R metal2 [expr {$xdv - $hdv}] [expr {$a2y - 0.185}] [expr {$xdv + $hdv}] [expr {$b1y + 0.185}]
+    jx::R metal2 [expr {$xdv + $hdv - 0.3}] [expr {$yvg - 0.15}] $xtl(vg) [expr {$yvg + 0.15}]
     jx::VIA 2 3 $xtl(vg) $yvg 0.2 0.06
-    jx::R metal2 $a2x [expr {$yvg - 0.15}] $xtl(vg) [expr {$yvg + 0.15}]
     jx::R metal3 [expr {$xtl(vg) - 0.2}] $ych [expr {$xtl(vg) + 0.2}] [expr {$ygc5 + 0.3}]
-    # vss: xrv2's last top end to the vss track
-    set yvs [expr {$yvg + 0.8}]
-    jx::R metal2 [expr {$b2x - 0.15}] $b2y [expr {$b2x + 0.15}] $yvs
-    jx::R metal2 [expr {$b2x - 0.15}] [expr {$yvs - 0.15}] $xtl(vss) [expr {$yvs + 0.15}]
-    jx::VIA 2 3 $xtl(vss) $yvs 0.2 0.06
+    # vss: xrv2's top pad to the vss track
+    jx::R metal2 [expr {$xdv + $hdv - 0.3}] [expr {$b2y - 0.185}] $xtl(vss) [expr {$b2y + 0.185}]
+    jx::VIA 2 3 $xtl(vss) $b2y 0.2 0.06
     jx::R metal3 [expr {$xtl(vss) - 0.2}] [expr {$ych - 0.8}] [expr {$xtl(vss) + 0.2}] [expr {$yu(a) + 0.3}]
-    # vdd: xrv1's bottom end over to junex_core's vdd spine at -19.2
-    jx::R metal2 -19.2 [expr {$a1y - 0.185}] [expr {$a1x + 0.15}] [expr {$a1y + 0.185}]
+    # vdd: xrv1's bottom pad over to junex_core's vdd spine at -19.2
+    jx::R metal2 -19.2 [expr {$a1y - 0.185}] [expr {$xdv + $hdv - 0.3}] [expr {$a1y + 0.185}]
     lappend nets [list xvar_vg metal3 $xtl(vg) [expr {$yvg + 3.0}]]
 
     # ============================================================ labels and ports
