@@ -10,9 +10,10 @@
 .include junex_tb.sp
 .include pins.sp
 
-* replica of the tail degeneration at 1 mA
+* replica of the tail degeneration at 1 mA: xrt alone, since the deck runs
+* in band 0 (bit0 = bit1 = 0, pins.sp)
 irep  0     rrep  1m
-xrrep rrep  0     0     rppd  w=48u  l=1.6u
+xrrep rrep  0     0     rppd  w=22.92u  l=1.6u
 
 * tail emitter through 10 ps for the enable times, and through two 40 ps
 * poles for its peak, since the kick at the enable (pins.sp) starts the

@@ -6,16 +6,34 @@
 * hot, and xmr is strongest when fast, so the tail is a corner-shaped ratio
 * of iref with no path from vdd. In power-down iref goes to the clamp xqd and
 * xmc, which holds the mirror node just below its running level: the tail
-* trickles, and the enable only lifts the node by 0.11 to 0.22 V (tail
+* trickles, and the enable only lifts the node by 0.11 to 0.24 V (tail
 * bench, extracted: iref_run_v less iref_pd_v).
+* The degeneration follows the band bits (band 2 b1 + b0). The top bands
+* swing hardest, and the pair's soft saturation there turns the tail's
+* noise into FM, so bands 0, 1 and 2 run the tail at 0.65, 0.76 and 0.85 of
+* band 3's. Band 3 has all four resistors in parallel, 10 ohm, which leaves
+* the tail its Vce at slow_hot. xmsc in series with xmsa makes xrtc a step
+* of band 3 alone: with two binary branches, band 3 came to 0.945.
 
-.subckt junex_tail iref en tail vbb vbn vdd vddd vss et
+.subckt junex_tail iref en b0 b1 tail vbb vbn vdd vddd vss et
 
 * reference and tail
 xqr  iref iref er   vss  npn13G2  Nx=1    $ all of iref but the 8 uA of xqg, for the least Vbe difference to the tail
 xrr  er   vss  vss  rppd  w=0.5u  l=35u   $ 18 k: 16 % of the reference current at slow_hot, 4 % at fast_cold; more of it costs slow_hot's tail
 xqt  tail iref et   vss  npn13G2  Nx=10   $ Nx 10: 8.3 mA at slow_hot for 3.1 mA at fast_cold, where Nx 8 gave 7.9 for 3.0
-xrt  et   vss  vss  rppd  w=48u   l=1.6u  $ 10 ohm: leaves the tail 0.30 V of Vce at slow_hot; 12.5 ohm saturated it there
+
+* band-scheduled degeneration
+xrt  et   vss  vss  rppd  w=22.92u l=1.6u $ 21 ohm alone in band 0: df/diref there at most 7.4 MHz/uA at tt, 33 at 10 ohm
+xrta et   sa   vss  rppd  w=7.32u l=1.6u  $ b0 branch: band 1 at 0.76 of band 3's tail, 7.5 MHz/uA at most
+xrtb et   sb   vss  rppd  w=15.12u l=1.6u $ b1 branch: band 2 at 0.85, 6.9 MHz/uA at most
+xrtc et   sc   vss  rppd  w=7.2u  l=1.6u  $ band 3 only: with the other three, 10 ohm
+xmsa sa   ga   vss  vss  sg13_lv_nmos w=150u l=0.13u ng=16 as=28.5p ad=31.3p ps=156u pd=175u $ about 4.8 ohm at tt, 6.8 at slow_hot: band 3's tail within -0.5 and +0.8 % of 10 ohm's over the corners
+xmsb sb   gb   vss  vss  sg13_lv_nmos w=150u l=0.13u ng=16 as=31.3p ad=28.5p ps=175u pd=156u $ same as xmsa
+xmsc sc   gb   sa   vss  sg13_lv_nmos w=75u  l=0.13u ng=8 as=14.3p ad=17.1p ps=78u pd=97.4u $ in series with xmsa, so xrtc conducts only when both bits are set
+xrsa b0   ga   vss  rppd  w=0.5u  l=2u    $ 1.2 k over 21 k: the gates at 0.95 of the bit, so no oxide sees the full vddd
+xrsb ga   vss  vss  rppd  w=0.5u  l=40u
+xrsc b1   gb   vss  rppd  w=0.5u  l=2u
+xrsd gb   vss  vss  rppd  w=0.5u  l=40u
 
 * corner shaping
 xmr  er   g    vss  vss  sg13_hv_nmos w=23u l=0.45u ng=4 as=6.1p ad=4.37p ps=36.6u pd=24.5u $ thick oxide, its threshold near the 0.59 to 0.73 V of gate drive: tail 8.3 mA at slow_hot, 3.1 mA at fast_cold
@@ -24,7 +42,7 @@ xrg  iref g    vss  rppd  w=0.5u  l=30u   $ 15 k: 8 uA, so g settles within the 
 xcg  iref g    cap_cmim  w=9u    l=9u     $ 124 fF: g follows the mirror node at enable; with 75 fF the drawn core peaked at 1.23 times settled at fast_cold
 
 * power-down clamp
-xqd  iref iref dmp  vss  npn13G2  Nx=4    $ Nx 4: holds the mirror node where the tail trickles 3.8 to 4.8 % of its settled value
+xqd  iref iref dmp  vss  npn13G2  Nx=4    $ Nx 4: holds the mirror node where the tail trickles 3.8 to 4.8 % of its settled value in band 3, 5.4 to 6.6 % in band 0
 xmc  iref iref dmp  vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes more of iref when fast; without it the trickle was 9.7 % at fast_cold
 xmd  dmp  enb  vss  vss  sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ clamp switch
 xrp  en   dmp  vss  rppd  w=0.5u  l=10u   $ 5 k over 16 k: lifts dmp to 0.75 en, so the mirror node does not charge it through xqd

@@ -609,9 +609,14 @@ proc draw_junex_pair_tail {} {
     set nx_tail 10       ;# xqt npn13G2 Nx (xqr stays Nx = 1)
     set nx_gate 8        ;# xqg
     set nx_dump 4        ;# xqd
-    set w_rt    48.0     ;# xrt rppd w (degeneration) ...
-    set l_rt    1.6
-    set n_rt    2        ;# ... drawn as n_rt (1 or 2) equal pieces in parallel
+    set w_rt    22.92    ;# xrt rppd w (band 0 degeneration)
+    set l_rt    1.6      ;# l of xrt and of the band branches
+    set w_rta   7.32     ;# xrta, xrtb, xrtc rppd w (band branches)
+    set w_rtb   15.12
+    set w_rtc   7.2
+    set ms_w    9.375    ;# xmsa, xmsb finger w, nf 16; xmsc nf 8
+    set l_rsa   2        ;# xrsa, xrsc rppd w 0.5 (bit to gate) ...
+    set l_rsb   10       ;# ... xrsb, xrsd drawn as 4 such segments (gate to vss)
     set l_rb    3.8      ;# xrb1, xrb2 rppd w 0.5
     set cc_wl   12.0     ;# xcc1, xcc2 cap_cmim w = l
     set w_rf    4.4      ;# xrf1, xrf2 rsil (collector damping), laid across
@@ -827,34 +832,21 @@ proc draw_junex_pair_tail {} {
     jx::R metal1 [expr {$xr + 0.8}] [expr {$yqt + 1.01}] $xi1 [expr {$yqt + 1.25}]
     jx::STACK 1 4 $xi0 [expr {$yqt + 0.75}] $xi1 [expr {$yqt + 1.45}]
 
-    # xrt: n_rt pieces under xqt, rows 0.5 apart; row 1 et on top, row 2 et at the bottom
-    set wp  [expr {$w_rt / $n_rt}]
-    set hp  [expr {$wp / 2.0 - 0.07}]              ;# Metal2 pad half width
+    # xrt under xqt: et on top, vss at the bottom
+    set hp  [expr {$w_rt / 2.0 - 0.07}]            ;# Metal2 pad half width
     set hr  [expr {$l_rt / 2.0 + 0.61}]            ;# EXTBlock half height
-    set rtc [jx::DEV rppd w $wp l $l_rt bar 0 guard 0]
+    set rtc [jx::DEV rppd w $w_rt l $l_rt bar 0 guard 0]
     set yrt1 [expr {$yqt - 3.33 - 0.31 - $hr}]
-    set yrt2 [expr {$yrt1 - 2 * $hr - 0.5}]
-    jx::PLACE $rtc xrt_1 0 $yrt1
-    lappend ::jx::extb [list [expr {-$wp / 2.0 - 0.18}] [expr {$yrt1 - $hr}] [expr {$wp / 2.0 + 0.18}] [expr {$yrt1 + $hr}]]
+    jx::PLACE $rtc xrt 0 $yrt1
+    lappend ::jx::extb [list [expr {-$w_rt / 2.0 - 0.18}] [expr {$yrt1 - $hr}] [expr {$w_rt / 2.0 + 0.18}] [expr {$yrt1 + $hr}]]
     set et1 [expr {min($hct, $hp) - 0.05}]
     jx::R metal2 [expr {-$et1}] [expr {$yrt1 + $l_rt / 2.0 + 0.055}] $et1 [expr {$yqt - 0.7}]
+    jx::R metal2 -4.0 [expr {$yqt - 0.72}] 4.0 [expr {$yqt + 0.7}]
     jx::LBL et metal2 -1.0 [expr {$yrt1 + 2.0}] 1.0 [expr {$yrt1 + 2.5}]
-    set ypv [expr {$yrt1 - $l_rt / 2.0 - 0.24}]    ;# row 1's bottom pad (vss)
-    set yrtb [expr {$yrt1 - $hr}]                  ;# bottom of xrt
-    if {$n_rt == 2} {
-        jx::PLACE $rtc xrt_2 0 $yrt2
-        lappend ::jx::extb [list [expr {-$wp / 2.0 - 0.18}] [expr {$yrt2 - $hr}] [expr {$wp / 2.0 + 0.18}] [expr {$yrt2 + $hr}]]
-        # vss between the rows
-        jx::R metal2 [expr {-$hp}] [expr {$yrt2 + $l_rt / 2.0 + 0.055}] $hp [expr {$yrt1 - $l_rt / 2.0 - 0.055}]
-        # et to row 2's bottom pad on Metal4
-        set yb2 [expr {$yrt2 - $l_rt / 2.0 - 0.24}]
-        set xe [expr {min(4.0, $hp - 0.5)}]
-        jx::STACK 2 4 [expr {-$xe}] [expr {$yqt - 0.72}] $xe [expr {$yqt + 0.7}]
-        jx::STACK 2 4 [expr {-$xe}] [expr {$yb2 - 0.18}] $xe [expr {$yb2 + 0.18}]
-        jx::R metal4 [expr {-$xe}] [expr {$yb2 - 0.18}] $xe [expr {$yqt + 0.7}]
-        set ypv [expr {($yrt1 + $yrt2) / 2.0}]
-        set yrtb [expr {$yrt2 - $hr}]
-    }
+    # the vss pad down to the rail, 0.25 under xrt's EXTBlock
+    set ypv [expr {$yrt1 - $hr - 0.25}]
+    jx::R metal2 [expr {-$hp}] [expr {$ypv - 0.3}] $hp [expr {$yrt1 - $l_rt / 2.0 - 0.055}]
+    set yrtb [expr {$yrt1 - 3 * $hr - 0.5}]        ;# top of the array's room
     set yen [expr {$yrtb + 0.3}]                   ;# enb across under xrt
 
     # ===================== rppd array =====================
@@ -927,6 +919,148 @@ proc draw_junex_pair_tail {} {
     set xrl [expr {min(-$hp - 0.6, $xl + 3.3)}]
     jx::R via2 [expr {-$hp + 0.06}] [expr {$ypv - 0.125}] [expr {$hp - 0.06}] [expr {$ypv + 0.125}]
     jx::LBL vss metal3 -1.0 $yr0 1.0 $yr1
+
+    # ===================== band degeneration, left of xrt =====================
+    # xrtb over an et bus, xrta and xrtc under it, each beside its switch:
+    # xmsb over xrtb, xmsa under xrta, xmsc under xrtc. The bus meets xrt's
+    # et pad on Metal2, Metal3 and Metal5 across the vbb line (Metal4). ga
+    # and gb rise on Metal2 under junex_core's vss spine (x -32.9 to -31.9),
+    # which the sources reach on Metal4.
+    set xbl  -31.6                                  ;# left edge of the switches
+    set xbr  -13.3                                  ;# right edge, clear of the vbb line
+    set xga  -32.65                                 ;# ga and gb risers
+    set xgb  -32.05
+    set xsl  -32.9                                  ;# the vss spine's left edge
+    set yeb  -13.35                                 ;# et bus centre
+    set yB   [expr {$yeb + $hr + 0.25}]             ;# xrtb
+    set yA   [expr {$yeb - $hr - 0.25}]             ;# xrta, xrtc
+    set bxa  [expr {16 * 0.51 / 2.0 + 0.69}]        ;# xmsa, xmsb half width with the ring
+    set bxc  [expr {8 * 0.51 / 2.0 + 0.69}]         ;# xmsc
+    set bym  [expr {$ms_w / 2.0 + 0.77}]            ;# half height with the ring
+    set xmA  [expr {$xbl + $bxa}]
+    set xmC  [expr {$xbr - $bxc}]
+    set xB   -22.45
+    set xC   -17.0
+    foreach {name w x y} [list xrtb $w_rtb $xB $yB xrta $w_rta $xmA $yA xrtc $w_rtc $xC $yA] {
+        jx::PLACE [jx::DEV rppd w $w l $l_rt bar 0 guard 0] $name $x $y
+        lappend ::jx::extb [list [expr {$x - $w / 2.0 - 0.18}] [expr {$y - $hr}] [expr {$x + $w / 2.0 + 0.18}] [expr {$y + $hr}]]
+    }
+
+    # the et bus, and across to xrt's et pad
+    set ye0 [expr {$yA + $l_rt / 2.0 + 0.055}]
+    set ye1 [expr {$yB - $l_rt / 2.0 - 0.055}]
+    set xe0 [expr {min($xmA - $w_rta / 2.0, $xB - $w_rtb / 2.0) + 0.07}]
+    jx::R metal2 $xe0 $ye0 [expr {0.2 - $et1}] $ye1
+    jx::STACK 2 5 [expr {$xe0 + 0.2}] $ye0 $xbr $ye1
+    jx::R metal3 $xbr $ye0 -11.6 $ye1
+    jx::R metal5 $xbr $ye0 -11.6 $ye1
+    jx::STACK 2 5 -11.6 [expr {$yrt1 + $l_rt / 2.0 + 0.055}] -9.2 [expr {$ye1 + 0.2}]
+
+    # switches
+    set ytB [expr {$yB + $l_rt / 2.0 + 0.24}]       ;# xrtb's top pad
+    set ycB [expr {$ytB + 0.185 + 0.9 + $bym}]
+    set ycA [expr {$yA - $l_rt / 2.0 - 0.24 - 0.185 - 0.3 - 0.55 - $bym}]
+    set dB [jx::MOS xmsb $ms_w 0.13 16 $xB $ycB $xgb 100 0 {} right]
+    set dA [jx::MOS xmsa $ms_w 0.13 16 $xmA $ycA $xga 100 0 {} up]
+    set dC [jx::MOS xmsc $ms_w 0.13 8 $xmC $ycA $xgb 100 0 {} right]
+
+    # sb: xmsb's odd fingers (bottom bar) down to xrtb's top pad; its even
+    # fingers (top bar) are vss, grown up and over to the spine
+    lassign [dict get $dB sbar] s0 s1
+    jx::R metal2 [dict get $dB sx0] [expr {$ytB - 0.185}] [dict get $dB sx1] $s1
+    lassign [dict get $dB dbar] t0 t1
+    jx::R metal2 [dict get $dB dx0] $t0 [dict get $dB dx1] [expr {$t0 + 1.35}]
+    jx::STACK 2 4 [dict get $dB dx0] [expr {$t0 + 0.35}] $xB [expr {$t0 + 1.35}]
+    jx::R metal4 $xsl [expr {$t0 + 0.35}] $xB [expr {$t0 + 1.35}]
+    jx::R metal1 [expr {$xB + 0.5}] [expr {[dict get $dB top] - 0.26}] [expr {$xB + 0.8}] $t1
+    jx::CUT 1 [expr {$xB + 0.65}] [expr {($t0 + $t1) / 2.0}]
+
+    # sa: xmsa's even fingers (top bar) up to xrta's bottom pad; its odd
+    # fingers (bottom bar) are vss, grown down and over to the spine
+    set ypa [expr {$yA - $l_rt / 2.0 - 0.055}]      ;# top of xrta's and xrtc's bottom pads
+    lassign [dict get $dA dbar] t0 t1
+    jx::R metal2 [dict get $dA dx0] $t0 [dict get $dA dx1] $ypa
+    lassign [dict get $dA sbar] s0 s1
+    jx::R metal2 [dict get $dA sx0] [expr {$s1 - 1.75}] [dict get $dA sx1] $s1
+    jx::STACK 2 4 [dict get $dA sx0] [expr {$s1 - 1.75}] [dict get $dA sx1] [expr {$s1 - 0.5}]
+    jx::R metal4 $xsl [expr {$s1 - 1.75}] [dict get $dA sx1] [expr {$s1 - 0.5}]
+    jx::R metal1 [expr {$xmA + 0.5}] $s0 [expr {$xmA + 0.8}] [expr {[dict get $dA bot] + 0.26}]
+    jx::CUT 1 [expr {$xmA + 0.65}] [expr {($s0 + $s1) / 2.0}]
+
+    # sc: xmsc's even fingers (top bar) up to xrtc's bottom pad; its odd
+    # fingers (bottom bar) are sa, by Metal4 up the gap to xmsa's top bar
+    lassign [dict get $dC dbar] c0 c1
+    jx::R metal2 [dict get $dC dx0] $c0 [dict get $dC dx1] $ypa
+    lassign [dict get $dC sbar] s0 s1
+    set xk0 [expr {$xmA + $bxa + 0.3}]
+    set xk1 [expr {$xk0 + 1.5}]
+    jx::R metal2 [dict get $dC sx0] [expr {$s1 - 1.75}] [dict get $dC sx1] $s1
+    jx::STACK 2 4 [dict get $dC sx0] [expr {$s1 - 1.75}] [dict get $dC sx1] [expr {$s1 - 0.5}]
+    jx::R metal4 $xk0 [expr {$s1 - 1.75}] [dict get $dC sx0] [expr {$s1 - 0.5}]
+    jx::R metal4 $xk0 [expr {$s1 - 1.75}] $xk1 $t1
+    jx::STACK 2 4 $xk0 [expr {$t0 - 0.5}] $xk1 $t1
+    jx::R metal2 [dict get $dA dx1] $t0 $xk1 $t1
+    # xmsc's ring to xmsa's (vss) on Metal1
+    jx::R metal1 [expr {$xmA + $bxa - 0.2}] [expr {$ycA - 0.15}] [expr {$xmC - $bxc + 0.2}] [expr {$ycA + 0.15}]
+
+    # ga and gb: the risers, and along the bottom edge to the bit dividers
+    set xda  45.5                                   ;# xrsa; xrsb's 4 segments from xda + 0.95
+    set xdc  49.8                                   ;# xrsc; xrsd's from xdc + 0.95
+    set yd   9.2                                    ;# their bottom pads
+    set xja  [expr {$xda + 0.475}]                  ;# ga and gb joints
+    set xjc  [expr {$xdc + 0.475}]
+    jx::R metal2 [expr {$xga - 0.15}] -41.75 [expr {$xga + 0.15}] [expr {[dict get $dA gy] + 0.15}]
+    jx::CUT 2 $xga [dict get $dA gy]
+    jx::R metal2 [expr {$xgb - 0.15}] -41.2 [expr {$xgb + 0.15}] [expr {[dict get $dB gy] + 0.15}]
+    jx::CUT 2 $xgb [dict get $dB gy]
+    jx::CUT 2 $xgb [dict get $dC gy]
+    jx::R metal2 [expr {$xga - 0.15}] -41.75 [expr {$xja + 0.15}] -41.45
+    jx::R metal2 [expr {$xgb - 0.15}] -41.2 [expr {$xjc + 0.15}] -40.9
+    jx::R metal3 [expr {$xja - 0.15}] -41.75 [expr {$xja + 0.15}] [expr {$yd + 0.15}]
+    jx::CUT 2 $xja -41.6
+    jx::CUT 2 $xja $yd
+    jx::R metal3 [expr {$xjc - 0.15}] -41.2 [expr {$xjc + 0.15}] [expr {$yd + 0.15}]
+    jx::CUT 2 $xjc -41.05
+    jx::CUT 2 $xjc $yd
+    jx::LBL xtail_ga metal2 [expr {$xga - 0.15}] -36.0 [expr {$xga + 0.15}] -35.5
+    jx::LBL xtail_gb metal2 [expr {$xgb - 0.15}] -36.0 [expr {$xgb + 0.15}] -35.5
+    jx::LBL xtail_sa metal4 $xk0 [expr {$ycA - 0.5}] $xk1 $ycA
+    jx::LBL xtail_sb metal2 [expr {$xB - 1.0}] [expr {$ytB}] [expr {$xB + 1.0}] [expr {$ytB + 0.1}]
+    jx::LBL xtail_sc metal2 [expr {$xmC - 1.0}] [expr {$ypa - 0.3}] [expr {$xmC + 1.0}] $ypa
+
+    # ===================== bit dividers, over the core's iref line =====================
+    # b0 and b1 come in on Metal3 from junex_core's drops at the band's
+    # tracks, vss on Metal2 under the dividers
+    set lsb [jx::SEGS [expr {4 * $l_rsb}] 4]
+    set dv [dict create]
+    foreach {ra rb x0} [list xrsa xrsb $xda xrsc xrsd $xdc] {
+        dict set dv $ra [jx::CHAIN $ra 0.5 [list $l_rsa] [list $x0] $yd bot]
+        set xs {}
+        for {set k 1} {$k <= 4} {incr k} {
+            lappend xs [expr {$x0 + 0.15 + 0.8 * $k}]
+        }
+        dict set dv $rb [jx::CHAIN $rb 0.5 $lsb $xs $yd bot]
+        # the joint (ga, gb) on the bottom pads
+        jx::R metal2 [expr {$x0 - 0.18}] [expr {$yd - 0.185}] [expr {[lindex $xs 0] + 0.18}] [expr {$yd + 0.185}]
+    }
+    jx::EXTB_GAPS [expr {$xda - 1.0}] [expr {$yd - 1.0}] [expr {$xdc + 5.0}] [expr {$yd + 4 * $l_rsb}]
+    set xdv  53.9                                   ;# junex_core's drops: vss, b0, b1
+    set xdb0 54.5
+    set xdb1 55.1
+    set yvh  8.55
+    jx::R metal2 [expr {[lindex [dict get $dv xrsb] 2] - 0.15}] [expr {$yvh - 0.15}] [expr {$xdv + 0.15}] [expr {$yvh + 0.15}]
+    foreach rb {xrsb xrsd} {
+        set xv [lindex [dict get $dv $rb] 2]
+        jx::R metal2 [expr {$xv - 0.15}] [expr {$yvh - 0.15}] [expr {$xv + 0.15}] $yd
+    }
+    foreach {ra xb yb} [list xrsa $xdb0 12.3 xrsc $xdb1 13.1] {
+        lassign [dict get $dv $ra] - - xt ytp
+        jx::R metal2 [expr {$xt - 0.15}] $ytp [expr {$xt + 0.15}] [expr {$yb + 0.15}]
+        jx::CUT 2 $xt $yb
+        jx::R metal3 [expr {$xt - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+        jx::CUT 2 $xb $yb
+        jx::R metal2 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+    }
 
     # ===================== xqg and xqd row over xqt =====================
     # Both diodes close base to collector at the right end, by a pad that
@@ -1212,7 +1346,7 @@ proc draw_junex_pair_tail {} {
 
     jx::EXTBLOCK
     select clear
-    return [dict create xen $xen xvddd $xvddd]
+    return [dict create xen $xen xvddd $xvddd xdv $xdv xdb0 $xdb0 xdb1 $xdb1 yvh $yvh]
 }
 
 # x of every rppd segment and inverter of a band group (segs: kind -> segment
@@ -1768,14 +1902,21 @@ proc draw_junex_core {gds} {
     jx::R metal3 [expr {$xvss - 0.2}] [expr {$yc2 - 0.2}] [expr {$xvr + 0.2}] [expr {$yc2 + 0.2}]
 
     # left spines: vss on Metal4 from the tail's bottom bus to the channel,
-    # vdd on Metal2 from the tail's bottom bus up to the vg divider
+    # vdd on Metal2 from the tail's bottom bus up to the vg divider; both
+    # pass left of the tail's band switches and step over above them
     set yvdd [expr {$ypair + [dict get $b yvdd]}]
-    jx::R metal4 -18.25 -38.2 -17.25 [expr {$yc2 + 0.2}]
+    set yjs 9.6
+    set yjd 10.7
+    jx::R metal4 -32.9 -38.2 -31.9 [expr {$yjs + 0.5}]
+    jx::R metal4 -32.9 [expr {$yjs - 0.5}] -17.25 [expr {$yjs + 0.5}]
+    jx::R metal4 -18.25 $yjs -17.25 [expr {$yc2 + 0.2}]
     jx::STACK 3 4 -18.25 [expr {$yc2 - 0.2}] -17.25 [expr {$yc2 + 0.2}]
-    jx::R metal4 -18.25 -38.2 -12.35 -37.5
-    jx::R metal2 -19.6 -39.4 -18.8 [expr {$yvdd + 0.185}]
-    jx::STACK 2 3 -19.6 -39.4 -18.8 -38.4
-    jx::R metal3 -19.6 -38.9 -12.35 -38.4
+    jx::R metal4 -32.9 -38.2 -12.35 -37.5
+    jx::R metal2 -33.9 -39.4 -33.1 [expr {$yjd + 0.4}]
+    jx::R metal2 -33.9 [expr {$yjd - 0.4}] -18.8 [expr {$yjd + 0.4}]
+    jx::R metal2 -19.6 $yjd -18.8 [expr {$yvdd + 0.185}]
+    jx::STACK 2 3 -33.9 -39.4 -33.1 -38.4
+    jx::R metal3 -33.9 -38.9 -12.35 -38.4
 
     # right spine: vddd on Metal5, from the tail's vddd pin to the band's
     set yvddd [expr {$ypair + [dict get $b yvss] - 0.8}]
@@ -1786,6 +1927,14 @@ proc draw_junex_core {gds} {
     jx::STACK 2 3 [expr {$xvd - 0.25}] -40.6 [expr {$xvd + 0.25}] -40.0
     jx::R metal3 [expr {$xvd - 0.25}] -40.6 29.5 -40.0
     jx::STACK 3 5 28.5 -40.6 29.5 -39.6
+
+    # vss, b0 and b1 down from the band's tracks to the tail's bit dividers
+    set yvss [expr {$ypair + [dict get $b yvss]}]
+    foreach {key yt yb} [list xdv $yvss [dict get $t yvh] xdb0 [expr {$yvss - 1.6}] 12.3 xdb1 [expr {$yvss - 2.4}] 13.1] {
+        set x [dict get $t $key]
+        jx::R metal2 [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+        jx::CUT 2 $x $yt
+    }
 
     # iref and vbn out to the right edge
     jx::R metal2 26.3 7.31 $xr 7.61
@@ -1803,7 +1952,6 @@ proc draw_junex_core {gds} {
     foreach {net x0 x1} {tp -16.6 -12.6 tn 12.6 16.6} {
         jx::LBL $net metal7 $x0 [expr {$ytop - 1.0}] $x1 $ytop 1
     }
-    set yvss [expr {$ypair + [dict get $b yvss]}]
     set yb0 [expr {$yvss - 1.6}]
     set yb1 [expr {$yvss - 2.4}]
     set yvt [expr {$ypair + [dict get $b yvt]}]
@@ -1815,9 +1963,9 @@ proc draw_junex_core {gds} {
     jx::LBL en metal2 [expr {$xen - 0.18}] -38.9 [expr {$xen + 0.18}] -38.5 1
     jx::LBL iref metal2 [expr {$xr - 0.5}] 7.31 $xr 7.61 1
     jx::LBL vbn metal4 [expr {$xr - 0.5}] -25.0 $xr -24.4 1
-    jx::LBL vdd metal2 -19.6 -30.0 -18.8 -29.0 1
+    jx::LBL vdd metal2 -33.9 -30.0 -33.1 -29.0 1
     jx::LBL vddd metal5 28.5 -30.0 29.5 -29.0 1
-    jx::LBL vss metal4 -18.25 -30.0 -17.25 -29.0 1
+    jx::LBL vss metal4 -32.9 -30.0 -31.9 -29.0 1
 
     # the tail emitter, labelled here for the benches' probe v(xdut.xcore.et),
     # on the tail cell's Metal2 strap from xqt's emitters down to xrt
