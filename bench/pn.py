@@ -4,19 +4,20 @@
 """Phase-noise bench: an estimate, not a periodic noise analysis.
 
 With the corner's models in $SIGNOFF_HEADER and the cells (the extracted
-core, the followers' schematic) in $SIGNOFF_NETLIST, at every band and at
-every vtune of drive.TUNE_POINTS (0 to 1.2 V):
-  1. .noise at the operating point (default solver: KLU breaks .noise)
-     gives the noise of the two slow sources that move the frequency, the
-     varactors' mean gate voltage and the tail's noise referred to the iref
-     pin, at the offsets; an operating point with a current into each gate
-     sizes the gate step;
-  2. three short transients of the whole oscillator (bench/fm.sp) give the
-     frequency as it is, with the gates stepped by about GATE_STEP, and
-     with iref IREF_STEP higher; their differences are the sensitivities,
-     and junex.fm the FM terms K^2 S / (2 fm^2).
-In every band at both tuning ends, and at the vtune where the FM terms
-are largest, the Leeson part:
+core, the followers' schematic) in $SIGNOFF_NETLIST:
+  1. .noise at the operating point (default solver: KLU breaks .noise),
+     at every band and vtune of drive.TUNE_POINTS (0 to 1.2 V), gives the
+     noise of the slow sources that move the frequency: the mean of the
+     varactors' gates, of the pair's bases and the followers' sink bias,
+     and the tail's noise referred to the iref pin; an operating point with
+     PROBE into each source's nets sizes its step;
+  2. short transients of the whole oscillator (bench/fm.sp), as it is and
+     with one source stepped (a voltage by about STEP, iref by IREF_STEP),
+     give each sensitivity K, and junex.fm the FM term K^2 S / (2 fm^2):
+     the gates and the tail at every point, the bases and the sink bias at
+     the cases below.
+In every band at both tuning ends, and at the vtune where the FM of the
+gates and the tail is largest, the Leeson part:
   3. the model's small-signal deck and locking runs (as the model bench
      runs them, each locking for the record length of bench/tuning.py's
      transients less their 1 ns window and the 0.8 ns they take at tt to
@@ -26,7 +27,7 @@ are largest, the Leeson part:
      at its value at POINTS phases of the last locked cycle, reads the
      short-circuit differential noise current at the tank plane, and
      weights the points by the impulse sensitivity (junex.noise).
-L is the power sum of Leeson's estimate and the two FM terms, at 100 kHz,
+L is the power sum of Leeson's estimate and the four FM terms, at 100 kHz,
 1 MHz and 10 MHz, for the worst of those cases, named by band and vtune,
 with its parts, F, Q, Ps, the flicker corner and the figure of merit.
 """
@@ -64,41 +65,56 @@ KINDS = ("npn13g2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh",
          "cap_cmim")
 HELD = {"0", "vdd", "vddd", "en_s", "b0_s", "b1_s", "vt_s", "cp", "cn", "dm"}
 
-# slow sources
+# slow sources: the mean of the nets of each voltage source, and the tail's
+# noise referred to the iref pin; gate and iref at every tuning point, the
+# pair's bases and the followers' sink bias where the Leeson part runs
 FM_BODY = ROOT / "bench" / "fm.sp"
 TAIL = "xdut.xcore.et"          # the tail emitter, labelled in the core
-GATE_STEP = 10e-3               # V, the gates' mean
+SINK = "xdut.vbn"               # the followers' sink bias, a pin of the core
+VOLTAGES = ("gate", "base", "sink")
+EVERY_POINT = ("gate", "iref")
+AT_LEESON = ("base", "sink")
+STEP = 10e-3                    # V, each voltage source's mean
 IREF_STEP = 5e-6                # A, 5 % of iref
-PROBE = 1e-6                    # A into each gate for the sizing point
+PROBE = 1e-6                    # A into each net for the sizing point
 FM_TRAN = "tran 0.2p 1.5n 0 0.2p"
 FM_WINDOW = 0.6e-9              # s, the settled cycles read
 # These runs read the frequency alone, so a weak oscillation counts: a
 # starved tail still swings 0.17 V at the tank, and a dead tank falls far
 # below its 35 mV kick within the record.
 FM_LEAST = 0.05                 # V, the tank's settled peak
-RUNS = ("base", "gate", "iref")
 
 
 def label(band, v):
     return f"b{band}_v{v:.1f}"
 
 
-def varactor_gates(deck_text):
-    """The two varactor gate nets: the gates of the sg13_lv_nmos devices
-    whose drain and source are both on vtune."""
-    found = {nets[1] for _, _, nets in devices(deck_text, "xdut", ["sg13_lv_nmos"])
+def slow_nets(deck_text):
+    """{source: nets}: the varactors' gates (the sg13_lv_nmos gates whose
+    drain and source are on vtune), the pair's bases (the two npn13G2 on one
+    emitter net that are not diode-connected), and the sink bias."""
+    gates = {nets[1] for _, _, nets in devices(deck_text, "xdut", ["sg13_lv_nmos"])
              if nets[0] == nets[2] == "vtune"}
-    if len(found) != 2:
-        raise MeasureError(f"{len(found)} varactor gate nets on vtune, two expected")
-    return sorted(found)
+    by_emitter = {}
+    for _, _, nets in devices(deck_text, "xdut", ["npn13g2"]):
+        if nets[0] != nets[1]:
+            by_emitter.setdefault(nets[2], []).append(nets[1])
+    pairs = [bases for bases in by_emitter.values() if len(bases) == 2]
+    if len(gates) != 2 or len(pairs) != 1:
+        raise MeasureError(f"{len(gates)} varactor gate nets and {len(pairs)} "
+                           f"npn pairs found, two and one expected")
+    return {"gate": sorted(gates), "base": sorted(pairs[0]), "sink": [SINK]}
 
 
-def slow_circuit(gates):
-    """The gates' mean and a current source into each gate (0 A until a run
-    sets it)."""
-    one, two = gates
-    return (f"bgate gate 0 v = 0.5*(v({one}) + v({two}))\n"
-            f"igp 0 {one} dc 0\nign 0 {two} dc 0\n")
+def slow_circuit(nets):
+    """Each voltage source's mean, m_<source>, and a current source into each
+    of its nets (0 A until a run sets it)."""
+    lines = []
+    for source, names in nets.items():
+        mean = " + ".join(f"v({n})" for n in names)
+        lines.append(f"b{source} m_{source} 0 v = ({mean})/{len(names)}")
+        lines += [f"i{source}{j} 0 {n} dc 0" for j, n in enumerate(names)]
+    return "\n".join(lines) + "\n"
 
 
 def setting(band, v):
@@ -107,54 +123,76 @@ def setting(band, v):
             f"alterparam vtn = {v}", "reset"]
 
 
-def slow_deck(header, netlist, circuit, band):
-    """One deck a band: .noise of the gates' mean and of the tail at every
-    tuning point, and the gates' mean with and without PROBE."""
+def step_lines(nets, source, current):
+    return [f"alter i{source}{j} dc = {current:.6g}" for j in range(len(nets[source]))]
+
+
+def slow_deck(header, netlist, nets, band):
+    """One deck a band: at every tuning point, .noise of each voltage
+    source's mean and of the tail, and each mean with and without PROBE."""
     lines = ["set num_threads=1"]
     for v in drive.TUNE_POINTS:
         name = f"slow_{label(band, v)}"
-        lines += setting(band, v) + [
-            "option sparse",
-            f"noise v(gate) inz {SLOW_SWEEP}", "setplot noise1",
-            f"write {name}_gate.raw onoise_spectrum", "destroy all",
-            f"noise v({TAIL}) inz {SLOW_SWEEP}", "setplot noise1",
-            f"write {name}_iref.raw inoise_spectrum", "destroy all",
-            "op", f"write {name}_op.raw v(gate)",
-            f"alter igp dc = {PROBE:g}", f"alter ign dc = {PROBE:g}",
-            "op", f"write {name}_probe.raw v(gate)", "destroy all"]
+        lines += setting(band, v) + ["option sparse"]
+        for source in VOLTAGES:
+            lines += [f"noise v(m_{source}) inz {SLOW_SWEEP}", "setplot noise1",
+                      f"write {name}_{source}.raw onoise_spectrum", "destroy all"]
+        lines += [f"noise v({TAIL}) inz {SLOW_SWEEP}", "setplot noise1",
+                  f"write {name}_iref.raw inoise_spectrum", "destroy all",
+                  "op", f"write {name}_op.raw " + " ".join(f"v(m_{s})" for s in VOLTAGES)]
+        for source in VOLTAGES:
+            lines += step_lines(nets, source, PROBE) + [
+                "op", f"write {name}_probe_{source}.raw v(m_{source})"]
+            lines += step_lines(nets, source, 0)
+        lines.append("destroy all")
     return compose(f"pn: slow sources, band {band}", FM_BODY, header, netlist,
-                   "\n".join(lines), circuit)
+                   "\n".join(lines), slow_circuit(nets))
+
+
+def dc_of(folder, deck, name, source):
+    plot = select(read_raw(output(folder, deck, name)), "op")
+    return float(np.real(plot[f"v(m_{source})"][0]))
 
 
 def read_slow(folder, band, v):
-    """(S_gate, S_iref) at OFFSETS, and the gates' DC move per PROBE (V)."""
+    """({source: {offset: S}}, {voltage source: DC move per PROBE})."""
     deck, name = f"slow_b{band}", f"slow_{label(band, v)}"
     spectra = {}
-    for source, vector in (("gate", "onoise_spectrum"), ("iref", "inoise_spectrum")):
+    for source in VOLTAGES + ("iref",):
+        vector = "inoise_spectrum" if source == "iref" else "onoise_spectrum"
         plot = select(read_raw(output(folder, deck, f"{name}_{source}.raw")), "noise")
         f, s = np.real(plot["frequency"]), np.real(plot[vector]) ** 2
         spectra[source] = {k: fm.at_offset(f, s, df) for k, df in OFFSETS.items()}
-    gate = [float(np.real(select(read_raw(output(folder, deck, f"{name}_{kind}.raw")),
-                                 "op")["v(gate)"][0])) for kind in ("op", "probe")]
-    return spectra["gate"], spectra["iref"], gate[1] - gate[0]
+    moved = {}
+    for source in VOLTAGES:
+        moved[source] = (dc_of(folder, deck, f"{name}_probe_{source}.raw", source)
+                         - dc_of(folder, deck, f"{name}_op.raw", source))
+        if not moved[source] > 0:
+            raise MeasureError(f"band {band}, vtune {v} V: a current into the "
+                               f"{source} nets moved them by {moved[source]:.3g} V")
+    return spectra, moved
 
 
-def fm_deck(header, netlist, circuit, band, v, kind, gate_current):
+def fm_deck(header, netlist, nets, band, v, kind, moved):
+    """One transient: as it is (plain), with a voltage source stepped by
+    about STEP, or with iref IREF_STEP higher."""
     name = f"fm_{label(band, v)}_{kind}"
-    step = {"base": [],
-            "gate": [f"alter igp dc = {gate_current:.6g}",
-                     f"alter ign dc = {gate_current:.6g}"],
-            "iref": [f"alter inz dc = {IREF_STEP:g}"]}[kind]
+    if kind == "plain":
+        step = []
+    elif kind == "iref":
+        step = [f"alter inz dc = {IREF_STEP:g}"]
+    else:
+        step = step_lines(nets, kind, PROBE * STEP / moved[kind])
+    means = " ".join(f"v(m_{s})" for s in VOLTAGES)
     control = ["set num_threads=1"] + setting(band, v) + step + [
-        "save v(xdut.cp) v(xdut.cn) v(gate)", FM_TRAN,
-        "let vtank = v(xdut.cp) - v(xdut.cn)",
-        f"write {name}.raw vtank v(gate)"]
+        f"save v(xdut.cp) v(xdut.cn) {means}", FM_TRAN,
+        "let vtank = v(xdut.cp) - v(xdut.cn)", f"write {name}.raw vtank {means}"]
     return name, compose(f"pn: {kind} run, band {band}, vtune {v} V", FM_BODY,
-                         header, netlist, "\n".join(control), circuit)
+                         header, netlist, "\n".join(control), slow_circuit(nets))
 
 
 def read_fm(folder, name):
-    """(frequency, mean gate voltage) over the last FM_WINDOW of a run."""
+    """(frequency, {voltage source: mean over the last FM_WINDOW})."""
     plot = select(read_raw(output(folder, name)), "tran")
     t = plot["time"]
     last = t >= t[-1] - FM_WINDOW
@@ -162,7 +200,7 @@ def read_fm(folder, name):
         f = frequency(t, plot["vtank"], window=FM_WINDOW, minimum=FM_LEAST)
     except MeasureError as error:
         raise MeasureError(f"{name}: {error}")
-    return f, float(np.mean(plot["v(gate)"][last]))
+    return f, {s: float(np.mean(plot[f"v(m_{s})"][last])) for s in VOLTAGES}
 
 
 def frozen_nets(deck_text):
@@ -225,53 +263,59 @@ def spectra(folder, name, count):
     return f, np.array(rows)
 
 
-def slow_sources(folder, header, netlist, spent):
-    """FM terms at every grid point: {(band, v): {offset: (L_gate, L_iref)}},
-    and {(band, v): (K_gate Hz/V, K_iref Hz/A, S_gate, S_iref at 1 MHz)}."""
-    probe = compose("pn: probe", FM_BODY, header, netlist, "")
-    circuit = slow_circuit(varactor_gates(probe))
-    grid = [(band, v) for band in drive.BANDS for v in drive.TUNE_POINTS]
+class SlowSources:
+    """The slow sources' noise and sensitivities; FM terms on demand."""
 
-    # 1. noise and the gates' DC move at the operating point
-    spent.update(run({f"slow_b{band}": slow_deck(header, netlist, circuit, band)
-                      for band in drive.BANDS}, folder, jobs=FM_JOBS))
-    slow = {c: read_slow(folder, *c) for c in grid}
+    def __init__(self, folder, header, netlist, spent):
+        self.folder, self.header, self.netlist, self.spent = folder, header, netlist, spent
+        self.nets = slow_nets(compose("pn: probe", FM_BODY, header, netlist, ""))
+        spent.update(run({f"slow_b{band}": slow_deck(header, netlist, self.nets, band)
+                          for band in drive.BANDS}, folder, jobs=FM_JOBS))
+        self.slow = {(band, v): read_slow(folder, band, v)
+                     for band in drive.BANDS for v in drive.TUNE_POINTS}
+        self.k = {}
 
-    # 2. the three transients of every point
-    decks = {}
-    for c in grid:
-        moved = slow[c][2]
-        if not moved > 0:
-            raise MeasureError(f"band {c[0]}, vtune {c[1]} V: a current into the "
-                               f"gates moved them by {moved:.3g} V")
-        for kind in RUNS:
-            name, text = fm_deck(header, netlist, circuit, *c, kind,
-                                 PROBE * GATE_STEP / moved)
-            decks[name] = text
-    spent.update(run(decks, folder, jobs=FM_JOBS))
+    def measure(self, points, sources):
+        """Run the plain transient and one for each source at every point,
+        where not run yet, and keep each source's K (Hz per V or per A)."""
+        decks = {}
+        for c in points:
+            for kind in ("plain",) + sources:
+                if kind == "plain" and (c, "plain") in self.k:
+                    continue
+                name, text = fm_deck(self.header, self.netlist, self.nets, *c, kind,
+                                     self.slow[c][1])
+                decks[name] = text
+        self.spent.update(run(decks, self.folder, jobs=FM_JOBS))
+        for c in points:
+            plain = read_fm(self.folder, f"fm_{label(*c)}_plain")
+            self.k[c, "plain"] = plain
+            for kind in sources:
+                moved = read_fm(self.folder, f"fm_{label(*c)}_{kind}")
+                if kind == "iref":
+                    self.k[c, kind] = fm.sensitivity(plain[0], moved[0], 0.0,
+                                                     IREF_STEP, IREF_STEP / 2)
+                else:
+                    self.k[c, kind] = fm.sensitivity(plain[0], moved[0], plain[1][kind],
+                                                     moved[1][kind], STEP / 4)
 
-    terms, figures = {}, {}
-    for c in grid:
-        f = {kind: read_fm(folder, f"fm_{label(*c)}_{kind}") for kind in RUNS}
-        k_gate = fm.sensitivity(f["base"][0], f["gate"][0], f["base"][1],
-                                f["gate"][1], GATE_STEP / 4)
-        k_iref = fm.sensitivity(f["base"][0], f["iref"][0], 0.0, IREF_STEP,
-                                IREF_STEP / 2)
-        s_gate, s_iref, _ = slow[c]
-        terms[c] = {k: (fm.fm_dbc(k_gate, s_gate[k], df),
-                        fm.fm_dbc(k_iref, s_iref[k], df))
-                    for k, df in OFFSETS.items()}
-        figures[c] = (k_gate, k_iref, s_gate["1mhz"], s_iref["1mhz"])
-    return terms, figures
+    def terms(self, c, sources, key):
+        """FM term of each source at one offset (dBc/Hz)."""
+        return [fm.fm_dbc(self.k[c, s], self.slow[c][0][s][key], OFFSETS[key])
+                for s in sources]
+
+    def noise(self, c, source):
+        return self.slow[c][0][source]["1mhz"]
 
 
-def leeson_cases(terms):
-    """Both tuning ends of every band, and the vtune where the FM terms at
-    1 MHz are largest in it."""
+def leeson_cases(sources):
+    """Both tuning ends of every band, and the vtune where the FM terms of
+    the gates and the tail at 1 MHz are largest in it."""
     cases = []
     for band in drive.BANDS:
         worst = max(drive.TUNE_POINTS,
-                    key=lambda v: fm.power_sum(*terms[band, v]["1mhz"]))
+                    key=lambda v: fm.power_sum(*sources.terms((band, v), EVERY_POINT,
+                                                              "1mhz")))
         cases += [(band, v) for v in sorted({*drive.ENDS, worst})]
     return cases
 
@@ -281,10 +325,14 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     spent = {}
+    sources = VOLTAGES + ("iref",)
     try:
-        # 1, 2. the slow sources and their FM terms at every point
-        terms, slow = slow_sources(folder, header, netlist, spent)
-        cases = leeson_cases(terms)
+        # 1, 2. the slow sources; gates and tail at every point
+        slow = SlowSources(folder, header, netlist, spent)
+        grid = [(band, v) for band in drive.BANDS for v in drive.TUNE_POINTS]
+        slow.measure(grid, EVERY_POINT)
+        cases = leeson_cases(slow)
+        slow.measure(cases, AT_LEESON)
 
         # 3. the model's oscillation points, every net kept before the turns
         points_v = sorted({v for _, v in cases})
@@ -311,7 +359,7 @@ def main():
             noise_name, decks[noise_name] = noise_deck(header, netlist, c, vd, values)
         spent.update(run(decks, folder, jobs=JOBS))
 
-        # Leeson's part, then the power sum with the FM terms
+        # Leeson's part, then the power sum with every FM term
         results = {}
         for c in cases:
             point = points[c]
@@ -322,20 +370,20 @@ def main():
             fc = noise.flicker_corner(f, s_eff)
             leeson = {k: noise.leeson(df, point.f, point.q, noise_f, point.power,
                                       temp_k, fc) for k, df in OFFSETS.items()}
-            total = {k: fm.power_sum(leeson[k], *terms[c][k]) for k in OFFSETS}
-            results[c] = (total, leeson, noise_f, fc)
+            terms = {k: slow.terms(c, sources, k) for k in OFFSETS}
+            total = {k: fm.power_sum(leeson[k], *terms[k]) for k in OFFSETS}
+            results[c] = (total, leeson, terms, noise_f, fc)
 
         worst_case, _ = model.worst({c: r[0]["1mhz"] for c, r in results.items()},
                                     key=lambda x: x)
-        total, leeson, noise_f, fc = results[worst_case]
+        total, leeson, terms, noise_f, fc = results[worst_case]
         point = points[worst_case]
-        k_gate, k_iref, s_gate, s_iref = slow[worst_case]
         vdd_power = -power * float(os.environ["SIGNOFF_VDD"])
         for k in OFFSETS:
             emit(f"pn_{k}_dbc", total[k])
             emit(f"pn_leeson_{k}_dbc", leeson[k])
-            emit(f"pn_fm_gate_{k}_dbc", terms[worst_case][k][0])
-            emit(f"pn_fm_iref_{k}_dbc", terms[worst_case][k][1])
+            for source, term in zip(sources, terms[k]):
+                emit(f"pn_fm_{source}_{k}_dbc", term)
         emit("pn_band", worst_case[0])
         emit("pn_vtune_v", worst_case[1])
         emit("pn_f0_ghz", point.f / 1e9)
@@ -345,16 +393,18 @@ def main():
         emit("pn_ps_dbm", 10 * math.log10(point.power / 1e-3))
         emit("pn_amplitude_v", point.amplitude)
         emit("pn_flicker_corner_khz", fc / 1e3)
-        emit("pn_k_gate_ghz_per_v", k_gate / 1e9)
-        emit("pn_k_iref_mhz_per_ua", k_iref / 1e12)
-        emit("pn_s_gate_nv", math.sqrt(s_gate) * 1e9)
-        emit("pn_s_iref_pa", math.sqrt(s_iref) * 1e12)
+        for source in VOLTAGES:
+            emit(f"pn_k_{source}_ghz_per_v", slow.k[worst_case, source] / 1e9)
+            emit(f"pn_s_{source}_nv", math.sqrt(slow.noise(worst_case, source)) * 1e9)
+        emit("pn_k_iref_mhz_per_ua", slow.k[worst_case, "iref"] / 1e12)
+        emit("pn_s_iref_pa", math.sqrt(slow.noise(worst_case, "iref")) * 1e12)
         emit("pn_power_mw", vdd_power * 1e3)
         emit("pn_fom_db", noise.fom(total["1mhz"], point.f, 1e6, vdd_power))
 
-        # the FM terms alone, worst over every band and tuning point
+        # the FM of the gates and the tail, worst over every band and point
         fm_worst, fm_value = model.worst(
-            {c: fm.power_sum(*t["1mhz"]) for c, t in terms.items()}, key=lambda x: x)
+            {c: fm.power_sum(*slow.terms(c, EVERY_POINT, "1mhz")) for c in grid},
+            key=lambda x: x)
         emit("pn_fm_1mhz_max_dbc", fm_value)
         emit("pn_fm_max_band", fm_worst[0])
         emit("pn_fm_max_vtune_v", fm_worst[1])
@@ -362,16 +412,18 @@ def main():
         # the loaded Q's slope also holds the susceptance of the pair, its
         # feed and the followers, which store energy of their own, and its
         # G the followers' and the mixer's loss; q_tank is Ytank's alone
-        for c, (total_c, leeson_c, noise_c, _) in sorted(results.items()):
+        for c, (total_c, leeson_c, _, noise_c, _) in sorted(results.items()):
             name = drive.case(*c)
             emit(f"pn_1mhz_{name}_dbc", total_c["1mhz"])
             emit(f"leeson_1mhz_{name}_dbc", leeson_c["1mhz"])
             emit(f"noise_factor_{name}", noise_c)
             emit(f"q_{name}", points[c].q)
             emit(f"q_tank_{name}", points[c].q_tank)
-        for c, (k_gate_c, k_iref_c, _, _) in sorted(slow.items()):
-            emit(f"k_gate_{label(*c)}_ghz_per_v", k_gate_c / 1e9)
-            emit(f"k_iref_{label(*c)}_mhz_per_ua", k_iref_c / 1e12)
+            for source in AT_LEESON:
+                emit(f"k_{source}_{name}_ghz_per_v", slow.k[c, source] / 1e9)
+        for c in grid:
+            emit(f"k_gate_{label(*c)}_ghz_per_v", slow.k[c, "gate"] / 1e9)
+            emit(f"k_iref_{label(*c)}_mhz_per_ua", slow.k[c, "iref"] / 1e12)
         emit("lock_ns", held * 1e9)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         emit("cpu_s", usage.ru_utime + usage.ru_stime)

@@ -55,8 +55,8 @@ xrv2 vbb  vss  vss  rppd  w=1u    l=36.5u
 xcvb vbb  vss  cap_cmim  w=18u  l=18u     $ 490 fF: holds vbb at the second harmonic
 
 * vbn for the follower sinks
-xrn  vdd  vbn  vss  rppd  w=0.5u  l=8u    $ 4.3 k: about 190 uA into the replica at tt; at 8.5 k into one finger vbn took 2 ns to settle after the enable, and the output swing crept
-xmn  vbn  vbn  vss  vss  sg13_lv_nmos w=2.4u l=0.2u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u $ two fingers of the sink (35), so vbn stays where it was
+xrn  vdd  vbn  vss  rppd  w=1u    l=4u    $ 1.1 k: about 0.75 mA into the replica at tt
+xmn  vbn  vbn  vss  vss  sg13_lv_nmos w=9.6u l=0.2u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u $ eight fingers of the sink (35), so vbn stays where it was; its noise (7.7 nV/rtHz at 1 MHz, tt) moves the sinks, whose load on the tank moves the frequency by about 1.4 GHz/V
 xmnd vbn  enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ sinks off in power-down
 
 * enable

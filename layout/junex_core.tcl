@@ -635,7 +635,7 @@ proc draw_junex_pair_tail {} {
         xrd  0.5 230  16
         xru  0.5 38   4
         xrr  0.5 35   3
-        xrn  0.5 8    2
+        xrn  1.0 4    2
     }
     # enable and clamp resistors right of the MOS column, top pads in line:
     # name l(schematic) segments first-end
@@ -648,7 +648,7 @@ proc draw_junex_pair_tail {} {
     set l_rg    30       ;# xrg rppd w 0.5, five rows across
     # MOS column, bottom to top: name w(finger) l nf
     set mos {
-        xmn  1.2  0.2  2
+        xmn  1.2  0.2  8
         xmnd 1.0  0.13 2
         xmi  2.5  0.13 4
         xmd  2.0  0.13 2
