@@ -98,7 +98,8 @@ def phase_noise_plot(run, out):
     # FM terms, straight on log axes between the three offsets printed
     printed = (1e5, 1e6, 1e7)
     parts = {"Leeson": leeson}
-    for source, name in (("gate", "varactor gates"), ("iref", "tail (iref)")):
+    for source, name in (("gate", "varactor gates"), ("iref", "tail (iref)"),
+                         ("base", "pair's bases"), ("sink", "sink bias")):
         at = [need(found, f"pn_fm_{source}_{k}_dbc", where)
               for k in ("100khz", "1mhz", "10mhz")]
         parts[name] = list(np.interp(np.log10(offsets), np.log10(printed), at))

@@ -57,7 +57,7 @@ xcvb vbb  vss  cap_cmim  w=18u  l=18u     $ 490 fF: holds vbb at the second harm
 * vbn for the follower sinks
 xrn  vdd  vbn  vss  rppd  w=1u    l=4u    $ 1.1 k: about 0.75 mA into the replica at tt
 xmn  vbn  vbn  vss  vss  sg13_lv_nmos w=9.6u l=0.2u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u $ eight fingers of the sink (35), so vbn stays where it was; its noise (7.7 nV/rtHz at 1 MHz, tt) moves the sinks, whose load on the tank moves the frequency by about 1.4 GHz/V
-xmnd vbn  enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ sinks off in power-down
+xmnd vbn  enb  vss  vss  sg13_lv_nmos w=24u  l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ sinks off in power-down: holds vbn near 0.1 V against the replica's 1.1 k
 
 * enable
 xre1 en   eni  vss  rppd  w=0.5u  l=2u    $ 1.2 k over 9.3 k: 0.9 en, so no gate sees the full vddd

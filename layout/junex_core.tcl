@@ -649,7 +649,7 @@ proc draw_junex_pair_tail {} {
     # MOS column, bottom to top: name w(finger) l nf
     set mos {
         xmn  1.2  0.2  8
-        xmnd 1.0  0.13 2
+        xmnd 2.0  0.13 12
         xmi  2.5  0.13 4
         xmd  2.0  0.13 2
         xmc  1.0  1.0  1
