@@ -25,8 +25,16 @@ ven   en    0  {vddd}
 vb0   b0    0  {bit0*vddd}
 vb1   b1    0  {bit1*vddd}
 vtune vtune 0  {vtn}
+
+* each reference with 1 Mohm of output resistance, as in the oscillator's
+* bench, and the default solver: under KLU some mismatch samples found no
+* operating point at slow_hot, a singular first step sending the rppd and
+* npn self-heating nodes to NaN
+.option sparse
 iref1 0     ir1  {iref}
 iref2 0     ir2  {iref}
+riref1 vdd  ir1  1meg
+riref2 vdd  ir2  1meg
 
 * core half
 vcp   pc    0  dc {vdd} ac {mc}

@@ -120,6 +120,9 @@ def main():
             emit(f"f_small_{label}_ghz", small[band, end].f / 1e9)
             emit(f"q_{label}", point.q)
             emit(f"lock_{label}_ns", ages[band, end] * 1e9)
+        # the tail at the operating point, which the band bits schedule
+        for band in drive.BANDS:
+            emit(f"tail_b{band}_ma", small[band, drive.ENDS[0]].tail * 1e3)
 
         # tuning curves and Kvco of the model
         ratios, spreads = {}, {}

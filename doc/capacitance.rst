@@ -19,8 +19,10 @@ section 5 of the datasheet), so the schematic column holds them too and
 differs from the extracted ones only by the layout's capacitance. The
 followers' entry holds their route, their base resistors and the mixer
 load. The routes' fixed capacitors of wires_route.sp (1.0 fF on each core
-pin, 1.5 fF on each coil node) come on top. Every column is the ladder
-floor plan as built (units of 5.3 um, coil 27.1 pH, vg at 0.5 vdd).
+pin, 1.5 fF on each coil node) come on top. The active half is given in
+both bands, since the band bits set the tail (0.65 of band 3's in band 0).
+Every column is the ladder floor plan as built (units of 5.3 um, coil
+27.8 pH, vg at 0.5 vdd).
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +33,18 @@ floor plan as built (units of 5.3 um, coil 27.1 pH, vg at 0.5 vdd).
      - slow_hot
      - fast_cold
      - tt, schematic
-   * - active half (pair, tail, feed)
-     - 209.6
-     - 216.9
-     - 254.0
-     - 139.5
-     - 141.6
+   * - active half (pair, tail, feed), top band
+     - 174.2
+     - 187.1
+     - 215.5
+     - 123.3
+     - 116.5
+   * - active half, bottom band
+     - 210.1
+     - 217.0
+     - 253.5
+     - 139.8
+     - 141.9
    * - tank half, top band
      - 142.3
      - 149.3
@@ -50,26 +58,29 @@ floor plan as built (units of 5.3 um, coil 27.1 pH, vg at 0.5 vdd).
      - 246.0
      - 228.0
    * - followers and mixer load
-     - 17.2
-     - 18.7
+     - 17.3
+     - 18.8
      - 22.0
      - 13.7
-     - 17.2
+     - 17.3
 
-The active half moves most over the corners: 139.5 fF at fast_cold and
-254.0 fF at slow_hot. Its npn's diffusion capacitance follows the tail
-current, which the corner shaping sets to 3.1 mA at fast_cold and 8.4 mA
-at slow_hot (tail bench) for the ratio at slow_hot, and the feed's
-14.41 pH raises what ap/an see by 1/(1 - w^2 L C), about 1.35 at tt. This
-spread is the larger part of the 1.11 to 1.14 between the same band and
-tuning end at fast_cold and at slow_hot (section 4).
+The active half moves most over the corners: 139.8 fF at fast_cold and
+253.5 fF at slow_hot in the bottom band. Its npn's diffusion capacitance
+follows the tail current, which the corner shaping sets to 3.1 mA at
+fast_cold and 8.3 mA at slow_hot in band 3 (model bench, operating point)
+for the ratio at slow_hot, and the feed's 14.41 pH raises what ap/an see by
+1/(1 - w^2 L C), about 1.35 at tt. This spread is the larger part of the
+1.10 to 1.14 between the same band and tuning end at fast_cold and at
+slow_hot (section 4). In the top band the tail runs at 0.65 of band 3's,
+so the active half holds 36 fF less at tt.
 
 2. What the layout adds
 -----------------------
 
 The extraction adds 44 fF to the tank half in the top band and 39 fF in
-the bottom band at tt, and 68 fF to the active half as seen through the
-feed (about 41 fF before the feed's rise). The extracted netlist
+the bottom band at tt, and 68 fF to the active half in the bottom band as
+seen through the feed (58 fF in the top band; about 41 fF before the
+feed's rise). The extracted netlist
 (build/layout/junex_core.spice, read net by net) holds 10.7 fF on ap,
 15.6 fF on a collector, 6.9 fF on a coupling cap's base side and 4.7 fF on
 a base, each a side; 2.3 fF of it joins ap to an and 2.5 fF ap to tp. The
@@ -127,9 +138,9 @@ At slow_hot, band 3 at vtune 0 (the least ratio) the tank half holds
 4. Shift over the corners
 -------------------------
 
-On the extracted core the highest frequency reached falls by 6.6 % from tt
-to slow_hot (58.44 to 54.56 GHz) and the lowest rises by 5.0 % from tt to
-fast_cold (49.01 to 51.45 GHz) (tuning, extracted). Coverage at every
+On the extracted core the highest frequency reached falls by 6.1 % from tt
+to slow_hot (58.25 to 54.71 GHz) and the lowest rises by 5.0 % from tt to
+fast_cold (48.55 to 50.97 GHz) (tuning, extracted). Coverage at every
 corner with the plan's margins (56.3 GHz at slow_hot, 51.7 GHz at
-fast_cold) then needs a span of 1.224 at tt, where the tt bands span 1.192
-(49.01 to 58.44 GHz); signoff/pending, cover_high.
+fast_cold) then needs a span of 1.217 at tt, where the tt bands span 1.200
+(48.55 to 58.25 GHz); signoff/pending, cover_high.

@@ -48,9 +48,10 @@ decks several at a time.
      - 119
    * - pn
      - tt
-     - 8 locking runs of 1.7 ns and 8 .noise decks of 16 frozen points
-     - 92
-     - 177
+     - 4 slow-source .noise decks, 180 transients of 1.5 ns at 0.2 ps, 12
+       locking runs of 1.7 ns and 12 .noise decks of 16 frozen points
+     - 356
+     - 1216
    * - model
      - tt
      - 1 small-signal deck, 8 transients of 3.5 ns and 8 locking runs, 2 at a time
@@ -59,26 +60,23 @@ decks several at a time.
 
 The model and pn benches also print the CPU time of their own ngspice runs
 (cpu_s, split into cpu_small_s, cpu_tran_s and cpu_lock_s; pn gives
-cpu_lock_s and cpu_noise_s). In the last sign-off run of signoff/junex.toml
-the model bench gave 392, 374, 370 and 370 CPU-s at tt, slow_cold, slow_hot
-and fast_cold, of which 222 to 243 s are its eight transients, 135 to
-138 s its eight locking runs and 8 to 14 s its small-signal deck. pn,
-whose locking runs now last 1.7 ns as the model bench's do at tt, gave
-159 CPU-s in its own runs, 146 s of it in its locking runs (1.1 ns
-each before: 134 and 123 s, and -90.07 dBc/Hz where it now gives
--90.08). On the first drawn core the
-model bench took 1008 to 1321 CPU-s a corner with its stairs and holds, and
-627 to 679 s with the locking drive (section 7).
+cpu_slow_s, cpu_fm_s, cpu_lock_s and cpu_noise_s). In the last sign-off run
+of signoff/junex.toml the model bench gave 348, 340, 325 and 342 CPU-s at
+tt, slow_cold, slow_hot and fast_cold, of which 205 to 214 s are its eight
+transients, 105 to 125 s its eight locking runs and 9 to 12 s its
+small-signal deck. pn gave 1341 CPU-s in its own runs: 1108 s in the 180
+short transients of the slow sources, 195 s in its twelve locking runs,
+23 s in the slow sources' .noise decks and 13 s in the frozen points. On
+the first drawn core the model bench took 1008 to 1321 CPU-s a corner with
+its stairs and holds, and 627 to 679 s with the locking drive (section 7).
 
 A sign-off run of signoff/junex.toml holds ymargin and osc at four corners
 and eight mismatch samples, tuning and model at four corners, stress at
 fast_cold and pn at tt, and its two circuit faults (each a layout build and
-its row), which from the table above comes to about 65 CPU-minutes.
-`.ci/run` on a clean clone of the final design with an empty HOME (make
-test: the layout, pytest's 281 tests, both sign-off runs) took 602 s of
-wall time and 64.1 CPU-minutes (user 62 min 57 s, system 1 min 8 s, as
-the script's `times` printed them), on the 8-core machine with nothing
-else running; on two cores the same work would take about half an hour.
+its row, pn at tt again for tail_degeneration_narrow). The last one took
+1046 s of wall time and 93.4 CPU-minutes (user 92 min 6 s, system
+1 min 19 s), on the 8-core machine with nothing else running; pn and its
+fault's pn are 43 of those minutes (1341 and 1257 CPU-s in their own runs).
 
 2. The simulated netlist
 ------------------------
@@ -113,7 +111,11 @@ fingers (the ladder's holds 100).
 
 A shortened run (0.6 ns) of the merged netlist took 37 s with the default
 solver and 5.8 s with KLU. The number of time points was 35026 in every run.
-KLU stays off any .noise run, which it breaks.
+KLU stays off any .noise run, which it breaks, and off ymargin and core,
+whose operating point it lost in some mismatch samples (design failure
+note on the operating point under mismatch): ymargin took 282 CPU-s for
+its nominal run and eight samples at slow_hot with the default solver,
+31 s a run, where the table in section 1 gives 28 s under KLU.
 
 3. Step of the transients
 -------------------------
@@ -132,25 +134,27 @@ measures take.
      - Gear (GHz)
      - Trapezoidal (GHz)
    * - 0.1 ps
-     - 55.656
-     - 55.673
+     - 55.667
+     - 55.686
    * - 0.05 ps
-     - 55.679
-     - 55.684
+     - 55.686
+     - 55.690
    * - 0.025 ps
      - 55.689
      - not run
 
-Under gear the frequency rises by 0.041 % and then 0.018 % for each
-halving of the step, and under trapezoidal integration by 0.020 %; at
-0.1 ps gear reads 0.058 % under its value at 0.025 ps. On
-an earlier design, before the ladder floor plan (schematic), the same bench
-read 61.607, 61.738 and 61.883 GHz under gear and 61.668 and 61.792 GHz
-under trapezoidal integration, 0.2 % a halving. The bias now falls by 2.3
-times a halving, between the first and the second order, where an ideal LC
-tank with a tanh conductance falls by four; its cause is still not found,
-and it stays on the pending list. Every frequency-bearing deck keeps gear
-at 0.1 ps, and the measures take the last 1 ns of the record.
+Under gear the frequency rises by 0.034 % and then 0.005 % for each
+halving of the step, and under trapezoidal integration by 0.007 %; at
+0.1 ps gear reads 0.040 % under its value at 0.025 ps. On an earlier
+design, before the ladder floor plan (schematic), the same bench read
+61.607, 61.738 and 61.883 GHz under gear and 61.668 and 61.792 GHz under
+trapezoidal integration, 0.2 % a halving, and the design before this one
+read a bias that fell by 2.3 times a halving. The bias now falls by 6.3
+times from the first halving to the second, where an ideal LC tank with a
+tanh conductance falls by four; three steps do not tell its order, its
+cause is still not found, and it stays on the pending list. Every
+frequency-bearing deck keeps gear at 0.1 ps, and the measures take the
+last 1 ns of the record.
 
 4. Crossings
 ------------
@@ -161,8 +165,8 @@ four corners, once, outside CI, with stress at fast_cold and iref 10 % high
 and ymargin at fast_cold with the tail 15 % over nominal (iref 111.5 uA).
 The table below gives the least ratio (ymargin), the least damping of any
 further resonance (ymargin; none where no further resonance lies in the
-sweep), and band 1 at vtune 0.6 V (osc), on the ladder floor plan with the
-counted wiring. Every case counts one growing mode.
+sweep), and band 1 at vtune 0.6 V (osc), on the design as built. Every
+case counts one growing mode.
 
 .. list-table::
    :header-rows: 1
@@ -174,71 +178,71 @@ counted wiring. Every case counts one growing mode.
      - Swing (mVpp)
      - Start-up (ns)
    * - ss transistors, bcs passives, 1.425 V, 85 C
-     - 2.70
+     - 2.66
      - none
-     - 54.04
-     - 751
-     - 0.47
+     - 54.27
+     - 689
+     - 0.53
    * - ff transistors, wcs passives, 1.575 V, -20 C
-     - 2.60
-     - 19.4
-     - 56.29
-     - 628
-     - 0.44
+     - 2.56
+     - 19.8
+     - 56.05
+     - 466
+     - 0.36
    * - ff, 1.425 V, 85 C
-     - 3.51
-     - 109.7
-     - 56.92
-     - 799
-     - 0.42
-   * - tt, vdd 1.575 V, vddd 1.08 V
-     - 3.27
-     - 106.3
-     - 55.55
-     - 839
+     - 3.37
+     - 113.0
+     - 56.99
+     - 704
      - 0.40
+   * - tt, vdd 1.575 V, vddd 1.08 V
+     - 3.23
+     - 109.6
+     - 55.55
+     - 726
+     - 0.39
    * - tt, vdd 1.425 V, vddd 1.32 V
-     - 3.41
-     - 99.6
-     - 55.75
-     - 744
-     - 0.54
+     - 3.34
+     - 102.9
+     - 55.73
+     - 657
+     - 0.37
    * - tt, iref 90 / 110 uA
-     - 3.08 / 3.60
-     - 94.9 / 110.3
-     - 55.86 / 55.39
-     - 767 / 810
-     - 0.48 / 0.49
+     - 3.03 / 3.53
+     - 97.4 / 114.7
+     - 55.73 / 55.60
+     - 659 / 726
+     - 0.42 / 0.35
    * - slow_cold, iref 90 / 110 uA
-     - 2.77 / 3.08
-     - 99.0 / 108.0
-     - 54.49 / 54.20
-     - 656 / 693
-     - 0.44 / 0.44
+     - 2.76 / 3.06
+     - 101.2 / 111.1
+     - 54.20 / 54.18
+     - 567 / 611
+     - 0.42 / 0.36
    * - slow_hot, iref 90 / 110 uA
-     - 2.22 / 2.47
+     - 2.22 / 2.46
      - none / none
-     - 52.38 / 51.88
-     - 654 / 687
-     - 0.61 / 0.53
+     - 52.23 / 52.10
+     - 574 / 623
+     - 0.70 / 0.57
    * - fast_cold, iref 90 / 110 uA
-     - 2.71 / 3.46
-     - 23.6 / 13.5
-     - 58.61 / 58.44
-     - 669 / 812
-     - 0.36 / 0.43
+     - 2.64 / 3.32
+     - 24.4 / 14.8
+     - 58.37 / 58.32
+     - 497 / 635
+     - 0.35 / 0.28
    * - fast_cold, iref 111.5 uA (tail 15 % high)
-     - 3.52
-     - 12.8
+     - 3.37
+     - 14.0
      -
      -
      -
 
 Every case holds the ratio over 2 with no further growing mode; the least
 is 2.22 at slow_hot with iref 10 % low. Stress at fast_cold with iref 10 %
-high gives a peak Vce of 1.107 V and a peak oxide voltage of 1.261 V,
-against 1.5 and 1.32 V. The tail follows iref (the tail record, section 8),
-so the fast_cold tail moves 1.33 times iref's change, where the first
+high gives a peak Vce of 1.085 V and a peak oxide voltage of 1.252 V,
+against 1.5 and 1.32 V. The tail follows iref (the tail record, section 8):
+in band 0 at fast_cold it moves 1.16 times iref's change, where the first
 drawn core's fixed corner steal moved it about seven times.
 
 5. Mismatch at slow_hot
@@ -246,10 +250,10 @@ drawn core's fixed corner steal moved it about seven times.
 
 `make mismatch` runs ymargin and osc with eight fixed-seed mismatch samples
 at slow_hot, where the ratio is least, on the extracted core. The ratio
-holds 2.13 to 2.46 over the samples (nominal 2.36, band 3 at vtune 0), with
+holds 2.17 to 2.50 over the samples (nominal 2.35, band 3 at vtune 0), with
 no further resonance in the sweep. Every osc sample gives its figures:
-start-up 0.55 to 0.58 ns, 51.83 to 52.79 GHz, 655 to 690 mVpp, 19.3 to
-20.5 mW. Under mismatch the enable's edge leaves 1.5 to 36 uV across the
+start-up 0.59 to 0.70 ns, 51.51 to 52.70 GHz, 572 to 621 mVpp, 20.1 to
+21.3 mW. Under mismatch the enable's edge leaves 0.7 to 27 uV across the
 tank before the kick, which leaves 0.21 to 0.22 mV.
 
 6. Bank switch
@@ -387,20 +391,22 @@ cases (band 3 at vtune 0, band 0 at vtune 1.2 V) with the kick at the
 enable and with kicki = 0, at the four corners on the extracted core, and
 gives the time from the enable's 50 % point until the tank's envelope
 first reaches 10 mV. Every case starts without the kick too, from what the
-enable's edge leaves (0.65 to 0.88 uV, osc), and the kick leads by 0.125
-and 0.102 ns at tt, 0.165 and 0.114 ns at slow_cold, 0.241 and 0.186 ns at
-slow_hot and 0.104 and 0.087 ns at fast_cold (band 3 and band 0): the
+enable's edge leaves (0.67 to 0.85 uV, osc), and the kick leads by 0.080
+and 0.063 ns at tt, 0.118 and 0.103 ns at slow_cold, 0.119 and 0.082 ns at
+slow_hot and 0.076 and 0.056 ns at fast_cold (band 3 and band 0): the
 growth is launched by the kick. The datasheet (section 6) gives the times.
 
 `make tail` runs the tail bench at the four corners on the extracted core
-(the tail's current read as its emitter's voltage over a replica of the
-degeneration): its settled current at iref 90, 100 and 110 uA, its change
-for vdd 5 % either way, the trickle in power-down and the enable's timing
-and peak. The table is in the datasheet (section 6); the tail moves 0.83 to
-1.33 times iref's relative change, trickles 3.8 to 4.8 %, and peaks at
-0.997 to 1.155 times its running operating point's current after the
-enable. The mirror node (the iref pin) stands 0.75, 0.82, 0.71 and
-0.78 V in power-down and 0.91, 0.98, 0.93 and 0.89 V running at tt,
-slow_cold, slow_hot and fast_cold (iref_pd_v and iref_run_v), so the
-enable lifts it by 0.11 to 0.22 V.
+in band 0, where the band bits leave the tail's degeneration at xrt alone
+(the tail's current read as its emitter's voltage over a replica of xrt):
+its settled current at iref 90, 100 and 110 uA, its change for vdd 5 %
+either way, the trickle in power-down, the follower sinks' bias in
+power-down, and the enable's timing and peak. The table is in the
+datasheet (section 6); the tail moves 0.75 to 1.16 times iref's relative
+change, trickles 5.4 to 6.6 %, and peaks at 1.009 to 1.101 times its
+running operating point's current after the enable; vbn falls to 44 to
+68 mV in power-down. The mirror node (the iref pin) stands 0.75, 0.82,
+0.71 and 0.78 V in power-down and 0.92, 0.98, 0.95 and 0.89 V running at
+tt, slow_cold, slow_hot and fast_cold (iref_pd_v and iref_run_v), so the
+enable lifts it by 0.11 to 0.24 V.
 

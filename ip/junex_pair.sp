@@ -8,7 +8,7 @@
 .subckt junex_pair ap an tail vbb vss
 
 * devices
-xq1  cq1 b1  tail  vss  npn13G2  Nx=4    $ 3.0 mA at tt: ratio 2.36 at slow_hot (ymargin, extracted); its Vce at most the 1.10 V peak, a follower's, at fast_cold (stress); ikf 9 mA
+xq1  cq1 b1  tail  vss  npn13G2  Nx=4    $ 3.0 mA at tt in band 3: ratio 2.35 at slow_hot (ymargin, extracted); its Vce at most the 1.08 V peak, a follower's, at fast_cold (stress); ikf 9 mA
 xq2  cq2 b2  tail  vss  npn13G2  Nx=4    $ mirror of xq1 about the tank axis
 
 * collector damping

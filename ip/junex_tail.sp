@@ -24,10 +24,10 @@ xqt  tail iref et   vss  npn13G2  Nx=10   $ Nx 10: 8.3 mA at slow_hot for 3.1 mA
 
 * band-scheduled degeneration
 xrt  et   vss  vss  rppd  w=22.92u l=1.6u $ 21 ohm alone in band 0: df/diref there at most 7.4 MHz/uA at tt, 33 at 10 ohm
-xrta et   sa   vss  rppd  w=7.32u l=1.6u  $ b0 branch: band 1 at 0.76 of band 3's tail, 7.5 MHz/uA at most
-xrtb et   sb   vss  rppd  w=15.12u l=1.6u $ b1 branch: band 2 at 0.85, 6.9 MHz/uA at most
+xrta et   sa   vss  rppd  w=7.32u l=1.6u  $ b0 branch: band 1 at 0.76 of band 3's tail, 7.2 MHz/uA at most
+xrtb et   sb   vss  rppd  w=15.12u l=1.6u $ b1 branch: band 2 at 0.85, 6.8 MHz/uA at most
 xrtc et   sc   vss  rppd  w=7.2u  l=1.6u  $ band 3 only: with the other three, 10 ohm
-xmsa sa   ga   vss  vss  sg13_lv_nmos w=150u l=0.13u ng=16 as=28.5p ad=31.3p ps=156u pd=175u $ about 4.8 ohm at tt, 6.8 at slow_hot: band 3's tail within -0.5 and +0.8 % of 10 ohm's over the corners
+xmsa sa   ga   vss  vss  sg13_lv_nmos w=150u l=0.13u ng=16 as=28.5p ad=31.3p ps=156u pd=175u $ about 4.8 ohm at tt, 6.8 at slow_hot: band 3's tail within 1 % of a plain 10 ohm's at every corner (model bench, operating point)
 xmsb sb   gb   vss  vss  sg13_lv_nmos w=150u l=0.13u ng=16 as=31.3p ad=28.5p ps=175u pd=156u $ same as xmsa
 xmsc sc   gb   sa   vss  sg13_lv_nmos w=75u  l=0.13u ng=8 as=14.3p ad=17.1p ps=78u pd=97.4u $ in series with xmsa, so xrtc conducts only when both bits are set
 xrsa b0   ga   vss  rppd  w=0.5u  l=2u    $ 1.2 k over 21 k: the gates at 0.95 of the bit, so no oxide sees the full vddd
@@ -42,7 +42,7 @@ xrg  iref g    vss  rppd  w=0.5u  l=30u   $ 15 k: 8 uA, so g settles within the 
 xcg  iref g    cap_cmim  w=9u    l=9u     $ 124 fF: g follows the mirror node at enable; with 75 fF the drawn core peaked at 1.23 times settled at fast_cold
 
 * power-down clamp
-xqd  iref iref dmp  vss  npn13G2  Nx=4    $ Nx 4: holds the mirror node where the tail trickles 3.8 to 4.8 % of its settled value in band 3, 5.4 to 6.6 % in band 0
+xqd  iref iref dmp  vss  npn13G2  Nx=4    $ Nx 4: holds the mirror node where the tail trickles 5.4 to 6.6 % of its settled value in band 0 (tail bench)
 xmc  iref iref dmp  vss  sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes more of iref when fast; without it the trickle was 9.7 % at fast_cold
 xmd  dmp  enb  vss  vss  sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ clamp switch
 xrp  en   dmp  vss  rppd  w=0.5u  l=10u   $ 5 k over 16 k: lifts dmp to 0.75 en, so the mirror node does not charge it through xqd
@@ -55,9 +55,9 @@ xrv2 vbb  vss  vss  rppd  w=1u    l=36.5u
 xcvb vbb  vss  cap_cmim  w=18u  l=18u     $ 490 fF: holds vbb at the second harmonic
 
 * vbn for the follower sinks
-xrn  vdd  vbn  vss  rppd  w=1u    l=4u    $ 1.1 k: about 0.75 mA into the replica at tt
-xmn  vbn  vbn  vss  vss  sg13_lv_nmos w=9.6u l=0.2u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u $ eight fingers of the sink (35), so vbn stays where it was; its noise (7.7 nV/rtHz at 1 MHz, tt) moves the sinks, whose load on the tank moves the frequency by about 1.4 GHz/V
-xmnd vbn  enb  vss  vss  sg13_lv_nmos w=24u  l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ sinks off in power-down: holds vbn near 0.1 V against the replica's 1.1 k
+xrn  vdd  vbn  vss  rppd  w=1u    l=4u    $ 1.1 k: about 0.7 mA into the replica
+xmn  vbn  vbn  vss  vss  sg13_lv_nmos w=9.6u l=0.2u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u $ eight fingers of the sink (35), so vbn stays where it was; its noise (7.7 nV/rtHz at 1 MHz, tt) moves the sinks, whose load on the tank moves the frequency by 1.1 to 2.0 GHz/V (pn)
+xmnd vbn  enb  vss  vss  sg13_lv_nmos w=24u  l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ sinks off in power-down: holds vbn at 44 to 68 mV against the replica's 1.1 k (tail bench)
 
 * enable
 xre1 en   eni  vss  rppd  w=0.5u  l=2u    $ 1.2 k over 9.3 k: 0.9 en, so no gate sees the full vddd

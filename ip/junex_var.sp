@@ -16,9 +16,9 @@ xcvg vg   vss  cap_cmim  w=6u  l=6u       $ 55 fF: holds vg at the second harmon
 * coupling and varactors
 xcp  tp   gp   cap_cmim  w=9.7u  l=9.7u  $ 140 fF: the tank half moves 46 to 53 fF a side over the tuning range (captable, tt, extracted)
 xcn  tn   gn   cap_cmim  w=9.7u  l=9.7u
-xmp  vtune gp vtune vss sg13_lv_nmos w=14u l=0.5u ng=7 as=3.08p ad=3.08p ps=19.08u pd=19.08u $ 14 fingers: each band's tuning spans the one-unit step at every corner (917 MHz of overlap or more, tuning)
+xmp  vtune gp vtune vss sg13_lv_nmos w=14u l=0.5u ng=7 as=3.08p ad=3.08p ps=19.08u pd=19.08u $ 14 fingers: each band's tuning spans the one-unit step at every corner (845 MHz of overlap or more, tuning)
 xmn  vtune gn vtune vss sg13_lv_nmos w=14u l=0.5u ng=7 as=3.08p ad=3.08p ps=19.08u pd=19.08u
-xrgp vg   gp   vss  rppd  w=0.5u  l=1.7u  $ 1 k: 3.3 nV/rtHz on the mean gate at 1 MHz with the divider (tt); 0.5 to 0.9 mS of loss a side, ratio 2.30 at slow_hot (ymargin)
+xrgp vg   gp   vss  rppd  w=0.5u  l=1.7u  $ 1 k: 3.3 nV/rtHz on the mean gate at 1 MHz with the divider (tt); 0.5 to 0.9 mS of loss a side, ratio 2.35 at slow_hot (ymargin)
 xrgn vg   gn   vss  rppd  w=0.5u  l=1.7u
 
 * vtune decoupling

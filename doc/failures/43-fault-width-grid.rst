@@ -12,5 +12,6 @@ asked for.
 
 **Fix.** The widths are 22.92, 7.32, 15.12 and 7.2 um, each a quarter of
 which lies on the 10 nm grid; the tail's currents moved by under 0.1 %.
-The faulted layout passes DRC and LVS, and pn at tt gives -81.5 dBc/Hz at
-1 MHz (band 0, vtune 0 V, amplitude 0.10 V), against the row's -86.
+The faulted layout passes DRC and LVS, and pn at tt gives -79.5 dBc/Hz at
+1 MHz (band 0, vtune 0.4 V), against the row's -86 (the fault's run in
+the sign-off of signoff/junex.toml).
