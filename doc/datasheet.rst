@@ -5,8 +5,10 @@ Every figure below comes from the last runs of ``signoff run
 signoff/junex.toml`` and ``signoff run signoff/junex_core.toml``, or from a
 record named beside it, and names its bench and corner. Unless a line says
 otherwise the netlist is the extracted core (Magic's extraction,
-capacitance only, with its MOS fingers and rppd segments merged) with the
-followers as schematic, the R and L of the core's tank wiring counted from
+capacitance only, with its MOS fingers and rppd segments merged; the kit's
+MOS model gives a merged device less gate fringe than its fingers one by
+one, so the layout extracted finger by finger simulates lower in
+frequency, most in band 0) with the followers as schematic, the R and L of the core's tank wiring counted from
 the drawn lines (section 9) and the routes' estimates; figures marked
 *model* come from the describing-function model, and the phase noise is an
 estimate (section 7). The plots are made from the same run by ``make
@@ -63,7 +65,9 @@ The pins of ``junex`` (ip/junex.sp) are listed in the table below.
      - 0
      - ground and substrate
    * - en
-     - vddd logic
+     - vddd logic, a resistive load: drive it from sg13g2_buf_4 or
+       stronger; from sg13g2_buf_1 the oscillator does not start at
+       slow_cold
      - high runs; low powers down (tail and sinks off, vbb held)
    * - b1, b0
      - vddd logic
@@ -270,7 +274,8 @@ the model (the small-signal resonance at each tuning voltage, scaled by the
 describing functions' large-signal ratio at the two ends, taken linear in
 the small-signal resonance between them), the points the extracted
 transients at the tuning ends (model bench, every corner). Between the ends
-the curves are the model's alone: no transient runs there. The grey band is
+the curves are the model's alone and are steeper than the oscillator's
+own: no transient runs there. The grey band is
 52 to 56 GHz: at slow_hot band 0 stops at 54.71 GHz.
 
 .. image:: tuning.png
@@ -354,9 +359,11 @@ lists.
 
 Kvco, from the model's curves, is given in the table below as the mean over
 0 to 1.2 V and the largest slope over a 0.1 V step, with the largest slope
-over the mean in the worst band and the supply pushing, df/dvdd at band 1
-and vtune 0.6 V (the small-signal resonance at vdd 25 mV either side,
-scaled by the model's large-signal ratio; model bench).
+over the mean in the worst band and the supply pushing. The largest slopes
+and the column "largest over mean" are the small-signal model's; the
+oscillator's own are lower and are not given. The pushing is df/dvdd at
+band 1 and vtune 0.6 V (the small-signal resonance at vdd 25 mV either
+side, scaled by the model's large-signal ratio; model bench).
 
 .. list-table::
    :header-rows: 1

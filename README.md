@@ -59,7 +59,7 @@ The pins of `junex` (ip/junex.sp) are listed in the table below.
 | vdd | 1.425 to 1.575 V | oscillator and buffer supply, coil centre tap |
 | vddd | 1.08 to 1.32 V | supply of the band bits, enable and switch bias |
 | vss | 0 | ground and substrate |
-| en | vddd logic | high runs; low powers down (tail and sinks off, vbb held) |
+| en | vddd logic, a resistive load: drive it from sg13g2_buf_4 or stronger; from sg13g2_buf_1 the oscillator does not start at slow_cold | high runs; low powers down (tail and sinks off, vbb held) |
 | b1, b0 | vddd logic | band k = 2 b1 + b0 switches in k bank units and sets the tail; band 0 is the top band; a resistive load of about 15 k each |
 | vtune | 0 to 1.2 V | fine tuning; frequency rises with vtune |
 | iref | 100 uA into the pin | reference for the tail mirror; flows in both modes |
@@ -86,8 +86,10 @@ and 2.07 ohm for the collector feed.
 The table below gives each row of the specification as the last runs of
 `signoff run signoff/junex.toml` and `signoff run signoff/junex_core.toml`
 measured it. Every figure is from the extracted core (signoff's Magic
-extraction, capacitance only, with the MOS fingers and rppd segments merged)
-with the followers as schematic, the R and L of the core's tank wiring
+extraction, capacitance only, with the MOS fingers and rppd segments merged;
+the kit's MOS model gives a merged device less gate fringe than its fingers
+one by one, so the layout extracted finger by finger simulates lower in
+frequency, most in band 0) with the followers as schematic, the R and L of the core's tank wiring
 counted from the drawing (build/layout/wires_drawn.sp) and the routes'
 estimates (ip/wires_route.sp). The phase noise is an estimate (ngspice has
 no periodic noise analysis): the model's Leeson part with the FM of the
