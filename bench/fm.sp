@@ -1,11 +1,11 @@
 * fm: the oscillator for the pn bench's slow-source runs
 * ---------------------------------------------------------------------------
-* en is high from the operating point and a kick of about 35 mV starts the
+* en is high from the operating point and a kick of about 40 mV starts the
 * oscillation at once, so that a short transient holds settled cycles. inz
 * stands beside iref: it is the input of the .noise runs (ac 1) and, set to
 * a few microamps, the iref step of the sensitivity runs. bench/pn.py adds
-* the varactors' mean gate voltage and a current source into each gate,
-* since it finds the gate nets from the netlist.
+* the mean of the varactors' gates and of the pair's bases, with a current
+* source into each, since it finds those nets from the netlist.
 * ---------------------------------------------------------------------------
 
 .include junex_tb.sp

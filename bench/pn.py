@@ -79,9 +79,9 @@ IREF_STEP = 5e-6                # A, 5 % of iref
 PROBE = 1e-6                    # A into each net for the sizing point
 FM_TRAN = "tran 0.2p 1.5n 0 0.2p"
 FM_WINDOW = 0.6e-9              # s, the settled cycles read
-# These runs read the frequency alone, so a weak oscillation counts: a
-# starved tail still swings 0.17 V at the tank, and a dead tank falls far
-# below its 35 mV kick within the record.
+# These runs read the frequency alone, so a weak oscillation counts: the
+# starved tail of tail_degeneration_narrow still swings 0.1 V at the tank,
+# and a dead tank falls far below its 40 mV kick within the record.
 FM_LEAST = 0.05                 # V, the tank's settled peak
 
 
