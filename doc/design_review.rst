@@ -490,11 +490,12 @@ records are in the run records (sections 4, 5 and 8).
    * - E8
      - CI took 176 CPU-minutes, half of it in the model bench.
      - moderate
-     - The model bench's locking drive (one locking run a case, 370 to
-       392 CPU-s a corner) and pn's (159 CPU-s, its locking runs 1.7 ns as the model bench's at
-       tt): from the benches' times a sign-off run of
-       signoff/junex.toml comes to about 65 CPU-minutes, and
-       ``.ci/run`` on a clean clone took 64.1 CPU-minutes (602 s wall).
+     - The model bench's locking drive (one locking run a case, 325 to
+       348 CPU-s a corner) and pn's locking runs (1.7 ns as the model
+       bench's at tt). pn's slow-source transients (H1) brought it to
+       1341 CPU-s: a sign-off run of signoff/junex.toml took 93.4
+       CPU-minutes, and ``.ci/run`` on a clean clone 101.9 CPU-minutes
+       (1136 s wall).
      - the run records, section 1; CI prints its wall and CPU time.
    * - E10
      - The loaded Q in band 0 stood above the coil's own, with no word on
