@@ -455,8 +455,9 @@ point (model bench, DC, iref 100 uA, every corner, extracted).
 In power-down the reference current goes to the clamp xqd (with xmc),
 which holds the mirror node just under its running level: the tail
 trickles 5.4 to 6.6 % of its settled current in band 0, so the pair has
-gain soon after the enable and the tail does not overshoot, and the
-follower sinks' bias falls to 44 to 68 mV (tail bench). A differential kick of
+gain soon after the enable and the tail peaks at no more than 1.10 times
+its settled current (the table below), and the follower sinks' bias falls
+to 44 to 68 mV (tail bench). A differential kick of
 15 uA for 7 ps into the coil nodes at the enable (3.7 to 3.8 ps before its
 50 % point) leaves 0.22 to 0.24 mV across the tank, of the order of its
 kT/C; the enable's edge alone leaves 0.67 to 0.85 uV there (osc, every

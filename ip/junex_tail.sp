@@ -13,7 +13,7 @@
 * noise into FM, so bands 0, 1 and 2 run the tail at 0.65, 0.76 and 0.85 of
 * band 3's. Band 3 has all four resistors in parallel, 10 ohm, which leaves
 * the tail its Vce at slow_hot. xmsc in series with xmsa makes xrtc a step
-* of band 3 alone: with two binary branches, band 3 came to 0.945.
+* of band 3 alone, so band 3 is set apart from bands 1 and 2.
 
 .subckt junex_tail iref en b0 b1 tail vbb vbn vdd vddd vss et
 
@@ -27,7 +27,7 @@ xrt  et   vss  vss  rppd  w=22.92u l=1.6u $ 21 ohm alone in band 0: df/diref the
 xrta et   sa   vss  rppd  w=7.32u l=1.6u  $ b0 branch: band 1 at 0.76 of band 3's tail, 7.2 MHz/uA at most
 xrtb et   sb   vss  rppd  w=15.12u l=1.6u $ b1 branch: band 2 at 0.85, 6.8 MHz/uA at most
 xrtc et   sc   vss  rppd  w=7.2u  l=1.6u  $ band 3 only: with the other three, 10 ohm
-xmsa sa   ga   vss  vss  sg13_lv_nmos w=150u l=0.13u ng=16 as=28.5p ad=31.3p ps=156u pd=175u $ about 4.8 ohm at tt, 6.8 at slow_hot: band 3's tail within 1 % of a plain 10 ohm's at every corner (model bench, operating point)
+xmsa sa   ga   vss  vss  sg13_lv_nmos w=150u l=0.13u ng=16 as=28.5p ad=31.3p ps=156u pd=175u $ wide, so that band 3's tail stays within 1 % of the former plain 10 ohm's at every corner (model bench, operating point)
 xmsb sb   gb   vss  vss  sg13_lv_nmos w=150u l=0.13u ng=16 as=31.3p ad=28.5p ps=175u pd=156u $ same as xmsa
 xmsc sc   gb   sa   vss  sg13_lv_nmos w=75u  l=0.13u ng=8 as=14.3p ad=17.1p ps=78u pd=97.4u $ in series with xmsa, so xrtc conducts only when both bits are set
 xrsa b0   ga   vss  rppd  w=0.5u  l=2u    $ 1.2 k over 21 k: the gates at 0.95 of the bit, so no oxide sees the full vddd
