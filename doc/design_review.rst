@@ -494,8 +494,8 @@ records are in the run records (sections 4, 5 and 8).
        348 CPU-s a corner) and pn's locking runs (1.7 ns as the model
        bench's at tt). pn's slow-source transients (H1) brought it to
        1341 CPU-s: a sign-off run of signoff/junex.toml took 93.4
-       CPU-minutes, and ``.ci/run`` on a clean clone 101.9 CPU-minutes
-       (1136 s wall).
+       CPU-minutes, and ``.ci/run`` on a clean clone 88.6 to 101.9
+       CPU-minutes (1017 to 1136 s wall) in two runs.
      - the run records, section 1; CI prints its wall and CPU time.
    * - E10
      - The loaded Q in band 0 stood above the coil's own, with no word on

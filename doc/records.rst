@@ -78,10 +78,12 @@ its row, pn at tt again for tail_degeneration_narrow). The last one took
 1 min 19 s), on the 8-core machine with nothing else running; pn and its
 fault's pn are 43 of those minutes (1341 and 1257 CPU-s in their own runs).
 `.ci/run` on a clean clone of the final design with an empty HOME (make
-test: the layout, pytest's 294 tests, both sign-off runs) took 1136 s of
-wall time and 101.9 CPU-minutes (user 100 min 28 s, system 1 min 28 s, as
+test: the layout, pytest's 294 tests, both sign-off runs) took 1017 s of
+wall time and 88.6 CPU-minutes (user 87 min 16 s, system 1 min 19 s, as
 the script's `times` printed them), on the 8-core machine with nothing
-else running; on two cores the same work would take about 51 minutes.
+else running; the run before it, of the same benches, took 1136 s and
+101.9 CPU-minutes. On two cores the same work would take 45 to 51
+minutes.
 
 2. The simulated netlist
 ------------------------
